@@ -1,0 +1,41 @@
+// Measurement hash: the sources that turn simulator samples into stored
+// results. It enters every cache key, so a change here re-measures.
+use sha2::{Digest, Sha256};
+use std::fs;
+use std::path::Path;
+
+const MEASUREMENT_SOURCES: &[&str] = &[
+    "src/spice/session.rs",
+    "src/spice/probe.rs",
+    "src/spice/ffi.rs",
+    "src/measure",
+    "src/bench",
+];
+
+fn visit(path: &Path, files: &mut Vec<std::path::PathBuf>) {
+    if path.is_dir() {
+        let mut entries: Vec<_> = fs::read_dir(path).unwrap().map(|e| e.unwrap().path()).collect();
+        entries.sort();
+        for entry in entries {
+            visit(&entry, files);
+        }
+    } else if path.is_file() {
+        files.push(path.to_path_buf());
+    }
+}
+
+fn main() {
+    let mut files = Vec::new();
+    for source in MEASUREMENT_SOURCES {
+        println!("cargo:rerun-if-changed={source}");
+        visit(Path::new(source), &mut files);
+    }
+    let mut hasher = Sha256::new();
+    for file in &files {
+        hasher.update(file.to_string_lossy().as_bytes());
+        hasher.update(fs::read(file).unwrap());
+    }
+    let digest = hasher.finalize();
+    let hex: String = digest.iter().map(|b| format!("{b:02x}")).collect();
+    println!("cargo:rustc-env=ANVIL_MEASUREMENT_HASH={hex}");
+}

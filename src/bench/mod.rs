@@ -1,0 +1,1 @@
+// Stub: deck templates, drive calibration, loads.

@@ -1,0 +1,1 @@
+// Stub: the kit's files.

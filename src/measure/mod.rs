@@ -1,0 +1,2 @@
+pub mod refine;
+pub mod search;

@@ -1,0 +1,1 @@
+// Stub: index refinement on cell centres and edge midpoints.

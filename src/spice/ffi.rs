@@ -1,0 +1,1 @@
+// Stub: libngspice shared API declarations.

@@ -1,0 +1,8 @@
+pub mod cache;
+pub mod ffi;
+pub mod probe;
+pub mod session;
+
+pub use cache::Cache;
+pub use probe::{Edge, Rule, Trace};
+pub use session::{AlterValue, Session, Tran};

@@ -1,1 +1,224 @@
-// Stub: the kit's files.
+// The kit's files: netlists, device models, Liberty and LEF.
+use anyhow::{bail, Context, Result};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+
+pub const LIBRARY: &str = "sky130_fd_sc_hd";
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub root: PathBuf,
+    pub name: String,
+}
+
+/// A characterisation corner named as the kit names its Liberty files.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    /// model library section
+    pub process: String,
+    pub temperature: f64,
+    pub voltage: f64,
+}
+
+impl Corner {
+    /// tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ...
+    pub fn parse(name: &str) -> Result<Corner> {
+        let parts: Vec<&str> = name.split('_').collect();
+        let [process, temperature, voltage] = parts.as_slice() else {
+            bail!("corner {name} is not PROCESS_TEMPERATUREC_VOLTAGE (e.g. tt_025C_1v80)");
+        };
+        if !["tt", "ss", "ff", "sf", "fs"].contains(process) {
+            bail!("corner {name}: unknown process {process}");
+        }
+        let temperature = temperature.strip_suffix('C').with_context(|| format!("corner {name}: temperature must end in C"))?;
+        let temperature: f64 = match temperature.strip_prefix('n') {
+            Some(t) => -t.parse::<f64>()?,
+            None => temperature.parse()?,
+        };
+        let voltage: f64 = voltage.replace('v', ".").parse().with_context(|| format!("corner {name}: voltage"))?;
+        Ok(Corner { name: name.to_string(), process: process.to_string(), temperature, voltage })
+    }
+}
+
+impl Kit {
+    /// The kit named by $PDK (sky130A when unset) under $PDK_ROOT.
+    pub fn from_env() -> Result<Kit> {
+        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+        let name = std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string());
+        Kit::open(Path::new(&root), &name)
+    }
+
+    pub fn open(root: &Path, name: &str) -> Result<Kit> {
+        let kit = Kit { root: root.to_path_buf(), name: name.to_string() };
+        for path in [kit.netlist(), kit.models(), kit.lef()] {
+            if !path.is_file() {
+                bail!("kit {name}: {} is missing", path.display());
+            }
+        }
+        Ok(kit)
+    }
+
+    fn reference(&self) -> PathBuf {
+        self.root.join(&self.name).join("libs.ref").join(LIBRARY)
+    }
+
+    pub fn netlist(&self) -> PathBuf {
+        self.reference().join("spice").join(format!("{LIBRARY}.spice"))
+    }
+
+    pub fn lef(&self) -> PathBuf {
+        self.reference().join("lef").join(format!("{LIBRARY}.lef"))
+    }
+
+    pub fn liberty(&self, corner: &Corner) -> PathBuf {
+        self.reference().join("lib").join(format!("{LIBRARY}__{}.lib", corner.name))
+    }
+
+    pub fn models(&self) -> PathBuf {
+        self.root.join(&self.name).join("libs.tech").join("combined").join("sky130.lib.spice")
+    }
+
+    /// Every file that the model library's section reads, the library itself first.
+    pub fn model_files(&self, section: &str) -> Result<Vec<PathBuf>> {
+        let mut files = vec![self.models()];
+        section_files(&self.models(), section, &mut files, 0)?;
+        Ok(files)
+    }
+
+    /// SHA-256 over the model files of a section, in order.
+    pub fn model_hash(&self, section: &str) -> Result<String> {
+        let mut hasher = Sha256::new();
+        for file in self.model_files(section)? {
+            hasher.update(std::fs::read(&file).with_context(|| format!("reading {}", file.display()))?);
+        }
+        Ok(hex(&hasher.finalize()))
+    }
+
+    /// The `.subckt` text of a cell, as the kit's netlist writes it.
+    pub fn subckt(&self, cell: &str) -> Result<String> {
+        let text = std::fs::read_to_string(self.netlist()).with_context(|| format!("reading {}", self.netlist().display()))?;
+        subckt_text(&text, cell).with_context(|| format!("{}", self.netlist().display()))
+    }
+}
+
+fn section_files(library: &Path, section: &str, files: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
+    if depth > 8 {
+        bail!("{}: sections nest too deep", library.display());
+    }
+    let text = std::fs::read_to_string(library).with_context(|| format!("reading {}", library.display()))?;
+    let folder = library.parent().unwrap_or(Path::new("."));
+    let mut inside = false;
+    let mut found = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().map(|w| w.trim_matches(|c| c == '"' || c == '\'')).collect();
+        match words.as_slice() {
+            [".lib", name] | [".LIB", name] if *name == section => {
+                inside = true;
+                found = true;
+            }
+            [".endl", ..] | [".ENDL", ..] if inside => break,
+            [".include", file] | [".INCLUDE", file] if inside => {
+                let path = folder.join(file);
+                if !path.is_file() {
+                    bail!("{}: section {section} includes {}, which is missing", library.display(), path.display());
+                }
+                files.push(path);
+            }
+            [".lib", file, name] | [".LIB", file, name] if inside => {
+                let path = folder.join(file);
+                files.push(path.clone());
+                section_files(&path, name, files, depth + 1)?;
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        bail!("{} has no section {section}", library.display());
+    }
+    Ok(())
+}
+
+pub fn subckt_text(netlist: &str, cell: &str) -> Result<String> {
+    let mut out = String::new();
+    let mut inside = false;
+    for line in netlist.lines() {
+        let mut words = line.split_whitespace();
+        let first = words.next().unwrap_or("");
+        if !inside && first.eq_ignore_ascii_case(".subckt") && words.next() == Some(cell) {
+            inside = true;
+        }
+        if inside {
+            out.push_str(line.trim_end());
+            out.push('\n');
+            if first.eq_ignore_ascii_case(".ends") {
+                return Ok(out);
+            }
+        }
+    }
+    if inside {
+        bail!("cell {cell}: .subckt has no .ends");
+    }
+    bail!("cell {cell} is not in the netlist")
+}
+
+/// Port order of a `.subckt` text.
+pub fn ports(subckt: &str) -> Result<Vec<String>> {
+    let first = subckt.lines().next().context("empty subckt")?;
+    let words: Vec<&str> = first.split_whitespace().collect();
+    if words.len() < 3 || !words[0].eq_ignore_ascii_case(".subckt") {
+        bail!("not a .subckt line: {first}");
+    }
+    Ok(words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect())
+}
+
+pub fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
+}
+
+pub fn sha256(text: &[u8]) -> String {
+    hex(&Sha256::digest(text))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corner_names() {
+        let c = Corner::parse("tt_025C_1v80").unwrap();
+        assert_eq!((c.process.as_str(), c.temperature, c.voltage), ("tt", 25.0, 1.8));
+        let c = Corner::parse("ff_n40C_1v95").unwrap();
+        assert_eq!((c.temperature, c.voltage), (-40.0, 1.95));
+        assert!(Corner::parse("xx_025C_1v80").is_err());
+        assert!(Corner::parse("tt_025_1v80").is_err());
+        assert!(Corner::parse("tt").is_err());
+    }
+
+    #[test]
+    fn subckt_and_ports() {
+        let netlist = ".subckt a X Y\nM1 X Y 0 0 n\n.ends\n.subckt b P Q VGND\nX0 P Q VGND a\n.ends\n";
+        let b = subckt_text(netlist, "b").unwrap();
+        assert!(b.starts_with(".subckt b") && b.ends_with(".ends\n"));
+        assert_eq!(ports(&b).unwrap(), vec!["P", "Q", "VGND"]);
+        assert!(subckt_text(netlist, "c").is_err());
+        assert!(subckt_text(".subckt d A\nM1 A 0 0 0 n\n", "d").is_err());
+    }
+
+    #[test]
+    fn unknown_kit_fails() {
+        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| ".".into());
+        let error = format!("{:#}", Kit::open(Path::new(&root), "nokit").unwrap_err());
+        assert!(error.contains("nokit"), "{error}");
+    }
+
+    #[test]
+    fn kit_dfxtp_2_reads() {
+        let kit = Kit::from_env().unwrap();
+        let text = kit.subckt("sky130_fd_sc_hd__dfxtp_2").unwrap();
+        assert_eq!(ports(&text).unwrap(), vec!["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]);
+        let files = kit.model_files("tt").unwrap();
+        assert!(files.len() > 5, "{files:?}");
+        assert!(kit.model_files("nokit").is_err());
+    }
+}

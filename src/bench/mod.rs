@@ -1,1 +1,8 @@
-// Stub: deck templates, drive calibration, loads.
+pub mod deck;
+pub mod drive;
+pub mod netlist;
+pub mod run;
+pub mod timeline;
+
+pub use deck::{BenchSpec, LoadStyle, Rung, Templates, Values};
+pub use run::Context;

@@ -1,2 +1,4 @@
 pub mod refine;
 pub mod search;
+pub mod flop;
+pub mod capacitance;

@@ -1,0 +1,170 @@
+// One simulated point: render, look up the cache, run in the worker's session, measure, store.
+use super::deck::{alters, BenchSpec, Frame, Netlists, Templates, Values};
+use crate::cells::Catalogue;
+use crate::kit::{Corner, Kit};
+use crate::spice::{session, AlterValue, Cache, Edge, Rule, Trace, Tran};
+use anyhow::{Context as _, Result};
+use serde::{de::DeserializeOwned, Serialize};
+use std::collections::HashMap;
+use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
+
+/// Hash of the sources that turn simulator samples into stored results (build.rs).
+pub const MEASUREMENT_HASH: &str = env!("ANVIL_MEASUREMENT_HASH");
+
+/// Measurement thresholds from the library header, as fractions of the supply.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, serde::Deserialize)]
+pub struct Thresholds {
+    pub vdd: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub derate: f64,
+}
+
+impl Thresholds {
+    pub fn input(&self, edge: Edge) -> f64 {
+        self.vdd * if edge == Edge::Rise { self.input_rise } else { self.input_fall }
+    }
+    pub fn output(&self, edge: Edge) -> f64 {
+        self.vdd * if edge == Edge::Rise { self.output_rise } else { self.output_fall }
+    }
+    /// (first, second) crossing levels of a slew measurement on this edge
+    pub fn slew_levels(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.vdd * self.slew_lower_rise, self.vdd * self.slew_upper_rise),
+            Edge::Fall => (self.vdd * self.slew_upper_fall, self.vdd * self.slew_lower_fall),
+        }
+    }
+
+    /// Slew of the edge on `name` that starts after `after`: the time between the slew
+    /// thresholds divided by the derate. Returns (slew, time of the 50% crossing).
+    pub fn slew(&self, trace: &Trace, name: &str, edge: Edge, after: f64) -> Result<(f64, f64)> {
+        let (first, second) = self.slew_levels(edge);
+        let t1 = trace.cross(name, first, edge, after, 1).with_context(|| format!("{name} never crosses {first:.3} V after {after:e} s"))?;
+        let t2 = trace.cross(name, second, edge, t1, 1).with_context(|| format!("{name} never crosses {second:.3} V after {t1:e} s"))?;
+        let middle = trace.cross(name, self.vdd * 0.5, edge, after, 1).context("no 50% crossing")?;
+        Ok(((t2 - t1) / self.derate, middle))
+    }
+}
+
+pub struct Context {
+    pub root: PathBuf,
+    pub kit: Kit,
+    pub corner: Corner,
+    pub thresholds: Thresholds,
+    pub cache: Cache,
+    pub run_root: PathBuf,
+    pub templates: Templates,
+    pub catalogue: Catalogue,
+    pub model_hash: String,
+    pub ngspice: String,
+    /// accepted time points one run may take
+    pub max_points: usize,
+    pub runs: AtomicUsize,
+    pub hits: AtomicUsize,
+    netlists: Mutex<HashMap<String, Arc<Netlists>>>,
+}
+
+impl Context {
+    #[allow(clippy::too_many_arguments)]
+    pub fn new(root: PathBuf, kit: Kit, corner: Corner, thresholds: Thresholds, cache: Cache, run_root: PathBuf, catalogue: Catalogue, ngspice: String) -> Result<Context> {
+        let templates = Templates::read(&root.join("benches"))?;
+        let model_hash = kit.model_hash(&corner.process)?;
+        Ok(Context {
+            root,
+            kit,
+            corner,
+            thresholds,
+            cache,
+            run_root,
+            templates,
+            catalogue,
+            model_hash,
+            ngspice,
+            max_points: 200_000,
+            runs: AtomicUsize::new(0),
+            hits: AtomicUsize::new(0),
+            netlists: Mutex::new(HashMap::new()),
+        })
+    }
+
+    pub fn netlists(&self, cell: &str) -> Result<Arc<Netlists>> {
+        let mut map = self.netlists.lock().unwrap();
+        if let Some(n) = map.get(cell) {
+            return Ok(n.clone());
+        }
+        let n = Arc::new(Netlists::read(&self.kit, cell)?);
+        map.insert(cell.to_string(), n.clone());
+        Ok(n)
+    }
+
+    pub fn render(&self, spec: &BenchSpec, values: &Values) -> Result<String> {
+        let netlists = self.netlists(&spec.cell)?;
+        let frame = Frame {
+            templates: &self.templates,
+            netlists: &netlists,
+            models: self.kit.models().display().to_string(),
+            section: self.corner.process.clone(),
+            corner: self.corner.name.clone(),
+            temperature: self.corner.temperature,
+            vdd: self.thresholds.vdd,
+        };
+        frame.render(spec, values)
+    }
+
+    /// The text a point's cache key is the hash of: a runnable deck plus what else decides the result.
+    pub fn key_text(&self, deck: &str, rule: &str, measure: &str) -> String {
+        format!(
+            "{deck}* rule: {rule}\n* measure: {measure}\n* models: {} {}\n* ngspice: {}\n* session: {}\n* measurement sources: {MEASUREMENT_HASH}\n",
+            self.kit.models().display(),
+            self.model_hash,
+            self.ngspice,
+            session::SETTINGS.join("; "),
+        )
+    }
+
+    /// Runs one point of a cell bench, or reads it from the cache. `what` names the measurement made of the trace.
+    pub fn simulate<T: Serialize + DeserializeOwned>(&self, spec: &BenchSpec, values: &Values, rule: &mut dyn Rule, what: &str, measure: impl FnOnce(&Trace) -> Result<T>) -> Result<T> {
+        let deck = self.render(spec, values)?;
+        let changes = alters(spec, values)?;
+        let point = Point { bench: spec.id(), deck, changes, watch: spec.watch(), tran: values.tran };
+        self.simulate_point(&point, rule, what, measure)
+    }
+
+    /// Runs any bench's point, or reads it from the cache.
+    pub fn simulate_point<T: Serialize + DeserializeOwned>(&self, point: &Point, rule: &mut dyn Rule, what: &str, measure: impl FnOnce(&Trace) -> Result<T>) -> Result<T> {
+        let key_text = self.key_text(&point.deck, &rule.text(), what);
+        let key = Cache::key(&key_text);
+        if let Some(hit) = self.cache.get::<T>(&key)? {
+            self.hits.fetch_add(1, Ordering::Relaxed);
+            return Ok(hit);
+        }
+        let bench_id = format!("{} {}", self.corner.name, point.bench);
+        let max_points = self.max_points;
+        let trace = session::with_bench(&self.run_root, &bench_id, &|| point.deck.clone(), &mut |s| {
+            s.alter(&point.changes)?;
+            s.transient(&point.tran, &point.watch, rule, max_points)
+        })
+        .with_context(|| format!("simulating {} ({what})", point.bench))?;
+        self.runs.fetch_add(1, Ordering::Relaxed);
+        let result = measure(&trace).with_context(|| format!("measuring {what} on {}; deck key {key}", point.bench))?;
+        self.cache.put(&key, &key_text, &result)?;
+        Ok(result)
+    }
+}
+
+/// A bench's deck at one point, and how a loaded copy of the bench is turned into it.
+pub struct Point {
+    pub bench: String,
+    pub deck: String,
+    pub changes: Vec<(String, AlterValue)>,
+    pub watch: Vec<String>,
+    pub tran: Tran,
+}

@@ -1,0 +1,65 @@
+// Source waveforms: ideal ramps placed by the time of their 50% point.
+use anyhow::{bail, Result};
+
+/// Rise or fall time of the ideal source ramps in front of the drivers.
+pub const SOURCE_RAMP: f64 = 5e-12;
+
+/// A generous rail-to-rail duration of a shaped edge of this slew (a 1.5 ns slew
+/// between 20% and 80% takes about 2.5 ns from rail to rail).
+pub fn span(slew: f64) -> f64 {
+    2.5 * slew + 50e-12
+}
+
+/// A logic waveform at a source: its start level and its edges (time of the 50% point, new level).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Wave {
+    pub start: bool,
+    pub edges: Vec<(f64, bool)>,
+}
+
+impl Wave {
+    pub fn constant(level: bool) -> Wave {
+        Wave { start: level, edges: Vec::new() }
+    }
+
+    pub fn pwl(&self, vdd: f64) -> Result<Vec<(f64, f64)>> {
+        let volts = |level: bool| if level { vdd } else { 0.0 };
+        let mut points = vec![(0.0, volts(self.start))];
+        let mut level = self.start;
+        for &(time, next) in &self.edges {
+            if next == level {
+                bail!("source edge at {time:e} s does not change the level");
+            }
+            let begin = time - SOURCE_RAMP / 2.0;
+            if begin <= points.last().unwrap().0 {
+                bail!("source edges overlap or start before time zero at {time:e} s");
+            }
+            points.push((begin, volts(level)));
+            points.push((time + SOURCE_RAMP / 2.0, volts(next)));
+            level = next;
+        }
+        Ok(points)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramps_centre_on_their_time() {
+        let w = Wave { start: false, edges: vec![(1e-9, true), (2e-9, false)] };
+        let p = w.pwl(1.8).unwrap();
+        assert_eq!(p.len(), 5);
+        assert!((p[1].0 - (1e-9 - 2.5e-12)).abs() < 1e-18 && p[1].1 == 0.0);
+        assert!((p[2].0 - (1e-9 + 2.5e-12)).abs() < 1e-18 && p[2].1 == 1.8);
+        assert_eq!(p[4].1, 0.0);
+    }
+
+    #[test]
+    fn bad_edges_fail() {
+        assert!(Wave { start: false, edges: vec![(1e-9, false)] }.pwl(1.8).is_err());
+        assert!(Wave { start: false, edges: vec![(1e-9, true), (1.001e-9, false)] }.pwl(1.8).is_err());
+        assert!(Wave { start: false, edges: vec![(1e-12, true)] }.pwl(1.8).is_err());
+    }
+}

@@ -1,0 +1,590 @@
+// Flop benches: clock-to-output delay and slew, and data setup and hold.
+use super::search::{self, Boundary, Found, Limits, Verdict};
+use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
+use crate::bench::drive::Calibration;
+use crate::bench::timeline::{span, Wave};
+use crate::bench::Context;
+use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
+use crate::spice::{probe::Full, Edge, Rule, Trace, Tran};
+use anyhow::{bail, Context as _, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// Settled band: within this share of the supply from the rail.
+pub const BAND: f64 = 0.1;
+/// Maximum step of every transient (s).
+pub const MAX_STEP: f64 = 10e-12;
+/// Time from the start of a run to the 50% point of the first clock edge, beyond its span.
+const LEAD: f64 = 0.1e-9;
+/// Clock high time after the state-setting edge, beyond the edge spans.
+const SETTLE: f64 = 0.6e-9;
+
+/// Delay, slew and both criteria of a flop's capture at one point.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct DelayPoint {
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+pub struct Drives<'a> {
+    pub clock: &'a Calibration,
+    /// the constrained pin's calibration for the measured data edge, if any
+    pub data: Option<&'a Calibration>,
+}
+
+fn input_pins(cell: &CellSpec) -> Vec<String> {
+    cell.inputs()
+}
+
+/// Static levels of every input except the ones that move.
+fn held(cell: &CellSpec, side: &BTreeMap<String, u8>) -> BTreeMap<String, bool> {
+    let mut levels: BTreeMap<String, bool> = input_pins(cell).into_iter().map(|p| (p, false)).collect();
+    for (p, l) in cell.side.iter().chain(side.iter()) {
+        levels.insert(p.clone(), *l == 1);
+    }
+    levels
+}
+
+fn band_holds(value: f64, level: bool, vdd: f64) -> bool {
+    if level {
+        value >= vdd * (1.0 - BAND)
+    } else {
+        value <= vdd * BAND
+    }
+}
+
+/// Distance inside the band at a value (V); negative outside.
+fn band_margin(value: f64, level: bool, vdd: f64) -> f64 {
+    if level {
+        value - vdd * (1.0 - BAND)
+    } else {
+        vdd * BAND - value
+    }
+}
+
+// ---------------------------------------------------------------- delay
+
+/// Delay bench: clock edge 1 stores 0, edge 2 captures 1 (cell_rise), edge 3 captures 0 (cell_fall).
+pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64) -> Result<DelayPoint> {
+    let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
+    let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
+    let output = cell.outputs.first().context("no output")?.clone();
+    let vdd = ctx.thresholds.vdd;
+    let slew = clock.target;
+
+    // load: a buf_1 input and the rest as a capacitor, or a plain capacitor below the buf_1 input
+    let (style, capacitor) = if load >= buffer_capacitance { (LoadStyle::Buffered, load - buffer_capacitance) } else { (LoadStyle::Plain, load) };
+    let mut rungs: BTreeMap<String, Rung> = input_pins(cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
+    rungs.insert(clock_pin.clone(), clock.rung);
+    let spec = BenchSpec { cell: cell.name.clone(), rungs, loads: [(output.clone(), style)].into(), storage: Vec::new() };
+
+    // cycle long enough for the output to settle at this load
+    let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
+    let first = LEAD + span(slew);
+    let edges = [first, first + cycle, first + 2.0 * cycle];
+    let source = |t: f64| t - clock.delay;
+    let clock_wave = Wave {
+        start: false,
+        edges: vec![
+            (source(edges[0]), true),
+            (source(edges[0] + cycle / 2.0), false),
+            (source(edges[1]), true),
+            (source(edges[1] + cycle / 2.0), false),
+            (source(edges[2]), true),
+        ],
+    };
+    let data_wave = Wave { start: false, edges: vec![(edges[0] + 0.75 * cycle, true), (edges[1] + 0.75 * cycle, false)] };
+    let mut sources = BTreeMap::new();
+    let mut shaping = BTreeMap::new();
+    for (p, level) in held(cell, &BTreeMap::new()) {
+        let wave = if p == clock_pin {
+            clock_wave.clone()
+        } else if p == data_pin {
+            data_wave.clone()
+        } else {
+            Wave::constant(level)
+        };
+        sources.insert(p.clone(), wave.pwl(vdd)?);
+        shaping.insert(p.clone(), if p == clock_pin { clock.shaping } else { 0.0 });
+    }
+    let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[2] + cycle, max_step: MAX_STEP } };
+
+    let clock_node = node(&clock_pin);
+    let out = node(&output);
+    let thresholds = ctx.thresholds;
+    let mut rule = SettledAfter { node: out.clone(), after: edges[2], level: false, vdd };
+    ctx.simulate(&spec, &values, &mut rule, "flop clock-to-output delay and slew", |trace| {
+        let start = |edge: f64| edge - span(slew);
+        // output must sit in its band before each measured edge
+        for (edge, level) in [(edges[1], false), (edges[2], true)] {
+            let v = trace.value_at(&out, start(edge))?;
+            if !band_holds(v, level, vdd) {
+                bail!("{out} is {v:.3} V before the clock edge at {edge:e} s; the timeline is too short for this load");
+            }
+        }
+        let clock_rise = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[1]), 1).context("clock edge 2 missing")?;
+        let out_rise = trace.cross(&out, thresholds.output(Edge::Rise), Edge::Rise, clock_rise, 1).context("output never rises")?;
+        let (rise_transition, _) = thresholds.slew(trace, &out, Edge::Rise, clock_rise)?;
+        let clock_fall_edge = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[2]), 1).context("clock edge 3 missing")?;
+        let out_fall = trace.cross(&out, thresholds.output(Edge::Fall), Edge::Fall, clock_fall_edge, 1).context("output never falls")?;
+        let (fall_transition, _) = thresholds.slew(trace, &out, Edge::Fall, clock_fall_edge)?;
+        Ok(DelayPoint { cell_rise: out_rise - clock_rise, cell_fall: out_fall - clock_fall_edge, rise_transition, fall_transition })
+    })
+}
+
+/// Halts once `node` is in its band around `level` after `after`.
+struct SettledAfter {
+    node: String,
+    after: f64,
+    level: bool,
+    vdd: f64,
+}
+
+impl Rule for SettledAfter {
+    fn decided(&mut self, trace: &Trace) -> bool {
+        let Some(&t) = trace.time.last() else { return false };
+        if t < self.after {
+            return false;
+        }
+        match trace.series(&self.node).ok().and_then(|s| s.last().copied()) {
+            Some(v) => band_holds(v, self.level, self.vdd),
+            None => false,
+        }
+    }
+    fn text(&self) -> String {
+        format!("halt when {} is in the {} band after {:e} s", self.node, if self.level { "high" } else { "low" }, self.after)
+    }
+}
+
+// ---------------------------------------------------------------- constraints
+
+/// One constraint point's plan: what every run at this point shares.
+#[derive(Clone, Debug)]
+pub struct ConstraintPlan<'a> {
+    pub cell: &'a CellSpec,
+    pub constraint: &'a ConstraintSpec,
+    pub arc: &'a ConstraintArc,
+    pub clock: &'a Calibration,
+    pub data: &'a Calibration,
+    /// violation_delay_degrade_pct of the shipped group
+    pub degrade_pct: f64,
+}
+
+/// The early-reference run's figures.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Reference {
+    pub offset: f64,
+    pub delay: f64,
+    pub output_slew: f64,
+}
+
+impl Reference {
+    /// The pass-fail window after the clock's 50% crossing.
+    pub fn window(&self) -> f64 {
+        window(self.delay, self.output_slew)
+    }
+}
+
+/// 3 early-reference delays plus 2 output slews.
+pub fn window(delay: f64, output_slew: f64) -> f64 {
+    3.0 * delay + 2.0 * output_slew
+}
+
+/// What a run at one offset shows.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Outcome2 {
+    pub verdict: Verdict,
+    /// offset at the DUT pins: clock 50% to data 50% (setup) or data to clock (hold) (s)
+    pub offset: f64,
+    /// output delay from the clock's 50% point, if the output crossed 50% the right way
+    pub delay: Option<f64>,
+    /// pushout against the reference (%)
+    pub pushout_pct: Option<f64>,
+    /// worst distance inside the settled band at the end (V)
+    pub band_margin: f64,
+    pub end: f64,
+}
+
+struct Timeline {
+    /// pin times of the 50% points of clock edge 1 (state) and 2 (measured)
+    clock_edges: [f64; 2],
+    clock_fall: f64,
+    data: Wave,
+    stop: f64,
+}
+
+/// Extra simulated time after the planned window end, so the window measured from the
+/// actual clock crossing lies inside the run.
+const WINDOW_GUARD: f64 = 20e-12;
+
+impl ConstraintPlan<'_> {
+    /// Level the measured clock edge must store.
+    fn captured(&self) -> bool {
+        let new_level = self.arc.edge == DataEdge::Rise;
+        if self.arc.is_setup() {
+            new_level
+        } else {
+            !new_level
+        }
+    }
+
+    fn data_edge(&self) -> Edge {
+        match self.arc.edge {
+            DataEdge::Rise => Edge::Rise,
+            DataEdge::Fall => Edge::Fall,
+        }
+    }
+
+    pub fn spec(&self) -> BenchSpec {
+        let mut rungs: BTreeMap<String, Rung> = input_pins(self.cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
+        rungs.insert(self.constraint.related_pin.clone(), self.clock.rung);
+        rungs.insert(self.constraint.pin.clone(), self.data.rung);
+        BenchSpec {
+            cell: self.cell.name.clone(),
+            rungs,
+            loads: self.cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(),
+            storage: self.cell.storage.keys().cloned().collect(),
+        }
+    }
+
+    /// Pin times of the run at `offset`, with `window` after the measured clock edge.
+    fn timeline(&self, offset: f64, window: f64) -> Timeline {
+        let v = self.captured();
+        let clock_span = span(self.clock.target);
+        let data_span = span(self.data.target);
+        let first = LEAD + clock_span;
+        let clock_fall = first + SETTLE + clock_span;
+        // master open and settled before edge 2
+        let earliest_second = clock_fall + clock_span + SETTLE;
+        // the data may move once the state-setting capture is safe
+        let free = first + SETTLE + data_span / 2.0;
+        let data_at = |t: f64| t - self.data.delay;
+        let (second, data) = if self.arc.is_setup() {
+            // data moves to v `offset` before edge 2
+            let second = earliest_second.max(free + offset + data_span / 2.0);
+            (second, Wave { start: !v, edges: vec![(data_at(second - offset), v)] })
+        } else {
+            // data moves to v well before edge 2, and back `offset` after it
+            let second = earliest_second.max(free + data_span + SETTLE + (-offset).max(0.0) + data_span);
+            (second, Wave { start: !v, edges: vec![(data_at(free), v), (data_at(second + offset), !v)] })
+        };
+        Timeline { clock_edges: [first, second], clock_fall, data, stop: second + window + WINDOW_GUARD }
+    }
+
+    fn values(&self, vdd: f64, timeline: &Timeline) -> Result<Values> {
+        let clock_pin = &self.constraint.related_pin;
+        let clock_at = |t: f64| t - self.clock.delay;
+        let clock = Wave {
+            start: false,
+            edges: vec![(clock_at(timeline.clock_edges[0]), true), (clock_at(timeline.clock_fall), false), (clock_at(timeline.clock_edges[1]), true)],
+        };
+        let mut sources = BTreeMap::new();
+        let mut shaping = BTreeMap::new();
+        for (p, level) in held(self.cell, &self.constraint.side) {
+            let (wave, cap) = if &p == clock_pin {
+                (clock.clone(), self.clock.shaping)
+            } else if p == self.constraint.pin {
+                (timeline.data.clone(), self.data.shaping)
+            } else {
+                (Wave::constant(level), 0.0)
+            };
+            sources.insert(p.clone(), wave.pwl(vdd)?);
+            shaping.insert(p, cap);
+        }
+        Ok(Values {
+            sources,
+            shaping,
+            loads: self.cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
+            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: MAX_STEP },
+        })
+    }
+
+    /// Output and storage nodes with the level each must settle to.
+    fn watched(&self) -> Vec<(String, bool)> {
+        let v = self.captured();
+        let mut nodes: Vec<(String, bool)> = self.cell.outputs.iter().map(|o| (node(o), v)).collect();
+        for (n, sense) in &self.cell.storage {
+            nodes.push((format!("xdut.{}", n.to_lowercase()), if sense == "Q" { v } else { !v }));
+        }
+        nodes
+    }
+
+    /// The early reference: data far from the clock, where the timed delay no longer moves.
+    pub fn reference(&self, ctx: &Context) -> Result<Reference> {
+        if self.arc.outcome != Outcome::Edge {
+            bail!("{} {}: outcomes with no output edge are not built yet", self.cell.name, self.arc.timing_type);
+        }
+        let mut offset = 0.5e-9 + span(self.clock.target) + span(self.data.target);
+        for _ in 0..REFERENCE_DOUBLINGS {
+            let far = self.reference_run(ctx, offset)?;
+            let near = self.reference_run(ctx, offset / 2.0)?;
+            if (far.0 - near.0).abs() <= REFERENCE_AGREEMENT * far.0 {
+                return Ok(Reference { offset, delay: far.0, output_slew: far.1 });
+            }
+            offset *= 2.0;
+        }
+        bail!("{} {} {:?}: clock-to-output still moves by more than {}% with data {:.0} ps away", self.cell.name, self.arc.timing_type, self.arc.edge, REFERENCE_AGREEMENT * 100.0, offset * 1e12)
+    }
+
+    /// (delay, output slew) with the data at `offset`.
+    fn reference_run(&self, ctx: &Context, offset: f64) -> Result<(f64, f64)> {
+        let guess = 2e-9 + 2.0 * span(self.clock.target);
+        let timeline = self.timeline(offset, guess);
+        let values = self.values(ctx.thresholds.vdd, &timeline)?;
+        let out = node(&self.cell.outputs[0]);
+        let clock = node(&self.constraint.related_pin);
+        let v = self.captured();
+        let search_from = timeline.clock_edges[1] - span(self.clock.target);
+        let mut rule = SettledAfter { node: out.clone(), after: timeline.clock_edges[1] + 0.2e-9, level: v, vdd: ctx.thresholds.vdd };
+        let thresholds = ctx.thresholds;
+        let edge = if v { Edge::Rise } else { Edge::Fall };
+        ctx.simulate(&self.spec(), &values, &mut rule, "early-reference clock-to-output", |trace| {
+            let clock_time = trace.cross(&clock, thresholds.input(Edge::Rise), Edge::Rise, search_from, 1).context("measured clock edge missing")?;
+            let out_time = trace.cross(&out, thresholds.output(edge), edge, clock_time, 1).context("output never switches with early data")?;
+            let (slew, _) = thresholds.slew(trace, &out, edge, clock_time)?;
+            Ok((out_time - clock_time, slew))
+        })
+    }
+
+    /// One run at `offset`, halted once both criteria are decided, or to the end of the window.
+    pub fn run(&self, ctx: &Context, reference: &Reference, offset: f64, halting: bool) -> Result<Outcome2> {
+        let window = reference.window();
+        let timeline = self.timeline(offset, window);
+        let values = self.values(ctx.thresholds.vdd, &timeline)?;
+        let clock_from = timeline.clock_edges[1] - span(self.clock.target);
+        let judge = Judge {
+            clock: node(&self.constraint.related_pin),
+            data: node(&self.constraint.pin),
+            data_edge: self.data_edge(),
+            setup: self.arc.is_setup(),
+            clock_from,
+            watched: self.watched(),
+            vdd: ctx.thresholds.vdd,
+            clock_level: ctx.thresholds.input(Edge::Rise),
+            data_level: ctx.thresholds.input(self.data_edge()),
+            output_level: ctx.thresholds.output(if self.captured() { Edge::Rise } else { Edge::Fall }),
+            reference: reference.delay,
+            deadline: (1.0 + self.degrade_pct / 100.0) * reference.delay,
+            window,
+        };
+        let what = format!("{} {:?} run at one offset", self.arc.timing_type, self.arc.edge);
+        if halting {
+            let mut rule = CaptureRule { judge: judge.clone(), clock_time: None, last_outside: 0.0 };
+            ctx.simulate(&self.spec(), &values, &mut rule, &what, |trace| judge.outcome(trace))
+        } else {
+            ctx.simulate(&self.spec(), &values, &mut Full, &what, |trace| judge.outcome(trace))
+        }
+    }
+}
+
+const REFERENCE_DOUBLINGS: usize = 4;
+/// Early-reference delays at an offset and at half of it must agree within this share.
+pub const REFERENCE_AGREEMENT: f64 = 0.001;
+
+/// How a run's trace is judged.
+#[derive(Clone, Debug)]
+struct Judge {
+    clock: String,
+    data: String,
+    data_edge: Edge,
+    setup: bool,
+    clock_from: f64,
+    watched: Vec<(String, bool)>,
+    vdd: f64,
+    clock_level: f64,
+    data_level: f64,
+    output_level: f64,
+    reference: f64,
+    deadline: f64,
+    window: f64,
+}
+
+impl Judge {
+    fn output_edge(&self) -> Edge {
+        if self.watched[0].1 {
+            Edge::Rise
+        } else {
+            Edge::Fall
+        }
+    }
+
+    fn clock_time(&self, trace: &Trace) -> Option<f64> {
+        trace.cross(&self.clock, self.clock_level, Edge::Rise, self.clock_from, 1)
+    }
+
+    fn outcome(&self, trace: &Trace) -> Result<Outcome2> {
+        let clock_time = self.clock_time(trace).context("measured clock edge missing")?;
+        let end = trace.end();
+        let window_end = clock_time + self.window;
+        let data_time = trace.cross(&self.data, self.data_level, self.data_edge, 0.0, 1);
+        let offset = match data_time {
+            Some(t) if self.setup => clock_time - t,
+            Some(t) => t - clock_time,
+            None if !self.setup => f64::INFINITY,
+            None => bail!("data edge missing from a setup run"),
+        };
+
+        // degradation: the output's 50% crossing against the pushout deadline
+        let crossing = trace.cross(&self.watched[0].0, self.output_level, self.output_edge(), clock_time, 1).filter(|t| *t <= window_end);
+        let delay = crossing.map(|t| t - clock_time);
+        let degradation = matches!(delay, Some(d) if d <= self.deadline);
+        let pushout_pct = delay.map(|d| (d / self.reference - 1.0) * 100.0);
+
+        // pass-fail: every watched node in its band at the window end, or settled for one reference delay when halted
+        let at = end.min(window_end);
+        let mut margin = f64::INFINITY;
+        let mut last_outside: f64 = clock_time;
+        for (name, level) in &self.watched {
+            margin = margin.min(band_margin(trace.value_at(name, at)?, *level, self.vdd));
+            let series = trace.series(name)?;
+            for (i, t) in trace.time.iter().enumerate() {
+                if *t > at {
+                    break;
+                }
+                if *t >= clock_time && !band_holds(series[i], *level, self.vdd) {
+                    last_outside = last_outside.max(*t);
+                }
+            }
+        }
+        let pass_fail = margin >= 0.0 && (end >= window_end || at - last_outside >= self.reference);
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, delay, pushout_pct, band_margin: margin, end })
+    }
+}
+
+/// Halts a constraint run once both criteria can no longer change.
+struct CaptureRule {
+    judge: Judge,
+    clock_time: Option<f64>,
+    last_outside: f64,
+}
+
+impl Rule for CaptureRule {
+    fn decided(&mut self, trace: &Trace) -> bool {
+        let Some(&now) = trace.time.last() else { return false };
+        if self.clock_time.is_none() {
+            self.clock_time = self.judge.clock_time(trace);
+            self.last_outside = now;
+        }
+        let Some(clock_time) = self.clock_time else { return false };
+        let j = &self.judge;
+        let mut inside = true;
+        for (name, level) in &j.watched {
+            match trace.series(name).ok().and_then(|s| s.last().copied()) {
+                Some(v) if band_holds(v, *level, j.vdd) => {}
+                _ => inside = false,
+            }
+        }
+        if !inside {
+            self.last_outside = now;
+        }
+        let pass_fail_decided = inside && now - self.last_outside >= j.reference;
+        let degradation_decided = now > clock_time + j.deadline || trace.cross(&j.watched[0].0, j.output_level, j.output_edge(), clock_time, 1).is_some();
+        pass_fail_decided && degradation_decided
+    }
+
+    fn text(&self) -> String {
+        format!(
+            "halt when {} and storage nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided",
+            self.judge.watched[0].0, self.judge.reference, self.judge.deadline
+        )
+    }
+}
+
+/// One constraint point, both criteria, with the replays of both ends.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ConstraintResult {
+    pub pass_fail: f64,
+    pub degradation: f64,
+    /// the larger of the two, which the Liberty carries
+    pub liberty: f64,
+    pub runs: usize,
+    pub reference: Reference,
+    pub replays: Vec<Replay>,
+}
+
+/// A replay of one end of a converged bracket, run to the end of the window.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Replay {
+    pub criterion: String,
+    pub end: String,
+    pub requested: f64,
+    pub outcome: Outcome2,
+    pub agrees: bool,
+}
+
+impl Replay {
+    pub fn describe(&self) -> String {
+        let margin = if self.criterion == "pass-fail" {
+            format!("band margin {:+.4} V", self.outcome.band_margin)
+        } else {
+            match self.outcome.pushout_pct {
+                Some(p) => format!("pushout {p:.3}%"),
+                None => "no output crossing".into(),
+            }
+        };
+        format!("{} {} end at {:.2} ps: {} ({})", self.criterion, self.end, self.outcome.offset * 1e12, if self.agrees { "agrees" } else { "disagrees" }, margin)
+    }
+}
+
+/// Search, then replay both ends of each criterion's bracket without halting.
+pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, estimate: Option<f64>, limits: &Limits) -> Result<ConstraintResult> {
+    let reference = plan.reference(ctx)?;
+    let mut run = |offset: f64| plan.run(ctx, &reference, offset, true).map(|o| o.verdict);
+    let found: Found = search::search(&mut run, search::start_bracket(estimate), limits)?;
+    let mut replays = Vec::new();
+    for (criterion, boundary) in [("pass-fail", found.pass_fail), ("degradation", found.degradation)] {
+        let Boundary { pass, fail, .. } = boundary;
+        for (end, offset, expect) in [("passing", pass, true), ("failing", fail, false)] {
+            let outcome = plan.run(ctx, &reference, offset, false)?;
+            let verdict = if criterion == "pass-fail" { outcome.verdict.pass_fail } else { outcome.verdict.degradation };
+            replays.push(Replay { criterion: criterion.into(), end: end.into(), requested: offset, outcome, agrees: verdict == expect });
+        }
+    }
+    if let Some(bad) = replays.iter().find(|r| !r.agrees) {
+        let all: Vec<String> = replays.iter().map(|r| r.describe()).collect();
+        bail!("replay miss: {}; all replays: {}", bad.describe(), all.join("; "));
+    }
+    let measured = |criterion: &str| replays.iter().find(|r| r.criterion == criterion && r.end == "passing").map(|r| r.outcome.offset).unwrap();
+    let pass_fail = measured("pass-fail");
+    let degradation = measured("degradation");
+    if !pass_fail.is_finite() || !degradation.is_finite() {
+        bail!("{} {}: the passing data edge lies outside the window", plan.cell.name, plan.arc.timing_type);
+    }
+    Ok(ConstraintResult { pass_fail, degradation, liberty: larger(pass_fail, degradation), runs: found.runs + replays.len(), reference, replays })
+}
+
+/// The more pessimistic of the two criteria.
+pub fn larger(pass_fail: f64, degradation: f64) -> f64 {
+    pass_fail.max(degradation)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn larger_criterion_in_both_orders() {
+        assert_eq!(larger(31.4e-12, 36.0e-12), 36.0e-12);
+        assert_eq!(larger(36.0e-12, 31.4e-12), 36.0e-12);
+        assert_eq!(larger(-12.0e-12, -15.0e-12), -12.0e-12);
+    }
+
+    #[test]
+    fn window_is_three_delays_and_two_slews() {
+        assert!((window(300e-12, 50e-12) - 1000e-12).abs() < 1e-18);
+        // the slow corner's long clock-to-output widens it
+        assert!(window(2.05e-9, 0.2e-9) > 6.5e-9);
+    }
+
+    #[test]
+    fn band_edges() {
+        let vdd = 1.8;
+        assert!(band_holds(1.621, true, vdd));
+        assert!(!band_holds(1.619, true, vdd));
+        assert!(band_holds(0.179, false, vdd));
+        assert!(!band_holds(0.181, false, vdd));
+        assert!(band_margin(1.7, true, vdd) > 0.0 && band_margin(0.3, false, vdd) < 0.0);
+    }
+}

@@ -6,6 +6,9 @@ use serde::{Deserialize, Serialize};
 
 use crate::liberty::Table;
 
+/// Gives, per point (x, y), one value per table.
+pub type MeasureBatch<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<Vec<f64>>> + 'a;
+
 #[derive(Clone, Copy, Debug)]
 pub struct RefineLimits {
     /// part of the accuracy bound that interpolation may use; the rest is left for measurement error
@@ -67,7 +70,7 @@ struct Request {
 /// Measured values by point, so no point is asked for twice.
 struct Measured<'a> {
     tables: usize,
-    measure: &'a mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<Vec<f64>>>,
+    measure: &'a mut MeasureBatch<'a>,
     values: HashMap<(u64, u64), Vec<f64>>,
 }
 
@@ -87,15 +90,11 @@ impl Measured<'_> {
             return Ok(());
         }
 
-        let rows = (self.measure)(&missing).with_context(|| format!("measuring a batch of {} points", missing.len()))?;
+        let rows =
+            (self.measure)(&missing).with_context(|| format!("measuring a batch of {} points", missing.len()))?;
         ensure!(rows.len() == missing.len(), "a batch of {} points gave {} results", missing.len(), rows.len());
         for (&(x, y), row) in missing.iter().zip(rows) {
-            ensure!(
-                row.len() == self.tables,
-                "point ({x}, {y}) gave {} values for {} tables",
-                row.len(),
-                self.tables
-            );
+            ensure!(row.len() == self.tables, "point ({x}, {y}) gave {} values for {} tables", row.len(), self.tables);
             if let Some(bad) = row.iter().find(|value| !value.is_finite()) {
                 bail!("point ({x}, {y}) gave the value {bad}");
             }
@@ -205,7 +204,7 @@ pub fn refine(
     index_2: &[f64],
     tables: usize,
     bound: &dyn Fn(usize, f64) -> f64,
-    measure: &mut dyn FnMut(&[(f64, f64)]) -> Result<Vec<Vec<f64>>>,
+    measure: &mut MeasureBatch<'_>,
     limits: &RefineLimits,
 ) -> Result<Refined> {
     ensure!(!index_1.is_empty(), "index_1 is empty");
@@ -273,7 +272,7 @@ pub fn refine(
                 };
                 for (interval, requests) in [(check.interval_1, &mut requests_1), (check.interval_2, &mut requests_2)] {
                     let Some(interval) = interval else { continue };
-                    let worse = requests.get(&interval).map_or(true, |held| ratio > held.ratio);
+                    let worse = requests.get(&interval).is_none_or(|held| ratio > held.ratio);
                     if worse {
                         requests.insert(interval, Request { ratio, reason: reason() });
                     }
@@ -387,7 +386,11 @@ mod tests {
         assert_eq!(refined.index_1, [0.2, 0.7, 1.2]);
         assert_eq!(refined.index_2, [0.5, 1.5, 2.5]);
         assert_eq!(refined.splits.len(), 2);
-        assert!(refined.splits.iter().all(|line| line.contains("pass 1") && line.contains("centre")), "{:?}", refined.splits);
+        assert!(
+            refined.splits.iter().all(|line| line.contains("pass 1") && line.contains("centre")),
+            "{:?}",
+            refined.splits
+        );
         assert_eq!(refined.passes, 2);
         // halved intervals: centre misses 1.9 / 4 ps
         assert!((refined.worst_check[0] - 0.475 / BOUND).abs() < 1e-9);
@@ -502,10 +505,8 @@ mod tests {
     #[test]
     fn tables_share_splits() {
         // the plane rides along with the curved table
-        let mut probe = Probe::new(vec![
-            Box::new(|x, y| 1.0 + 2.0 * x + 3.0 * y),
-            Box::new(|x, y| 4.0 + 8.0 * x * x + 0.1 * y),
-        ]);
+        let mut probe =
+            Probe::new(vec![Box::new(|x, y| 1.0 + 2.0 * x + 3.0 * y), Box::new(|x, y| 4.0 + 8.0 * x * x + 0.1 * y)]);
         let refined = probe.refine(&[0.0, 1.0, 2.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, [0.0, 0.5, 1.0, 1.5, 2.0]);
         assert_eq!(refined.index_2, [0.0, 0.5, 1.0]);
@@ -533,8 +534,10 @@ mod tests {
         // too few results, and a NaN
         let mut short = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(vec![vec![1.0]; points.len() - 1]) };
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut short, &RefineLimits::STANDARD).is_err());
-        let mut not_a_number = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(vec![vec![f64::NAN]; points.len()]) };
-        let error = refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut not_a_number, &RefineLimits::STANDARD).unwrap_err();
+        let mut not_a_number =
+            |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(vec![vec![f64::NAN]; points.len()]) };
+        let error =
+            refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut not_a_number, &RefineLimits::STANDARD).unwrap_err();
         assert!(format!("{error:#}").contains("NaN"));
         let mut one_value = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(vec![vec![1.0]; points.len()]) };
         let error = refine(&INDEX_1, &INDEX_2, 2, &|_, _| BOUND, &mut one_value, &RefineLimits::STANDARD).unwrap_err();

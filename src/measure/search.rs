@@ -224,8 +224,10 @@ mod tests {
 
     #[test]
     fn criteria_share_runs() {
-        let shared = search(&mut step(PASS_FAIL_EDGE, DEGRADATION_EDGE), start_bracket(None), &Limits::STANDARD).unwrap();
-        let pass_fail_alone = search(&mut step(PASS_FAIL_EDGE, PASS_FAIL_EDGE), start_bracket(None), &Limits::STANDARD).unwrap();
+        let shared =
+            search(&mut step(PASS_FAIL_EDGE, DEGRADATION_EDGE), start_bracket(None), &Limits::STANDARD).unwrap();
+        let pass_fail_alone =
+            search(&mut step(PASS_FAIL_EDGE, PASS_FAIL_EDGE), start_bracket(None), &Limits::STANDARD).unwrap();
         let degradation_alone =
             search(&mut step(DEGRADATION_EDGE, DEGRADATION_EDGE), start_bracket(None), &Limits::STANDARD).unwrap();
         assert!(

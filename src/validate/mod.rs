@@ -1,1 +1,2 @@
-// Stub: the unseen-point gate.
+// Accuracy gate over unseen points.
+pub mod points;

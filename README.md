@@ -2,7 +2,7 @@
 
 anvil-window re-measures the sequential timing of SkyWater's sky130_fd_sc_hd standard cells at transistor level and writes it as Liberty. It is meant for library and timing engineers who need to know where the kit's shipped tables can be trusted. The tool drives ngspice in-process through libngspice's shared API, with real kit buffers on every pin, and searches setup and hold by moving data against the clock until capture fails. The Liberty it writes is read by OpenSTA and Yosys, and every table in it is checked by `validate` against our own direct simulations at points that the characterisation never visited.
 
-The method is described in `doc/method.md`, and the findings of the design review with the test that covers each are in `doc/design_review.rst`.
+The method is set out in *anvil-window method*, and the findings of the design review, each with the test or run that covers it, in *Design review findings*. Both are in the doc folder.
 
 ## What the machine needs
 

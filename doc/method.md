@@ -1,0 +1,110 @@
+# anvil-window method
+
+We characterise each cell the way the lab "Latch-Property Extraction and Design for 0.18 μm Devices" (Part 1) does by hand. The cell sits in a bench with real kit drivers and loads, data is moved against the clock in fine steps until capture fails, and every figure is timed at the DUT's own pins. All simulation runs in-process on private copies of libngspice, one per worker, and every result is cached under the text of the deck that produced it. The method is being built on sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80 first. The other cells, the energy figures and the slow and fast corners follow the same method and stand in `signoff/pending` until they are built.
+
+## Kit inputs
+
+The shipped Liberty of the corner gives us the supply, temperature, delay and slew thresholds, the slew derate, the units and `switching_power_split_model`, all from the library header. The index grids of every table we replace, and `violation_delay_degrade_pct` (p), come from the shipped timing group of that arc, because the header only declares p with `define`. The cell's `.subckt` is taken as text from the kit's SPICE netlist, and the device models from `libs.tech/combined/sky130.lib.spice`, section `tt`. A missing attribute, group or file stops the run with the file and line. No shipped value ever enters a measurement.
+
+## Drive and load
+
+Every DUT input is driven by a kit buffer made of two kit inverters. An ideal 5 ps PWL ramp feeds the first inverter, the second drives the DUT pin, and a shaping capacitor on the pin sets the edge. The buffer is the weakest rung of a fixed ladder that reaches the target slew:
+
+| Rung | First inverter | Second inverter |
+|---|---|---|
+| 1 | inv_16 | inv_16 |
+| 2 | inv_4 | inv_4 |
+| 3 | inv_1 | inv_1 |
+
+The shaping capacitor is found by bisection until the slew measured at the DUT pin is within 0.5% of the target, with the DUT attached in its arc's side state. Slew here is the 20–80% time divided by the library's slew derate. Before any measurement, a pre-check calibrates the smallest index slew (10 ps) on every pin. A target that no rung reaches is an error naming pin, edge and slew. Calibrations are cached like any other point.
+
+Static side inputs (SCE, RESET_B, DE) are driven from a DC level through the same kind of driver. The DUT has its own supply source, so its energy will exclude the drivers and loads.
+
+Every output drives the A input of a kit buf_1 plus a capacitor that makes up the rest of the index load. We measure buf_1's input capacitance ourselves (charge over swing). An index load smaller than that capacitance is carried by a plain capacitor, and such points are listed in the report. Constraint benches load the output with one buf_1 input and no extra capacitor.
+
+The calibrated pin edges are recorded at every index slew, normalised, and written as a `normalized_driver_waveform` that each cell names in `driver_waveform_rise` and `driver_waveform_fall`. OpenSTA and signoff then drive their own runs with the edge we used. To check that the waveform stands in for the buffer, one point per arc class is run again with a PWL copy of the recorded waveform, and the two runs must agree within 1%.
+
+## Timeline
+
+A bench clocks once to set the state and then makes the measured edge. The preamble leaves the output at the opposite of the value under test wherever the cell's function allows, so that a passing run has an output edge to time. Every time in the timeline is computed from the point's slews and offsets, because edges scale with slew (a 1.5 ns slew between 20% and 80% takes 2.5 ns from rail to rail).
+
+Offsets are measured at the DUT pins, from the clock pin's 50% crossing to the constrained pin's 50% crossing, as the probe sees them. The source timing is only the search variable, so driver delay never enters a constraint.
+
+## Simulation runs
+
+Each worker opens its own copy of libngspice, loads the models and exactly one bench, and takes all its work on that cell before it moves on. A further circuit loaded into the same copy loads more slowly each time, so to change cells the worker closes the copy and opens a fresh one. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`.
+
+The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, exactly as `meas` does. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and a test runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points, and a run past that count is an error.
+
+## Delay and slew
+
+Delay runs from the input's 50% crossing to the output's 50% crossing. Slew is the 20–80% time divided by the derate, with the thresholds taken from the header. For a clock arc, `cell_rise` and `cell_fall` come from capturing 1 and 0. Where a side pin can take several values that the arc's `when` allows, each is run and the slowest is written.
+
+The tables keep every index value of the kit's table exactly as written there, and the slew axes gain 0.025 ns. Refinement (below) then adds points where interpolation is not good enough.
+
+## Setup and hold
+
+For each constrained pin, data edge, constraint type and pair of slews (related pin, constrained pin), two criteria are searched.
+
+| Criterion | Outcome with an output edge | Outcome with no output edge |
+|---|---|---|
+| Pass-fail | The output settles within 10% of the right rail before the window ends and stays there. A runt that turns back fails. | The output never leaves the 10% band around its rail. |
+| Degradation | Pushout: the output crosses 50% no later than (1 + p/100) times its delay with data early. | Glitch: the output's excursion toward the wrong rail stays within 10% of VDD. |
+
+The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). A test checks that every constraint has both before any search starts.
+
+The early reference puts the data edge where the timed delay no longer moves. A second run at half that offset must agree within 0.1%.
+
+The search is a bisection on the data offset. One run gives both criteria's verdicts, so the two bisections share runs while their brackets overlap. A search starts only from a bracket whose ends have both been simulated, one passing and one failing. The first points of a table start from ±1 ns around the clock. Later points start from the value interpolated from points already measured, ±4 ps, and the bracket is doubled until its ends straddle the boundary. The search stops when the bracket is 0.1 ps wide or after 24 halvings, and the passing end is the result.
+
+Each result is replayed without halting. The passing end must pass and the failing end must fail, and the criterion's margin (pushout in percent, band or glitch in volts) is written beside each. A replay that disagrees leaves the arc out of the Liberty, and the arc is written to the misses list with both ends and their margins. `characterise` exits non-zero unless every miss stands in `signoff/pending` by name.
+
+Both criteria go to the report with the gap between them. The Liberty carries the larger, more pessimistic of the two at each point.
+
+## Refinement
+
+Bilinear interpolation can miss a cell's centre by the sum of the two axes' misses, so checking edge midpoints alone is not enough. In every cell of a table we therefore simulate the centre and the midpoints of its four edges and compare each with the interpolated value.
+
+| Figure | Bound | Split when a miss exceeds |
+|---|---|---|
+| Delay, slew | 5% or 2 ps, whichever is larger | 60% of the bound (3% or 1.2 ps) |
+| Setup, hold | 2 ps | 1.2 ps |
+
+An edge midpoint splits its own interval, and a centre splits both. The rest of the bound is left for measurement error. The pass repeats at most four times, with at most 15 points on an axis.
+
+## Validation
+
+`anvil-window validate` is our own accuracy gate. For each written arc, a fixed list of points is drawn with a fixed seed in the interiors of intervals, away from every grid point and refinement midpoint, and including the last interval on each axis. Each point is simulated directly and compared with the Liberty's value, interpolated as OpenSTA does.
+
+| Figure | Bound at the worst point |
+|---|---|
+| Delay, slew | 5% or 2 ps, whichever is larger |
+| Setup, hold | 2 ps |
+| Energy | the class bound below, once measured |
+
+A cell or arc that misses is left out of the Liberty and stands in `signoff/pending` by name with its measured error. `validate` also fails when an arc of `cells.toml` is neither written nor listed there. CI runs `validate` with fresh simulations on every cell that the merged library holds.
+
+## Energy
+
+Energy is not built yet. Energy per clock will be the integral of the DUT supply current times VDD over one period of the bench clock around the measured edge. The `internal_power` tables follow the header's `switching_power_split_model`. Each output-edge energy is the supply energy less half of C·VDD², less leakage over the window, and less the held-output energy of the input edges inside its window. Without that last term a power tool would count the clock and data edges twice, once in the pin tables and once in the output table. A test is planned that the summed tables for a full toggling cycle match the directly integrated supply energy. Input pins get `internal_power` by slew with the output held, leakage is a DC operating point per state, and pin capacitance is charge over swing.
+
+Each energy arc class (clock pin, data pin, output) will have one absolute bound, measured from the spread of repeated runs under changed step settings and entered under Measured figures.
+
+## Cache and method hash
+
+Each point is written out as the deck text it stands for. That text holds the bench with the point's source values, the DUT's `.subckt` text, the model file's path and SHA-256, the ngspice version string, the analysis line and the probe's rule. The cache key is the SHA-256 of that text together with a hash of the measurement sources, which `build.rs` takes over `src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/` and `src/bench/`, and of the session settings sent as commands. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, written to a temporary file and renamed. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the deck behind an entry, which runs as it is with `ngspice -b`.
+
+The method hash covers everything that can change a number:
+
+| Input | Hashed as |
+|---|---|
+| `benches/`, `cells.toml`, `src/`, `Cargo.lock` | file contents |
+| each cell's kit netlist | its `.subckt` text |
+| the model library | its files |
+| ngspice | its version string |
+
+Each Liberty fragment names the command that generated it and the method hash in its first comment. The fragments are committed in `liberty/tt_025C_1v80/`, and `anvil-window hash --check` fails when a committed fragment's hash differs from the tree's. After a change that leaves the decks and the measurement sources alone (the Liberty writer, for example), a warm cache rewrites every fragment without new simulation.
+
+## Measured figures
+
+No figure is entered yet. Each figure goes here with the command and run that made it once `anvil-window benchmark` has run on this machine: seconds per transient by slew, runs per constraint point (first and refined), model load time per fresh copy, overhead outside ngspice's own analysis, the wall time of dfxtp_2 on 1 and 2 workers, and the energy class bounds.

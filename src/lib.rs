@@ -3,5 +3,8 @@ pub mod cells;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
+pub mod method;
+pub mod pending;
+pub mod report;
 pub mod spice;
 pub mod validate;

@@ -1,1 +1,284 @@
-fn main() {}
+use anvil_window::bench::run::Thresholds;
+use anvil_window::bench::Context;
+use anvil_window::cells::Catalogue;
+use anvil_window::kit::{Corner, Kit};
+use anvil_window::liberty::{self, parse::Group, view, Library};
+use anvil_window::measure::characterise::{self, Grid, Grids};
+use anvil_window::spice::{session::Session, Cache};
+use anvil_window::{method, pending, report, validate};
+use anyhow::{bail, Context as _, Result};
+use clap::{Parser, Subcommand};
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+#[derive(Parser)]
+#[command(name = "anvil-window", about = "Transistor-level timing of sky130_fd_sc_hd sequential cells, written as Liberty")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Measure cells at a corner and write one Liberty fragment per cell
+    Characterise {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// cells by full or short name, comma separated (every cell of cells.toml when absent)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// worker threads, one ngspice run each (the available cores when absent)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Join the fragments into the library users read
+    Merge {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+    },
+    /// Compare every written table with direct runs at unseen points
+    Validate {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// another seed gives a score, not the gate
+        #[arg(long)]
+        seed: Option<u64>,
+    },
+    /// Print the deck of a cached point
+    Deck { key: String },
+    /// Print the method hash of each cell, or check the committed fragments against the tree
+    Hash {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        check: bool,
+    },
+    /// Check the pending list: no row may name an accuracy gate
+    Pending {
+        #[arg(long)]
+        check: PathBuf,
+    },
+}
+
+struct KitGrids {
+    lib: Group,
+    file: String,
+}
+
+impl Grids for KitGrids {
+    fn grid(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Result<Grid> {
+        let t = view::shipped_table(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind)?;
+        Ok(Grid { index_1: t.index_1, index_2: t.index_2, variables: t.variables, degrade_pct: t.degrade_pct.unwrap_or(f64::NAN) })
+    }
+}
+
+struct Setup {
+    root: PathBuf,
+    kit: Kit,
+    corner: Corner,
+    catalogue: Catalogue,
+    header: view::Header,
+    grids: KitGrids,
+    ngspice: String,
+}
+
+fn setup(corner: &str) -> Result<Setup> {
+    let root = std::env::current_dir()?;
+    if !root.join("cells.toml").is_file() {
+        bail!("run from the project's root: {} has no cells.toml", root.display());
+    }
+    let corner = Corner::parse(corner)?;
+    let kit = Kit::from_env()?;
+    let catalogue = Catalogue::read(&root.join("cells.toml"))?;
+    let file = kit.liberty(&corner);
+    let text = std::fs::read_to_string(&file).with_context(|| format!("reading the kit's Liberty {}", file.display()))?;
+    let file = file.display().to_string();
+    let lib = liberty::parse::parse(&text, &file)?;
+    let header = view::header(&lib, &file)?;
+    if (header.seconds_per_time_unit - 1e-9).abs() > 1e-15 || (header.farads_per_capacitance_unit - 1e-12).abs() > 1e-18 {
+        bail!("{file}: only ns and pF libraries are read");
+    }
+    let run_root = root.join("build").join("run");
+    let ngspice = Session::open(0, &run_root.join("version"))?.version().to_string();
+    Ok(Setup { root, kit, corner, catalogue, header, grids: KitGrids { lib, file }, ngspice })
+}
+
+fn thresholds(header: &view::Header) -> Thresholds {
+    Thresholds {
+        vdd: header.operating_conditions.voltage,
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        derate: header.slew_derate_from_library,
+    }
+}
+
+fn context(s: &Setup) -> Result<Context> {
+    let cache = Cache::open(&s.root.join("build").join("cache"))?;
+    Context::new(s.root.clone(), s.kit.clone(), s.corner.clone(), thresholds(&s.header), cache, s.root.join("build").join("run"), s.catalogue.clone(), s.ngspice.clone())
+}
+
+fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    Ok(rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?)
+}
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<()> {
+    let s = setup(corner)?;
+    let ctx = context(&s)?;
+    let rows = pending::read(&s.root.join("signoff").join("pending"))?;
+    let lef = std::fs::read_to_string(s.kit.lef())?;
+    let chosen: Vec<_> = if cells.is_empty() { s.catalogue.cell.iter().collect() } else { cells.iter().map(|c| s.catalogue.get(c)).collect::<Result<_>>()? };
+    let pool = pool(jobs)?;
+    let mut unlisted = Vec::new();
+    for cell in chosen {
+        let started = Instant::now();
+        let area = view::lef_area(&lef, &cell.name)?;
+        let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area))?;
+        let hash = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?;
+        let library = Library {
+            name: format!("anvil_{}", s.corner.name),
+            comment: vec![
+                format!("generated by: anvil-window characterise --corner {} --cells {}", s.corner.name, cell.name),
+                format!("method hash {hash}"),
+            ],
+            waveforms: characterise::waveforms(cell, &result.record.calibrations),
+            cells: vec![result.cell],
+        };
+        let text = liberty::write::write_library(&s.header, &library);
+        let folder = s.root.join("build").join("liberty").join(&s.corner.name);
+        write(&folder.join(format!("{}.lib", cell.name)), &text)?;
+        let results = s.root.join("build").join("results").join(&s.corner.name);
+        write(&results.join(format!("{}.json", cell.name)), &serde_json::to_string_pretty(&result.record)?)?;
+        write(&s.root.join("build").join("reports").join(format!("criteria_{}_{}.md", cell.short(), s.corner.name)), &report::criteria(&result.record, &s.corner.name))?;
+        for miss in &result.record.misses {
+            println!("miss {}: {}", miss.key, miss.error);
+            if !pending::lists(&rows, &miss.key) {
+                unlisted.push(miss.key.clone());
+            }
+        }
+        println!(
+            "{}: {} runs, {} from the cache, {:.1} s",
+            cell.name,
+            ctx.runs.load(std::sync::atomic::Ordering::Relaxed),
+            ctx.hits.load(std::sync::atomic::Ordering::Relaxed),
+            started.elapsed().as_secs_f64()
+        );
+    }
+    if !unlisted.is_empty() {
+        bail!("{} arcs missed and are not in signoff/pending: {}", unlisted.len(), unlisted.join(", "));
+    }
+    Ok(())
+}
+
+fn merge(corner: &str) -> Result<()> {
+    let root = std::env::current_dir()?;
+    let corner = Corner::parse(corner)?;
+    let catalogue = Catalogue::read(&root.join("cells.toml"))?;
+    let rows = pending::read(&root.join("signoff").join("pending"))?;
+    let mut fragments = Vec::new();
+    for cell in &catalogue.cell {
+        let fresh = root.join("build").join("liberty").join(&corner.name).join(format!("{}.lib", cell.name));
+        let committed = root.join("liberty").join(&corner.name).join(format!("{}.lib", cell.name));
+        let path = if fresh.is_file() { fresh } else { committed };
+        if !path.is_file() {
+            if pending::lists(&rows, &cell.name) {
+                println!("{}: no fragment; listed in signoff/pending", cell.name);
+                continue;
+            }
+            bail!("{}: no fragment in build/liberty or liberty, and not listed in signoff/pending", cell.name);
+        }
+        println!("{}: {}", cell.name, path.strip_prefix(&root).unwrap_or(&path).display());
+        fragments.push((path.display().to_string(), std::fs::read_to_string(&path)?));
+    }
+    let name = format!("anvil_{}", corner.name);
+    let text = liberty::write::merge(&fragments, &name, &[format!("generated by: anvil-window merge --corner {}", corner.name)])?;
+    write(&root.join("build").join("liberty").join(format!("{name}.lib")), &text)
+}
+
+fn run_validate(corner: &str, jobs: Option<usize>, seed: Option<u64>) -> Result<()> {
+    let s = setup(corner)?;
+    let ctx = context(&s)?;
+    let rows = pending::read(&s.root.join("signoff").join("pending"))?;
+    let path = s.root.join("build").join("liberty").join(format!("anvil_{}.lib", s.corner.name));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}; run merge first", path.display()))?;
+    let library = liberty::write::read_library(&liberty::parse::parse(&text, &path.display().to_string())?, &path.display().to_string())?;
+    let seed = seed.unwrap_or(validate::SEED);
+    let outcome = pool(jobs)?.install(|| validate::validate(&ctx, &s.catalogue, &library, &s.grids, &rows, seed))?;
+    let text = validate::report(&outcome, &s.corner.name, seed);
+    write(&s.root.join("build").join("reports").join(format!("validate_{}.md", s.corner.name)), &text)?;
+    print!("{text}");
+    if !outcome.passes() {
+        bail!("the unseen-point gate is not met");
+    }
+    Ok(())
+}
+
+fn hash(corner: &str, check: bool) -> Result<()> {
+    let s = setup(corner)?;
+    let folder = s.root.join("liberty").join(&s.corner.name);
+    let mut bad = Vec::new();
+    for cell in &s.catalogue.cell {
+        let expected = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?;
+        if !check {
+            println!("{} {expected}", cell.name);
+            continue;
+        }
+        let path = folder.join(format!("{}.lib", cell.name));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{}: no committed fragment {}", cell.name, path.display()))?;
+        match method::written(&text) {
+            Some(h) if h == expected => println!("{}: method hash matches the tree", cell.name),
+            Some(h) => bad.push(format!("{}: committed {h}, tree {expected}", cell.name)),
+            None => bad.push(format!("{}: {} names no method hash", cell.name, path.display())),
+        }
+    }
+    if !bad.is_empty() {
+        bail!("committed fragments do not match the tree:\n{}", bad.join("\n"));
+    }
+    Ok(())
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let result = match cli.command {
+        Command::Characterise { corner, cells, jobs } => characterise(&corner, &cells, jobs),
+        Command::Merge { corner } => merge(&corner),
+        Command::Validate { corner, jobs, seed } => run_validate(&corner, jobs, seed),
+        Command::Deck { key } => std::env::current_dir()
+            .map_err(anyhow::Error::from)
+            .and_then(|root| Cache::open(&root.join("build").join("cache")))
+            .and_then(|cache| cache.deck(&key))
+            .map(|deck| print!("{deck}")),
+        Command::Hash { corner, check } => hash(&corner, check),
+        Command::Pending { check } => pending::read(&check).and_then(|rows| {
+            let gates = pending::gate_rows(&rows);
+            for row in &gates {
+                println!("{}:{}: {} names an accuracy gate, which never stands on the pending list", check.display(), row.line, row.key);
+            }
+            if gates.is_empty() {
+                println!("{}: {} rows, none names an accuracy gate", check.display(), rows.len());
+                Ok(())
+            } else {
+                bail!("{} rows name an accuracy gate", gates.len())
+            }
+        }),
+    };
+    if let Err(error) = result {
+        eprintln!("error: {error:#}");
+        std::process::exit(1);
+    }
+}

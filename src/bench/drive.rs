@@ -122,72 +122,81 @@ fn measure_edge(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Run
     })
 }
 
-/// The weakest rung that reaches the target, and the shaping capacitor that makes the
-/// slew at the pin the target within SLEW_TOLERANCE.
-pub fn calibrate(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, target: f64) -> Result<Calibration> {
-    let mut runs = 0;
-    let mut fastest = f64::INFINITY;
-    let mut chosen = None;
+/// The slew a rung gives with no shaping capacitor: one run per pin, edge and rung.
+pub fn bare(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Rung) -> Result<EdgeAtPin> {
+    measure_edge(ctx, cell, pin, edge, rung, 0.0, 10e-12)
+}
+
+/// The weakest rung whose bare slew reaches the target.
+pub fn choose_rung(cell: &str, pin: &str, edge: Edge, target: f64, bare: &[(Rung, f64)]) -> Result<Rung> {
     for rung in Rung::LADDER {
-        let bare = measure_edge(ctx, cell, pin, edge, rung, 0.0, target)?;
-        runs += 1;
-        fastest = fastest.min(bare.slew);
-        if bare.slew <= target * (1.0 + SLEW_TOLERANCE) {
-            chosen = Some((rung, bare));
-            break;
+        if let Some((_, slew)) = bare.iter().find(|(r, _)| *r == rung) {
+            if *slew <= target * (1.0 + SLEW_TOLERANCE) {
+                return Ok(rung);
+            }
         }
     }
-    let Some((rung, bare)) = chosen else {
-        bail!("{} pin {pin} {edge:?}: no rung of the driver ladder reaches a slew of {:.2} ps (the fastest gives {:.2} ps)", cell.name, target * 1e12, fastest * 1e12);
-    };
-    let close = |slew: f64| (slew - target).abs() <= SLEW_TOLERANCE * target;
-    if close(bare.slew) {
-        return Ok(Calibration { pin: pin.into(), edge, target, rung, shaping: 0.0, slew: bare.slew, delay: bare.delay, shape: bare.shape, runs });
-    }
+    let fastest = bare.iter().map(|(_, s)| *s).fold(f64::INFINITY, f64::min);
+    bail!("{cell} pin {pin} {edge:?}: no rung of the driver ladder reaches a slew of {:.2} ps (the fastest gives {:.2} ps)", target * 1e12, fastest * 1e12)
+}
 
-    // bracket the capacitor, then regula falsi (Illinois) inside the bracket
+pub fn within_tolerance(slew: f64, target: f64) -> bool {
+    (slew - target).abs() <= SLEW_TOLERANCE * target
+}
+
+/// The shaping capacitor on the chosen rung that makes the slew at the pin the target
+/// within SLEW_TOLERANCE: the capacitor is bracketed, then found by regula falsi (Illinois).
+pub fn calibrate(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, target: f64, rung: Rung, bare: &EdgeAtPin) -> Result<Calibration> {
+    let done = |shaping: f64, at: EdgeAtPin, runs: usize| Calibration { pin: pin.into(), edge, target, rung, shaping, slew: at.slew, delay: at.delay, shape: at.shape, runs };
+    if within_tolerance(bare.slew, target) {
+        return Ok(done(0.0, bare.clone(), 0));
+    }
+    if bare.slew > target {
+        bail!("{} pin {pin} {edge:?}: rung {rung:?} gives {:.2} ps with no capacitor, slower than {:.2} ps", cell.name, bare.slew * 1e12, target * 1e12);
+    }
+    let mut runs = 0;
     let (mut low_c, mut low_s) = (0.0, bare.slew);
-    let mut high: Option<(f64, f64, EdgeAtPin)> = None;
+    let (mut high_c, mut high_s);
     let mut trial = 5e-15;
-    while high.is_none() {
+    loop {
         let at = measure_edge(ctx, cell, pin, edge, rung, trial, target)?;
         runs += 1;
-        if close(at.slew) {
-            return Ok(Calibration { pin: pin.into(), edge, target, rung, shaping: trial, slew: at.slew, delay: at.delay, shape: at.shape, runs });
+        if within_tolerance(at.slew, target) {
+            return Ok(done(trial, at, runs));
         }
         if at.slew > target {
-            high = Some((trial, at.slew, at));
-        } else {
-            (low_c, low_s) = (trial, at.slew);
-            // slew grows about linearly with the capacitor
-            let slope = (at.slew - bare.slew) / trial;
-            trial = if slope > 0.0 { (trial + 1.3 * (target - at.slew) / slope).max(trial * 1.5) } else { trial * 4.0 };
+            (high_c, high_s) = (trial, at.slew);
+            break;
         }
-        if runs > MAX_STEPS {
+        (low_c, low_s) = (trial, at.slew);
+        // slew grows about linearly with the capacitor
+        let slope = (at.slew - bare.slew) / trial;
+        trial = if slope > 0.0 { (trial + 1.3 * (target - at.slew) / slope).max(trial * 1.5) } else { trial * 4.0 };
+        if runs >= MAX_STEPS {
             bail!("{} pin {pin} {edge:?}: no shaping capacitor up to {trial:e} F gives {:.2} ps", cell.name, target * 1e12);
         }
     }
-    let (mut high_c, mut high_s, _) = high.unwrap();
     let mut side = 0i8;
     loop {
         let c = high_c - (high_s - target) * (high_c - low_c) / (high_s - low_s);
         let c = if c <= low_c || c >= high_c { 0.5 * (low_c + high_c) } else { c };
         let at = measure_edge(ctx, cell, pin, edge, rung, c, target)?;
         runs += 1;
-        if close(at.slew) {
-            return Ok(Calibration { pin: pin.into(), edge, target, rung, shaping: c, slew: at.slew, delay: at.delay, shape: at.shape, runs });
+        let slew = at.slew;
+        if within_tolerance(slew, target) {
+            return Ok(done(c, at, runs));
         }
-        if runs > MAX_STEPS {
-            bail!("{} pin {pin} {edge:?}: shaping capacitor for {:.2} ps not found in {MAX_STEPS} runs (last {:.3} ps at {c:e} F)", cell.name, target * 1e12, at.slew * 1e12);
+        if runs >= MAX_STEPS {
+            bail!("{} pin {pin} {edge:?}: shaping capacitor for {:.2} ps not found in {MAX_STEPS} runs (last {:.3} ps at {c:e} F)", cell.name, target * 1e12, slew * 1e12);
         }
-        if at.slew > target {
-            (high_c, high_s) = (c, at.slew);
+        if slew > target {
+            (high_c, high_s) = (c, slew);
             if side == 1 {
                 low_s = target + (low_s - target) / 2.0;
             }
             side = 1;
         } else {
-            (low_c, low_s) = (c, at.slew);
+            (low_c, low_s) = (c, slew);
             if side == -1 {
                 high_s = target + (high_s - target) / 2.0;
             }
@@ -201,12 +210,24 @@ mod tests {
     use super::*;
 
     #[test]
-    fn tolerance_edges() {
+    fn tolerance_just_inside_and_just_past() {
         let target = 100e-12;
-        let close = |slew: f64| (slew - target).abs() <= SLEW_TOLERANCE * target;
-        assert!(close(100.49e-12));
-        assert!(!close(100.51e-12));
-        assert!(close(99.51e-12));
-        assert!(!close(99.49e-12));
+        assert!(within_tolerance(100.49e-12, target));
+        assert!(!within_tolerance(100.51e-12, target));
+        assert!(within_tolerance(99.51e-12, target));
+        assert!(!within_tolerance(99.49e-12, target));
+    }
+
+    #[test]
+    fn weakest_rung_that_reaches() {
+        let bare = [(Rung::Inv1, 40e-12), (Rung::Inv4, 14e-12), (Rung::Inv16, 8.7e-12)];
+        assert_eq!(choose_rung("c", "CLK", Edge::Rise, 1.5e-9, &bare).unwrap(), Rung::Inv1);
+        assert_eq!(choose_rung("c", "CLK", Edge::Rise, 25e-12, &bare).unwrap(), Rung::Inv4);
+        assert_eq!(choose_rung("c", "CLK", Edge::Rise, 10e-12, &bare).unwrap(), Rung::Inv16);
+        // the order the bare slews come in does not matter
+        let reversed = [(Rung::Inv16, 8.7e-12), (Rung::Inv4, 14e-12), (Rung::Inv1, 40e-12)];
+        assert_eq!(choose_rung("c", "CLK", Edge::Rise, 25e-12, &reversed).unwrap(), Rung::Inv4);
+        let error = choose_rung("c", "CLK", Edge::Rise, 8e-12, &bare).unwrap_err().to_string();
+        assert!(error.contains("CLK") && error.contains("8.00 ps") && error.contains("8.70 ps"), "{error}");
     }
 }

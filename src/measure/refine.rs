@@ -126,6 +126,9 @@ fn grid_points(xs: &[f64], ys: &[f64]) -> Vec<(f64, f64)> {
     xs.iter().flat_map(|&x| ys.iter().map(move |&y| (x, y))).collect()
 }
 
+/// A centre miss splits an axis whose edge midpoints in that cell miss by at least this share of it.
+pub const CENTRE_SHARE: f64 = 0.25;
+
 /// Every interval midpoint along each grid line, and the centre of every cell.
 fn checks(xs: &[f64], ys: &[f64]) -> Vec<Check> {
     let mut list = Vec::new();
@@ -247,9 +250,9 @@ pub fn refine(
 
         // compare
         worst_check = vec![0.0; tables];
-        let mut requests_1: BTreeMap<usize, Request> = BTreeMap::new();
-        let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
+        let mut ratios: HashMap<(u64, u64), Vec<f64>> = HashMap::new();
         for check in &list {
+            let mut row = Vec::with_capacity(tables);
             for (table, grid) in interpolated.iter().enumerate() {
                 let value = measured.at(check.x, check.y)[table];
                 let allowed = bound(table, value);
@@ -257,21 +260,48 @@ pub fn refine(
                     allowed.is_finite() && allowed > 0.0,
                     "accuracy bound {allowed} for table {table} at value {value} is not above zero"
                 );
-                let miss = (value - grid.at(check.x, check.y)).abs();
-                let ratio = miss / allowed;
+                let ratio = (value - grid.at(check.x, check.y)).abs() / allowed;
                 worst_check[table] = f64::max(worst_check[table], ratio);
+                row.push(ratio);
+            }
+            ratios.insert(key(check.x, check.y), row);
+        }
+        let ratio_at = |x: f64, y: f64, table: usize| ratios[&key(x, y)][table];
+
+        let mut requests_1: BTreeMap<usize, Request> = BTreeMap::new();
+        let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
+        for check in &list {
+            for table in 0..tables {
+                let ratio = ratio_at(check.x, check.y, table);
                 if ratio <= limits.share {
                     continue;
                 }
-
                 let reason = || {
                     format!(
-                        "table {table} {} at ({}, {}) misses by {miss:.4e} against a bound of {allowed:.4e}",
-                        check.kind, check.x, check.y
+                        "table {table} {} at ({}, {}) misses by {:.3} of its bound",
+                        check.kind, check.x, check.y, ratio
                     )
                 };
-                for (interval, requests) in [(check.interval_1, &mut requests_1), (check.interval_2, &mut requests_2)] {
+
+                // A centre splits the axes along which its cell's edge midpoints also miss, and
+                // both when neither does, so a flat axis is not split for its neighbour's curvature.
+                let (mut split_1, mut split_2) = (check.interval_1.is_some(), check.interval_2.is_some());
+                if let (Some(i), Some(j)) = (check.interval_1, check.interval_2) {
+                    let along_1 = ratio_at(midpoint(&xs, i), ys[j], table).max(ratio_at(midpoint(&xs, i), ys[j + 1], table));
+                    let along_2 = ratio_at(xs[i], midpoint(&ys, j), table).max(ratio_at(xs[i + 1], midpoint(&ys, j), table));
+                    let share = CENTRE_SHARE * ratio;
+                    (split_1, split_2) = match (along_1 >= share, along_2 >= share) {
+                        (false, false) => (true, true),
+                        pair => pair,
+                    };
+                }
+                for (interval, wanted, requests) in
+                    [(check.interval_1, split_1, &mut requests_1), (check.interval_2, split_2, &mut requests_2)]
+                {
                     let Some(interval) = interval else { continue };
+                    if !wanted {
+                        continue;
+                    }
                     let worse = requests.get(&interval).is_none_or(|held| ratio > held.ratio);
                     if worse {
                         requests.insert(interval, Request { ratio, reason: reason() });
@@ -405,8 +435,8 @@ mod tests {
             let mut probe = Probe::new(vec![Box::new(move |x, y| a * x * x + y + 0.3)]);
             let refined = probe.refine(&[0.0, 1.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
             assert_eq!(refined.index_1.len() == 3, splits, "miss {quarter}");
-            // the centre misses as much as the x edges, and a centre splits both axes
-            assert_eq!(refined.index_2.len() == 3, splits, "miss {quarter}");
+            // the centre misses as much as the x edges, so only index_1 splits
+            assert_eq!(refined.index_2.len(), 2, "miss {quarter}");
         }
     }
 
@@ -509,7 +539,8 @@ mod tests {
             Probe::new(vec![Box::new(|x, y| 1.0 + 2.0 * x + 3.0 * y), Box::new(|x, y| 4.0 + 8.0 * x * x + 0.1 * y)]);
         let refined = probe.refine(&[0.0, 1.0, 2.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, [0.0, 0.5, 1.0, 1.5, 2.0]);
-        assert_eq!(refined.index_2, [0.0, 0.5, 1.0]);
+        // the curvature is along index_1 only
+        assert_eq!(refined.index_2, [0.0, 1.0]);
         assert!(refined.splits.iter().all(|line| line.contains("table 1")));
         assert!(refined.worst_check[0] < 1e-9);
         assert!((refined.worst_check[1] - 0.5 / BOUND).abs() < 1e-9);

@@ -1,0 +1,576 @@
+// One cell at one corner: calibration, tables, refinement, and the Liberty cell.
+use super::capacitance::{pin_capacitance, PinCapacitance};
+use super::flop::{constraint_point, delay_point, ConstraintPlan, ConstraintResult, DelayPoint};
+use super::refine::{refine, RefineLimits, Refined};
+use super::search::Limits;
+use super::work::grouped;
+use crate::bench::deck::{BenchSpec, LoadStyle, Rung};
+use crate::bench::drive::{self, Calibration, EdgeAtPin};
+use crate::bench::Context;
+use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Kind};
+use crate::liberty::{self, Direction, NamedTable, Table};
+use crate::spice::Edge;
+use anyhow::{bail, Context as _, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::{BTreeMap, HashMap};
+use std::sync::Mutex;
+
+/// Added to every slew axis of the kit's grids (ns).
+pub const EXTRA_SLEW: f64 = 0.025;
+/// Buffer whose input loads every output.
+pub const LOAD_BUFFER: &str = "sky130_fd_sc_hd__buf_1";
+
+/// A table grid as the kit ships it, with the shipped group's degradation percentage.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Grid {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub variables: Vec<String>,
+    pub degrade_pct: f64,
+}
+
+/// Where the kit's grids come from, one per replaced table.
+pub trait Grids {
+    fn grid(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Result<Grid>;
+}
+
+/// An arc or cell left out of the Liberty, with its measured error.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Miss {
+    pub key: String,
+    pub error: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ConstraintRecord {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub edge: DataEdge,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// per point: pass-fail, degradation and the larger, ns
+    pub pass_fail: Vec<Vec<f64>>,
+    pub degradation: Vec<Vec<f64>>,
+    pub liberty: Vec<Vec<f64>>,
+    pub splits: Vec<String>,
+    pub worst_check: f64,
+    pub limited: bool,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct DelayRecord {
+    pub related_pin: String,
+    pub pin: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub splits: Vec<String>,
+    pub worst_check: Vec<f64>,
+    pub limited: bool,
+    /// loads below the buf_1 input capacitance, carried by a plain capacitor (pF)
+    pub plain_loads: Vec<f64>,
+}
+
+/// Everything measured on one cell, for reports.
+#[derive(Clone, Debug, Default, Serialize, Deserialize)]
+pub struct CellRecord {
+    pub cell: String,
+    pub buffer_capacitance: f64,
+    pub pins: BTreeMap<String, PinCapacitance>,
+    pub calibrations: Vec<Calibration>,
+    pub delays: Vec<DelayRecord>,
+    pub constraints: Vec<ConstraintRecord>,
+    pub constraint_points: Vec<(String, f64, f64, ConstraintResult)>,
+    pub misses: Vec<Miss>,
+}
+
+pub struct Characterised {
+    pub cell: liberty::Cell,
+    pub record: CellRecord,
+}
+
+fn with_extra_slew(axis: &[f64]) -> Vec<f64> {
+    let mut out = axis.to_vec();
+    if !out.iter().any(|v| (v - EXTRA_SLEW).abs() < 1e-12) {
+        out.push(EXTRA_SLEW);
+        out.sort_by(f64::total_cmp);
+    }
+    out
+}
+
+fn slew_key(pin: &str, edge: Edge, slew_ns: f64) -> String {
+    format!("{pin} {edge:?} {:.9}", slew_ns)
+}
+
+/// Calibrations of a cell, computed once per pin, edge and slew.
+pub struct Drives<'a> {
+    ctx: &'a Context,
+    cell: &'a CellSpec,
+    bare: Mutex<HashMap<(String, Edge), Vec<(Rung, EdgeAtPin)>>>,
+    done: Mutex<HashMap<String, Calibration>>,
+}
+
+impl<'a> Drives<'a> {
+    pub fn new(ctx: &'a Context, cell: &'a CellSpec) -> Self {
+        Drives { ctx, cell, bare: Mutex::new(HashMap::new()), done: Mutex::new(HashMap::new()) }
+    }
+
+    /// Bare slew of every rung on each (pin, edge).
+    fn bare_all(&self, wanted: &[(String, Edge)]) -> Result<()> {
+        let missing: Vec<(String, Edge)> = {
+            let bare = self.bare.lock().unwrap();
+            let mut m: Vec<(String, Edge)> = wanted.iter().filter(|w| !bare.contains_key(*w)).cloned().collect();
+            m.sort_by(|a, b| a.0.cmp(&b.0).then((a.1 == Edge::Fall).cmp(&(b.1 == Edge::Fall))));
+            m.dedup();
+            m
+        };
+        let mut items = Vec::new();
+        for (pin, edge) in &missing {
+            for rung in Rung::LADDER {
+                items.push((drive::calibration_bench(self.cell, pin, rung).id(), (pin.clone(), *edge, rung)));
+            }
+        }
+        let results = grouped(&items, &|(pin, edge, rung)| drive::bare(self.ctx, self.cell, pin, *edge, *rung));
+        let mut bare = self.bare.lock().unwrap();
+        for ((_, (pin, edge, rung)), result) in items.iter().zip(results) {
+            bare.entry((pin.clone(), *edge)).or_default().push((*rung, result?));
+        }
+        Ok(())
+    }
+
+    /// Calibrates every (pin, edge, slew in ns) not yet calibrated, grouped by bench.
+    pub fn prepare(&self, wanted: &[(String, Edge, f64)]) -> Result<()> {
+        let pairs: Vec<(String, Edge)> = wanted.iter().map(|(p, e, _)| (p.clone(), *e)).collect();
+        self.bare_all(&pairs)?;
+        let mut items = Vec::new();
+        {
+            let done = self.done.lock().unwrap();
+            let bare = self.bare.lock().unwrap();
+            let mut seen = std::collections::HashSet::new();
+            for (pin, edge, slew) in wanted {
+                let key = slew_key(pin, *edge, *slew);
+                if done.contains_key(&key) || !seen.insert(key.clone()) {
+                    continue;
+                }
+                let rungs = &bare[&(pin.clone(), *edge)];
+                let slews: Vec<(Rung, f64)> = rungs.iter().map(|(r, e)| (*r, e.slew)).collect();
+                let rung = drive::choose_rung(&self.cell.name, pin, *edge, slew * 1e-9, &slews)?;
+                let at = rungs.iter().find(|(r, _)| *r == rung).unwrap().1.clone();
+                items.push((drive::calibration_bench(self.cell, pin, rung).id(), (key, pin.clone(), *edge, *slew, rung, at)));
+            }
+        }
+        let results = grouped(&items, &|(_, pin, edge, slew, rung, at)| drive::calibrate(self.ctx, self.cell, pin, *edge, slew * 1e-9, *rung, at));
+        let mut done = self.done.lock().unwrap();
+        for ((_, (key, ..)), result) in items.iter().zip(results) {
+            done.insert(key.clone(), result?);
+        }
+        Ok(())
+    }
+
+    pub fn get(&self, pin: &str, edge: Edge, slew_ns: f64) -> Result<Calibration> {
+        self.done.lock().unwrap().get(&slew_key(pin, edge, slew_ns)).cloned().with_context(|| format!("{pin} {edge:?} at {slew_ns} ns was not calibrated"))
+    }
+
+    pub fn all(&self) -> Vec<Calibration> {
+        let mut all: Vec<Calibration> = self.done.lock().unwrap().values().cloned().collect();
+        all.sort_by(|a, b| a.pin.cmp(&b.pin).then((a.edge == Edge::Fall).cmp(&(b.edge == Edge::Fall))).then(a.target.total_cmp(&b.target)));
+        all
+    }
+}
+
+fn data_edge(edge: DataEdge) -> Edge {
+    match edge {
+        DataEdge::Rise => Edge::Rise,
+        DataEdge::Fall => Edge::Fall,
+    }
+}
+
+/// Delay bounds: 5% or 2 ps, whichever is larger (values in ns).
+pub fn delay_bound(value_ns: f64) -> f64 {
+    (0.05 * value_ns.abs()).max(0.002)
+}
+
+/// Constraint bound: 2 ps.
+pub const CONSTRAINT_BOUND_NS: f64 = 0.002;
+
+/// Estimate of a constraint at (x, y) from the points measured so far: bilinear on the
+/// nearest complete rectangle of measured points, else the nearest point.
+fn estimate(measured: &[((f64, f64), f64)], x: f64, y: f64) -> Option<f64> {
+    if measured.is_empty() {
+        return None;
+    }
+    let value = |px: f64, py: f64| measured.iter().find(|((mx, my), _)| (mx - px).abs() < 1e-12 && (my - py).abs() < 1e-12).map(|(_, v)| *v);
+    let mut xs: Vec<f64> = measured.iter().map(|((x, _), _)| *x).collect();
+    let mut ys: Vec<f64> = measured.iter().map(|((_, y), _)| *y).collect();
+    xs.sort_by(f64::total_cmp);
+    xs.dedup();
+    ys.sort_by(f64::total_cmp);
+    ys.dedup();
+    let below = |axis: &[f64], v: f64| axis.iter().copied().filter(|a| *a <= v).next_back();
+    let above = |axis: &[f64], v: f64| axis.iter().copied().find(|a| *a >= v);
+    if let (Some(x0), Some(x1), Some(y0), Some(y1)) = (below(&xs, x), above(&xs, x), below(&ys, y), above(&ys, y)) {
+        if let (Some(v00), Some(v01), Some(v10), Some(v11)) = (value(x0, y0), value(x0, y1), value(x1, y0), value(x1, y1)) {
+            let table = Table {
+                index_1: if x1 > x0 { vec![x0, x1] } else { vec![x0] },
+                index_2: if y1 > y0 { vec![y0, y1] } else { vec![y0] },
+                values: if x1 > x0 {
+                    if y1 > y0 { vec![vec![v00, v01], vec![v10, v11]] } else { vec![vec![v00], vec![v10]] }
+                } else if y1 > y0 {
+                    vec![vec![v00, v01]]
+                } else {
+                    vec![vec![v00]]
+                },
+            };
+            return Some(table.at(x, y));
+        }
+    }
+    let scale_x = xs.last().unwrap() - xs.first().unwrap();
+    let scale_y = ys.last().unwrap() - ys.first().unwrap();
+    let distance = |(px, py): (f64, f64)| {
+        let dx = if scale_x > 0.0 { (px - x) / scale_x } else { 0.0 };
+        let dy = if scale_y > 0.0 { (py - y) / scale_y } else { 0.0 };
+        dx * dx + dy * dy
+    };
+    measured.iter().min_by(|a, b| distance(a.0).total_cmp(&distance(b.0))).map(|(_, v)| *v)
+}
+
+pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64) -> Result<Characterised> {
+    if cell.kind != Kind::Flop {
+        bail!("{}: only flops are built yet", cell.name);
+    }
+    let clock = cell.clock.clone().context("a flop needs a clock")?;
+    let drives = Drives::new(ctx, cell);
+    let mut record = CellRecord { cell: cell.name.clone(), ..Default::default() };
+
+    // grids of every replaced table
+    let delay_spec = cell.delay.first().context("a flop needs its clock-to-output arc")?;
+    let delay_grid = grids.grid(&cell.name, &delay_spec.pin, &delay_spec.related_pin, &delay_spec.timing_type, "cell_rise")?;
+    let mut arcs: Vec<(&ConstraintSpec, &ConstraintArc, Grid)> = Vec::new();
+    for c in &cell.constraint {
+        for arc in &c.arcs {
+            arcs.push((c, arc, grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?));
+        }
+    }
+
+    // pre-check: the smallest index slew on every pin, both edges
+    let mut smallest = f64::INFINITY;
+    for axis in std::iter::once(&delay_grid.index_1).chain(arcs.iter().flat_map(|(_, _, g)| [&g.index_1, &g.index_2])) {
+        smallest = axis.iter().copied().fold(smallest, f64::min);
+    }
+    let mut check = Vec::new();
+    for pin in cell.inputs() {
+        if cell.side.contains_key(&pin) {
+            continue;
+        }
+        for edge in [Edge::Rise, Edge::Fall] {
+            check.push((pin.clone(), edge, smallest));
+        }
+    }
+    drives.prepare(&check).context("pre-check of the smallest index slew")?;
+
+    // loads and pins
+    let buffer = pin_capacitance(ctx, LOAD_BUFFER, "A")?.mean();
+    record.buffer_capacitance = buffer;
+    for pin in cell.inputs() {
+        record.pins.insert(pin.clone(), pin_capacitance(ctx, &cell.name, &pin)?);
+    }
+
+    // clock-to-output delay and slew
+    let delay_axis_1 = with_extra_slew(&delay_grid.index_1);
+    let mut delay_measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+        let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (clock.clone(), Edge::Rise, *s)).collect();
+        drives.prepare(&wanted)?;
+        let mut items = Vec::new();
+        for (slew, load) in points {
+            let calibration = drives.get(&clock, Edge::Rise, *slew)?;
+            let style = if load * 1e-12 >= buffer { LoadStyle::Buffered } else { LoadStyle::Plain };
+            let mut rungs: BTreeMap<String, Rung> = cell.inputs().into_iter().map(|p| (p, Rung::Inv16)).collect();
+            rungs.insert(clock.clone(), calibration.rung);
+            let bench = BenchSpec { cell: cell.name.clone(), rungs, loads: [(delay_spec.pin.clone(), style)].into(), storage: Vec::new() };
+            items.push((bench.id(), (calibration, *load)));
+        }
+        let results = grouped(&items, &|(calibration, load)| delay_point(ctx, cell, calibration, load * 1e-12, buffer));
+        results
+            .into_iter()
+            .map(|r| r.map(|d: DelayPoint| vec![d.cell_rise * 1e9, d.cell_fall * 1e9, d.rise_transition * 1e9, d.fall_transition * 1e9]))
+            .collect()
+    };
+    let delays = refine(&delay_axis_1, &delay_grid.index_2, 4, &|_, v| delay_bound(v), &mut delay_measure, &RefineLimits::STANDARD)
+        .with_context(|| format!("{} {}->{} delay tables", cell.name, delay_spec.related_pin, delay_spec.pin))?;
+    record.delays.push(DelayRecord {
+        related_pin: delay_spec.related_pin.clone(),
+        pin: delay_spec.pin.clone(),
+        index_1: delays.index_1.clone(),
+        index_2: delays.index_2.clone(),
+        splits: delays.splits.clone(),
+        worst_check: delays.worst_check.clone(),
+        limited: delays.limited,
+        plain_loads: delays.index_2.iter().copied().filter(|l| l * 1e-12 < buffer).collect(),
+    });
+
+    // setup and hold, both criteria
+    let mut constraint_tables: Vec<(String, String, Refined)> = Vec::new();
+    for (c, arc, grid) in &arcs {
+        let key = format!("{}/{}/{}/{}", cell.name, c.pin, arc.timing_type, arc.table_kind());
+        match constraint_table(ctx, cell, c, arc, grid, &drives, &mut record) {
+            Ok(refined) => constraint_tables.push((arc.timing_type.clone(), arc.table_kind().to_string(), refined)),
+            Err(error) => record.misses.push(Miss { key: format!("miss:{key}/{}", ctx.corner.name), error: format!("{error:#}") }),
+        }
+    }
+    record.calibrations = drives.all();
+
+    let cell_model = liberty_cell(cell, area, &record, &delays, &constraint_tables)?;
+    Ok(Characterised { cell: cell_model, record })
+}
+
+fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, record: &mut CellRecord) -> Result<Refined> {
+    let axis_1 = with_extra_slew(&grid.index_1);
+    let axis_2 = with_extra_slew(&grid.index_2);
+    let measured: Mutex<Vec<((f64, f64), f64)>> = Mutex::new(Vec::new());
+    let points: Mutex<Vec<(String, f64, f64, ConstraintResult)>> = Mutex::new(Vec::new());
+    let label = format!("{} {:?}", arc.timing_type, arc.edge);
+    let mut measure = |batch: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+        let mut wanted = Vec::new();
+        for (related, constrained) in batch {
+            wanted.push((c.related_pin.clone(), Edge::Rise, *related));
+            wanted.push((c.pin.clone(), data_edge(arc.edge), *constrained));
+        }
+        drives.prepare(&wanted)?;
+
+        // a table's first point starts from the wide bracket; the rest from estimates
+        let mut order: Vec<usize> = (0..batch.len()).collect();
+        let first = measured.lock().unwrap().is_empty();
+        let mut results: Vec<Option<ConstraintResult>> = vec![None; batch.len()];
+        if first {
+            let (x, y) = batch[0];
+            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None)?;
+            measured.lock().unwrap().push(((x, y), result.liberty * 1e9));
+            results[0] = Some(result);
+            order.remove(0);
+        }
+        let mut items = Vec::new();
+        for index in order {
+            let (x, y) = batch[index];
+            let guess = estimate(&measured.lock().unwrap(), x, y).map(|v| v * 1e-9);
+            let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
+            let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
+            let mut rungs: BTreeMap<String, Rung> = cell.inputs().into_iter().map(|p| (p, Rung::Inv16)).collect();
+            rungs.insert(c.related_pin.clone(), clock.rung);
+            rungs.insert(c.pin.clone(), data.rung);
+            let bench = BenchSpec { cell: cell.name.clone(), rungs, loads: cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(), storage: cell.storage.keys().cloned().collect() };
+            items.push((bench.id(), (index, x, y, guess)));
+        }
+        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess));
+        for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
+            let result = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
+            measured.lock().unwrap().push(((*x, *y), result.liberty * 1e9));
+            results[*index] = Some(result);
+        }
+        let mut rows = Vec::new();
+        for (index, result) in results.into_iter().enumerate() {
+            let result = result.unwrap();
+            let (x, y) = batch[index];
+            rows.push(vec![result.liberty * 1e9, result.pass_fail * 1e9, result.degradation * 1e9]);
+            points.lock().unwrap().push((label.clone(), x, y, result));
+        }
+        Ok(rows)
+    };
+    let bound = |table: usize, _v: f64| if table == 0 { CONSTRAINT_BOUND_NS } else { f64::INFINITY };
+    let refined = refine(&axis_1, &axis_2, 3, &bound, &mut measure, &RefineLimits::STANDARD)?;
+    record.constraints.push(ConstraintRecord {
+        pin: c.pin.clone(),
+        related_pin: c.related_pin.clone(),
+        timing_type: arc.timing_type.clone(),
+        edge: arc.edge,
+        index_1: refined.index_1.clone(),
+        index_2: refined.index_2.clone(),
+        liberty: refined.values[0].clone(),
+        pass_fail: refined.values[1].clone(),
+        degradation: refined.values[2].clone(),
+        splits: refined.splits.clone(),
+        worst_check: refined.worst_check[0],
+        limited: refined.limited,
+    });
+    record.constraint_points.extend(points.into_inner().unwrap());
+    Ok(refined)
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>) -> Result<ConstraintResult> {
+    let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
+    let data = drives.get(&c.pin, data_edge(arc.edge), constrained_ns)?;
+    let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+    constraint_point(ctx, &plan, guess, &Limits::STANDARD)
+}
+
+fn table(index_1: &[f64], index_2: &[f64], values: Vec<Vec<f64>>) -> Table {
+    Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
+}
+
+fn pick(refined: &Refined, which: usize) -> Table {
+    table(&refined.index_1, &refined.index_2, refined.values[which].clone())
+}
+
+/// The Liberty cell: functions and groups from cells.toml, tables from our runs.
+fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refined, constraints: &[(String, String, Refined)]) -> Result<liberty::Cell> {
+    let delay_spec = &cell.delay[0];
+    let delay_variables = vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()];
+    let constraint_variables = vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()];
+    let named = |kind: &str, variables: &Vec<String>, t: Table| NamedTable { kind: kind.into(), variables: variables.clone(), table: t };
+
+    let mut pins = Vec::new();
+    for pin in cell.inputs() {
+        let capacitance = record.pins.get(&pin);
+        let mut timings = Vec::new();
+        for c in cell.constraint.iter().filter(|c| c.pin == pin) {
+            let mut types: Vec<&str> = c.arcs.iter().map(|a| a.timing_type.as_str()).collect();
+            types.dedup();
+            for timing_type in types {
+                let tables: Vec<NamedTable> = constraints
+                    .iter()
+                    .filter(|(t, _, _)| t == timing_type)
+                    .map(|(_, kind, refined)| named(kind, &constraint_variables, pick(refined, 0)))
+                    .collect();
+                if !tables.is_empty() {
+                    timings.push(liberty::Timing { related_pin: c.related_pin.clone(), timing_type: timing_type.into(), timing_sense: None, when: None, tables });
+                }
+            }
+        }
+        pins.push(liberty::Pin {
+            name: pin.clone(),
+            direction: Direction::Input,
+            clock: cell.clock.as_deref() == Some(pin.as_str()),
+            capacitance: capacitance.map(|c| c.mean() * 1e12),
+            rise_capacitance: capacitance.map(|c| c.rise * 1e12),
+            fall_capacitance: capacitance.map(|c| c.fall * 1e12),
+            function: None,
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            max_transition: None,
+            max_capacitance: None,
+            timings,
+        });
+    }
+    for output in &cell.outputs {
+        let mut timings = Vec::new();
+        if output == &delay_spec.pin {
+            timings.push(liberty::Timing {
+                related_pin: delay_spec.related_pin.clone(),
+                timing_type: delay_spec.timing_type.clone(),
+                timing_sense: Some(delay_spec.timing_sense.clone()),
+                when: delay_spec.when.clone(),
+                tables: vec![
+                    named("cell_rise", &delay_variables, pick(delays, 0)),
+                    named("cell_fall", &delay_variables, pick(delays, 1)),
+                    named("rise_transition", &delay_variables, pick(delays, 2)),
+                    named("fall_transition", &delay_variables, pick(delays, 3)),
+                ],
+            });
+        }
+        pins.push(liberty::Pin {
+            name: output.clone(),
+            direction: Direction::Output,
+            clock: false,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            function: Some(cell.functions.get(output).cloned().with_context(|| format!("{}: no function for {output}", cell.name))?),
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            max_transition: None,
+            max_capacitance: None,
+            timings,
+        });
+    }
+    let ff = cell.ff.as_ref().map(|f| liberty::Ff {
+        state: f.state.clone(),
+        state_inverted: f.state_inverted.clone(),
+        clocked_on: f.clocked_on.clone(),
+        next_state: f.next_state.clone(),
+        clear: f.clear.clone(),
+        preset: f.preset.clone(),
+    });
+    Ok(liberty::Cell {
+        name: cell.name.clone(),
+        area,
+        pg_pins: pg_pins(),
+        ff,
+        driver_waveform_rise: Some(waveform_name(cell, Edge::Rise)),
+        driver_waveform_fall: Some(waveform_name(cell, Edge::Fall)),
+        pins,
+    })
+}
+
+pub fn waveform_name(cell: &CellSpec, edge: Edge) -> String {
+    format!("{}_{}", cell.short(), if edge == Edge::Rise { "rise" } else { "fall" })
+}
+
+/// The recorded pin edges as Liberty driver waveforms: rising edges of the clock and
+/// falling edges of the constrained pins, at every calibrated slew.
+pub fn waveforms(cell: &CellSpec, calibrations: &[Calibration]) -> Vec<liberty::DriverWaveform> {
+    let mut out = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let mut rows: Vec<&Calibration> = calibrations
+            .iter()
+            .filter(|c| c.edge == edge && if edge == Edge::Rise { cell.clock.as_deref() == Some(c.pin.as_str()) } else { cell.clock.as_deref() != Some(c.pin.as_str()) })
+            .collect();
+        rows.sort_by(|a, b| a.target.total_cmp(&b.target));
+        rows.dedup_by(|a, b| (a.target - b.target).abs() < 1e-15);
+        if rows.is_empty() {
+            continue;
+        }
+        out.push(liberty::DriverWaveform {
+            name: waveform_name(cell, edge),
+            slews: rows.iter().map(|c| c.target * 1e9).collect(),
+            voltages: drive::SHAPE_SHARES.to_vec(),
+            times: rows.iter().map(|c| c.shape.iter().map(|t| t * 1e9).collect()).collect(),
+        });
+    }
+    out
+}
+
+fn pg_pins() -> Vec<liberty::PgPin> {
+    let pin = |name: &str, pg_type: &str, bias: Option<&str>, physical: Option<&str>| liberty::PgPin {
+        name: name.into(),
+        pg_type: pg_type.into(),
+        voltage_name: name.into(),
+        related_bias_pin: bias.map(String::from),
+        physical_connection: physical.map(String::from),
+    };
+    vec![
+        pin("VGND", "primary_ground", Some("VNB"), None),
+        pin("VNB", "pwell", None, Some("device_layer")),
+        pin("VPB", "nwell", None, Some("device_layer")),
+        pin("VPWR", "primary_power", Some("VPB"), None),
+    ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn extra_slew_is_added_once() {
+        assert_eq!(with_extra_slew(&[0.01, 0.5, 1.5]), vec![0.01, 0.025, 0.5, 1.5]);
+        assert_eq!(with_extra_slew(&[0.01, 0.025, 0.5]), vec![0.01, 0.025, 0.5]);
+    }
+
+    #[test]
+    fn delay_bound_edges() {
+        // 2 ps rules below 40 ps, 5% above
+        assert!((delay_bound(0.030) - 0.002).abs() < 1e-15);
+        assert!((delay_bound(0.100) - 0.005).abs() < 1e-15);
+        assert!((delay_bound(0.040) - 0.002).abs() < 1e-15);
+    }
+
+    #[test]
+    fn estimate_interpolates_inside_a_measured_rectangle() {
+        let m = vec![((0.0, 0.0), 1.0), ((0.0, 1.0), 2.0), ((1.0, 0.0), 3.0), ((1.0, 1.0), 5.0)];
+        assert!((estimate(&m, 0.5, 0.5).unwrap() - 2.75).abs() < 1e-12);
+        // outside: the nearest point
+        assert_eq!(estimate(&m, 2.0, 1.1), Some(5.0));
+        assert_eq!(estimate(&[], 0.0, 0.0), None);
+        // one point
+        assert_eq!(estimate(&m[..1], 0.4, 0.4), Some(1.0));
+    }
+}

@@ -135,7 +135,7 @@ fn quoted(input: &str) -> Parsed<'_, String> {
     let (mut rest, _) = char('"')(input)?;
     let mut text = String::new();
     loop {
-        let end = rest.find(|c| c == '"' || c == '\\' || c == '\n');
+        let end = rest.find(['"', '\\', '\n']);
         match end.map(|at| (at, rest.as_bytes()[at])) {
             Some((at, b'"')) => {
                 text.push_str(&rest[..at]);
@@ -169,10 +169,7 @@ fn bare(input: &str) -> Parsed<'_, &str> {
 }
 
 fn argument(input: &str) -> Parsed<'_, (String, bool)> {
-    alt((
-        |i| quoted(i).map(|(rest, text)| (rest, (text, true))),
-        |i| bare(i).map(|(rest, text)| (rest, (text.to_string(), false))),
-    ))(input)
+    alt((|i| quoted(i).map(|(rest, text)| (rest, (text, true))), |i| bare(i).map(|(rest, text)| (rest, (text.to_string(), false)))))(input)
 }
 
 /// `( a, "b", ... )` after the name of a group or complex attribute
@@ -207,7 +204,7 @@ fn simple_value(input: &str) -> Parsed<'_, (String, bool)> {
         let (rest, text) = quoted(input)?;
         return Ok((rest, (text, true)));
     }
-    let end = input.find(|c| matches!(c, ';' | '\n' | '}' | '{')).unwrap_or(input.len());
+    let end = input.find([';', '\n', '}', '{']).unwrap_or(input.len());
     let text = input[..end].trim_end();
     if text.is_empty() {
         return fail(input, Reason::Expected("a value"));
@@ -338,7 +335,9 @@ pub fn parse(text: &str, file: &str) -> Result<Group> {
     };
     let top = match top {
         Statement::Group(group) => group,
-        Statement::Attribute(attribute) => bail!("{file}:{}: expected a library group, found attribute {}", attribute.line(), attribute.name()),
+        Statement::Attribute(attribute) => {
+            bail!("{file}:{}: expected a library group, found attribute {}", attribute.line(), attribute.name())
+        }
     };
     let rest = blank(rest).map(|(rest, _)| rest).unwrap_or(rest);
     if !rest.is_empty() {

@@ -137,9 +137,7 @@ fn unit_factor(text: &str, base: &str) -> Option<f64> {
 }
 
 fn required<'a>(group: &'a Group, name: &str, file: &str) -> Result<&'a str> {
-    group
-        .simple(name)
-        .ok_or_else(|| anyhow!("{file}:{}: {} {} has no attribute {name}", group.line, group.kind, group.args.join(",")))
+    group.simple(name).ok_or_else(|| anyhow!("{file}:{}: {} {} has no attribute {name}", group.line, group.kind, group.args.join(",")))
 }
 
 fn attribute_line(group: &Group, name: &str) -> usize {
@@ -169,9 +167,8 @@ pub fn header(lib: &Group, file: &str) -> Result<Header> {
     let time_unit = required(lib, "time_unit", file)?.to_string();
     let seconds_per_time_unit = unit_factor(&time_unit, "s")
         .ok_or_else(|| anyhow!("{file}:{}: time_unit '{time_unit}' is not a time", attribute_line(lib, "time_unit")))?;
-    let load = lib
-        .complex("capacitive_load_unit")
-        .ok_or_else(|| anyhow!("{file}:{}: library has no attribute capacitive_load_unit", lib.line))?;
+    let load =
+        lib.complex("capacitive_load_unit").ok_or_else(|| anyhow!("{file}:{}: library has no attribute capacitive_load_unit", lib.line))?;
     let load_line = attribute_line(lib, "capacitive_load_unit");
     if load.len() != 2 {
         bail!("{file}:{load_line}: capacitive_load_unit needs a scale and a unit");
@@ -301,7 +298,14 @@ pub fn table_of(lib: &Group, group: &Group, file: &str) -> Result<(Table, Vec<St
         bail!("{file}:{}: {} uses template {template_name} with {} variables; we read at most 2", group.line, group.kind, variables.len());
     }
     if index_1.is_empty() != variables.is_empty() || index_2.is_empty() != (variables.len() < 2) {
-        bail!("{file}:{}: {} has {} variables in template {template_name} but indices of {} x {}", group.line, group.kind, variables.len(), index_1.len(), index_2.len());
+        bail!(
+            "{file}:{}: {} has {} variables in template {template_name} but indices of {} x {}",
+            group.line,
+            group.kind,
+            variables.len(),
+            index_1.len(),
+            index_2.len()
+        );
     }
 
     // values, one string per index_1 entry on a two-axis table
@@ -329,8 +333,11 @@ pub fn table_of(lib: &Group, group: &Group, file: &str) -> Result<(Table, Vec<St
         }
         let found: usize = values.iter().map(Vec::len).sum();
         if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-            return Err(count_error(found)
-                .context(format!("{} rows of {:?} values", values.len(), values.iter().map(Vec::len).collect::<Vec<_>>())));
+            return Err(count_error(found).context(format!(
+                "{} rows of {:?} values",
+                values.len(),
+                values.iter().map(Vec::len).collect::<Vec<_>>()
+            )));
         }
         values
     };
@@ -351,9 +358,7 @@ pub fn shipped_table(
         bail!("{kind} is not a table kind we read (one of {})", TABLE_KINDS.join(", "));
     }
     let cell_group = cell(lib, cell_name).with_context(|| file.to_string())?;
-    let pin_group = cell_group
-        .child("pin", pin)
-        .ok_or_else(|| anyhow!("{file}:{}: cell {cell_name} has no pin {pin}", cell_group.line))?;
+    let pin_group = cell_group.child("pin", pin).ok_or_else(|| anyhow!("{file}:{}: cell {cell_name} has no pin {pin}", cell_group.line))?;
     let timings: Vec<&Group> = pin_group
         .children("timing")
         .filter(|timing| {
@@ -380,10 +385,9 @@ pub fn shipped_table(
         None => None,
     };
 
-    let group = timing
-        .children(kind)
-        .next()
-        .ok_or_else(|| anyhow!("{file}:{}: cell {cell_name} pin {pin} {timing_type} timing from {related_pin} has no {kind}", timing.line))?;
+    let group = timing.children(kind).next().ok_or_else(|| {
+        anyhow!("{file}:{}: cell {cell_name} pin {pin} {timing_type} timing from {related_pin} has no {kind}", timing.line)
+    })?;
     let (table, variables) = table_of(lib, group, file)?;
     Ok(ShippedTable {
         index_1: table.index_1,
@@ -407,7 +411,8 @@ pub fn lef_area(lef_text: &str, cell_name: &str) -> Result<f64> {
             ["SIZE", width, "BY", height, ..] if inside => {
                 let line_number = number_of_line + 1;
                 let width = number(width).with_context(|| format!("LEF line {line_number}: SIZE of {cell_name}"))?;
-                let height = number(height.trim_end_matches(';')).with_context(|| format!("LEF line {line_number}: SIZE of {cell_name}"))?;
+                let height =
+                    number(height.trim_end_matches(';')).with_context(|| format!("LEF line {line_number}: SIZE of {cell_name}"))?;
                 return Ok(width * height);
             }
             ["SIZE", ..] if inside => bail!("LEF line {}: cannot read SIZE of {cell_name} from '{}'", number_of_line + 1, line.trim()),

@@ -107,3 +107,12 @@ fn value_count_must_match_indices() {
     let error = format!("{:#}", shipped_table(&lib, &file, "flop", "D", "CLK", "setup_rising", "rise_constraint").unwrap_err());
     assert!(error.contains("5 values"), "{error}");
 }
+
+#[test]
+fn index_must_increase() {
+    let (text, file) = case("small.lib");
+    let broken = text.replacen("index_2(\"0.01, 0.5\");", "index_2(\"0.5, 0.01\");", 1);
+    let lib = parse(&broken, &file).unwrap();
+    let error = format!("{:#}", shipped_table(&lib, &file, "flop", "D", "CLK", "setup_rising", "rise_constraint").unwrap_err());
+    assert!(error.contains("small.lib:46:") && error.contains("index_2") && error.contains("does not increase"), "{error}");
+}

@@ -23,7 +23,9 @@ fn tt_library_header_and_dfxtp_2_tables() {
     let (text, file) = kit_liberty();
     let started = Instant::now();
     let lib = parse(&text, &file).unwrap();
-    eprintln!("parsed {} lines in {:.3} s", text.lines().count(), started.elapsed().as_secs_f64());
+    let seconds = started.elapsed().as_secs_f64();
+    eprintln!("parsed {} lines in {seconds:.3} s", text.lines().count());
+    assert!(seconds < 3.0, "parsing took {seconds:.3} s");
 
     let header = header(&lib, &file).unwrap();
     assert_eq!(header.name, "sky130_fd_sc_hd__tt_025C_1v80");

@@ -220,6 +220,45 @@ fn write_parse_read_is_equal() {
 }
 
 #[test]
+fn one_axis_and_scalar_tables_side_states_and_async_pins_read_back() {
+    let mut cell = flop();
+    cell.name = "sky130_fd_sc_hd__dfrtp_4".to_string();
+    if let Some(ff) = cell.ff.as_mut() {
+        ff.clear = Some("!RESET_B".to_string());
+        ff.preset = Some("!SET_B".to_string());
+    }
+    cell.driver_waveform_fall = None;
+    let pulse = Table { index_1: vec![0.01, 0.5, 1.5], index_2: vec![], values: vec![vec![0.2093], vec![0.8333], vec![2.5001]] };
+    cell.pins[0].timings.push(Timing {
+        related_pin: "CLK".to_string(),
+        timing_type: "min_pulse_width".to_string(),
+        timing_sense: None,
+        when: None,
+        tables: vec![NamedTable {
+            kind: "rise_constraint".to_string(),
+            variables: vec!["related_pin_transition".to_string()],
+            table: pulse,
+        }],
+    });
+    let scalar = Table { index_1: vec![], index_2: vec![], values: vec![vec![0.0421]] };
+    cell.pins[2].timings.push(Timing {
+        related_pin: "RESET_B".to_string(),
+        timing_type: "clear".to_string(),
+        timing_sense: Some("positive_unate".to_string()),
+        when: Some("!CLK&D".to_string()),
+        tables: vec![NamedTable { kind: "cell_fall".to_string(), variables: vec![], table: scalar }],
+    });
+    cell.pins[1].timings[0].when = Some("RESET_B".to_string());
+    cell.pins.push(input("RESET_B", false, 0.0015, vec![]));
+
+    let sample = rounded(library(vec![cell]));
+    let text = write_library(&kit_header(), &sample);
+    assert!(text.contains("rise_constraint (\"anvil_related_pin_transition_3\")"));
+    assert!(text.contains("cell_fall (\"scalar\")"));
+    assert_eq!(read_back(&text, "rich.lib"), sample);
+}
+
+#[test]
 fn templates_are_named_by_content() {
     let text = write_library(&kit_header(), &rounded(library(vec![flop()])));
     assert_eq!(text.matches("lu_table_template (\"anvil_delay_3x4\")").count(), 1);

@@ -265,8 +265,7 @@ impl ShippedTable {
     }
 }
 
-/// Variables and index strings of the lu_table_template called `name`.
-pub fn template<'a>(lib: &'a Group, name: &str, file: &str) -> Result<&'a Group> {
+pub fn lu_table_template<'a>(lib: &'a Group, name: &str, file: &str) -> Result<&'a Group> {
     lib.child("lu_table_template", name).ok_or_else(|| anyhow!("{file}: library has no lu_table_template {name}"))
 }
 
@@ -281,7 +280,7 @@ pub fn table_of(lib: &Group, group: &Group, file: &str) -> Result<(Table, Vec<St
     let (variables, template) = if template_name == "scalar" {
         (Vec::new(), None)
     } else {
-        let template = template(lib, &template_name, file).with_context(|| format!("{file}:{}: {}", group.line, group.kind))?;
+        let template = lu_table_template(lib, &template_name, file).with_context(|| format!("{file}:{}: {}", group.line, group.kind))?;
         (template_variables(template), Some(template))
     };
     let index = |name: &str| -> Result<Vec<f64>> {
@@ -294,6 +293,11 @@ pub fn table_of(lib: &Group, group: &Group, file: &str) -> Result<(Table, Vec<St
     };
     let index_1 = index("index_1")?;
     let index_2 = index("index_2")?;
+    for (name, axis) in [("index_1", &index_1), ("index_2", &index_2)] {
+        if axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("{file}:{}: {name} of {} does not increase: {axis:?}", attribute_line(group, name), group.kind);
+        }
+    }
     if variables.len() > 2 {
         bail!("{file}:{}: {} uses template {template_name} with {} variables; we read at most 2", group.line, group.kind, variables.len());
     }
@@ -333,11 +337,8 @@ pub fn table_of(lib: &Group, group: &Group, file: &str) -> Result<(Table, Vec<St
         }
         let found: usize = values.iter().map(Vec::len).sum();
         if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
-            return Err(count_error(found).context(format!(
-                "{} rows of {:?} values",
-                values.len(),
-                values.iter().map(Vec::len).collect::<Vec<_>>()
-            )));
+            let lengths: Vec<usize> = values.iter().map(Vec::len).collect();
+            return Err(count_error(found).context(format!("{file}:{values_line}: rows of {lengths:?} values")));
         }
         values
     };

@@ -5,4 +5,4 @@ pub mod session;
 
 pub use cache::Cache;
 pub use probe::{Edge, Rule, Trace};
-pub use session::{AlterValue, Session, Tran};
+pub use session::{with_bench, AlterValue, Session, Tran};

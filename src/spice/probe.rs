@@ -1,5 +1,5 @@
-// Stub: the probe's trace, crossings and decision rules.
-use anyhow::Result;
+// The probe's trace, crossings and decision rules
+use anyhow::{bail, Result};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
 pub enum Edge {
@@ -17,20 +17,138 @@ pub struct Trace {
 }
 
 impl Trace {
-    pub fn series(&self, _name: &str) -> Result<&[f64]> {
-        unimplemented!()
+    pub fn new(names: &[String]) -> Trace {
+        Trace {
+            names: names.to_vec(),
+            time: Vec::new(),
+            values: vec![Vec::new(); names.len()],
+        }
     }
+
+    /// Position of a watched name, compared without case.
+    pub fn index(&self, name: &str) -> Result<usize> {
+        match self.names.iter().position(|known| known.eq_ignore_ascii_case(name)) {
+            Some(index) => Ok(index),
+            None => bail!("trace has no vector {name} (watched: {})", self.names.join(", ")),
+        }
+    }
+
+    pub fn series(&self, name: &str) -> Result<&[f64]> {
+        Ok(&self.values[self.index(name)?])
+    }
+
     /// Time of the nth (from 1) crossing of `level` on `edge` after `after`,
     /// by linear interpolation between accepted points, as `meas` does.
-    pub fn cross(&self, _name: &str, _level: f64, _edge: Edge, _after: f64, _nth: usize) -> Option<f64> {
-        unimplemented!()
+    ///
+    /// Points before `after` are skipped, like a `td`. The first point kept
+    /// sets the side, and a crossing is counted when a later point reaches
+    /// the level from the other side (>= on a rise, <= on a fall). A name
+    /// that is not watched gives None, like a level never crossed.
+    pub fn cross(&self, name: &str, level: f64, edge: Edge, after: f64, nth: usize) -> Option<f64> {
+        let values = self.series(name).ok()?;
+        let mut count = 0;
+        let mut previous: Option<(f64, f64)> = None;
+        let mut below = false;
+
+        for (&time, &value) in self.time.iter().zip(values) {
+            if time < after {
+                continue;
+            }
+            let Some((previous_time, previous_value)) = previous else {
+                below = value < level;
+                previous = Some((time, value));
+                continue;
+            };
+
+            let crossed = if below && value >= level {
+                below = false;
+                Some(Edge::Rise)
+            } else if !below && value <= level {
+                below = true;
+                Some(Edge::Fall)
+            } else {
+                None
+            };
+            if crossed == Some(edge) {
+                count += 1;
+                if count == nth {
+                    if value == previous_value {
+                        return Some(time);
+                    }
+                    return Some(previous_time + (level - previous_value) * (time - previous_time) / (value - previous_value));
+                }
+            }
+            previous = Some((time, value));
+        }
+        None
     }
-    pub fn value_at(&self, _name: &str, _time: f64) -> Result<f64> {
-        unimplemented!()
+
+    /// Value at `time` by linear interpolation between accepted points.
+    pub fn value_at(&self, name: &str, time: f64) -> Result<f64> {
+        let values = self.series(name)?;
+        let (Some(&first), Some(&last)) = (self.time.first(), self.time.last()) else {
+            bail!("trace of {name} is empty");
+        };
+        if !(first..=last).contains(&time) {
+            bail!("time {time:e} is outside the trace of {name} ({first:e} to {last:e})");
+        }
+        let upper = self.time.partition_point(|&point| point < time);
+        if self.time[upper] == time || upper == 0 {
+            return Ok(values[upper]);
+        }
+        let lower = upper - 1;
+        let fraction = (time - self.time[lower]) / (self.time[upper] - self.time[lower]);
+        Ok(values[lower] + fraction * (values[upper] - values[lower]))
     }
-    pub fn integral(&self, _name: &str, _from: f64, _to: f64) -> Result<f64> {
-        unimplemented!()
+
+    /// Trapezoid integral from `from` to `to`, with interpolated ends.
+    pub fn integral(&self, name: &str, from: f64, to: f64) -> Result<f64> {
+        if !(from <= to) {
+            bail!("integral of {name} from {from:e} to {to:e}: the end lies before the start");
+        }
+        let values = self.series(name)?;
+        let start = self.value_at(name, from)?;
+        let end = self.value_at(name, to)?;
+
+        let mut sum = 0.0;
+        let mut previous = (from, start);
+        for (&time, &value) in self.time.iter().zip(values) {
+            if time <= from || time >= to {
+                continue;
+            }
+            sum += 0.5 * (value + previous.1) * (time - previous.0);
+            previous = (time, value);
+        }
+        sum += 0.5 * (end + previous.1) * (to - previous.0);
+        Ok(sum)
     }
+
+    /// Time from which the vector has stayed inside [low, high] up to the end of
+    /// the trace: the interpolated entry after its last excursion, or the first
+    /// point when it never left. None when the last point is outside the band.
+    pub fn settled_since(&self, name: &str, low: f64, high: f64) -> Result<Option<f64>> {
+        let values = self.series(name)?;
+        let inside = |value: f64| (low..=high).contains(&value);
+        let Some(last_outside) = values.iter().rposition(|&value| !inside(value)) else {
+            return Ok(self.time.first().copied());
+        };
+        if last_outside + 1 == values.len() {
+            return Ok(None);
+        }
+
+        let (outside, entered) = (values[last_outside], values[last_outside + 1]);
+        let edge = if outside > high { high } else { low };
+        let (t0, t1) = (self.time[last_outside], self.time[last_outside + 1]);
+        Ok(Some(t0 + (edge - outside) * (t1 - t0) / (entered - outside)))
+    }
+
+    pub fn last_value(&self, name: &str) -> Result<f64> {
+        match self.series(name)?.last() {
+            Some(&value) => Ok(value),
+            None => bail!("trace of {name} is empty"),
+        }
+    }
+
     pub fn end(&self) -> f64 {
         self.time.last().copied().unwrap_or(0.0)
     }
@@ -53,5 +171,130 @@ impl Rule for Full {
     }
     fn text(&self) -> String {
         "full".into()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn trace(time: &[f64], values: &[f64]) -> Trace {
+        Trace {
+            names: vec!["v(out)".into()],
+            time: time.to_vec(),
+            values: vec![values.to_vec()],
+        }
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-12
+    }
+
+    // triangle pulses: up 0..1 over t 0..1, down over 1..2, up again over 2..3, down over 3..4
+    fn pulses() -> Trace {
+        trace(&[0.0, 1.0, 2.0, 3.0, 4.0], &[0.0, 1.0, 0.0, 1.0, 0.0])
+    }
+
+    #[test]
+    fn cross_rise_and_fall() {
+        let pulses = pulses();
+        assert!(close(pulses.cross("v(out)", 0.25, Edge::Rise, 0.0, 1).unwrap(), 0.25));
+        assert!(close(pulses.cross("v(out)", 0.25, Edge::Fall, 0.0, 1).unwrap(), 1.75));
+    }
+
+    #[test]
+    fn cross_nth_and_after() {
+        let pulses = pulses();
+        assert!(close(pulses.cross("v(out)", 0.5, Edge::Rise, 0.0, 2).unwrap(), 2.5));
+        assert!(close(pulses.cross("v(out)", 0.5, Edge::Fall, 0.0, 2).unwrap(), 3.5));
+        assert!(close(pulses.cross("V(OUT)", 0.5, Edge::Rise, 1.0, 1).unwrap(), 2.5));
+        assert_eq!(pulses.cross("v(out)", 0.5, Edge::Rise, 0.0, 3), None);
+    }
+
+    #[test]
+    fn cross_interpolates_off_grid() {
+        let uneven = trace(&[0.0, 1e-12, 4e-12], &[0.2, 0.4, 1.6]);
+        // 0.9 is 0.5/1.2 of the way from 0.4 to 1.6
+        let expected = 1e-12 + 3e-12 * 0.5 / 1.2;
+        assert!((uneven.cross("v(out)", 0.9, Edge::Rise, 0.0, 1).unwrap() - expected).abs() < 1e-24);
+    }
+
+    #[test]
+    fn cross_in_last_interval() {
+        let late = trace(&[0.0, 1.0, 2.0], &[1.8, 1.8, 0.0]);
+        assert!(close(late.cross("v(out)", 0.9, Edge::Fall, 0.0, 1).unwrap(), 1.5));
+    }
+
+    #[test]
+    fn cross_never_reached() {
+        let pulses = pulses();
+        assert_eq!(pulses.cross("v(out)", 1.5, Edge::Rise, 0.0, 1), None);
+        assert_eq!(pulses.cross("v(out)", -0.1, Edge::Fall, 0.0, 1), None);
+        assert_eq!(pulses.cross("v(out)", 0.5, Edge::Rise, 4.5, 1), None);
+        assert_eq!(pulses.cross("v(missing)", 0.5, Edge::Rise, 0.0, 1), None);
+    }
+
+    #[test]
+    fn cross_starting_above_is_no_rise() {
+        let falling = trace(&[0.0, 1.0, 2.0], &[1.0, 0.0, 1.0]);
+        assert!(close(falling.cross("v(out)", 0.5, Edge::Rise, 0.0, 1).unwrap(), 1.5));
+    }
+
+    #[test]
+    fn value_at_interpolates() {
+        let ramp = trace(&[0.0, 1.0, 3.0], &[2.0, 4.0, 0.0]);
+        assert!(close(ramp.value_at("v(out)", 0.5).unwrap(), 3.0));
+        assert!(close(ramp.value_at("v(out)", 2.5).unwrap(), 1.0));
+        assert!(close(ramp.value_at("v(out)", 1.0).unwrap(), 4.0));
+        assert!(close(ramp.value_at("v(out)", 0.0).unwrap(), 2.0));
+        assert!(close(ramp.value_at("v(out)", 3.0).unwrap(), 0.0));
+    }
+
+    #[test]
+    fn value_at_outside_fails() {
+        let ramp = trace(&[0.0, 1.0], &[0.0, 1.0]);
+        assert!(ramp.value_at("v(out)", 1.0 + 1e-15).is_err());
+        assert!(ramp.value_at("v(out)", -1e-15).is_err());
+        assert!(ramp.value_at("v(in)", 0.5).is_err());
+        assert!(trace(&[], &[]).value_at("v(out)", 0.0).is_err());
+    }
+
+    #[test]
+    fn integral_of_triangle() {
+        // area of one triangle of height 1 and base 2 is 1
+        let pulses = pulses();
+        assert!(close(pulses.integral("v(out)", 0.0, 2.0).unwrap(), 1.0));
+        assert!(close(pulses.integral("v(out)", 0.0, 4.0).unwrap(), 2.0));
+    }
+
+    #[test]
+    fn integral_with_interpolated_ends() {
+        // from 0.5 to 1.5: two trapezoids (0.5..1: 0.5 to 1, 1..1.5: 1 to 0.5) each 0.375
+        let pulses = pulses();
+        assert!(close(pulses.integral("v(out)", 0.5, 1.5).unwrap(), 0.75));
+        // inside one interval, the last one
+        assert!(close(pulses.integral("v(out)", 3.25, 3.75).unwrap(), 0.25));
+        assert!(close(pulses.integral("v(out)", 1.0, 1.0).unwrap(), 0.0));
+    }
+
+    #[test]
+    fn integral_bad_limits_fail() {
+        let pulses = pulses();
+        assert!(pulses.integral("v(out)", 2.0, 1.0).is_err());
+        assert!(pulses.integral("v(out)", 0.0, 4.5).is_err());
+        assert!(pulses.integral("v(out)", f64::NAN, 1.0).is_err());
+    }
+
+    #[test]
+    fn settled_since_band() {
+        let ringing = trace(&[0.0, 1.0, 2.0, 3.0, 4.0], &[0.0, 2.0, 1.6, 1.8, 1.75]);
+        // last excursion above 1.9 at t=1, back inside at 1.5 of the way to 1.6
+        let since = ringing.settled_since("v(out)", 1.5, 1.9).unwrap().unwrap();
+        assert!(close(since, 1.0 + 0.1 / 0.4));
+        // from below: last point outside is t=0 at 0.0, enters 1.5 at t=0.75
+        let since = ringing.settled_since("v(out)", 1.5, 2.1).unwrap().unwrap();
+        assert!(close(since, 0.75));
+        assert_eq!(ringing.settled_since("v(out)", 1.8, 1.9).unwrap(), None);
+        assert_eq!(ringing.settled_since("v(out)", -1.0, 3.0).unwrap(), Some(0.0));
     }
 }

@@ -1,7 +1,23 @@
-// Stub: one private libngspice copy per worker.
+// One private libngspice copy per worker
+use super::ffi::{Api, VecInfoAll, VecValuesAll};
 use super::probe::{Rule, Trace};
-use anyhow::Result;
-use std::path::Path;
+use anyhow::{anyhow, bail, Context, Result};
+use std::cell::RefCell;
+use std::collections::HashSet;
+use std::ffi::{CStr, CString};
+use std::fs::{self, File, OpenOptions};
+use std::io::Write;
+use std::os::raw::{c_char, c_int, c_void};
+use std::panic::{catch_unwind, AssertUnwindSafe};
+use std::path::{Path, PathBuf};
+use std::sync::{Condvar, Mutex, MutexGuard};
+use std::time::Duration;
+
+/// Where the library is taken from unless ANVIL_LIBNGSPICE names another file.
+pub const LIBRARY: &str = "/usr/local/lib/libngspice.so";
+
+/// The kit's own settings, sent before any circuit.
+const SETTINGS: &[&str] = &["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"];
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum AlterValue {
@@ -23,22 +39,652 @@ impl Tran {
     }
 }
 
-pub struct Session {}
+// Callback state
+
+/// Shared between the controlling thread and ngspice's callbacks, which reach
+/// it through the user pointer. It is boxed so that its address never moves.
+struct Shared {
+    state: Mutex<State>,
+    changed: Condvar,
+}
+
+#[derive(Default)]
+struct State {
+    log: Option<File>,
+    /// log lines that fail the current operation
+    failures: Vec<String>,
+    /// every line of the current command, when asked for
+    capture: Option<Vec<String>>,
+    dead: bool,
+    thread_running: bool,
+    thread_exits: u64,
+    probe: Option<Probe>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Outcome {
+    Running,
+    Decided,
+    Overrun,
+    Missing,
+}
+
+struct Probe {
+    keys: Vec<String>,
+    columns: Vec<usize>,
+    scale: usize,
+    ready: bool,
+    trace: Trace,
+    rule: RulePointer,
+    max_points: usize,
+    outcome: Outcome,
+}
+
+/// The run's rule, borrowed for the duration of one transient. `transient`
+/// clears it under the lock before it returns, so the callbacks never see a
+/// dangling pointer.
+struct RulePointer(*mut (dyn Rule + 'static));
+unsafe impl Send for RulePointer {}
+
+impl Shared {
+    fn lock(&self) -> MutexGuard<'_, State> {
+        self.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+    }
+}
+
+impl State {
+    fn stop_wanted(&self) -> bool {
+        let settled = self.probe.as_ref().is_some_and(|probe| probe.outcome != Outcome::Running);
+        settled || self.dead || !self.failures.is_empty()
+    }
+
+    fn log_line(&mut self, line: &str) {
+        if let Some(log) = self.log.as_mut() {
+            // a full disk must not stop the simulator, and the run's own checks still apply
+            let _ = writeln!(log, "{line}");
+        }
+    }
+}
+
+/// True for a line that must fail the operation that printed it.
+fn is_failure(text: &str) -> bool {
+    let lower = text.trim_start().to_ascii_lowercase();
+    lower.starts_with("error")
+        || lower.contains("timestep too small")
+        || lower.contains("singular matrix")
+        || lower.contains("cannot recover")
+        || lower.contains("cannot execute")
+        || lower.contains("simulation(s) aborted")
+        || lower.contains("simulation not started")
+}
+
+/// Vector name as compared: lower case, v(x) as x, i(x) as x#branch.
+fn vector_key(name: &str) -> String {
+    let lower = name.trim().to_ascii_lowercase();
+    if let Some(inner) = lower.strip_prefix("v(").and_then(|rest| rest.strip_suffix(')')) {
+        inner.trim().to_string()
+    } else if let Some(inner) = lower.strip_prefix("i(").and_then(|rest| rest.strip_suffix(')')) {
+        format!("{}#branch", inner.trim())
+    } else {
+        lower
+    }
+}
+
+unsafe fn shared<'a>(user: *mut c_void) -> &'a Shared {
+    &*(user as *const Shared)
+}
+
+unsafe fn text(pointer: *const c_char) -> String {
+    if pointer.is_null() {
+        String::new()
+    } else {
+        CStr::from_ptr(pointer).to_string_lossy().into_owned()
+    }
+}
+
+/// Runs a callback body. A panic must not unwind into C, so it fails the current run instead.
+fn guarded(user: *mut c_void, name: &str, body: impl FnOnce(&Shared)) -> c_int {
+    if user.is_null() {
+        return 0;
+    }
+    let shared = unsafe { shared(user) };
+    if let Err(panic) = catch_unwind(AssertUnwindSafe(|| body(shared))) {
+        let message = panic
+            .downcast_ref::<&str>()
+            .map(|text| text.to_string())
+            .or_else(|| panic.downcast_ref::<String>().cloned())
+            .unwrap_or_default();
+        let _ = catch_unwind(AssertUnwindSafe(|| {
+            let mut state = shared.lock();
+            let line = format!("panic in {name} callback: {message}");
+            state.log_line(&line);
+            state.failures.push(line);
+            shared.changed.notify_all();
+        }));
+    }
+    0
+}
+
+unsafe extern "C" fn on_char(line: *mut c_char, _id: c_int, user: *mut c_void) -> c_int {
+    let line = text(line);
+    guarded(user, "SendChar", |shared| {
+        let mut state = shared.lock();
+        state.log_line(&line);
+        let content = line
+            .strip_prefix("stdout ")
+            .or_else(|| line.strip_prefix("stderr "))
+            .unwrap_or(&line);
+        if let Some(capture) = state.capture.as_mut() {
+            capture.push(content.to_string());
+        }
+        if is_failure(content) {
+            if content.to_ascii_lowercase().contains("cannot recover") {
+                state.dead = true;
+            }
+            state.failures.push(content.to_string());
+            shared.changed.notify_all();
+        }
+    })
+}
+
+unsafe extern "C" fn on_status(_status: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    0
+}
+
+unsafe extern "C" fn on_exit(status: c_int, _immediate: bool, quit: bool, _id: c_int, user: *mut c_void) -> c_int {
+    guarded(user, "ControlledExit", |shared| {
+        let mut state = shared.lock();
+        let line = format!("ngspice asked to be detached (status {status}, quit {quit})");
+        state.log_line(&line);
+        state.dead = true;
+        state.failures.push(line);
+        shared.changed.notify_all();
+    })
+}
+
+unsafe extern "C" fn on_data(values: *mut VecValuesAll, _count: c_int, _id: c_int, user: *mut c_void) -> c_int {
+    guarded(user, "SendData", |shared| {
+        let mut state = shared.lock();
+        let Some(probe) = state.probe.as_mut() else { return };
+        if probe.outcome != Outcome::Running || !probe.ready || values.is_null() {
+            return;
+        }
+        let all = unsafe { &*values };
+        let value = |column: usize| -> Option<f64> {
+            if column >= all.count.max(0) as usize {
+                return None;
+            }
+            unsafe {
+                let entry = *all.values.add(column);
+                (!entry.is_null()).then(|| (*entry).real)
+            }
+        };
+
+        let Some(time) = value(probe.scale) else { return };
+        let point: Option<Vec<f64>> = probe.columns.iter().map(|&column| value(column)).collect();
+        let Some(point) = point else { return };
+        probe.trace.time.push(time);
+        for (series, sample) in probe.trace.values.iter_mut().zip(point) {
+            series.push(sample);
+        }
+
+        if probe.trace.time.len() > probe.max_points {
+            probe.outcome = Outcome::Overrun;
+        } else if unsafe { (*probe.rule.0).decided(&probe.trace) } {
+            probe.outcome = Outcome::Decided;
+        }
+        if probe.outcome != Outcome::Running {
+            shared.changed.notify_all();
+        }
+    })
+}
+
+unsafe extern "C" fn on_init_data(info: *mut VecInfoAll, _id: c_int, user: *mut c_void) -> c_int {
+    guarded(user, "SendInitData", |shared| {
+        let mut state = shared.lock();
+        let Some(probe) = state.probe.as_mut() else { return };
+        if info.is_null() {
+            return;
+        }
+        let all = unsafe { &*info };
+        let mut names = Vec::new();
+        for index in 0..all.count.max(0) as usize {
+            let vector = unsafe { *all.vectors.add(index) };
+            let name = if vector.is_null() { String::new() } else { unsafe { text((*vector).name) } };
+            names.push(vector_key(&name));
+        }
+
+        let mut missing = Vec::new();
+        let scale = names.iter().position(|name| name == "time");
+        let mut columns = Vec::new();
+        for (key, watched) in probe.keys.iter().zip(&probe.trace.names) {
+            match names.iter().position(|name| name == key) {
+                Some(column) => columns.push(column),
+                None => missing.push(watched.clone()),
+            }
+        }
+        if scale.is_none() {
+            missing.push("time".into());
+        }
+
+        if missing.is_empty() {
+            probe.scale = scale.unwrap_or(0);
+            probe.columns = columns;
+            probe.ready = true;
+        } else {
+            probe.outcome = Outcome::Missing;
+            let line = format!("watched vector not in the plot: {}", missing.join(", "));
+            state.log_line(&line);
+            state.failures.push(line);
+            shared.changed.notify_all();
+        }
+    })
+}
+
+unsafe extern "C" fn on_background(exited: bool, _id: c_int, user: *mut c_void) -> c_int {
+    guarded(user, "BGThreadRunning", |shared| {
+        let mut state = shared.lock();
+        state.thread_running = !exited;
+        if exited {
+            state.thread_exits += 1;
+        }
+        shared.changed.notify_all();
+    })
+}
+
+// Session
+
+/// Worker folders whose library copy is open in this process. A second dlopen of
+/// the same file would return the same copy and share its global state.
+static OPEN_FOLDERS: Mutex<Option<HashSet<PathBuf>>> = Mutex::new(None);
+
+pub struct Session {
+    api: Option<Api>,
+    shared: Box<Shared>,
+    folder: PathBuf,
+    version: String,
+    loaded: bool,
+    load_failed: bool,
+    thread_stuck: bool,
+    runs: usize,
+}
 
 impl Session {
-    pub fn open(_worker: usize, _run_root: &Path) -> Result<Session> {
-        unimplemented!()
+    pub fn open(worker: usize, run_root: &Path) -> Result<Session> {
+        let source = std::env::var_os("ANVIL_LIBNGSPICE").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(LIBRARY));
+        if !source.is_file() {
+            bail!("libngspice not found at {}", source.display());
+        }
+        let folder = run_root.join(format!("worker-{worker}"));
+        fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
+
+        {
+            let mut open = OPEN_FOLDERS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+            let open = open.get_or_insert_with(HashSet::new);
+            if !open.insert(folder.clone()) {
+                bail!("{} already holds an open libngspice copy in this process", folder.display());
+            }
+        }
+        let shared = Box::new(Shared { state: Mutex::new(State::default()), changed: Condvar::new() });
+        let mut session = Session {
+            api: None,
+            shared,
+            folder,
+            version: String::new(),
+            loaded: false,
+            load_failed: false,
+            thread_stuck: false,
+            runs: 0,
+        };
+        session.start(&source)?;
+        Ok(session)
     }
-    pub fn load(&mut self, _deck: &str) -> Result<()> {
-        unimplemented!()
+
+    fn start(&mut self, source: &Path) -> Result<()> {
+        // Copy beside and rename, so a copy still mapped elsewhere keeps its old file.
+        let library = self.folder.join("libngspice.so");
+        let partial = self.folder.join("libngspice.so.partial");
+        fs::copy(source, &partial).with_context(|| format!("cannot copy {} to {}", source.display(), partial.display()))?;
+        fs::rename(&partial, &library).with_context(|| format!("cannot rename {}", partial.display()))?;
+
+        let log_path = self.folder.join("ngspice.log");
+        let log = OpenOptions::new()
+            .create(true)
+            .append(true)
+            .open(&log_path)
+            .with_context(|| format!("cannot open {}", log_path.display()))?;
+        {
+            let mut state = self.shared.lock();
+            state.log = Some(log);
+            state.log_line(&format!("* open {} from {}", library.display(), source.display()));
+        }
+
+        let api = Api::open(&library)?;
+        let user = &*self.shared as *const Shared as *mut c_void;
+        unsafe {
+            (api.no_spice_init)();
+            (api.init)(
+                Some(on_char),
+                Some(on_status),
+                Some(on_exit),
+                Some(on_data),
+                Some(on_init_data),
+                Some(on_background),
+                user,
+            );
+        }
+        self.api = Some(api);
+        self.check("ngSpice_Init")?;
+
+        for setting in SETTINGS {
+            self.command(setting)?;
+        }
+        self.version = self.read_version()?;
+        Ok(())
     }
-    pub fn alter(&mut self, _changes: &[(String, AlterValue)]) -> Result<()> {
-        unimplemented!()
+
+    fn read_version(&mut self) -> Result<String> {
+        self.shared.lock().capture = Some(Vec::new());
+        let sent = self.command("version");
+        let lines = self.shared.lock().capture.take().unwrap_or_default();
+        sent?;
+        for line in &lines {
+            let words = line.trim_matches(|c: char| c == '*' || c.is_whitespace());
+            if let Some(word) = words.split_whitespace().find(|word| word.starts_with("ngspice-")) {
+                return Ok(word.to_string());
+            }
+        }
+        bail!("`version` printed no ngspice version: {lines:?}")
     }
-    pub fn transient(&mut self, _tran: &Tran, _watch: &[String], _rule: &mut dyn Rule, _max_points: usize) -> Result<Trace> {
-        unimplemented!()
+
+    fn api(&self) -> Result<&Api> {
+        match &self.api {
+            Some(api) if !self.is_dead() => Ok(api),
+            _ => bail!("libngspice copy in {} is dead; open a new one", self.folder.display()),
+        }
     }
+
+    /// Starts an operation: failures seen so far belong to an earlier one.
+    fn begin(&self, marker: Option<&str>) {
+        let mut state = self.shared.lock();
+        state.failures.clear();
+        if let Some(marker) = marker {
+            state.log_line(marker);
+        }
+    }
+
+    /// Fails with the log lines that failed the operation, if any.
+    fn check(&self, what: &str) -> Result<()> {
+        let state = self.shared.lock();
+        if state.failures.is_empty() && !state.dead {
+            return Ok(());
+        }
+        let mut lines = state.failures.clone();
+        if state.dead && lines.is_empty() {
+            lines.push("ngspice asked to be detached".into());
+        }
+        bail!("{what} failed in {}:\n  {}", self.folder.display(), lines.join("\n  "))
+    }
+
+    /// Sends one command and fails on any error line it printed.
+    pub fn command(&mut self, command: &str) -> Result<()> {
+        self.begin(None);
+        self.send(command)?;
+        self.check(command)
+    }
+
+    fn send(&self, command: &str) -> Result<()> {
+        let api = self.api()?;
+        let line = CString::new(command).map_err(|_| anyhow!("command contains a NUL byte: {command:?}"))?;
+        self.shared.lock().log_line(&format!("> {command}"));
+        let status = unsafe { (api.command)(line.as_ptr() as *mut c_char) };
+        if status != 0 {
+            let mut state = self.shared.lock();
+            state.failures.push(format!("ngSpice_Command returned {status} for {command:?}"));
+        }
+        Ok(())
+    }
+
+    /// Loads the bench circuit. One bench per copy: every further circuit in the
+    /// same copy loads more slowly, so a second load is refused.
+    pub fn load(&mut self, deck: &str) -> Result<()> {
+        if self.loaded {
+            bail!("a bench is already loaded in {}; open a new copy for another", self.folder.display());
+        }
+        self.loaded = true;
+        self.load_failed = true;
+
+        let mut lines = Vec::new();
+        for (number, line) in deck.lines().enumerate() {
+            lines.push(CString::new(line).map_err(|_| anyhow!("deck line {} contains a NUL byte", number + 1))?);
+        }
+        let mut pointers: Vec<*mut c_char> = lines.iter().map(|line| line.as_ptr() as *mut c_char).collect();
+        pointers.push(std::ptr::null_mut());
+
+        let api = self.api()?;
+        self.begin(Some(&format!("* load ({} lines)", lines.len())));
+        let status = unsafe { (api.circ)(pointers.as_mut_ptr()) };
+        if status != 0 {
+            self.shared.lock().failures.push(format!("ngSpice_Circ returned {status}"));
+        }
+        self.check("loading the deck")?;
+        self.load_failed = false;
+        Ok(())
+    }
+
+    pub fn alter(&mut self, changes: &[(String, AlterValue)]) -> Result<()> {
+        for (name, value) in changes {
+            let command = match value {
+                AlterValue::Scalar(value) => format!("alter {name} = {value:e}"),
+                AlterValue::Pwl(points) => {
+                    let pairs: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value:e}")).collect();
+                    format!("alter @{name}[pwl] = [ {} ]", pairs.join(" "))
+                }
+            };
+            self.command(&command)?;
+        }
+        Ok(())
+    }
+
+    /// Runs a transient in ngspice's background thread and halts it as soon as
+    /// `rule` decides. A run past `max_points` accepted points is an error.
+    pub fn transient(&mut self, tran: &Tran, watch: &[String], rule: &mut dyn Rule, max_points: usize) -> Result<Trace> {
+        if !self.loaded || self.load_failed {
+            bail!("no bench loaded in {}", self.folder.display());
+        }
+        self.api()?;
+        self.runs += 1;
+        let command = format!("bg_{}", tran.line());
+
+        let rule: *mut (dyn Rule + '_) = rule;
+        // Lifetime erased here and cleared below before return.
+        let rule: *mut (dyn Rule + 'static) = unsafe { std::mem::transmute(rule) };
+        let exits_before = {
+            let mut state = self.shared.lock();
+            state.failures.clear();
+            state.log_line(&format!("* run {}: {command}", self.runs));
+            state.probe = Some(Probe {
+                keys: watch.iter().map(|name| vector_key(name)).collect(),
+                columns: Vec::new(),
+                scale: 0,
+                ready: false,
+                trace: Trace::new(watch),
+                rule: RulePointer(rule),
+                max_points,
+                outcome: Outcome::Running,
+            });
+            state.thread_exits
+        };
+
+        let waited = self.send(&command).and_then(|()| self.wait_for_thread(exits_before));
+        let probe = self.shared.lock().probe.take();
+        waited?;
+
+        if !self.is_dead() {
+            self.send("destroy all")?;
+        }
+        let Some(probe) = probe else { bail!("probe state lost during run {}", self.runs) };
+        self.check(&format!("transient run {} ({})", self.runs, tran.line()))?;
+        match probe.outcome {
+            Outcome::Overrun => bail!(
+                "transient run {} ({}) passed {} accepted points and was halted",
+                self.runs,
+                tran.line(),
+                max_points
+            ),
+            Outcome::Missing => bail!("transient run {}: a watched vector is missing", self.runs),
+            Outcome::Running | Outcome::Decided => {}
+        }
+        if !probe.ready {
+            bail!("transient run {} ({}) sent no vectors", self.runs, tran.line());
+        }
+        Ok(probe.trace)
+    }
+
+    /// Waits for the background thread to end, halting it once the run is decided or failed.
+    fn wait_for_thread(&mut self, exits_before: u64) -> Result<()> {
+        let ended = |state: &State| state.thread_exits > exits_before;
+        {
+            let state = self.shared.lock();
+            let state = self
+                .shared
+                .changed
+                .wait_while(state, |state| !ended(state) && !state.stop_wanted())
+                .unwrap_or_else(|poisoned| poisoned.into_inner());
+            if ended(&state) {
+                return Ok(());
+            }
+        }
+
+        self.send("bg_halt")?;
+        let state = self.shared.lock();
+        if state.failures.iter().any(|line| line.to_ascii_lowercase().contains("couldn't stop")) {
+            drop(state);
+            self.thread_stuck = true;
+            self.shared.lock().dead = true;
+            return self.check(&format!("halting run {}", self.runs));
+        }
+        // bg_halt returns once ngspice has flagged the thread as exited, so the
+        // exit callback follows at once.
+        let _state = self
+            .shared
+            .changed
+            .wait_while(state, |state| !ended(state) && state.thread_running)
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        Ok(())
+    }
+
+    /// The ngspice version string (for example `ngspice-45`), part of every cache key.
     pub fn version(&self) -> &str {
-        unimplemented!()
+        &self.version
     }
+
+    /// False after ControlledExit or a stuck background thread.
+    pub fn is_dead(&self) -> bool {
+        self.thread_stuck || self.shared.lock().dead
+    }
+
+    /// True while the copy can take runs: alive and, once loaded, with a good bench.
+    pub fn is_usable(&self) -> bool {
+        !self.is_dead() && !self.load_failed
+    }
+
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        if let Some(api) = self.api.take() {
+            if self.thread_stuck || self.shared.lock().thread_running {
+                // The background thread may still call back into this state, so
+                // the copy and its state are leaked rather than unmapped under it.
+                std::mem::forget(api);
+                let shared = std::mem::replace(
+                    &mut self.shared,
+                    Box::new(Shared { state: Mutex::new(State::default()), changed: Condvar::new() }),
+                );
+                Box::leak(shared);
+            } else {
+                // The detached background thread returns through library code after
+                // its last callback, so let it leave before unmapping.
+                std::thread::sleep(Duration::from_millis(50));
+                let _ = api.close();
+            }
+        }
+        let mut open = OPEN_FOLDERS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        if let Some(open) = open.as_mut() {
+            open.remove(&self.folder);
+        }
+    }
+}
+
+// Worker pool
+
+struct Worker {
+    bench: Option<Bench>,
+    /// new copies opened in a row for the same bench after a copy died
+    renewals: usize,
+}
+
+struct Bench {
+    id: String,
+    run_root: PathBuf,
+    session: Session,
+}
+
+/// New copies a worker opens in a row after deaths before it gives up.
+const MOST_RENEWALS: usize = 3;
+
+thread_local! {
+    static WORKER: RefCell<Worker> = const { RefCell::new(Worker { bench: None, renewals: 0 }) };
+}
+
+/// Runs `work` on this thread's session for `bench_id`, opening a fresh copy
+/// and loading `deck()` when the thread holds another bench or a dead copy.
+pub fn with_bench<R>(
+    run_root: &Path,
+    bench_id: &str,
+    deck: &dyn Fn() -> String,
+    work: &mut dyn FnMut(&mut Session) -> anyhow::Result<R>,
+) -> anyhow::Result<R> {
+    let worker = rayon::current_thread_index().unwrap_or(0);
+    let held = WORKER.with(|cell| cell.borrow_mut().bench.take());
+
+    let mut bench = match held {
+        Some(bench) if bench.id == bench_id && bench.run_root == run_root && bench.session.is_usable() => bench,
+        held => {
+            let renewal = held.as_ref().is_some_and(|bench| bench.id == bench_id && bench.run_root == run_root);
+            drop(held);
+            let renewals = WORKER.with(|cell| {
+                let mut state = cell.borrow_mut();
+                state.renewals = if renewal { state.renewals + 1 } else { 0 };
+                state.renewals
+            });
+            if renewals > MOST_RENEWALS {
+                WORKER.with(|cell| cell.borrow_mut().renewals = renewals - 1);
+                bail!("worker {worker} gave up on bench {bench_id} after {MOST_RENEWALS} new libngspice copies in a row");
+            }
+            let mut session = Session::open(worker, run_root)?;
+            let loaded = session.load(&deck());
+            let bench = Bench { id: bench_id.to_string(), run_root: run_root.to_path_buf(), session };
+            if let Err(error) = loaded {
+                WORKER.with(|cell| cell.borrow_mut().bench = Some(bench));
+                return Err(error.context(format!("loading bench {bench_id} on worker {worker}")));
+            }
+            bench
+        }
+    };
+
+    let result = work(&mut bench.session);
+    WORKER.with(|cell| {
+        let mut state = cell.borrow_mut();
+        if result.is_ok() {
+            state.renewals = 0;
+        }
+        state.bench = Some(bench);
+    });
+    result
 }

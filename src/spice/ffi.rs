@@ -89,6 +89,7 @@ pub type Init = unsafe extern "C" fn(
 pub type Command = unsafe extern "C" fn(*mut c_char) -> c_int;
 pub type Circ = unsafe extern "C" fn(*mut *mut c_char) -> c_int;
 pub type Running = unsafe extern "C" fn() -> bool;
+/// Crashes when called before ngSpice_Init in ngspice 45 here, and does nothing useful after it.
 pub type NoSpiceInit = unsafe extern "C" fn() -> c_int;
 pub type GetVecInfo = unsafe extern "C" fn(*mut c_char) -> *mut VectorInfo;
 

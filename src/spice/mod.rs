@@ -4,5 +4,5 @@ pub mod probe;
 pub mod session;
 
 pub use cache::Cache;
-pub use probe::{Edge, Rule, Trace};
+pub use probe::{Edge, Full, Rule, Trace};
 pub use session::{with_bench, AlterValue, Session, Tran};

@@ -90,6 +90,15 @@ impl Shared {
     fn lock(&self) -> MutexGuard<'_, State> {
         self.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
     }
+
+    /// Condvar::wait_while gives up at the first wake-up once the lock is
+    /// poisoned, so the loop is written out here.
+    fn wait_while<'a>(&self, mut state: MutexGuard<'a, State>, waiting: impl Fn(&State) -> bool) -> MutexGuard<'a, State> {
+        while waiting(&state) {
+            state = self.changed.wait(state).unwrap_or_else(|poisoned| poisoned.into_inner());
+        }
+        state
+    }
 }
 
 impl State {
@@ -155,6 +164,7 @@ fn guarded(user: *mut c_void, name: &str, body: impl FnOnce(&Shared)) -> c_int {
             .or_else(|| panic.downcast_ref::<String>().cloned())
             .unwrap_or_default();
         let _ = catch_unwind(AssertUnwindSafe(|| {
+            shared.state.clear_poison();
             let mut state = shared.lock();
             let line = format!("panic in {name} callback: {message}");
             state.log_line(&line);
@@ -205,8 +215,9 @@ unsafe extern "C" fn on_exit(status: c_int, _immediate: bool, quit: bool, _id: c
 unsafe extern "C" fn on_data(values: *mut VecValuesAll, _count: c_int, _id: c_int, user: *mut c_void) -> c_int {
     guarded(user, "SendData", |shared| {
         let mut state = shared.lock();
+        let failed = !state.failures.is_empty();
         let Some(probe) = state.probe.as_mut() else { return };
-        if probe.outcome != Outcome::Running || !probe.ready || values.is_null() {
+        if failed || probe.outcome != Outcome::Running || !probe.ready || values.is_null() {
             return;
         }
         let all = unsafe { &*values };
@@ -294,6 +305,24 @@ unsafe extern "C" fn on_background(exited: bool, _id: c_int, user: *mut c_void) 
 
 // Session
 
+/// ngSpice_nospiceinit crashes when it is called before ngSpice_Init in the
+/// ngspice 45 library here, and ngSpice_Init then sources `.spiceinit` from the
+/// working folder or the home folder. We refuse to start while either exists,
+/// so that no stray setting enters a run.
+fn refuse_spiceinit() -> Result<()> {
+    let mut places = vec![PathBuf::from(".spiceinit")];
+    if let Some(home) = std::env::var_os("HOME") {
+        places.push(Path::new(&home).join(".spiceinit"));
+    }
+    for place in places {
+        if place.exists() {
+            let shown = place.canonicalize().unwrap_or(place);
+            bail!("libngspice would read {} at start; move it away (the kit's settings are sent as commands)", shown.display());
+        }
+    }
+    Ok(())
+}
+
 /// Worker folders whose library copy is open in this process. A second dlopen of
 /// the same file would return the same copy and share its global state.
 static OPEN_FOLDERS: Mutex<Option<HashSet<PathBuf>>> = Mutex::new(None);
@@ -360,10 +389,10 @@ impl Session {
             state.log_line(&format!("* open {} from {}", library.display(), source.display()));
         }
 
+        refuse_spiceinit()?;
         let api = Api::open(&library)?;
         let user = &*self.shared as *const Shared as *mut c_void;
         unsafe {
-            (api.no_spice_init)();
             (api.init)(
                 Some(on_char),
                 Some(on_status),
@@ -546,12 +575,7 @@ impl Session {
     fn wait_for_thread(&mut self, exits_before: u64) -> Result<()> {
         let ended = |state: &State| state.thread_exits > exits_before;
         {
-            let state = self.shared.lock();
-            let state = self
-                .shared
-                .changed
-                .wait_while(state, |state| !ended(state) && !state.stop_wanted())
-                .unwrap_or_else(|poisoned| poisoned.into_inner());
+            let state = self.shared.wait_while(self.shared.lock(), |state| !ended(state) && !state.stop_wanted());
             if ended(&state) {
                 return Ok(());
             }
@@ -567,11 +591,7 @@ impl Session {
         }
         // bg_halt returns once ngspice has flagged the thread as exited, so the
         // exit callback follows at once.
-        let _state = self
-            .shared
-            .changed
-            .wait_while(state, |state| !ended(state) && state.thread_running)
-            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        let _state = self.shared.wait_while(state, |state| !ended(state) && state.thread_running);
         Ok(())
     }
 

@@ -1,7 +1,7 @@
 // The probe's trace, crossings and decision rules
 use anyhow::{bail, Result};
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, serde::Serialize, serde::Deserialize)]
 pub enum Edge {
     Rise,
     Fall,
@@ -37,23 +37,20 @@ impl Trace {
         Ok(&self.values[self.index(name)?])
     }
 
-    /// Time of the nth (from 1) crossing of `level` on `edge` after `after`,
+    /// Time of the nth (from 1) crossing of `level` on `edge` at or after `after`,
     /// by linear interpolation between accepted points, as `meas` does.
     ///
-    /// Points before `after` are skipped, like a `td`. The first point kept
-    /// sets the side, and a crossing is counted when a later point reaches
-    /// the level from the other side (>= on a rise, <= on a fall). A name
-    /// that is not watched gives None, like a level never crossed.
+    /// The last point before `after` sets the side, so a fast edge whose crossing lies
+    /// between that point and the next is still found; a crossing interpolated to before
+    /// `after` is not counted. A name that is not watched gives None, like a level never crossed.
     pub fn cross(&self, name: &str, level: f64, edge: Edge, after: f64, nth: usize) -> Option<f64> {
         let values = self.series(name).ok()?;
+        let start = self.time.partition_point(|&t| t < after).saturating_sub(1);
         let mut count = 0;
         let mut previous: Option<(f64, f64)> = None;
         let mut below = false;
 
-        for (&time, &value) in self.time.iter().zip(values) {
-            if time < after {
-                continue;
-            }
+        for (&time, &value) in self.time[start..].iter().zip(&values[start..]) {
             let Some((previous_time, previous_value)) = previous else {
                 below = value < level;
                 previous = Some((time, value));
@@ -70,12 +67,16 @@ impl Trace {
                 None
             };
             if crossed == Some(edge) {
-                count += 1;
-                if count == nth {
-                    if value == previous_value {
-                        return Some(time);
+                let at = if value == previous_value {
+                    time
+                } else {
+                    previous_time + (level - previous_value) * (time - previous_time) / (value - previous_value)
+                };
+                if at >= after {
+                    count += 1;
+                    if count == nth {
+                        return Some(at);
                     }
-                    return Some(previous_time + (level - previous_value) * (time - previous_time) / (value - previous_value));
                 }
             }
             previous = Some((time, value));
@@ -296,5 +297,18 @@ mod tests {
         assert!(close(since, 0.75));
         assert_eq!(ringing.settled_since("v(out)", 1.8, 1.9).unwrap(), None);
         assert_eq!(ringing.settled_since("v(out)", -1.0, 3.0).unwrap(), Some(0.0));
+    }
+
+    #[test]
+    fn cross_after_a_crossing_on_a_fast_edge() {
+        // one step takes the edge from 90% to 10%: the 20% crossing follows the 80% one
+        let mut trace = Trace::new(&["v".to_string()]);
+        trace.time = vec![0.0, 1.0, 2.0, 3.0];
+        trace.values = vec![vec![1.8, 1.62, 0.18, 0.0]];
+        let upper = trace.cross("v", 1.44, Edge::Fall, 0.0, 1).unwrap();
+        let lower = trace.cross("v", 0.36, Edge::Fall, upper, 1).unwrap();
+        assert!((upper - 1.125).abs() < 1e-12 && (lower - 1.875).abs() < 1e-12, "{upper} {lower}");
+        // a crossing interpolated to before `after` is not counted
+        assert_eq!(trace.cross("v", 1.44, Edge::Fall, 1.2, 1), None);
     }
 }

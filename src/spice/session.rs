@@ -17,7 +17,7 @@ use std::time::Duration;
 pub const LIBRARY: &str = "/usr/local/lib/libngspice.so";
 
 /// The kit's own settings, sent before any circuit.
-const SETTINGS: &[&str] = &["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"];
+pub const SETTINGS: &[&str] = &["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"];
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum AlterValue {

@@ -10,7 +10,7 @@ use crate::measure::flop::delay_point;
 use crate::measure::work::grouped;
 use crate::pending::{self, Row};
 use crate::spice::Edge;
-use anyhow::{Context as _, Result};
+use anyhow::Result;
 use serde::Serialize;
 
 /// Fixed seed of the gate; another seed gives a score, not a gate.

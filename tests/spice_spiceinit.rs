@@ -4,7 +4,8 @@ use std::path::Path;
 
 #[test]
 fn refuses_spiceinit_and_missing_library() {
-    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("spice-init-{}", std::process::id()));
+    let root =
+        Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("spice-init-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&root);
     let work = root.join("work");
     let home = root.join("home");
@@ -16,13 +17,19 @@ fn refuses_spiceinit_and_missing_library() {
     // a .spiceinit in the working folder
     std::fs::write(work.join(".spiceinit"), "set ngbehavior=ps\n").unwrap();
     let error = format!("{:#}", Session::open(0, &root).err().unwrap());
-    assert!(error.contains(&work.join(".spiceinit").display().to_string()), "{error}");
+    assert!(
+        error.contains(&work.join(".spiceinit").display().to_string()),
+        "{error}"
+    );
     std::fs::remove_file(work.join(".spiceinit")).unwrap();
 
     // one in the home folder
     std::fs::write(home.join(".spiceinit"), "set ngbehavior=ps\n").unwrap();
     let error = format!("{:#}", Session::open(0, &root).err().unwrap());
-    assert!(error.contains(&home.join(".spiceinit").display().to_string()), "{error}");
+    assert!(
+        error.contains(&home.join(".spiceinit").display().to_string()),
+        "{error}"
+    );
     std::fs::remove_file(home.join(".spiceinit")).unwrap();
 
     assert!(Session::open(0, &root).is_ok());

@@ -25,12 +25,18 @@ struct EntryIn<T> {
 
 impl Cache {
     pub fn open(dir: &Path) -> Result<Cache> {
-        fs::create_dir_all(dir).with_context(|| format!("cannot create cache folder {}", dir.display()))?;
-        Ok(Cache { folder: dir.to_path_buf() })
+        fs::create_dir_all(dir)
+            .with_context(|| format!("cannot create cache folder {}", dir.display()))?;
+        Ok(Cache {
+            folder: dir.to_path_buf(),
+        })
     }
 
     pub fn key(text: &str) -> String {
-        Sha256::digest(text.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect()
+        Sha256::digest(text.as_bytes())
+            .iter()
+            .map(|byte| format!("{byte:02x}"))
+            .collect()
     }
 
     fn path(&self, key: &str) -> Result<PathBuf> {
@@ -45,9 +51,13 @@ impl Cache {
         let text = match fs::read_to_string(&path) {
             Ok(text) => text,
             Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(None),
-            Err(error) => return Err(error).with_context(|| format!("cannot read cache entry {}", path.display())),
+            Err(error) => {
+                return Err(error)
+                    .with_context(|| format!("cannot read cache entry {}", path.display()))
+            }
         };
-        let entry = serde_json::from_str(&text).with_context(|| format!("garbled cache entry {}", path.display()))?;
+        let entry = serde_json::from_str(&text)
+            .with_context(|| format!("garbled cache entry {}", path.display()))?;
         Ok(Some(entry))
     }
 
@@ -59,16 +69,24 @@ impl Cache {
     /// put here: a failed run is returned as an error and never stored.
     pub fn put<T: Serialize>(&self, key: &str, deck_text: &str, value: &T) -> Result<()> {
         let path = self.path(key)?;
-        let text = serde_json::to_string(&EntryOut { deck: deck_text, result: value })
-            .with_context(|| format!("cannot encode cache entry {key}"))?;
+        let text = serde_json::to_string(&EntryOut {
+            deck: deck_text,
+            result: value,
+        })
+        .with_context(|| format!("cannot encode cache entry {key}"))?;
 
         // Written beside and renamed, so a killed run leaves no half entry.
-        let partial = self.folder.join(format!("{key}.{}.partial", std::process::id()));
-        let mut file = fs::File::create(&partial).with_context(|| format!("cannot create {}", partial.display()))?;
+        let partial = self
+            .folder
+            .join(format!("{key}.{}.partial", std::process::id()));
+        let mut file = fs::File::create(&partial)
+            .with_context(|| format!("cannot create {}", partial.display()))?;
         file.write_all(text.as_bytes())
             .and_then(|()| file.sync_all())
             .with_context(|| format!("cannot write {}", partial.display()))?;
-        fs::rename(&partial, &path).with_context(|| format!("cannot rename {} to {}", partial.display(), path.display()))?;
+        fs::rename(&partial, &path).with_context(|| {
+            format!("cannot rename {} to {}", partial.display(), path.display())
+        })?;
         Ok(())
     }
 
@@ -86,7 +104,8 @@ mod tests {
     use super::*;
 
     fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("anvil-cache-{name}-{}", std::process::id()));
+        let folder =
+            std::env::temp_dir().join(format!("anvil-cache-{name}-{}", std::process::id()));
         let _ = fs::remove_dir_all(&folder);
         folder
     }
@@ -96,14 +115,20 @@ mod tests {
         let cache = Cache::open(&scratch("round")).unwrap();
         let key = Cache::key("deck one");
         cache.put(&key, "deck one", &vec![1.5e-12, -2.0]).unwrap();
-        assert_eq!(cache.get::<Vec<f64>>(&key).unwrap(), Some(vec![1.5e-12, -2.0]));
+        assert_eq!(
+            cache.get::<Vec<f64>>(&key).unwrap(),
+            Some(vec![1.5e-12, -2.0])
+        );
         assert_eq!(cache.deck(&key).unwrap(), "deck one");
     }
 
     #[test]
     fn key_is_stable() {
         // SHA-256 of "abc" from FIPS 180-2, appendix B.1
-        assert_eq!(Cache::key("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+        assert_eq!(
+            Cache::key("abc"),
+            "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+        );
         assert_eq!(Cache::key("deck"), Cache::key("deck"));
         assert_ne!(Cache::key("deck"), Cache::key("deck "));
     }
@@ -120,9 +145,16 @@ mod tests {
         let folder = scratch("garbled");
         let cache = Cache::open(&folder).unwrap();
         let key = Cache::key("deck");
-        fs::write(folder.join(format!("{key}.json")), "{\"deck\": \"deck\", \"res").unwrap();
+        fs::write(
+            folder.join(format!("{key}.json")),
+            "{\"deck\": \"deck\", \"res",
+        )
+        .unwrap();
         let error = cache.get::<f64>(&key).unwrap_err();
-        assert!(format!("{error:#}").contains(&format!("{key}.json")), "{error:#}");
+        assert!(
+            format!("{error:#}").contains(&format!("{key}.json")),
+            "{error:#}"
+        );
     }
 
     #[test]
@@ -146,7 +178,10 @@ mod tests {
         let folder = scratch("partial");
         let cache = Cache::open(&folder).unwrap();
         cache.put(&Cache::key("a"), "a", &1.0).unwrap();
-        let names: Vec<String> = fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        let names: Vec<String> = fs::read_dir(&folder)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+            .collect();
         assert_eq!(names, vec![format!("{}.json", Cache::key("a"))]);
     }
 }

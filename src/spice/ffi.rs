@@ -124,13 +124,18 @@ impl Api {
 
     /// dlclose. Every pointer taken from this copy is invalid afterwards.
     pub fn close(self) -> Result<()> {
-        self.library.close().context("dlclose of libngspice copy failed")
+        self.library
+            .close()
+            .context("dlclose of libngspice copy failed")
     }
 }
 
 unsafe fn symbol<T: Copy>(library: &Library, name: &[u8]) -> Result<T> {
     let found = library.get::<T>(name).with_context(|| {
-        format!("libngspice lacks {}", String::from_utf8_lossy(&name[..name.len() - 1]))
+        format!(
+            "libngspice lacks {}",
+            String::from_utf8_lossy(&name[..name.len() - 1])
+        )
     })?;
     Ok(*found)
 }

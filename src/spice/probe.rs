@@ -27,9 +27,16 @@ impl Trace {
 
     /// Position of a watched name, compared without case.
     pub fn index(&self, name: &str) -> Result<usize> {
-        match self.names.iter().position(|known| known.eq_ignore_ascii_case(name)) {
+        match self
+            .names
+            .iter()
+            .position(|known| known.eq_ignore_ascii_case(name))
+        {
             Some(index) => Ok(index),
-            None => bail!("trace has no vector {name} (watched: {})", self.names.join(", ")),
+            None => bail!(
+                "trace has no vector {name} (watched: {})",
+                self.names.join(", ")
+            ),
         }
     }
 
@@ -75,7 +82,11 @@ impl Trace {
                     if value == previous_value {
                         return Some(time);
                     }
-                    return Some(previous_time + (level - previous_value) * (time - previous_time) / (value - previous_value));
+                    return Some(
+                        previous_time
+                            + (level - previous_value) * (time - previous_time)
+                                / (value - previous_value),
+                    );
                 }
             }
             previous = Some((time, value));
@@ -139,7 +150,9 @@ impl Trace {
         let (outside, entered) = (values[last_outside], values[last_outside + 1]);
         let edge = if outside > high { high } else { low };
         let (t0, t1) = (self.time[last_outside], self.time[last_outside + 1]);
-        Ok(Some(t0 + (edge - outside) * (t1 - t0) / (entered - outside)))
+        Ok(Some(
+            t0 + (edge - outside) * (t1 - t0) / (entered - outside),
+        ))
     }
 
     pub fn last_value(&self, name: &str) -> Result<f64> {
@@ -198,16 +211,31 @@ mod tests {
     #[test]
     fn cross_rise_and_fall() {
         let pulses = pulses();
-        assert!(close(pulses.cross("v(out)", 0.25, Edge::Rise, 0.0, 1).unwrap(), 0.25));
-        assert!(close(pulses.cross("v(out)", 0.25, Edge::Fall, 0.0, 1).unwrap(), 1.75));
+        assert!(close(
+            pulses.cross("v(out)", 0.25, Edge::Rise, 0.0, 1).unwrap(),
+            0.25
+        ));
+        assert!(close(
+            pulses.cross("v(out)", 0.25, Edge::Fall, 0.0, 1).unwrap(),
+            1.75
+        ));
     }
 
     #[test]
     fn cross_nth_and_after() {
         let pulses = pulses();
-        assert!(close(pulses.cross("v(out)", 0.5, Edge::Rise, 0.0, 2).unwrap(), 2.5));
-        assert!(close(pulses.cross("v(out)", 0.5, Edge::Fall, 0.0, 2).unwrap(), 3.5));
-        assert!(close(pulses.cross("V(OUT)", 0.5, Edge::Rise, 1.0, 1).unwrap(), 2.5));
+        assert!(close(
+            pulses.cross("v(out)", 0.5, Edge::Rise, 0.0, 2).unwrap(),
+            2.5
+        ));
+        assert!(close(
+            pulses.cross("v(out)", 0.5, Edge::Fall, 0.0, 2).unwrap(),
+            3.5
+        ));
+        assert!(close(
+            pulses.cross("V(OUT)", 0.5, Edge::Rise, 1.0, 1).unwrap(),
+            2.5
+        ));
         assert_eq!(pulses.cross("v(out)", 0.5, Edge::Rise, 0.0, 3), None);
     }
 
@@ -216,13 +244,18 @@ mod tests {
         let uneven = trace(&[0.0, 1e-12, 4e-12], &[0.2, 0.4, 1.6]);
         // 0.9 is 0.5/1.2 of the way from 0.4 to 1.6
         let expected = 1e-12 + 3e-12 * 0.5 / 1.2;
-        assert!((uneven.cross("v(out)", 0.9, Edge::Rise, 0.0, 1).unwrap() - expected).abs() < 1e-24);
+        assert!(
+            (uneven.cross("v(out)", 0.9, Edge::Rise, 0.0, 1).unwrap() - expected).abs() < 1e-24
+        );
     }
 
     #[test]
     fn cross_in_last_interval() {
         let late = trace(&[0.0, 1.0, 2.0], &[1.8, 1.8, 0.0]);
-        assert!(close(late.cross("v(out)", 0.9, Edge::Fall, 0.0, 1).unwrap(), 1.5));
+        assert!(close(
+            late.cross("v(out)", 0.9, Edge::Fall, 0.0, 1).unwrap(),
+            1.5
+        ));
     }
 
     #[test]
@@ -237,7 +270,10 @@ mod tests {
     #[test]
     fn cross_starting_above_is_no_rise() {
         let falling = trace(&[0.0, 1.0, 2.0], &[1.0, 0.0, 1.0]);
-        assert!(close(falling.cross("v(out)", 0.5, Edge::Rise, 0.0, 1).unwrap(), 1.5));
+        assert!(close(
+            falling.cross("v(out)", 0.5, Edge::Rise, 0.0, 1).unwrap(),
+            1.5
+        ));
     }
 
     #[test]
@@ -295,6 +331,9 @@ mod tests {
         let since = ringing.settled_since("v(out)", 1.5, 2.1).unwrap().unwrap();
         assert!(close(since, 0.75));
         assert_eq!(ringing.settled_since("v(out)", 1.8, 1.9).unwrap(), None);
-        assert_eq!(ringing.settled_since("v(out)", -1.0, 3.0).unwrap(), Some(0.0));
+        assert_eq!(
+            ringing.settled_since("v(out)", -1.0, 3.0).unwrap(),
+            Some(0.0)
+        );
     }
 }

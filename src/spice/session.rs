@@ -17,7 +17,11 @@ use std::time::Duration;
 pub const LIBRARY: &str = "/usr/local/lib/libngspice.so";
 
 /// The kit's own settings, sent before any circuit.
-const SETTINGS: &[&str] = &["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"];
+const SETTINGS: &[&str] = &[
+    "set num_threads=1",
+    "set ngbehavior=hsa",
+    "set ng_nomodcheck",
+];
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum AlterValue {
@@ -88,14 +92,23 @@ unsafe impl Send for RulePointer {}
 
 impl Shared {
     fn lock(&self) -> MutexGuard<'_, State> {
-        self.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+        self.state
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner())
     }
 
     /// Condvar::wait_while gives up at the first wake-up once the lock is
     /// poisoned, so the loop is written out here.
-    fn wait_while<'a>(&self, mut state: MutexGuard<'a, State>, waiting: impl Fn(&State) -> bool) -> MutexGuard<'a, State> {
+    fn wait_while<'a>(
+        &self,
+        mut state: MutexGuard<'a, State>,
+        waiting: impl Fn(&State) -> bool,
+    ) -> MutexGuard<'a, State> {
         while waiting(&state) {
-            state = self.changed.wait(state).unwrap_or_else(|poisoned| poisoned.into_inner());
+            state = self
+                .changed
+                .wait(state)
+                .unwrap_or_else(|poisoned| poisoned.into_inner());
         }
         state
     }
@@ -103,7 +116,10 @@ impl Shared {
 
 impl State {
     fn stop_wanted(&self) -> bool {
-        let settled = self.probe.as_ref().is_some_and(|probe| probe.outcome != Outcome::Running);
+        let settled = self
+            .probe
+            .as_ref()
+            .is_some_and(|probe| probe.outcome != Outcome::Running);
         settled || self.dead || !self.failures.is_empty()
     }
 
@@ -130,9 +146,15 @@ fn is_failure(text: &str) -> bool {
 /// Vector name as compared: lower case, v(x) as x, i(x) as x#branch.
 fn vector_key(name: &str) -> String {
     let lower = name.trim().to_ascii_lowercase();
-    if let Some(inner) = lower.strip_prefix("v(").and_then(|rest| rest.strip_suffix(')')) {
+    if let Some(inner) = lower
+        .strip_prefix("v(")
+        .and_then(|rest| rest.strip_suffix(')'))
+    {
         inner.trim().to_string()
-    } else if let Some(inner) = lower.strip_prefix("i(").and_then(|rest| rest.strip_suffix(')')) {
+    } else if let Some(inner) = lower
+        .strip_prefix("i(")
+        .and_then(|rest| rest.strip_suffix(')'))
+    {
         format!("{}#branch", inner.trim())
     } else {
         lower
@@ -201,7 +223,13 @@ unsafe extern "C" fn on_status(_status: *mut c_char, _id: c_int, _user: *mut c_v
     0
 }
 
-unsafe extern "C" fn on_exit(status: c_int, _immediate: bool, quit: bool, _id: c_int, user: *mut c_void) -> c_int {
+unsafe extern "C" fn on_exit(
+    status: c_int,
+    _immediate: bool,
+    quit: bool,
+    _id: c_int,
+    user: *mut c_void,
+) -> c_int {
     guarded(user, "ControlledExit", |shared| {
         let mut state = shared.lock();
         let line = format!("ngspice asked to be detached (status {status}, quit {quit})");
@@ -212,11 +240,18 @@ unsafe extern "C" fn on_exit(status: c_int, _immediate: bool, quit: bool, _id: c
     })
 }
 
-unsafe extern "C" fn on_data(values: *mut VecValuesAll, _count: c_int, _id: c_int, user: *mut c_void) -> c_int {
+unsafe extern "C" fn on_data(
+    values: *mut VecValuesAll,
+    _count: c_int,
+    _id: c_int,
+    user: *mut c_void,
+) -> c_int {
     guarded(user, "SendData", |shared| {
         let mut state = shared.lock();
         let failed = !state.failures.is_empty();
-        let Some(probe) = state.probe.as_mut() else { return };
+        let Some(probe) = state.probe.as_mut() else {
+            return;
+        };
         if failed || probe.outcome != Outcome::Running || !probe.ready || values.is_null() {
             return;
         }
@@ -231,7 +266,9 @@ unsafe extern "C" fn on_data(values: *mut VecValuesAll, _count: c_int, _id: c_in
             }
         };
 
-        let Some(time) = value(probe.scale) else { return };
+        let Some(time) = value(probe.scale) else {
+            return;
+        };
         let point: Option<Vec<f64>> = probe.columns.iter().map(|&column| value(column)).collect();
         let Some(point) = point else { return };
         probe.trace.time.push(time);
@@ -253,7 +290,9 @@ unsafe extern "C" fn on_data(values: *mut VecValuesAll, _count: c_int, _id: c_in
 unsafe extern "C" fn on_init_data(info: *mut VecInfoAll, _id: c_int, user: *mut c_void) -> c_int {
     guarded(user, "SendInitData", |shared| {
         let mut state = shared.lock();
-        let Some(probe) = state.probe.as_mut() else { return };
+        let Some(probe) = state.probe.as_mut() else {
+            return;
+        };
         if info.is_null() {
             return;
         }
@@ -261,7 +300,11 @@ unsafe extern "C" fn on_init_data(info: *mut VecInfoAll, _id: c_int, user: *mut 
         let mut names = Vec::new();
         for index in 0..all.count.max(0) as usize {
             let vector = unsafe { *all.vectors.add(index) };
-            let name = if vector.is_null() { String::new() } else { unsafe { text((*vector).name) } };
+            let name = if vector.is_null() {
+                String::new()
+            } else {
+                unsafe { text((*vector).name) }
+            };
             names.push(vector_key(&name));
         }
 
@@ -327,6 +370,7 @@ fn refuse_spiceinit() -> Result<()> {
 /// the same file would return the same copy and share its global state.
 static OPEN_FOLDERS: Mutex<Option<HashSet<PathBuf>>> = Mutex::new(None);
 
+/// One private copy of libngspice in `run_root/worker-N`, holding at most one bench.
 pub struct Session {
     api: Option<Api>,
     shared: Box<Shared>,
@@ -340,22 +384,35 @@ pub struct Session {
 
 impl Session {
     pub fn open(worker: usize, run_root: &Path) -> Result<Session> {
-        let source = std::env::var_os("ANVIL_LIBNGSPICE").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(LIBRARY));
+        let source = std::env::var_os("ANVIL_LIBNGSPICE")
+            .map(PathBuf::from)
+            .unwrap_or_else(|| PathBuf::from(LIBRARY));
         if !source.is_file() {
             bail!("libngspice not found at {}", source.display());
         }
         let folder = run_root.join(format!("worker-{worker}"));
-        fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
+        fs::create_dir_all(&folder)
+            .with_context(|| format!("cannot create {}", folder.display()))?;
+        let folder = folder
+            .canonicalize()
+            .with_context(|| format!("cannot resolve {}", folder.display()))?;
 
         {
-            let mut open = OPEN_FOLDERS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+            let mut open = OPEN_FOLDERS
+                .lock()
+                .unwrap_or_else(|poisoned| poisoned.into_inner());
             let open = open.get_or_insert_with(HashSet::new);
             if !open.insert(folder.clone()) {
-                bail!("{} already holds an open libngspice copy in this process", folder.display());
+                bail!(
+                    "{} already holds an open libngspice copy in this process",
+                    folder.display()
+                );
             }
         }
-        let shared = Box::new(Shared { state: Mutex::new(State::default()), changed: Condvar::new() });
+        let shared = Box::new(Shared {
+            state: Mutex::new(State::default()),
+            changed: Condvar::new(),
+        });
         let mut session = Session {
             api: None,
             shared,
@@ -374,8 +431,11 @@ impl Session {
         // Copy beside and rename, so a copy still mapped elsewhere keeps its old file.
         let library = self.folder.join("libngspice.so");
         let partial = self.folder.join("libngspice.so.partial");
-        fs::copy(source, &partial).with_context(|| format!("cannot copy {} to {}", source.display(), partial.display()))?;
-        fs::rename(&partial, &library).with_context(|| format!("cannot rename {}", partial.display()))?;
+        fs::copy(source, &partial).with_context(|| {
+            format!("cannot copy {} to {}", source.display(), partial.display())
+        })?;
+        fs::rename(&partial, &library)
+            .with_context(|| format!("cannot rename {}", partial.display()))?;
 
         let log_path = self.folder.join("ngspice.log");
         let log = OpenOptions::new()
@@ -386,7 +446,11 @@ impl Session {
         {
             let mut state = self.shared.lock();
             state.log = Some(log);
-            state.log_line(&format!("* open {} from {}", library.display(), source.display()));
+            state.log_line(&format!(
+                "* open {} from {}",
+                library.display(),
+                source.display()
+            ));
         }
 
         refuse_spiceinit()?;
@@ -420,7 +484,10 @@ impl Session {
         sent?;
         for line in &lines {
             let words = line.trim_matches(|c: char| c == '*' || c.is_whitespace());
-            if let Some(word) = words.split_whitespace().find(|word| word.starts_with("ngspice-")) {
+            if let Some(word) = words
+                .split_whitespace()
+                .find(|word| word.starts_with("ngspice-"))
+            {
                 return Ok(word.to_string());
             }
         }
@@ -430,7 +497,10 @@ impl Session {
     fn api(&self) -> Result<&Api> {
         match &self.api {
             Some(api) if !self.is_dead() => Ok(api),
-            _ => bail!("libngspice copy in {} is dead; open a new one", self.folder.display()),
+            _ => bail!(
+                "libngspice copy in {} is dead; open a new one",
+                self.folder.display()
+            ),
         }
     }
 
@@ -453,7 +523,11 @@ impl Session {
         if state.dead && lines.is_empty() {
             lines.push("ngspice asked to be detached".into());
         }
-        bail!("{what} failed in {}:\n  {}", self.folder.display(), lines.join("\n  "))
+        bail!(
+            "{what} failed in {}:\n  {}",
+            self.folder.display(),
+            lines.join("\n  ")
+        )
     }
 
     /// Sends one command and fails on any error line it printed.
@@ -465,12 +539,15 @@ impl Session {
 
     fn send(&self, command: &str) -> Result<()> {
         let api = self.api()?;
-        let line = CString::new(command).map_err(|_| anyhow!("command contains a NUL byte: {command:?}"))?;
+        let line = CString::new(command)
+            .map_err(|_| anyhow!("command contains a NUL byte: {command:?}"))?;
         self.shared.lock().log_line(&format!("> {command}"));
         let status = unsafe { (api.command)(line.as_ptr() as *mut c_char) };
         if status != 0 {
             let mut state = self.shared.lock();
-            state.failures.push(format!("ngSpice_Command returned {status} for {command:?}"));
+            state
+                .failures
+                .push(format!("ngSpice_Command returned {status} for {command:?}"));
         }
         Ok(())
     }
@@ -479,23 +556,35 @@ impl Session {
     /// same copy loads more slowly, so a second load is refused.
     pub fn load(&mut self, deck: &str) -> Result<()> {
         if self.loaded {
-            bail!("a bench is already loaded in {}; open a new copy for another", self.folder.display());
+            bail!(
+                "a bench is already loaded in {}; open a new copy for another",
+                self.folder.display()
+            );
         }
         self.loaded = true;
         self.load_failed = true;
 
         let mut lines = Vec::new();
         for (number, line) in deck.lines().enumerate() {
-            lines.push(CString::new(line).map_err(|_| anyhow!("deck line {} contains a NUL byte", number + 1))?);
+            lines.push(
+                CString::new(line)
+                    .map_err(|_| anyhow!("deck line {} contains a NUL byte", number + 1))?,
+            );
         }
-        let mut pointers: Vec<*mut c_char> = lines.iter().map(|line| line.as_ptr() as *mut c_char).collect();
+        let mut pointers: Vec<*mut c_char> = lines
+            .iter()
+            .map(|line| line.as_ptr() as *mut c_char)
+            .collect();
         pointers.push(std::ptr::null_mut());
 
         let api = self.api()?;
         self.begin(Some(&format!("* load ({} lines)", lines.len())));
         let status = unsafe { (api.circ)(pointers.as_mut_ptr()) };
         if status != 0 {
-            self.shared.lock().failures.push(format!("ngSpice_Circ returned {status}"));
+            self.shared
+                .lock()
+                .failures
+                .push(format!("ngSpice_Circ returned {status}"));
         }
         self.check("loading the deck")?;
         self.load_failed = false;
@@ -507,7 +596,10 @@ impl Session {
             let command = match value {
                 AlterValue::Scalar(value) => format!("alter {name} = {value:e}"),
                 AlterValue::Pwl(points) => {
-                    let pairs: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value:e}")).collect();
+                    let pairs: Vec<String> = points
+                        .iter()
+                        .map(|(time, value)| format!("{time:e} {value:e}"))
+                        .collect();
                     format!("alter @{name}[pwl] = [ {} ]", pairs.join(" "))
                 }
             };
@@ -518,7 +610,13 @@ impl Session {
 
     /// Runs a transient in ngspice's background thread and halts it as soon as
     /// `rule` decides. A run past `max_points` accepted points is an error.
-    pub fn transient(&mut self, tran: &Tran, watch: &[String], rule: &mut dyn Rule, max_points: usize) -> Result<Trace> {
+    pub fn transient(
+        &mut self,
+        tran: &Tran,
+        watch: &[String],
+        rule: &mut dyn Rule,
+        max_points: usize,
+    ) -> Result<Trace> {
         if !self.loaded || self.load_failed {
             bail!("no bench loaded in {}", self.folder.display());
         }
@@ -546,14 +644,18 @@ impl Session {
             state.thread_exits
         };
 
-        let waited = self.send(&command).and_then(|()| self.wait_for_thread(exits_before));
+        let waited = self
+            .send(&command)
+            .and_then(|()| self.wait_for_thread(exits_before));
         let probe = self.shared.lock().probe.take();
         waited?;
 
         if !self.is_dead() {
             self.send("destroy all")?;
         }
-        let Some(probe) = probe else { bail!("probe state lost during run {}", self.runs) };
+        let Some(probe) = probe else {
+            bail!("probe state lost during run {}", self.runs)
+        };
         self.check(&format!("transient run {} ({})", self.runs, tran.line()))?;
         match probe.outcome {
             Outcome::Overrun => bail!(
@@ -566,7 +668,11 @@ impl Session {
             Outcome::Running | Outcome::Decided => {}
         }
         if !probe.ready {
-            bail!("transient run {} ({}) sent no vectors", self.runs, tran.line());
+            bail!(
+                "transient run {} ({}) sent no vectors",
+                self.runs,
+                tran.line()
+            );
         }
         Ok(probe.trace)
     }
@@ -575,7 +681,9 @@ impl Session {
     fn wait_for_thread(&mut self, exits_before: u64) -> Result<()> {
         let ended = |state: &State| state.thread_exits > exits_before;
         {
-            let state = self.shared.wait_while(self.shared.lock(), |state| !ended(state) && !state.stop_wanted());
+            let state = self.shared.wait_while(self.shared.lock(), |state| {
+                !ended(state) && !state.stop_wanted()
+            });
             if ended(&state) {
                 return Ok(());
             }
@@ -583,7 +691,11 @@ impl Session {
 
         self.send("bg_halt")?;
         let state = self.shared.lock();
-        if state.failures.iter().any(|line| line.to_ascii_lowercase().contains("couldn't stop")) {
+        if state
+            .failures
+            .iter()
+            .any(|line| line.to_ascii_lowercase().contains("couldn't stop"))
+        {
             drop(state);
             self.thread_stuck = true;
             self.shared.lock().dead = true;
@@ -591,7 +703,9 @@ impl Session {
         }
         // bg_halt returns once ngspice has flagged the thread as exited, so the
         // exit callback follows at once.
-        let _state = self.shared.wait_while(state, |state| !ended(state) && state.thread_running);
+        let _state = self
+            .shared
+            .wait_while(state, |state| !ended(state) && state.thread_running);
         Ok(())
     }
 
@@ -617,6 +731,15 @@ impl Session {
 
 impl Drop for Session {
     fn drop(&mut self) {
+        // dlclose leaves ngspice's heap behind, so the circuit is freed first.
+        // This cut the growth per kit load from about 21 MB to 5 MB.
+        if self.loaded
+            && !self.thread_stuck
+            && !self.shared.lock().thread_running
+            && !self.is_dead()
+        {
+            let _ = self.send("remcirc");
+        }
         if let Some(api) = self.api.take() {
             if self.thread_stuck || self.shared.lock().thread_running {
                 // The background thread may still call back into this state, so
@@ -624,7 +747,10 @@ impl Drop for Session {
                 std::mem::forget(api);
                 let shared = std::mem::replace(
                     &mut self.shared,
-                    Box::new(Shared { state: Mutex::new(State::default()), changed: Condvar::new() }),
+                    Box::new(Shared {
+                        state: Mutex::new(State::default()),
+                        changed: Condvar::new(),
+                    }),
                 );
                 Box::leak(shared);
             } else {
@@ -634,7 +760,9 @@ impl Drop for Session {
                 let _ = api.close();
             }
         }
-        let mut open = OPEN_FOLDERS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let mut open = OPEN_FOLDERS
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
         if let Some(open) = open.as_mut() {
             open.remove(&self.folder);
         }
@@ -674,9 +802,15 @@ pub fn with_bench<R>(
     let held = WORKER.with(|cell| cell.borrow_mut().bench.take());
 
     let mut bench = match held {
-        Some(bench) if bench.id == bench_id && bench.run_root == run_root && bench.session.is_usable() => bench,
+        Some(bench)
+            if bench.id == bench_id && bench.run_root == run_root && bench.session.is_usable() =>
+        {
+            bench
+        }
         held => {
-            let renewal = held.as_ref().is_some_and(|bench| bench.id == bench_id && bench.run_root == run_root);
+            let renewal = held
+                .as_ref()
+                .is_some_and(|bench| bench.id == bench_id && bench.run_root == run_root);
             drop(held);
             let renewals = WORKER.with(|cell| {
                 let mut state = cell.borrow_mut();
@@ -689,7 +823,11 @@ pub fn with_bench<R>(
             }
             let mut session = Session::open(worker, run_root)?;
             let loaded = session.load(&deck());
-            let bench = Bench { id: bench_id.to_string(), run_root: run_root.to_path_buf(), session };
+            let bench = Bench {
+                id: bench_id.to_string(),
+                run_root: run_root.to_path_buf(),
+                session,
+            };
             if let Err(error) = loaded {
                 WORKER.with(|cell| cell.borrow_mut().bench = Some(bench));
                 return Err(error.context(format!("loading bench {bench_id} on worker {worker}")));

@@ -43,6 +43,9 @@ pub struct CellSpec {
     /// internal node -> "Q" or "!Q": the value it holds once the output has settled
     #[serde(default)]
     pub storage: BTreeMap<String, String>,
+    /// nodes given a .nodeset at the operating point, and the value each holds ("Q" or "!Q")
+    #[serde(default)]
+    pub initial: BTreeMap<String, String>,
     /// static side inputs and their levels
     #[serde(default)]
     pub side: BTreeMap<String, u8>,
@@ -142,6 +145,11 @@ impl CellSpec {
         self.name.rsplit("__").next().unwrap_or(&self.name)
     }
 
+    /// The .nodeset levels that start the output at `q`.
+    pub fn initial_levels(&self, q: bool) -> Vec<(String, bool)> {
+        self.initial.iter().map(|(node, sense)| (node.clone(), if sense == "Q" { q } else { !q })).collect()
+    }
+
     /// Inputs named anywhere in the statement.
     pub fn inputs(&self) -> Vec<String> {
         let mut pins: Vec<String> = Vec::new();
@@ -189,7 +197,7 @@ impl CellSpec {
                 }
             }
         }
-        for (node, value) in &self.storage {
+        for (node, value) in self.storage.iter().chain(self.initial.iter()) {
             if value != "Q" && value != "!Q" {
                 bail!("storage node {node} holds {value}; it must be Q or !Q");
             }

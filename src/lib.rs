@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod benchmark;
 pub mod cells;
 pub mod kit;
 pub mod liberty;

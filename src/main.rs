@@ -48,12 +48,20 @@ enum Command {
     },
     /// Print the deck of a cached point
     Deck { key: String },
+    /// Print a cell's netlist as the benches draw it
+    Netlist { cell: String },
     /// Print the method hash of each cell, or check the committed fragments against the tree
     Hash {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
         #[arg(long)]
         check: bool,
+    },
+    /// Time the session layer and the dfxtp_2 flow on this machine
+    Benchmark {
+        /// also characterise dfxtp_2 whole on 1 and 2 workers (tens of minutes)
+        #[arg(long)]
+        whole: bool,
     },
     /// Check the pending list: no row may name an accuracy gate
     Pending {
@@ -148,7 +156,7 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
     for cell in chosen {
         let started = Instant::now();
         let area = view::lef_area(&lef, &cell.name)?;
-        let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area))?;
+        let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area, &|key| pending::lists(&rows, key)))?;
         let hash = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?;
         let library = Library {
             name: format!("anvil_{}", s.corner.name),
@@ -264,6 +272,19 @@ fn main() {
             .and_then(|cache| cache.deck(&key))
             .map(|deck| print!("{deck}")),
         Command::Hash { corner, check } => hash(&corner, check),
+        Command::Benchmark { whole } => setup("tt_025C_1v80").and_then(|s| {
+            let inputs = anvil_window::benchmark::Inputs {
+                root: s.root.clone(),
+                kit: s.kit.clone(),
+                corner: s.corner.clone(),
+                thresholds: thresholds(&s.header),
+                catalogue: s.catalogue.clone(),
+                ngspice: s.ngspice.clone(),
+                grids: &s.grids,
+            };
+            anvil_window::benchmark::run(&inputs, whole).map(|_| ())
+        }),
+        Command::Netlist { cell } => Kit::from_env().and_then(|kit| anvil_window::bench::netlist::dut_subckt(&kit, &cell)).map(|text| print!("{text}")),
         Command::Pending { check } => pending::read(&check).and_then(|rows| {
             let gates = pending::gate_rows(&rows);
             for row in &gates {

@@ -144,7 +144,7 @@ fn dead_copy_is_replaced_then_worker_gives_up() {
     );
     assert!(error.contains("gave up"), "{error}");
 
-    let log = std::fs::read_to_string(root.join("worker-0/ngspice.log")).unwrap();
+    let log = std::fs::read_to_string(root.join("worker-0-0/ngspice.log")).unwrap();
     assert_eq!(log.matches("* open ").count(), 5);
 }
 

@@ -45,13 +45,16 @@ pub struct BenchSpec {
     pub loads: BTreeMap<String, LoadStyle>,
     /// internal nodes watched by the probe, as in the kit netlist
     pub storage: Vec<String>,
+    /// internal nodes and the levels they are given by .nodeset at the operating point
+    pub initial: Vec<(String, bool)>,
 }
 
 impl BenchSpec {
     pub fn id(&self) -> String {
         let rungs: Vec<String> = self.rungs.iter().map(|(p, r)| format!("{p}={r:?}")).collect();
         let loads: Vec<String> = self.loads.iter().map(|(p, l)| format!("{p}={l:?}")).collect();
-        format!("{} {} {}", self.cell, rungs.join(","), loads.join(","))
+        let initial: Vec<String> = self.initial.iter().map(|(n, l)| format!("{n}={}", u8::from(*l))).collect();
+        format!("{} {} {} storage={} initial={}", self.cell, rungs.join(","), loads.join(","), self.storage.join(","), initial.join(","))
     }
 
     /// Vectors the probe watches, in a fixed order.
@@ -214,7 +217,12 @@ impl Frame<'_> {
             };
             loads.push_str(&fill(template, &[("pin", node(pin)), ("load", number(*load))])?);
         }
-        let saves = spec.watch().iter().map(|n| if n.contains('#') { format!("i({})", n.trim_end_matches("#branch")) } else { format!("v({n})") }).collect::<Vec<_>>().join(" ");
+        let mut loads = loads;
+        if !spec.initial.is_empty() {
+            let sets: Vec<String> = spec.initial.iter().map(|(n, level)| format!("v(xdut.{})={}", n.to_lowercase(), if *level { self.vdd } else { 0.0 })).collect();
+            loads.push_str(&format!(".nodeset {}\n", sets.join(" ")));
+        }
+        let saves = spec.watch().iter().map(|n| match n.strip_suffix("#branch") { Some(source) => format!("i({source})"), None => format!("v({n})") }).collect::<Vec<_>>().join(" ");
         fill(
             &self.templates.cell,
             &[

@@ -62,7 +62,8 @@ impl Rule for EdgeDone {
 }
 
 /// The bench of a calibration: the pin at its rung, every other input at the strongest rung
-/// holding its level, outputs on a bare buf_1 input.
+/// holding its level, outputs on a bare buf_1 input. It is the constraint bench of those rungs,
+/// so a worker can go on from one to the other without loading again.
 pub fn calibration_bench(cell: &CellSpec, pin: &str, rung: Rung) -> BenchSpec {
     let mut rungs = BTreeMap::new();
     for p in cell.inputs() {
@@ -72,7 +73,8 @@ pub fn calibration_bench(cell: &CellSpec, pin: &str, rung: Rung) -> BenchSpec {
         cell: cell.name.clone(),
         rungs,
         loads: cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(),
-        storage: Vec::new(),
+        storage: cell.storage.keys().cloned().collect(),
+        initial: cell.initial_levels(false),
     }
 }
 
@@ -101,7 +103,7 @@ fn measure_edge(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Run
         sources,
         shaping: shapings,
         loads: cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
-        tran: Tran { step: 1e-12, stop, max_step: 10e-12 },
+        tran: Tran { step: 1e-12, stop, max_step: super::timeline::max_step(guess.max(1e-12)) },
     };
     let node = super::deck::node(pin);
     let rising = edge == Edge::Rise;

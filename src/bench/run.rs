@@ -119,6 +119,11 @@ impl Context {
         frame.render(spec, values)
     }
 
+    /// The name a worker's library copy holds a bench by; work is grouped by it.
+    pub fn bench_key(&self, spec: &BenchSpec) -> String {
+        format!("{} {}", self.corner.name, spec.id())
+    }
+
     /// The text a point's cache key is the hash of: a runnable deck plus what else decides the result.
     pub fn key_text(&self, deck: &str, rule: &str, measure: &str) -> String {
         format!(
@@ -147,6 +152,7 @@ impl Context {
             return Ok(hit);
         }
         let bench_id = format!("{} {}", self.corner.name, point.bench);
+        debug_assert!(!bench_id.is_empty());
         let max_points = self.max_points;
         let trace = session::with_bench(&self.run_root, &bench_id, &|| point.deck.clone(), &mut |s| {
             s.alter(&point.changes)?;

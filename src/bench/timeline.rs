@@ -10,6 +10,19 @@ pub fn span(slew: f64) -> f64 {
     2.5 * slew + 50e-12
 }
 
+/// Largest time step of a run whose fastest slew-measured edge has this slew: an eighth
+/// of it, from 0.5 ps to 10 ps. A 10 ps step on an 8 ps edge read its 20-80% time 34% long.
+pub fn max_step(fastest_slew: f64) -> f64 {
+    (fastest_slew / 8.0).clamp(0.5e-12, 10e-12)
+}
+
+/// Largest time step of a run that times only 50% crossings and settling: half the fastest
+/// edge's slew, from 2 ps to 10 ps. Midpoint crossings of a fast edge are far less
+/// sensitive to the step than its 20-80% time.
+pub fn max_step_crossings(fastest_slew: f64) -> f64 {
+    (fastest_slew / 2.0).clamp(2e-12, 10e-12)
+}
+
 /// A logic waveform at a source: its start level and its edges (time of the 50% point, new level).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Wave {
@@ -54,6 +67,17 @@ mod tests {
         assert!((p[1].0 - (1e-9 - 2.5e-12)).abs() < 1e-18 && p[1].1 == 0.0);
         assert!((p[2].0 - (1e-9 + 2.5e-12)).abs() < 1e-18 && p[2].1 == 1.8);
         assert_eq!(p[4].1, 0.0);
+    }
+
+    #[test]
+    fn max_step_follows_the_fastest_edge() {
+        assert_eq!(max_step(8e-12), 1e-12);
+        assert_eq!(max_step(1.5e-9), 10e-12);
+        assert_eq!(max_step(2e-12), 0.5e-12);
+        assert!((max_step(40e-12) - 5e-12).abs() < 1e-24);
+        assert_eq!(max_step_crossings(10e-12), 5e-12);
+        assert_eq!(max_step_crossings(2e-12), 2e-12);
+        assert_eq!(max_step_crossings(1.5e-9), 10e-12);
     }
 
     #[test]

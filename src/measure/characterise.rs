@@ -1,10 +1,10 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
-use super::flop::{constraint_point, delay_point, ConstraintPlan, ConstraintResult, DelayPoint};
-use super::refine::{refine, RefineLimits, Refined};
+use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint};
+use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined};
 use super::search::Limits;
 use super::work::grouped;
-use crate::bench::deck::{BenchSpec, LoadStyle, Rung};
+use crate::bench::deck::Rung;
 use crate::bench::drive::{self, Calibration, EdgeAtPin};
 use crate::bench::Context;
 use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Kind};
@@ -13,6 +13,7 @@ use crate::spice::Edge;
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
+use rayon::prelude::*;
 use std::sync::Mutex;
 
 /// Added to every slew axis of the kit's grids (ns).
@@ -127,7 +128,7 @@ impl<'a> Drives<'a> {
         let mut items = Vec::new();
         for (pin, edge) in &missing {
             for rung in Rung::LADDER {
-                items.push((drive::calibration_bench(self.cell, pin, rung).id(), (pin.clone(), *edge, rung)));
+                items.push((self.ctx.bench_key(&drive::calibration_bench(self.cell, pin, rung)), (pin.clone(), *edge, rung)));
             }
         }
         let results = grouped(&items, &|(pin, edge, rung)| drive::bare(self.ctx, self.cell, pin, *edge, *rung));
@@ -156,7 +157,7 @@ impl<'a> Drives<'a> {
                 let slews: Vec<(Rung, f64)> = rungs.iter().map(|(r, e)| (*r, e.slew)).collect();
                 let rung = drive::choose_rung(&self.cell.name, pin, *edge, slew * 1e-9, &slews)?;
                 let at = rungs.iter().find(|(r, _)| *r == rung).unwrap().1.clone();
-                items.push((drive::calibration_bench(self.cell, pin, rung).id(), (key, pin.clone(), *edge, *slew, rung, at)));
+                items.push((self.ctx.bench_key(&drive::calibration_bench(self.cell, pin, rung)), (key, pin.clone(), *edge, *slew, rung, at)));
             }
         }
         let results = grouped(&items, &|(_, pin, edge, slew, rung, at)| drive::calibrate(self.ctx, self.cell, pin, *edge, slew * 1e-9, *rung, at));
@@ -234,7 +235,7 @@ fn estimate(measured: &[((f64, f64), f64)], x: f64, y: f64) -> Option<f64> {
     measured.iter().min_by(|a, b| distance(a.0).total_cmp(&distance(b.0))).map(|(_, v)| *v)
 }
 
-pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64) -> Result<Characterised> {
+pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64, listed: &dyn Fn(&str) -> bool) -> Result<Characterised> {
     if cell.kind != Kind::Flop {
         bail!("{}: only flops are built yet", cell.name);
     }
@@ -275,19 +276,16 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
         record.pins.insert(pin.clone(), pin_capacitance(ctx, &cell.name, &pin)?);
     }
 
-    // clock-to-output delay and slew
+    // setup and hold tables and the delay tables run side by side, so that every worker has work
     let delay_axis_1 = with_extra_slew(&delay_grid.index_1);
-    let mut delay_measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+    let delay_measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
         let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (clock.clone(), Edge::Rise, *s)).collect();
         drives.prepare(&wanted)?;
         let mut items = Vec::new();
         for (slew, load) in points {
             let calibration = drives.get(&clock, Edge::Rise, *slew)?;
-            let style = if load * 1e-12 >= buffer { LoadStyle::Buffered } else { LoadStyle::Plain };
-            let mut rungs: BTreeMap<String, Rung> = cell.inputs().into_iter().map(|p| (p, Rung::Inv16)).collect();
-            rungs.insert(clock.clone(), calibration.rung);
-            let bench = BenchSpec { cell: cell.name.clone(), rungs, loads: [(delay_spec.pin.clone(), style)].into(), storage: Vec::new() };
-            items.push((bench.id(), (calibration, *load)));
+            let bench = delay_bench(cell, calibration.rung, load * 1e-12, buffer)?;
+            items.push((ctx.bench_key(&bench), (calibration, *load)));
         }
         let results = grouped(&items, &|(calibration, load)| delay_point(ctx, cell, calibration, load * 1e-12, buffer));
         results
@@ -295,8 +293,33 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
             .map(|r| r.map(|d: DelayPoint| vec![d.cell_rise * 1e9, d.cell_fall * 1e9, d.rise_transition * 1e9, d.fall_transition * 1e9]))
             .collect()
     };
-    let delays = refine(&delay_axis_1, &delay_grid.index_2, 4, &|_, v| delay_bound(v), &mut delay_measure, &RefineLimits::STANDARD)
-        .with_context(|| format!("{} {}->{} delay tables", cell.name, delay_spec.related_pin, delay_spec.pin))?;
+    let (tables, delays) = rayon::join(
+        || arcs.par_iter().map(|(c, arc, grid)| constraint_table(ctx, cell, c, arc, grid, &drives)).collect::<Vec<_>>(),
+        || {
+            let mut measure = delay_measure;
+            refine(&delay_axis_1, &delay_grid.index_2, 4, &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
+        },
+    );
+    let mut constraint_tables: Vec<(String, String, Refined)> = Vec::new();
+    for ((c, arc, _), table) in arcs.iter().zip(tables) {
+        let key = format!("{}/{}/{}/{}", cell.name, c.pin, arc.timing_type, arc.table_kind());
+        match table {
+            Ok((refined, table_record, points)) => {
+                record.constraints.push(table_record);
+                record.constraint_points.extend(points);
+                constraint_tables.push((arc.timing_type.clone(), arc.table_kind().to_string(), refined));
+            }
+            Err(error) => {
+                let miss = Miss { key: format!("miss:{key}/{}", ctx.corner.name), error: format!("{error:#}") };
+                // a miss not on the pending list stops the run
+                if !listed(&miss.key) {
+                    bail!("{} is not in signoff/pending: {}", miss.key, miss.error);
+                }
+                record.misses.push(miss);
+            }
+        }
+    }
+    let delays = delays.with_context(|| format!("{} {}->{} delay tables", cell.name, delay_spec.related_pin, delay_spec.pin))?;
     record.delays.push(DelayRecord {
         related_pin: delay_spec.related_pin.clone(),
         pin: delay_spec.pin.clone(),
@@ -308,22 +331,15 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
         plain_loads: delays.index_2.iter().copied().filter(|l| l * 1e-12 < buffer).collect(),
     });
 
-    // setup and hold, both criteria
-    let mut constraint_tables: Vec<(String, String, Refined)> = Vec::new();
-    for (c, arc, grid) in &arcs {
-        let key = format!("{}/{}/{}/{}", cell.name, c.pin, arc.timing_type, arc.table_kind());
-        match constraint_table(ctx, cell, c, arc, grid, &drives, &mut record) {
-            Ok(refined) => constraint_tables.push((arc.timing_type.clone(), arc.table_kind().to_string(), refined)),
-            Err(error) => record.misses.push(Miss { key: format!("miss:{key}/{}", ctx.corner.name), error: format!("{error:#}") }),
-        }
-    }
     record.calibrations = drives.all();
 
     let cell_model = liberty_cell(cell, area, &record, &delays, &constraint_tables)?;
     Ok(Characterised { cell: cell_model, record })
 }
 
-fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, record: &mut CellRecord) -> Result<Refined> {
+type TableResult = (Refined, ConstraintRecord, Vec<(String, f64, f64, ConstraintResult)>);
+
+fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives) -> Result<TableResult> {
     let axis_1 = with_extra_slew(&grid.index_1);
     let axis_2 = with_extra_slew(&grid.index_2);
     let measured: Mutex<Vec<((f64, f64), f64)>> = Mutex::new(Vec::new());
@@ -354,11 +370,8 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let guess = estimate(&measured.lock().unwrap(), x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
-            let mut rungs: BTreeMap<String, Rung> = cell.inputs().into_iter().map(|p| (p, Rung::Inv16)).collect();
-            rungs.insert(c.related_pin.clone(), clock.rung);
-            rungs.insert(c.pin.clone(), data.rung);
-            let bench = BenchSpec { cell: cell.name.clone(), rungs, loads: cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(), storage: cell.storage.keys().cloned().collect() };
-            items.push((bench.id(), (index, x, y, guess)));
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
         let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess));
         for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
@@ -370,14 +383,59 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         for (index, result) in results.into_iter().enumerate() {
             let result = result.unwrap();
             let (x, y) = batch[index];
-            rows.push(vec![result.liberty * 1e9, result.pass_fail * 1e9, result.degradation * 1e9]);
+            rows.push(vec![result.liberty * 1e9]);
             points.lock().unwrap().push((label.clone(), x, y, result));
         }
         Ok(rows)
     };
-    let bound = |table: usize, _v: f64| if table == 0 { CONSTRAINT_BOUND_NS } else { f64::INFINITY };
-    let refined = refine(&axis_1, &axis_2, 3, &bound, &mut measure, &RefineLimits::STANDARD)?;
-    record.constraints.push(ConstraintRecord {
+    // check points: does the larger criterion lie within the allowed miss of the interpolation?
+    let mut verify = |claims: &[Claim]| -> Result<Vec<Vec<bool>>> {
+        let mut wanted = Vec::new();
+        for claim in claims {
+            wanted.push((c.related_pin.clone(), Edge::Rise, claim.x));
+            wanted.push((c.pin.clone(), data_edge(arc.edge), claim.y));
+        }
+        drives.prepare(&wanted)?;
+        let mut items = Vec::new();
+        for claim in claims {
+            let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
+            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            items.push((ctx.bench_key(&plan.spec()), claim.clone()));
+        }
+        let answers = grouped(&items, &|claim: &Claim| {
+            let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
+            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            within(ctx, &plan, claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
+        });
+        answers.into_iter().zip(claims).map(|(a, claim)| a.map(|holds| vec![holds]).with_context(|| format!("{label} check at ({}, {})", claim.x, claim.y))).collect()
+    };
+    let refined = refine_with(&axis_1, &axis_2, 1, &|_, _| CONSTRAINT_BOUND_NS, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD)?;
+    let points = points.into_inner().unwrap();
+    // both criteria on the refined grid, from the points the refinement measured
+    let criterion = |pick: &dyn Fn(&ConstraintResult) -> f64| -> Result<Vec<Vec<f64>>> {
+        refined
+            .index_1
+            .iter()
+            .map(|x| {
+                refined
+                    .index_2
+                    .iter()
+                    .map(|y| {
+                        points
+                            .iter()
+                            .find(|(_, px, py, _)| (px - x).abs() < 1e-12 && (py - y).abs() < 1e-12)
+                            .map(|(_, _, _, r)| pick(r) * 1e9)
+                            .with_context(|| format!("no measured point at ({x}, {y})"))
+                    })
+                    .collect()
+            })
+            .collect()
+    };
+    let pass_fail = criterion(&|r| r.pass_fail)?;
+    let degradation = criterion(&|r| r.degradation)?;
+    let table_record = ConstraintRecord {
         pin: c.pin.clone(),
         related_pin: c.related_pin.clone(),
         timing_type: arc.timing_type.clone(),
@@ -385,14 +443,23 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         index_1: refined.index_1.clone(),
         index_2: refined.index_2.clone(),
         liberty: refined.values[0].clone(),
-        pass_fail: refined.values[1].clone(),
-        degradation: refined.values[2].clone(),
+        pass_fail,
+        degradation,
         splits: refined.splits.clone(),
         worst_check: refined.worst_check[0],
         limited: refined.limited,
-    });
-    record.constraint_points.extend(points.into_inner().unwrap());
-    Ok(refined)
+    };
+    Ok((refined, table_record, points))
+}
+
+/// Whether the constraint (the larger criterion) lies within `allowed` of `predicted` (s):
+/// the run at the upper end passes both criteria and the run at the lower end fails one.
+/// Both runs go to the end of the window.
+pub fn within(ctx: &Context, plan: &ConstraintPlan, predicted: f64, allowed: f64) -> Result<bool> {
+    let reference = plan.reference(ctx)?;
+    let upper = plan.run(ctx, &reference, predicted + allowed, false)?.verdict;
+    let lower = plan.run(ctx, &reference, predicted - allowed, false)?.verdict;
+    Ok(upper.pass_fail && upper.degradation && !(lower.pass_fail && lower.degradation))
 }
 
 #[allow(clippy::too_many_arguments)]

@@ -2,7 +2,7 @@
 use super::search::{self, Boundary, Found, Limits, Verdict};
 use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
-use crate::bench::timeline::{span, Wave};
+use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
 use crate::bench::Context;
 use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
 use crate::spice::{probe::Full, Edge, Rule, Trace, Tran};
@@ -12,12 +12,8 @@ use std::collections::BTreeMap;
 
 /// Settled band: within this share of the supply from the rail.
 pub const BAND: f64 = 0.1;
-/// Maximum step of every transient (s).
-pub const MAX_STEP: f64 = 10e-12;
 /// Time from the start of a run to the 50% point of the first clock edge, beyond its span.
 const LEAD: f64 = 0.1e-9;
-/// Clock high time after the state-setting edge, beyond the edge spans.
-const SETTLE: f64 = 0.6e-9;
 
 /// Delay, slew and both criteria of a flop's capture at one point.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
@@ -66,7 +62,18 @@ fn band_margin(value: f64, level: bool, vdd: f64) -> f64 {
 
 // ---------------------------------------------------------------- delay
 
-/// Delay bench: clock edge 1 stores 0, edge 2 captures 1 (cell_rise), edge 3 captures 0 (cell_fall).
+/// The delay bench: the clock at its rung, other inputs on the strongest, and the output on a
+/// buf_1 input plus a capacitor, or on a plain capacitor below the buf_1 input capacitance.
+pub fn delay_bench(cell: &CellSpec, clock_rung: Rung, load: f64, buffer_capacitance: f64) -> Result<BenchSpec> {
+    let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
+    let output = cell.outputs.first().context("no output")?.clone();
+    let style = if load >= buffer_capacitance { LoadStyle::Buffered } else { LoadStyle::Plain };
+    let mut rungs: BTreeMap<String, Rung> = input_pins(cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
+    rungs.insert(clock_pin, clock_rung);
+    Ok(BenchSpec { cell: cell.name.clone(), rungs, loads: [(output, style)].into(), storage: cell.storage.keys().cloned().collect(), initial: cell.initial_levels(false) })
+}
+
+/// Delay bench: Q starts low, clock edge 1 captures 1 (cell_rise), edge 2 captures 0 (cell_fall).
 pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64) -> Result<DelayPoint> {
     let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
     let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
@@ -74,28 +81,17 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     let vdd = ctx.thresholds.vdd;
     let slew = clock.target;
 
-    // load: a buf_1 input and the rest as a capacitor, or a plain capacitor below the buf_1 input
-    let (style, capacitor) = if load >= buffer_capacitance { (LoadStyle::Buffered, load - buffer_capacitance) } else { (LoadStyle::Plain, load) };
-    let mut rungs: BTreeMap<String, Rung> = input_pins(cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
-    rungs.insert(clock_pin.clone(), clock.rung);
-    let spec = BenchSpec { cell: cell.name.clone(), rungs, loads: [(output.clone(), style)].into(), storage: Vec::new() };
+    let spec = delay_bench(cell, clock.rung, load, buffer_capacitance)?;
+    let capacitor = if load >= buffer_capacitance { load - buffer_capacitance } else { load };
 
-    // cycle long enough for the output to settle at this load
+    // Q starts low at the operating point and D high: edge 1 captures 1, edge 2 captures 0,
+    // each cycle long enough for the output to settle at this load
     let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
     let first = LEAD + span(slew);
-    let edges = [first, first + cycle, first + 2.0 * cycle];
+    let edges = [first, first + cycle];
     let source = |t: f64| t - clock.delay;
-    let clock_wave = Wave {
-        start: false,
-        edges: vec![
-            (source(edges[0]), true),
-            (source(edges[0] + cycle / 2.0), false),
-            (source(edges[1]), true),
-            (source(edges[1] + cycle / 2.0), false),
-            (source(edges[2]), true),
-        ],
-    };
-    let data_wave = Wave { start: false, edges: vec![(edges[0] + 0.75 * cycle, true), (edges[1] + 0.75 * cycle, false)] };
+    let clock_wave = Wave { start: false, edges: vec![(source(edges[0]), true), (source(edges[0] + cycle / 2.0), false), (source(edges[1]), true)] };
+    let data_wave = Wave { start: true, edges: vec![(edges[0] + 0.75 * cycle, false)] };
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
     for (p, level) in held(cell, &BTreeMap::new()) {
@@ -109,25 +105,28 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
         sources.insert(p.clone(), wave.pwl(vdd)?);
         shaping.insert(p.clone(), if p == clock_pin { clock.shaping } else { 0.0 });
     }
-    let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[2] + cycle, max_step: MAX_STEP } };
+    // the output edge is about 15 ps at the smallest load and slows with it
+    let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
+    let step = max_step(slew.min(output_slew));
+    let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[1] + cycle, max_step: step } };
 
     let clock_node = node(&clock_pin);
     let out = node(&output);
     let thresholds = ctx.thresholds;
-    let mut rule = SettledAfter { node: out.clone(), after: edges[2], level: false, vdd };
+    let mut rule = SettledAfter { node: out.clone(), after: edges[1], level: false, vdd };
     ctx.simulate(&spec, &values, &mut rule, "flop clock-to-output delay and slew", |trace| {
         let start = |edge: f64| edge - span(slew);
         // output must sit in its band before each measured edge
-        for (edge, level) in [(edges[1], false), (edges[2], true)] {
+        for (edge, level) in [(edges[0], false), (edges[1], true)] {
             let v = trace.value_at(&out, start(edge))?;
             if !band_holds(v, level, vdd) {
-                bail!("{out} is {v:.3} V before the clock edge at {edge:e} s; the timeline is too short for this load");
+                bail!("{out} is {v:.3} V before the clock edge at {edge:e} s; the start state or the timeline is wrong for this load");
             }
         }
-        let clock_rise = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[1]), 1).context("clock edge 2 missing")?;
+        let clock_rise = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[0]), 1).context("clock edge 1 missing")?;
         let out_rise = trace.cross(&out, thresholds.output(Edge::Rise), Edge::Rise, clock_rise, 1).context("output never rises")?;
         let (rise_transition, _) = thresholds.slew(trace, &out, Edge::Rise, clock_rise)?;
-        let clock_fall_edge = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[2]), 1).context("clock edge 3 missing")?;
+        let clock_fall_edge = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[1]), 1).context("clock edge 2 missing")?;
         let out_fall = trace.cross(&out, thresholds.output(Edge::Fall), Edge::Fall, clock_fall_edge, 1).context("output never falls")?;
         let (fall_transition, _) = thresholds.slew(trace, &out, Edge::Fall, clock_fall_edge)?;
         Ok(DelayPoint { cell_rise: out_rise - clock_rise, cell_fall: out_fall - clock_fall_edge, rise_transition, fall_transition })
@@ -196,8 +195,11 @@ pub fn window(delay: f64, output_slew: f64) -> f64 {
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Outcome2 {
     pub verdict: Verdict,
-    /// offset at the DUT pins: clock 50% to data 50% (setup) or data to clock (hold) (s)
+    /// offset at the DUT pins: clock 50% to data 50% (setup) or data to clock (hold) (s);
+    /// the requested offset where the data edge lies beyond the end of the run
     pub offset: f64,
+    /// whether the offset was measured at the pins
+    pub measured: bool,
     /// output delay from the clock's 50% point, if the output crossed 50% the right way
     pub delay: Option<f64>,
     /// pushout against the reference (%)
@@ -208,9 +210,8 @@ pub struct Outcome2 {
 }
 
 struct Timeline {
-    /// pin times of the 50% points of clock edge 1 (state) and 2 (measured)
-    clock_edges: [f64; 2],
-    clock_fall: f64,
+    /// pin time of the 50% point of the measured clock edge
+    clock_edge: f64,
     data: Wave,
     stop: f64,
 }
@@ -246,40 +247,34 @@ impl ConstraintPlan<'_> {
             rungs,
             loads: self.cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(),
             storage: self.cell.storage.keys().cloned().collect(),
+            initial: self.cell.initial_levels(!self.captured()),
         }
     }
 
-    /// Pin times of the run at `offset`, with `window` after the measured clock edge.
+    /// Pin times of the run at `offset`, with `window` after the measured clock edge. The
+    /// output starts at the other level at the operating point, with the clock low, so the
+    /// measured edge is the run's only clock edge.
     fn timeline(&self, offset: f64, window: f64) -> Timeline {
         let v = self.captured();
         let clock_span = span(self.clock.target);
         let data_span = span(self.data.target);
-        let first = LEAD + clock_span;
-        let clock_fall = first + SETTLE + clock_span;
-        // master open and settled before edge 2
-        let earliest_second = clock_fall + clock_span + SETTLE;
-        // the data may move once the state-setting capture is safe
-        let free = first + SETTLE + data_span / 2.0;
         let data_at = |t: f64| t - self.data.delay;
         let (second, data) = if self.arc.is_setup() {
-            // data moves to v `offset` before edge 2
-            let second = earliest_second.max(free + offset + data_span / 2.0);
+            // data moves from !v to v `offset` before the clock
+            let second = (LEAD + clock_span).max(LEAD + data_span + offset);
             (second, Wave { start: !v, edges: vec![(data_at(second - offset), v)] })
         } else {
-            // data moves to v well before edge 2, and back `offset` after it
-            let second = earliest_second.max(free + data_span + SETTLE + (-offset).max(0.0) + data_span);
-            (second, Wave { start: !v, edges: vec![(data_at(free), v), (data_at(second + offset), !v)] })
+            // data holds v from the start and moves to !v `offset` after the clock
+            let second = (LEAD + clock_span).max(LEAD + data_span - offset);
+            (second, Wave { start: v, edges: vec![(data_at(second + offset), !v)] })
         };
-        Timeline { clock_edges: [first, second], clock_fall, data, stop: second + window + WINDOW_GUARD }
+        Timeline { clock_edge: second, data, stop: second + window + WINDOW_GUARD }
     }
 
     fn values(&self, vdd: f64, timeline: &Timeline) -> Result<Values> {
         let clock_pin = &self.constraint.related_pin;
         let clock_at = |t: f64| t - self.clock.delay;
-        let clock = Wave {
-            start: false,
-            edges: vec![(clock_at(timeline.clock_edges[0]), true), (clock_at(timeline.clock_fall), false), (clock_at(timeline.clock_edges[1]), true)],
-        };
+        let clock = Wave { start: false, edges: vec![(clock_at(timeline.clock_edge), true)] };
         let mut sources = BTreeMap::new();
         let mut shaping = BTreeMap::new();
         for (p, level) in held(self.cell, &self.constraint.side) {
@@ -297,7 +292,7 @@ impl ConstraintPlan<'_> {
             sources,
             shaping,
             loads: self.cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
-            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: MAX_STEP },
+            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: max_step_crossings(self.clock.target.min(self.data.target)) },
         })
     }
 
@@ -336,8 +331,8 @@ impl ConstraintPlan<'_> {
         let out = node(&self.cell.outputs[0]);
         let clock = node(&self.constraint.related_pin);
         let v = self.captured();
-        let search_from = timeline.clock_edges[1] - span(self.clock.target);
-        let mut rule = SettledAfter { node: out.clone(), after: timeline.clock_edges[1] + 0.2e-9, level: v, vdd: ctx.thresholds.vdd };
+        let search_from = timeline.clock_edge - span(self.clock.target);
+        let mut rule = SettledAfter { node: out.clone(), after: timeline.clock_edge + 0.2e-9, level: v, vdd: ctx.thresholds.vdd };
         let thresholds = ctx.thresholds;
         let edge = if v { Edge::Rise } else { Edge::Fall };
         ctx.simulate(&self.spec(), &values, &mut rule, "early-reference clock-to-output", |trace| {
@@ -353,7 +348,7 @@ impl ConstraintPlan<'_> {
         let window = reference.window();
         let timeline = self.timeline(offset, window);
         let values = self.values(ctx.thresholds.vdd, &timeline)?;
-        let clock_from = timeline.clock_edges[1] - span(self.clock.target);
+        let clock_from = timeline.clock_edge - span(self.clock.target);
         let judge = Judge {
             clock: node(&self.constraint.related_pin),
             data: node(&self.constraint.pin),
@@ -368,6 +363,7 @@ impl ConstraintPlan<'_> {
             reference: reference.delay,
             deadline: (1.0 + self.degrade_pct / 100.0) * reference.delay,
             window,
+            requested: offset,
         };
         let what = format!("{} {:?} run at one offset", self.arc.timing_type, self.arc.edge);
         if halting {
@@ -399,6 +395,7 @@ struct Judge {
     reference: f64,
     deadline: f64,
     window: f64,
+    requested: f64,
 }
 
 impl Judge {
@@ -415,15 +412,20 @@ impl Judge {
     }
 
     fn outcome(&self, trace: &Trace) -> Result<Outcome2> {
+        // the output must start at the other level, as the operating point set it
+        let (output, level) = &self.watched[0];
+        let before = trace.value_at(output, self.clock_from)?;
+        if !band_holds(before, !level, self.vdd) {
+            bail!("{output} is {before:.3} V before the clock edge; the operating point did not set the start state");
+        }
         let clock_time = self.clock_time(trace).context("measured clock edge missing")?;
         let end = trace.end();
         let window_end = clock_time + self.window;
         let data_time = trace.cross(&self.data, self.data_level, self.data_edge, 0.0, 1);
-        let offset = match data_time {
-            Some(t) if self.setup => clock_time - t,
-            Some(t) => t - clock_time,
-            None if !self.setup => f64::INFINITY,
-            None => bail!("data edge missing from a setup run"),
+        let (offset, measured) = match data_time {
+            Some(t) if self.setup => (clock_time - t, true),
+            Some(t) => (t - clock_time, true),
+            None => (self.requested, false),
         };
 
         // degradation: the output's 50% crossing against the pushout deadline
@@ -449,7 +451,7 @@ impl Judge {
             }
         }
         let pass_fail = margin >= 0.0 && (end >= window_end || at - last_outside >= self.reference);
-        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, delay, pushout_pct, band_margin: margin, end })
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end })
     }
 }
 
@@ -546,18 +548,19 @@ pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, estimate: Option<f
         let all: Vec<String> = replays.iter().map(|r| r.describe()).collect();
         bail!("replay miss: {}; all replays: {}", bad.describe(), all.join("; "));
     }
-    let measured = |criterion: &str| replays.iter().find(|r| r.criterion == criterion && r.end == "passing").map(|r| r.outcome.offset).unwrap();
-    let pass_fail = measured("pass-fail");
-    let degradation = measured("degradation");
-    if !pass_fail.is_finite() || !degradation.is_finite() {
-        bail!("{} {}: the passing data edge lies outside the window", plan.cell.name, plan.arc.timing_type);
+    let passing = |criterion: &str| replays.iter().find(|r| r.criterion == criterion && r.end == "passing").map(|r| r.outcome).unwrap();
+    let (pass_fail, degradation) = (passing("pass-fail"), passing("degradation"));
+    if !pass_fail.measured || !degradation.measured {
+        bail!("{} {}: the passing data edge lies beyond the window", plan.cell.name, plan.arc.timing_type);
     }
-    Ok(ConstraintResult { pass_fail, degradation, liberty: larger(pass_fail, degradation), runs: found.runs + replays.len(), reference, replays })
+    let (pass_fail, degradation) = (pass_fail.offset, degradation.offset);
+    Ok(ConstraintResult { pass_fail, degradation, liberty: search::liberty_value(&found_at(pass_fail, degradation)), runs: found.runs + replays.len(), reference, replays })
 }
 
-/// The more pessimistic of the two criteria.
-pub fn larger(pass_fail: f64, degradation: f64) -> f64 {
-    pass_fail.max(degradation)
+/// The measured passing ends as a search result, so the Liberty value is picked in one place.
+fn found_at(pass_fail: f64, degradation: f64) -> Found {
+    let end = |pass| Boundary { pass, fail: pass, halvings: 0 };
+    Found { pass_fail: end(pass_fail), degradation: end(degradation), runs: 0 }
 }
 
 #[cfg(test)]
@@ -566,9 +569,10 @@ mod tests {
 
     #[test]
     fn larger_criterion_in_both_orders() {
-        assert_eq!(larger(31.4e-12, 36.0e-12), 36.0e-12);
-        assert_eq!(larger(36.0e-12, 31.4e-12), 36.0e-12);
-        assert_eq!(larger(-12.0e-12, -15.0e-12), -12.0e-12);
+        let value = |a, b| search::liberty_value(&found_at(a, b));
+        assert_eq!(value(31.4e-12, 36.0e-12), 36.0e-12);
+        assert_eq!(value(36.0e-12, 31.4e-12), 36.0e-12);
+        assert_eq!(value(-12.0e-12, -15.0e-12), -12.0e-12);
     }
 
     #[test]

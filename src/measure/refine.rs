@@ -9,6 +9,25 @@ use crate::liberty::Table;
 /// Gives, per point (x, y), one value per table.
 pub type MeasureBatch<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<Vec<f64>>> + 'a;
 
+/// A check point given to a verifier: the interpolated value per table and the miss allowed.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Claim {
+    pub x: f64,
+    pub y: f64,
+    pub predicted: Vec<f64>,
+    pub allowed: Vec<f64>,
+}
+
+/// Answers, per claim and table, whether the true value lies within `allowed` of `predicted`.
+pub type VerifyBatch<'a> = dyn FnMut(&[Claim]) -> Result<Vec<Vec<bool>>> + 'a;
+
+/// How check points are judged: measured like grid points, or only verified against the
+/// interpolation, which for a constraint takes two runs instead of a whole search.
+pub enum Checks<'a, 'b> {
+    Measure,
+    Verify(&'a mut VerifyBatch<'b>),
+}
+
 #[derive(Clone, Copy, Debug)]
 pub struct RefineLimits {
     /// part of the accuracy bound that interpolation may use; the rest is left for measurement error
@@ -210,6 +229,20 @@ pub fn refine(
     measure: &mut MeasureBatch<'_>,
     limits: &RefineLimits,
 ) -> Result<Refined> {
+    refine_with(index_1, index_2, tables, bound, measure, Checks::Measure, limits)
+}
+
+/// As `refine`, with the check points judged as `checks` says. A verified check that holds
+/// counts as a miss of 0 in `worst_check`, and one that fails as twice the share.
+pub fn refine_with(
+    index_1: &[f64],
+    index_2: &[f64],
+    tables: usize,
+    bound: &dyn Fn(usize, f64) -> f64,
+    measure: &mut MeasureBatch<'_>,
+    mut checks_by: Checks<'_, '_>,
+    limits: &RefineLimits,
+) -> Result<Refined> {
     ensure!(!index_1.is_empty(), "index_1 is empty");
     check_axis("index_1", index_1)?;
     check_axis("index_2", index_2)?;
@@ -237,7 +270,9 @@ pub fn refine(
         // grid and checks in one batch
         let list = checks(&xs, &ys);
         let mut batch = grid_points(&xs, &ys);
-        batch.extend(list.iter().map(|check| (check.x, check.y)));
+        if matches!(checks_by, Checks::Measure) {
+            batch.extend(list.iter().map(|check| (check.x, check.y)));
+        }
         measured.fetch(&batch)?;
 
         let interpolated: Vec<Table> = (0..tables)
@@ -251,20 +286,51 @@ pub fn refine(
         // compare
         worst_check = vec![0.0; tables];
         let mut ratios: HashMap<(u64, u64), Vec<f64>> = HashMap::new();
-        for check in &list {
-            let mut row = Vec::with_capacity(tables);
-            for (table, grid) in interpolated.iter().enumerate() {
-                let value = measured.at(check.x, check.y)[table];
-                let allowed = bound(table, value);
-                ensure!(
-                    allowed.is_finite() && allowed > 0.0,
-                    "accuracy bound {allowed} for table {table} at value {value} is not above zero"
-                );
-                let ratio = (value - grid.at(check.x, check.y)).abs() / allowed;
-                worst_check[table] = f64::max(worst_check[table], ratio);
-                row.push(ratio);
+        match &mut checks_by {
+            Checks::Measure => {
+                for check in &list {
+                    let mut row = Vec::with_capacity(tables);
+                    for (table, grid) in interpolated.iter().enumerate() {
+                        let value = measured.at(check.x, check.y)[table];
+                        let allowed = bound(table, value);
+                        ensure!(
+                            allowed.is_finite() && allowed > 0.0,
+                            "accuracy bound {allowed} for table {table} at value {value} is not above zero"
+                        );
+                        let ratio = (value - grid.at(check.x, check.y)).abs() / allowed;
+                        worst_check[table] = f64::max(worst_check[table], ratio);
+                        row.push(ratio);
+                    }
+                    ratios.insert(key(check.x, check.y), row);
+                }
             }
-            ratios.insert(key(check.x, check.y), row);
+            Checks::Verify(verify) => {
+                let mut claims = Vec::with_capacity(list.len());
+                for check in &list {
+                    let mut claim = Claim { x: check.x, y: check.y, predicted: Vec::new(), allowed: Vec::new() };
+                    for (table, grid) in interpolated.iter().enumerate() {
+                        let predicted = grid.at(check.x, check.y);
+                        let allowed = bound(table, predicted);
+                        ensure!(
+                            allowed.is_finite() && allowed > 0.0,
+                            "accuracy bound {allowed} for table {table} at value {predicted} is not above zero"
+                        );
+                        claim.predicted.push(predicted);
+                        claim.allowed.push(limits.share * allowed);
+                    }
+                    claims.push(claim);
+                }
+                let answers = verify(&claims)?;
+                ensure!(answers.len() == claims.len(), "verifier answered {} of {} checks", answers.len(), claims.len());
+                for (check, answer) in list.iter().zip(answers) {
+                    ensure!(answer.len() == tables, "verifier answered {} of {tables} tables", answer.len());
+                    let row: Vec<f64> = answer.iter().map(|holds| if *holds { 0.0 } else { 2.0 * limits.share }).collect();
+                    for (table, ratio) in row.iter().enumerate() {
+                        worst_check[table] = f64::max(worst_check[table], *ratio);
+                    }
+                    ratios.insert(key(check.x, check.y), row);
+                }
+            }
         }
         let ratio_at = |x: f64, y: f64, table: usize| ratios[&key(x, y)][table];
 
@@ -589,5 +655,58 @@ mod tests {
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &no_share).is_err());
         let no_pass = RefineLimits { passes: 0, ..limits };
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &no_pass).is_err());
+    }
+
+    /// A verifier that knows the surface.
+    fn verify_on(surface: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[Claim]) -> Result<Vec<Vec<bool>>> {
+        move |claims: &[Claim]| {
+            Ok(claims
+                .iter()
+                .map(|c| c.predicted.iter().zip(&c.allowed).map(|(p, a)| (surface(c.x, c.y) - p).abs() <= *a).collect())
+                .collect())
+        }
+    }
+
+    #[test]
+    fn verified_checks_split_as_measured_ones() {
+        for surface in [
+            Box::new(|x: f64, y: f64| 2.0 * x.ln() + 30.0 * y) as Box<dyn Fn(f64, f64) -> f64>,
+            Box::new(|x: f64, y: f64| 3.8 * (x - 0.2) * (x - 0.2) + 0.4 * y),
+        ] {
+            let surface = std::rc::Rc::new(surface);
+            let measured = {
+                let s = surface.clone();
+                let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, y)| vec![s(x, y)]).collect()) };
+                refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &RefineLimits::STANDARD).unwrap()
+            };
+            let s = surface.clone();
+            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, y)| vec![s(x, y)]).collect()) };
+            let s = surface.clone();
+            let mut verify = verify_on(move |x, y| s(x, y));
+            let verified = refine_with(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD).unwrap();
+            assert_eq!(verified.index_1, measured.index_1);
+            assert_eq!(verified.index_2, measured.index_2);
+        }
+    }
+
+    #[test]
+    fn verifier_just_inside_and_just_past_the_share() {
+        // a single interval whose midpoint misses by 1.1999 or 1.2001 ps against 0.6 of 2 ps
+        for (miss, splits) in [(1.1999, false), (1.2001, true)] {
+            let a = 4.0 * miss;
+            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, _)| vec![a * x * x]).collect()) };
+            let mut verify = verify_on(move |x, _| a * x * x);
+            let refined = refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD).unwrap();
+            assert_eq!(refined.index_1.len() == 3, splits, "miss {miss}");
+        }
+    }
+
+    #[test]
+    fn verifier_errors_and_short_answers_fail() {
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, _)| vec![x]).collect()) };
+        let mut failing = |_: &[Claim]| -> Result<Vec<Vec<bool>>> { Err(anyhow!("ngspice stopped")) };
+        assert!(refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut failing), &RefineLimits::STANDARD).is_err());
+        let mut short = |_: &[Claim]| -> Result<Vec<Vec<bool>>> { Ok(Vec::new()) };
+        assert!(refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut short), &RefineLimits::STANDARD).is_err());
     }
 }

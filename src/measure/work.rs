@@ -4,30 +4,47 @@ use std::collections::BTreeMap;
 use std::sync::Mutex;
 
 /// Runs `work` on every item on the current rayon pool's threads. A worker keeps taking items
-/// of the bench it holds; when those run out it takes the bench with the most items left.
-/// Results come back in the items' order.
+/// of the bench its library copy holds; when those run out it takes the bench with the most
+/// items for each worker already on it, so that two workers rarely load the same bench.
+/// Results come back in the items' order. `prefix` turns an item's bench into the name the
+/// session layer holds it by.
 pub fn grouped<I: Sync, T: Send>(items: &[(String, I)], work: &(dyn Fn(&I) -> Result<T> + Sync)) -> Vec<Result<T>> {
+    grouped_held(items, "", work)
+}
+
+pub fn grouped_held<I: Sync, T: Send>(items: &[(String, I)], prefix: &str, work: &(dyn Fn(&I) -> Result<T> + Sync)) -> Vec<Result<T>> {
     let mut queues: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
     for (index, (bench, _)) in items.iter().enumerate().rev() {
         queues.entry(bench.as_str()).or_default().push(index);
     }
     let queues = Mutex::new(queues);
+    let on: Mutex<BTreeMap<&str, usize>> = Mutex::new(BTreeMap::new());
     let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..items.len()).map(|_| None).collect());
     let workers = rayon::current_num_threads().max(1);
     rayon::scope(|scope| {
         for _ in 0..workers {
             scope.spawn(|_| {
+                let held = crate::spice::session::held_benches();
                 let mut holding: Option<&str> = None;
                 loop {
                     let next = {
                         let mut queues = queues.lock().unwrap();
-                        let bench = match holding.filter(|b| queues.get(b).is_some_and(|q| !q.is_empty())) {
+                        let mut on = on.lock().unwrap();
+                        let mine = |b: &str| holding == Some(b) || held.iter().any(|h| *h == format!("{prefix}{b}"));
+                        let current = queues.iter().find(|(b, q)| !q.is_empty() && mine(b)).map(|(b, _)| *b);
+                        let bench = match current {
                             Some(b) => b,
-                            None => match queues.iter().filter(|(_, q)| !q.is_empty()).max_by_key(|(_, q)| q.len()) {
+                            None => match queues.iter().filter(|(_, q)| !q.is_empty()).max_by_key(|(b, q)| q.len() * 1000 / (1 + on.get(*b).copied().unwrap_or(0))) {
                                 Some((b, _)) => *b,
                                 None => break,
                             },
                         };
+                        if holding != Some(bench) {
+                            if let Some(old) = holding {
+                                *on.entry(old).or_default() -= 1;
+                            }
+                            *on.entry(bench).or_default() += 1;
+                        }
                         holding = Some(bench);
                         queues.get_mut(bench).and_then(|q| q.pop())
                     };

@@ -11,7 +11,7 @@ use std::os::raw::{c_char, c_int, c_void};
 use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 use std::sync::{Condvar, Mutex, MutexGuard};
-use std::time::Duration;
+use std::time::{Duration, Instant};
 
 /// Where the library is taken from unless ANVIL_LIBNGSPICE names another file.
 pub const LIBRARY: &str = "/usr/local/lib/libngspice.so";
@@ -58,6 +58,8 @@ struct State {
     dead: bool,
     thread_running: bool,
     thread_exits: u64,
+    /// when the background thread last reported its end
+    thread_ended: Option<Instant>,
     probe: Option<Probe>,
 }
 
@@ -323,7 +325,7 @@ unsafe extern "C" fn on_init_data(info: *mut VecInfoAll, _id: c_int, user: *mut 
             probe.ready = true;
         } else {
             probe.outcome = Outcome::Missing;
-            let line = format!("watched vector not in the plot: {}", missing.join(", "));
+            let line = format!("watched vector not in the plot: {} (the plot holds: {})", missing.join(", "), names.join(", "));
             state.log_line(&line);
             state.failures.push(line);
             shared.changed.notify_all();
@@ -337,6 +339,7 @@ unsafe extern "C" fn on_background(exited: bool, _id: c_int, user: *mut c_void) 
         state.thread_running = !exited;
         if exited {
             state.thread_exits += 1;
+            state.thread_ended = Some(Instant::now());
         }
         shared.changed.notify_all();
     })
@@ -380,13 +383,19 @@ pub struct Session {
 
 impl Session {
     pub fn open(worker: usize, run_root: &Path) -> Result<Session> {
+        Session::open_in(run_root, &format!("worker-{worker}"))
+    }
+
+    /// Opens a private copy in `run_root/name`.
+    pub fn open_in(run_root: &Path, name: &str) -> Result<Session> {
+        let started = Instant::now();
         let source = std::env::var_os("ANVIL_LIBNGSPICE")
             .map(PathBuf::from)
             .unwrap_or_else(|| PathBuf::from(LIBRARY));
         if !source.is_file() {
             bail!("libngspice not found at {}", source.display());
         }
-        let folder = run_root.join(format!("worker-{worker}"));
+        let folder = run_root.join(name);
         fs::create_dir_all(&folder)
             .with_context(|| format!("cannot create {}", folder.display()))?;
         let folder = folder
@@ -420,6 +429,7 @@ impl Session {
             runs: 0,
         };
         session.start(&source)?;
+        stats::opened(started.elapsed());
         Ok(session)
     }
 
@@ -575,7 +585,9 @@ impl Session {
 
         let api = self.api()?;
         self.begin(Some(&format!("* load ({} lines)", lines.len())));
+        let started = Instant::now();
         let status = unsafe { (api.circ)(pointers.as_mut_ptr()) };
+        stats::loaded(started.elapsed());
         if status != 0 {
             self.shared
                 .lock()
@@ -637,13 +649,20 @@ impl Session {
                 max_points,
                 outcome: Outcome::Running,
             });
+            state.thread_ended = None;
             state.thread_exits
         };
 
+        let mut timer = stats::Timer::start();
         let waited = self
             .send(&command)
             .and_then(|()| self.wait_for_thread(exits_before));
-        let probe = self.shared.lock().probe.take();
+        let probe = {
+            let mut state = self.shared.lock();
+            timer.analysis = state.thread_ended.map(|ended| ended.saturating_duration_since(timer.sent));
+            state.probe.take()
+        };
+        timer.points = probe.as_ref().map_or(0, |probe| probe.trace.time.len());
         waited?;
 
         if !self.is_dead() {
@@ -768,7 +787,8 @@ impl Drop for Session {
 // Worker pool
 
 struct Worker {
-    bench: Option<Bench>,
+    /// library copies this thread holds, one bench each, the most recently used last
+    benches: Vec<Bench>,
     /// new copies opened in a row for the same bench after a copy died
     renewals: usize,
 }
@@ -776,14 +796,18 @@ struct Worker {
 struct Bench {
     id: String,
     run_root: PathBuf,
+    slot: usize,
     session: Session,
 }
 
 /// New copies a worker opens in a row after deaths before it gives up.
 const MOST_RENEWALS: usize = 3;
+/// Library copies one worker thread holds at once, each with its own bench. A copy holds
+/// exactly one bench, since every further circuit loaded into a copy loads more slowly.
+const MOST_COPIES: usize = 8;
 
 thread_local! {
-    static WORKER: RefCell<Worker> = const { RefCell::new(Worker { bench: None, renewals: 0 }) };
+    static WORKER: RefCell<Worker> = const { RefCell::new(Worker { benches: Vec::new(), renewals: 0 }) };
 }
 
 /// Runs `work` on this thread's session for `bench_id`, opening a fresh copy
@@ -795,19 +819,18 @@ pub fn with_bench<R>(
     work: &mut dyn FnMut(&mut Session) -> anyhow::Result<R>,
 ) -> anyhow::Result<R> {
     let worker = rayon::current_thread_index().unwrap_or(0);
-    let held = WORKER.with(|cell| cell.borrow_mut().bench.take());
+    let same = |bench: &Bench| bench.id == bench_id && bench.run_root == run_root;
+    let held = WORKER.with(|cell| {
+        let mut state = cell.borrow_mut();
+        let index = state.benches.iter().position(|bench| same(bench));
+        index.map(|index| state.benches.remove(index))
+    });
 
     let mut bench = match held {
-        Some(bench)
-            if bench.id == bench_id && bench.run_root == run_root && bench.session.is_usable() =>
-        {
-            bench
-        }
+        Some(bench) if bench.session.is_usable() => bench,
         held => {
-            let renewal = held
-                .as_ref()
-                .is_some_and(|bench| bench.id == bench_id && bench.run_root == run_root);
-            drop(held);
+            let renewal = held.is_some();
+            let freed = held.map(|bench| bench.slot);
             let renewals = WORKER.with(|cell| {
                 let mut state = cell.borrow_mut();
                 state.renewals = if renewal { state.renewals + 1 } else { 0 };
@@ -817,15 +840,25 @@ pub fn with_bench<R>(
                 WORKER.with(|cell| cell.borrow_mut().renewals = renewals - 1);
                 bail!("worker {worker} gave up on bench {bench_id} after {MOST_RENEWALS} new libngspice copies in a row");
             }
-            let mut session = Session::open(worker, run_root)?;
+            // the least recently used copy makes room, and its folder is used again
+            let slot = WORKER.with(|cell| {
+                let mut state = cell.borrow_mut();
+                if state.benches.len() >= MOST_COPIES {
+                    let oldest = state.benches.remove(0);
+                    let slot = oldest.slot;
+                    drop(oldest);
+                    return slot;
+                }
+                match freed {
+                    Some(slot) => slot,
+                    None => (0..).find(|slot| !state.benches.iter().any(|bench| bench.slot == *slot)).unwrap_or(0),
+                }
+            });
+            let mut session = Session::open_in(run_root, &format!("worker-{worker}-{slot}"))?;
             let loaded = session.load(&deck());
-            let bench = Bench {
-                id: bench_id.to_string(),
-                run_root: run_root.to_path_buf(),
-                session,
-            };
+            let bench = Bench { id: bench_id.to_string(), run_root: run_root.to_path_buf(), slot, session };
             if let Err(error) = loaded {
-                WORKER.with(|cell| cell.borrow_mut().bench = Some(bench));
+                WORKER.with(|cell| cell.borrow_mut().benches.push(bench));
                 return Err(error.context(format!("loading bench {bench_id} on worker {worker}")));
             }
             bench
@@ -838,7 +871,119 @@ pub fn with_bench<R>(
         if result.is_ok() {
             state.renewals = 0;
         }
-        state.bench = Some(bench);
+        state.benches.push(bench);
     });
     result
+}
+
+/// The benches this worker thread's library copies hold.
+pub fn held_benches() -> Vec<String> {
+    WORKER.with(|cell| cell.borrow().benches.iter().filter(|bench| bench.session.is_usable()).map(|bench| bench.id.clone()).collect())
+}
+
+// Run statistics
+
+/// Process-wide counts and times of library copies and transients, for the benchmark.
+pub mod stats {
+    use std::sync::atomic::{AtomicU64, Ordering};
+    use std::time::{Duration, Instant};
+
+    static OPENS: AtomicU64 = AtomicU64::new(0);
+    static OPEN_NANOS: AtomicU64 = AtomicU64::new(0);
+    static LOADS: AtomicU64 = AtomicU64::new(0);
+    static LOAD_NANOS: AtomicU64 = AtomicU64::new(0);
+    static TRANSIENTS: AtomicU64 = AtomicU64::new(0);
+    static TRANSIENT_NANOS: AtomicU64 = AtomicU64::new(0);
+    static ANALYSIS_NANOS: AtomicU64 = AtomicU64::new(0);
+    static POINTS: AtomicU64 = AtomicU64::new(0);
+
+    /// Totals since the last reset. `transient_seconds` runs from sending `bg_tran` to the
+    /// return of `Session::transient`, and `analysis_seconds` from sending `bg_tran` to the
+    /// background thread's end, so the difference is our own overhead per run.
+    #[derive(Clone, Copy, Debug, Default, PartialEq)]
+    pub struct Stats {
+        pub opens: u64,
+        pub open_seconds: f64,
+        pub loads: u64,
+        pub load_seconds: f64,
+        pub transients: u64,
+        pub transient_seconds: f64,
+        pub analysis_seconds: f64,
+        pub points: u64,
+    }
+
+    impl Stats {
+        /// What happened between `earlier` and this snapshot.
+        pub fn since(&self, earlier: &Stats) -> Stats {
+            Stats {
+                opens: self.opens - earlier.opens,
+                open_seconds: self.open_seconds - earlier.open_seconds,
+                loads: self.loads - earlier.loads,
+                load_seconds: self.load_seconds - earlier.load_seconds,
+                transients: self.transients - earlier.transients,
+                transient_seconds: self.transient_seconds - earlier.transient_seconds,
+                analysis_seconds: self.analysis_seconds - earlier.analysis_seconds,
+                points: self.points - earlier.points,
+            }
+        }
+    }
+
+    fn add(total: &AtomicU64, time: Duration) {
+        total.fetch_add(time.as_nanos().min(u64::MAX as u128) as u64, Ordering::Relaxed);
+    }
+
+    fn seconds(total: &AtomicU64) -> f64 {
+        total.load(Ordering::Relaxed) as f64 * 1e-9
+    }
+
+    pub fn snapshot() -> Stats {
+        Stats {
+            opens: OPENS.load(Ordering::Relaxed),
+            open_seconds: seconds(&OPEN_NANOS),
+            loads: LOADS.load(Ordering::Relaxed),
+            load_seconds: seconds(&LOAD_NANOS),
+            transients: TRANSIENTS.load(Ordering::Relaxed),
+            transient_seconds: seconds(&TRANSIENT_NANOS),
+            analysis_seconds: seconds(&ANALYSIS_NANOS),
+            points: POINTS.load(Ordering::Relaxed),
+        }
+    }
+
+    pub fn reset() {
+        for total in [&OPENS, &OPEN_NANOS, &LOADS, &LOAD_NANOS, &TRANSIENTS, &TRANSIENT_NANOS, &ANALYSIS_NANOS, &POINTS] {
+            total.store(0, Ordering::Relaxed);
+        }
+    }
+
+    pub(super) fn opened(time: Duration) {
+        OPENS.fetch_add(1, Ordering::Relaxed);
+        add(&OPEN_NANOS, time);
+    }
+
+    pub(super) fn loaded(time: Duration) {
+        LOADS.fetch_add(1, Ordering::Relaxed);
+        add(&LOAD_NANOS, time);
+    }
+
+    /// One transient, counted when it is dropped so that every return path is timed.
+    pub(super) struct Timer {
+        pub sent: Instant,
+        pub analysis: Option<Duration>,
+        pub points: usize,
+    }
+
+    impl Timer {
+        pub fn start() -> Timer {
+            Timer { sent: Instant::now(), analysis: None, points: 0 }
+        }
+    }
+
+    impl Drop for Timer {
+        fn drop(&mut self) {
+            TRANSIENTS.fetch_add(1, Ordering::Relaxed);
+            add(&TRANSIENT_NANOS, self.sent.elapsed());
+            add(&ANALYSIS_NANOS, self.analysis.unwrap_or_default());
+            POINTS.fetch_add(self.points as u64, Ordering::Relaxed);
+        }
+    }
 }

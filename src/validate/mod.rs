@@ -6,7 +6,7 @@ use crate::cells::{Catalogue, CellSpec};
 use crate::liberty::{Cell, Library, Table};
 use crate::measure::characterise::{delay_bound, one_constraint, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
 use crate::measure::capacitance::pin_capacitance;
-use crate::measure::flop::delay_point;
+use crate::measure::flop::{delay_bench, delay_point, ConstraintPlan};
 use crate::measure::work::grouped;
 use crate::pending::{self, Row};
 use crate::spice::Edge;
@@ -113,7 +113,11 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
             let points = points::unseen_points(&first.index_1, &first.index_2, DELAY_POINTS, seed)?;
             let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (d.related_pin.clone(), Edge::Rise, *s)).collect();
             drives.prepare(&wanted)?;
-            let items: Vec<(String, (f64, f64))> = points.iter().map(|p| (format!("delay {}", p.0), *p)).collect();
+            let mut items: Vec<(String, (f64, f64))> = Vec::new();
+            for (slew, load) in &points {
+                let calibration = drives.get(&d.related_pin, Edge::Rise, *slew)?;
+                items.push((ctx.bench_key(&delay_bench(spec, calibration.rung, load * 1e-12, buffer)?), (*slew, *load)));
+            }
             let results = grouped(&items, &|(slew, load)| {
                 let calibration = drives.get(&d.related_pin, Edge::Rise, *slew)?;
                 delay_point(ctx, spec, &calibration, load * 1e-12, buffer)
@@ -146,7 +150,13 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                     wanted.push((c.pin.clone(), if arc.edge == crate::cells::DataEdge::Rise { Edge::Rise } else { Edge::Fall }, *y));
                 }
                 drives.prepare(&wanted)?;
-                let items: Vec<(String, (f64, f64))> = points.iter().map(|p| (format!("{} {}", p.0, p.1), *p)).collect();
+                let mut items: Vec<(String, (f64, f64))> = Vec::new();
+                for (x, y) in &points {
+                    let clock = drives.get(&c.related_pin, Edge::Rise, *x)?;
+                    let data = drives.get(&c.pin, if arc.edge == crate::cells::DataEdge::Rise { Edge::Rise } else { Edge::Fall }, *y)?;
+                    let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+                    items.push((ctx.bench_key(&plan.spec()), (*x, *y)));
+                }
                 let results = grouped(&items, &|(x, y)| {
                     let liberty = t.at(*x, *y);
                     one_constraint(ctx, spec, c, arc, &grid, &drives, *x, *y, Some(liberty * 1e-9))

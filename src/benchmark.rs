@@ -1,0 +1,425 @@
+// Timing of the session layer and of the dfxtp_2 flow on this machine.
+use crate::bench::deck::{Rung, Values};
+use crate::bench::run::Thresholds;
+use crate::bench::timeline::Wave;
+use crate::bench::Context;
+use crate::cells::{Catalogue, DataEdge};
+use crate::kit::{Corner, Kit};
+use crate::liberty::view;
+use crate::measure::capacitance::pin_capacitance;
+use crate::measure::characterise::{self, one_constraint, Drives, Grids, LOAD_BUFFER};
+use crate::measure::flop::{delay_bench, delay_point};
+use crate::pending;
+use crate::spice::session::{stats, Session};
+use crate::spice::{Cache, Edge, Tran};
+use anyhow::{bail, Context as _, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::Ordering;
+use std::time::{Instant, SystemTime, UNIX_EPOCH};
+
+pub const CELL: &str = "sky130_fd_sc_hd__dfxtp_2";
+/// Clock slews of the timed delay points (ns).
+pub const SLEWS: [f64; 4] = [0.01, 0.025, 0.5, 1.5];
+/// Output load of the timed delay points (pF).
+pub const LOAD: f64 = 0.0042;
+/// Fresh library copies whose load is timed.
+pub const COPIES: usize = 3;
+/// The constraint points: (related, constrained) slews in ns. The second starts from the first's result.
+pub const FIRST_POINT: (f64, f64) = (0.025, 0.025);
+pub const REFINED_POINT: (f64, f64) = (0.025, 0.5);
+/// Simulation threads for calibration; every timed figure runs alone on one of them.
+pub const THREADS: usize = 2;
+/// Worker counts of the whole characterisation.
+pub const WHOLE_WORKERS: [usize; 2] = [1, 2];
+
+/// What the command line has read before the benchmark starts.
+pub struct Inputs<'a> {
+    pub root: PathBuf,
+    pub kit: Kit,
+    pub corner: Corner,
+    pub thresholds: Thresholds,
+    pub catalogue: Catalogue,
+    pub ngspice: String,
+    pub grids: &'a (dyn Grids + Sync),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct LoadFigure {
+    pub copy: usize,
+    pub open_seconds: f64,
+    pub load_seconds: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SlewFigure {
+    pub slew_ns: f64,
+    pub runs: u64,
+    /// inside Session::transient, all runs
+    pub seconds: f64,
+    /// from bg_tran to the end of ngspice's background thread, all runs
+    pub analysis_seconds: f64,
+    pub points: u64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintFigure {
+    pub related_ns: f64,
+    pub constrained_ns: f64,
+    /// the search's starting estimate (ns); none for a table's first point
+    pub estimate_ns: Option<f64>,
+    /// every transient the point took: early reference, search and replays
+    pub transients: u64,
+    /// search and replay runs as the point counts them
+    pub search_runs: usize,
+    pub seconds: f64,
+    pub analysis_seconds: f64,
+    /// the Liberty value (ns)
+    pub value_ns: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct WholeFigure {
+    pub workers: usize,
+    pub wall_seconds: f64,
+    pub transients: u64,
+    pub loads: u64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub command: String,
+    pub date: String,
+    pub loads: Vec<LoadFigure>,
+    pub slews: Vec<SlewFigure>,
+    pub constraints: Vec<ConstraintFigure>,
+    /// None when the whole characterisation was not asked for
+    pub whole: Option<Vec<WholeFigure>>,
+}
+
+impl Figures {
+    /// (runs, seconds inside Session::transient, seconds of ngspice's analysis) of the timed points.
+    pub fn overhead(&self) -> (u64, f64, f64) {
+        let slews = self.slews.iter().map(|s| (s.runs, s.seconds, s.analysis_seconds));
+        let constraints = self.constraints.iter().map(|c| (c.transients, c.seconds, c.analysis_seconds));
+        slews.chain(constraints).fold((0, 0.0, 0.0), |total, row| (total.0 + row.0, total.1 + row.1, total.2 + row.2))
+    }
+}
+
+/// Runs the benchmark, prints its table and writes it to build/reports/benchmark.md.
+pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
+    let command = command_line();
+    let folder = inputs.root.join("build").join("benchmark");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).with_context(|| format!("emptying {}", folder.display()))?;
+    }
+    let cell = inputs.catalogue.get(CELL)?;
+    stats::reset();
+
+    // delay and constraint points
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(THREADS).build()?;
+    let points = context(inputs, &folder.join("points"))?;
+    let (buffer, slews, constraints) = pool.install(|| -> Result<_> {
+        let buffer = pin_capacitance(&points, LOAD_BUFFER, "A")?.mean();
+        let drives = Drives::new(&points, cell);
+        let constraint = cell.constraint.iter().find(|c| c.pin == "D" && c.related_pin == "CLK").with_context(|| format!("{CELL}: no D constraint against CLK in cells.toml"))?;
+        let arc = constraint.arcs.iter().find(|a| a.timing_type == "setup_rising" && a.edge == DataEdge::Rise).with_context(|| format!("{CELL}: no setup_rising arc for rising D"))?;
+        let clock = cell.clock.clone().context("a flop needs a clock")?;
+
+        // calibrations first, so that the timed figures hold no calibration run
+        let mut wanted: Vec<(String, Edge, f64)> = SLEWS.iter().map(|slew| (clock.clone(), Edge::Rise, *slew)).collect();
+        for (related, constrained) in [FIRST_POINT, REFINED_POINT] {
+            wanted.push((clock.clone(), Edge::Rise, related));
+            wanted.push((constraint.pin.clone(), Edge::Rise, constrained));
+        }
+        drives.prepare(&wanted)?;
+
+        let mut slews = Vec::new();
+        for slew in SLEWS {
+            let calibration = drives.get(&clock, Edge::Rise, slew)?;
+            let (runs_before, stats_before) = (points.runs.load(Ordering::Relaxed), stats::snapshot());
+            delay_point(&points, cell, &calibration, LOAD * 1e-12, buffer).with_context(|| format!("delay point at a clock slew of {slew} ns"))?;
+            let spent = stats::snapshot().since(&stats_before);
+            if points.runs.load(Ordering::Relaxed) - runs_before != 1 || spent.transients != 1 {
+                bail!("the delay point at {slew} ns took {} transients; one run from an empty cache was expected", spent.transients);
+            }
+            slews.push(SlewFigure { slew_ns: slew, runs: spent.transients, seconds: spent.transient_seconds, analysis_seconds: spent.analysis_seconds, points: spent.points });
+        }
+
+        let grid = inputs.grids.grid(CELL, &constraint.pin, &constraint.related_pin, &arc.timing_type, arc.table_kind())?;
+        let mut constraints = Vec::new();
+        let mut estimate = None;
+        for (related, constrained) in [FIRST_POINT, REFINED_POINT] {
+            let before = stats::snapshot();
+            let result = one_constraint(&points, cell, constraint, arc, &grid, &drives, related, constrained, estimate)
+                .with_context(|| format!("setup_rising point at ({related}, {constrained}) ns"))?;
+            let spent = stats::snapshot().since(&before);
+            constraints.push(ConstraintFigure {
+                related_ns: related,
+                constrained_ns: constrained,
+                estimate_ns: estimate.map(|value| value * 1e9),
+                transients: spent.transients,
+                search_runs: result.runs,
+                seconds: spent.transient_seconds,
+                analysis_seconds: spent.analysis_seconds,
+                value_ns: result.liberty * 1e9,
+            });
+            estimate = Some(result.liberty);
+        }
+        Ok((buffer, slews, constraints))
+    })?;
+    drop(pool);
+
+    // model loads, each in a fresh copy of its own
+    let fastest = Rung::Inv16;
+    let spec = delay_bench(cell, fastest, LOAD * 1e-12, buffer)?;
+    let capacitor = if LOAD * 1e-12 >= buffer { LOAD * 1e-12 - buffer } else { LOAD * 1e-12 };
+    let vdd = inputs.thresholds.vdd;
+    let mut values = Values { sources: Default::default(), shaping: Default::default(), loads: Default::default(), tran: Tran { step: 1e-12, stop: 1e-9, max_step: 10e-12 } };
+    for pin in spec.rungs.keys() {
+        values.sources.insert(pin.clone(), Wave::constant(false).pwl(vdd)?);
+        values.shaping.insert(pin.clone(), 0.0);
+    }
+    for pin in spec.loads.keys() {
+        values.loads.insert(pin.clone(), capacitor);
+    }
+    let deck = points.render(&spec, &values)?;
+    let mut loads = Vec::new();
+    for copy in 1..=COPIES {
+        let before = stats::snapshot();
+        let mut session = Session::open(0, &folder.join("loads").join(format!("copy-{copy}")))?;
+        session.load(&deck).with_context(|| format!("loading the {CELL} bench into copy {copy}"))?;
+        drop(session);
+        let spent = stats::snapshot().since(&before);
+        loads.push(LoadFigure { copy, open_seconds: spent.open_seconds, load_seconds: spent.load_seconds });
+    }
+
+    let mut figures = Figures { command, date: today(), loads, slews, constraints, whole: None };
+    if whole {
+        let rows = pending::read(&inputs.root.join("signoff").join("pending"))?;
+        let lef = std::fs::read_to_string(inputs.kit.lef()).with_context(|| format!("reading {}", inputs.kit.lef().display()))?;
+        let area = view::lef_area(&lef, CELL)?;
+        let mut runs = Vec::new();
+        for workers in WHOLE_WORKERS {
+            let ctx = context(inputs, &folder.join(format!("whole-{workers}")))?;
+            let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+            let before = stats::snapshot();
+            let started = Instant::now();
+            pool.install(|| characterise::characterise(&ctx, cell, inputs.grids, area, &|key| pending::lists(&rows, key)))
+                .with_context(|| format!("characterising {CELL} on {workers} workers"))?;
+            let wall_seconds = started.elapsed().as_secs_f64();
+            let spent = stats::snapshot().since(&before);
+            runs.push(WholeFigure { workers, wall_seconds, transients: spent.transients, loads: spent.loads });
+        }
+        figures.whole = Some(runs);
+    }
+
+    let text = format(&figures);
+    print!("{text}");
+    let report = inputs.root.join("build").join("reports").join("benchmark.md");
+    std::fs::create_dir_all(report.parent().unwrap())?;
+    std::fs::write(&report, &text).with_context(|| format!("writing {}", report.display()))?;
+    Ok(figures)
+}
+
+/// A context as the command line builds one, with its cache and run folders under `folder`.
+fn context(inputs: &Inputs, folder: &Path) -> Result<Context> {
+    let cache = Cache::open(&folder.join("cache"))?;
+    Context::new(
+        inputs.root.clone(),
+        inputs.kit.clone(),
+        inputs.corner.clone(),
+        inputs.thresholds,
+        cache,
+        folder.join("run"),
+        inputs.catalogue.clone(),
+        inputs.ngspice.clone(),
+    )
+}
+
+fn command_line() -> String {
+    let mut words: Vec<String> = std::env::args().collect();
+    if let Some(program) = words.first_mut() {
+        if let Some(name) = Path::new(program.as_str()).file_name() {
+            *program = name.to_string_lossy().into_owned();
+        }
+    }
+    words.join(" ")
+}
+
+/// Today's date in UTC as YYYY-MM-DD.
+fn today() -> String {
+    let seconds = SystemTime::now().duration_since(UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
+    civil_date((seconds / 86_400) as i64)
+}
+
+/// Days since 1970-01-01 as a proleptic Gregorian date (H. Hinnant's civil_from_days).
+fn civil_date(days: i64) -> String {
+    let z = days + 719_468;
+    let era = z.div_euclid(146_097);
+    let day_of_era = z.rem_euclid(146_097);
+    let year_of_era = (day_of_era - day_of_era / 1460 + day_of_era / 36_524 - day_of_era / 146_096) / 365;
+    let day_of_year = day_of_era - (365 * year_of_era + year_of_era / 4 - year_of_era / 100);
+    let month_index = (5 * day_of_year + 2) / 153;
+    let day = day_of_year - (153 * month_index + 2) / 5 + 1;
+    let month = if month_index < 10 { month_index + 3 } else { month_index - 9 };
+    let year = year_of_era + era * 400 + i64::from(month <= 2);
+    format!("{year:04}-{month:02}-{day:02}")
+}
+
+fn share(part: f64, whole: f64) -> String {
+    if whole > 0.0 {
+        format!("{:.1}%", 100.0 * part / whole)
+    } else {
+        "n/a".into()
+    }
+}
+
+fn per(total: f64, count: u64) -> f64 {
+    if count == 0 {
+        f64::NAN
+    } else {
+        total / count as f64
+    }
+}
+
+/// The benchmark's report as Markdown.
+pub fn format(figures: &Figures) -> String {
+    let mut out = String::new();
+    let _ = writeln!(out, "# Benchmark of {CELL}\n");
+    let _ = writeln!(out, "Made by `{}` on {} (UTC). Every figure comes from this one run, each part from an empty cache folder of its own.\n", figures.command, figures.date);
+
+    let _ = writeln!(out, "## Model load per fresh library copy\n");
+    let _ = writeln!(out, "| Copy | Open (s) | Load (s) |");
+    let _ = writeln!(out, "|---:|---:|---:|");
+    for row in &figures.loads {
+        let _ = writeln!(out, "| {} | {:.2} | {:.2} |", row.copy, row.open_seconds, row.load_seconds);
+    }
+
+    let _ = writeln!(out, "\n## Transients by clock slew\n");
+    let _ = writeln!(out, "CLK to Q delay point at {LOAD} pF, one run each.\n");
+    let _ = writeln!(out, "| Clock slew (ns) | Runs | Seconds per run | Accepted points per run | Overhead per run (ms) | Overhead share |");
+    let _ = writeln!(out, "|---:|---:|---:|---:|---:|---:|");
+    for row in &figures.slews {
+        let overhead = row.seconds - row.analysis_seconds;
+        let _ = writeln!(
+            out,
+            "| {} | {} | {:.3} | {:.0} | {:.1} | {} |",
+            row.slew_ns,
+            row.runs,
+            per(row.seconds, row.runs),
+            per(row.points as f64, row.runs),
+            1e3 * per(overhead, row.runs),
+            share(overhead, row.seconds)
+        );
+    }
+
+    let _ = writeln!(out, "\n## Runs per constraint point\n");
+    let _ = writeln!(out, "D setup_rising, rising data. Transients include the early-reference runs, which the point's own count leaves out.\n");
+    let _ = writeln!(out, "| Related, constrained slew (ns) | Start | Transients | Search and replay runs | Seconds in transients | Setup (ps) |");
+    let _ = writeln!(out, "|---|---|---:|---:|---:|---:|");
+    for row in &figures.constraints {
+        let start = match row.estimate_ns {
+            Some(estimate) => format!("estimate {:.2} ps", estimate * 1e3),
+            None => "no estimate".into(),
+        };
+        let _ = writeln!(out, "| {}, {} | {start} | {} | {} | {:.2} | {:.2} |", row.related_ns, row.constrained_ns, row.transients, row.search_runs, row.seconds, row.value_ns * 1e3);
+    }
+
+    let (runs, inside, analysis) = figures.overhead();
+    let _ = writeln!(out, "\n## Overhead outside ngspice's analysis\n");
+    let _ = writeln!(out, "Time inside `Session::transient` from sending `bg_tran` to its return, less the time to the end of ngspice's background thread, over every timed run above.\n");
+    let _ = writeln!(out, "| Runs | Inside transient (s) | ngspice analysis (s) | Overhead per run (ms) | Overhead share |");
+    let _ = writeln!(out, "|---:|---:|---:|---:|---:|");
+    let _ = writeln!(out, "| {runs} | {inside:.3} | {analysis:.3} | {:.1} | {} |", 1e3 * per(inside - analysis, runs), share(inside - analysis, inside));
+
+    let _ = writeln!(out, "\n## Whole characterisation\n");
+    match &figures.whole {
+        None => {
+            let _ = writeln!(out, "Not run (`--whole` adds it).");
+        }
+        Some(rows) => {
+            let _ = writeln!(out, "| Workers | Wall (min) | Transients | Library loads |");
+            let _ = writeln!(out, "|---:|---:|---:|---:|");
+            for row in rows {
+                let _ = writeln!(out, "| {} | {:.1} | {} | {} |", row.workers, row.wall_seconds / 60.0, row.transients, row.loads);
+            }
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn figures() -> Figures {
+        Figures {
+            command: "anvil-window benchmark".into(),
+            date: "2026-01-02".into(),
+            loads: vec![LoadFigure { copy: 1, open_seconds: 0.131, load_seconds: 6.404 }, LoadFigure { copy: 2, open_seconds: 0.25, load_seconds: 7.0 }],
+            slews: vec![
+                SlewFigure { slew_ns: 0.01, runs: 1, seconds: 0.08, analysis_seconds: 0.07, points: 900 },
+                SlewFigure { slew_ns: 1.5, runs: 2, seconds: 0.5, analysis_seconds: 0.4, points: 3001 },
+            ],
+            constraints: vec![
+                ConstraintFigure { related_ns: 0.025, constrained_ns: 0.025, estimate_ns: None, transients: 34, search_runs: 30, seconds: 3.0, analysis_seconds: 2.0, value_ns: 0.0523 },
+                ConstraintFigure { related_ns: 0.025, constrained_ns: 0.5, estimate_ns: Some(0.0523), transients: 14, search_runs: 12, seconds: 1.0, analysis_seconds: 1.0, value_ns: 0.1 },
+            ],
+            whole: None,
+        }
+    }
+
+    #[test]
+    fn rows_and_units() {
+        let text = format(&figures());
+        assert!(text.contains("Made by `anvil-window benchmark` on 2026-01-02 (UTC)"), "{text}");
+        assert!(text.contains("| 1 | 0.13 | 6.40 |") && text.contains("| 2 | 0.25 | 7.00 |"), "{text}");
+        // per run: 0.5 s over 2 runs, 3001 points over 2, 50 ms overhead each, 20% of the time
+        assert!(text.contains("| 1.5 | 2 | 0.250 | 1500 | 50.0 | 20.0% |"), "{text}");
+        assert!(text.contains("| 0.01 | 1 | 0.080 | 900 | 10.0 | 12.5% |"), "{text}");
+        assert!(text.contains("| 0.025, 0.025 | no estimate | 34 | 30 | 3.00 | 52.30 |"), "{text}");
+        assert!(text.contains("| 0.025, 0.5 | estimate 52.30 ps | 14 | 12 | 1.00 | 100.00 |"), "{text}");
+        assert!(text.contains("Not run (`--whole` adds it)."), "{text}");
+    }
+
+    #[test]
+    fn overhead_sums_every_timed_run() {
+        let figures = figures();
+        let (runs, inside, analysis) = figures.overhead();
+        assert_eq!(runs, 1 + 2 + 34 + 14);
+        assert!((inside - 4.58).abs() < 1e-12 && (analysis - 3.47).abs() < 1e-12);
+        let text = format(&figures);
+        // 1.11 s over 51 runs is 21.8 ms; 1.11 of 4.58 s is 24.2%
+        assert!(text.contains("| 51 | 4.580 | 3.470 | 21.8 | 24.2% |"), "{text}");
+    }
+
+    #[test]
+    fn whole_rows_in_minutes() {
+        let mut figures = figures();
+        figures.whole = Some(vec![
+            WholeFigure { workers: 1, wall_seconds: 3600.0, transients: 20_000, loads: 40 },
+            WholeFigure { workers: 2, wall_seconds: 1890.0, transients: 20_010, loads: 55 },
+        ]);
+        let text = format(&figures);
+        assert!(text.contains("| 1 | 60.0 | 20000 | 40 |") && text.contains("| 2 | 31.5 | 20010 | 55 |"), "{text}");
+        assert!(!text.contains("Not run"), "{text}");
+    }
+
+    #[test]
+    fn no_runs_shows_no_share() {
+        let mut figures = figures();
+        figures.slews = vec![SlewFigure { slew_ns: 0.5, runs: 0, seconds: 0.0, analysis_seconds: 0.0, points: 0 }];
+        figures.constraints.clear();
+        let text = format(&figures);
+        assert!(text.contains("| 0.5 | 0 | NaN | NaN | NaN | n/a |"), "{text}");
+    }
+
+    #[test]
+    fn dates() {
+        assert_eq!(civil_date(0), "1970-01-01");
+        assert_eq!(civil_date(11_016), "2000-02-29");
+        assert_eq!(civil_date(11_017), "2000-03-01");
+        assert_eq!(civil_date(19_722), "2023-12-31");
+    }
+}

@@ -1,0 +1,120 @@
+// Context, kit grids and plain ngspice runs shared by the simulation tests
+#![allow(dead_code)]
+
+use anvil_window::bench::run::Thresholds;
+use anvil_window::bench::Context;
+use anvil_window::cells::Catalogue;
+use anvil_window::kit::{Corner, Kit};
+use anvil_window::liberty::{self, parse::Group, view};
+use anvil_window::measure::characterise::Grid;
+use anvil_window::spice::{session::Session, Cache};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub const CORNER: &str = "tt_025C_1v80";
+pub const DFXTP: &str = "sky130_fd_sc_hd__dfxtp_2";
+/// Simulation threads a test may use.
+pub const THREADS: usize = 2;
+
+pub struct Setup {
+    pub context: Context,
+    pub catalogue: Catalogue,
+    pub lib: Group,
+    pub file: String,
+    pub scratch: PathBuf,
+}
+
+impl Setup {
+    /// The kit's shipped grid of one table, with its group's degradation percentage.
+    pub fn grid(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Grid {
+        let table = view::shipped_table(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind)
+            .unwrap_or_else(|error| panic!("shipped {timing_type} {kind} of {cell} {related_pin}->{pin}: {error:#}"));
+        Grid { index_1: table.index_1, index_2: table.index_2, variables: table.variables, degrade_pct: table.degrade_pct.unwrap_or(f64::NAN) }
+    }
+}
+
+/// A fresh folder under the target folder, emptied first.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn thresholds(header: &view::Header) -> Thresholds {
+    Thresholds {
+        vdd: header.operating_conditions.voltage,
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        derate: header.slew_derate_from_library,
+    }
+}
+
+/// A context built as the command line builds one, with its cache and run folders in a fresh scratch folder.
+pub fn setup(name: &str) -> Setup {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let scratch = scratch(name);
+    let corner = Corner::parse(CORNER).unwrap();
+    let kit = Kit::from_env().expect("the kit under $PDK_ROOT");
+    let catalogue = Catalogue::read(&root.join("cells.toml")).unwrap();
+    let path = kit.liberty(&corner);
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
+    let file = path.display().to_string();
+    let lib = liberty::parse::parse(&text, &file).unwrap();
+    let header = view::header(&lib, &file).unwrap();
+    let ngspice = Session::open(0, &scratch.join("version")).unwrap().version().to_string();
+    let cache = Cache::open(&scratch.join("cache")).unwrap();
+    let context = Context::new(root, kit, corner, thresholds(&header), cache, scratch.join("run"), catalogue.clone(), ngspice).unwrap();
+    Setup { context, catalogue, lib, file, scratch }
+}
+
+pub fn pool() -> rayon::ThreadPool {
+    rayon::ThreadPoolBuilder::new().num_threads(THREADS).build().unwrap()
+}
+
+/// Runs `deck` with `ngspice -b` in `folder`, beside a .spiceinit holding the kit's settings.
+/// Returns standard output and error together.
+pub fn batch(folder: &Path, deck: &str) -> String {
+    std::fs::create_dir_all(folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    std::fs::write(folder.join("deck.spice"), deck).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg("deck.spice").current_dir(folder).output().expect("ngspice must be on PATH");
+    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "ngspice -b failed in {}:\n{text}", folder.display());
+    for line in text.lines() {
+        let lower = line.to_lowercase();
+        if lower.contains("timestep too small") || lower.contains("singular matrix") || lower.contains("could not find") {
+            panic!("ngspice -b in {}: {line}", folder.display());
+        }
+    }
+    text
+}
+
+/// A `meas` result: Some(value), or None where ngspice reports that the measurement failed.
+/// Any other absence is a test failure.
+pub fn measured(text: &str, name: &str) -> Option<f64> {
+    if let Some(line) = text.lines().find(|line| line.split_whitespace().next() == Some(name) && line.contains('=')) {
+        let value = line.split('=').nth(1).and_then(|rest| rest.split_whitespace().next()).unwrap_or("");
+        return Some(value.parse().unwrap_or_else(|_| panic!("unparsed measurement line {line:?}")));
+    }
+    let failed = text.lines().any(|line| line.split_whitespace().take(3).collect::<Vec<_>>() == ["meas", "tran", name] && line.trim_end().ends_with("failed!"));
+    assert!(failed, "ngspice printed neither a value nor a failure for {name}:\n{text}");
+    None
+}
+
+/// A measurement that must succeed.
+pub fn required(text: &str, name: &str) -> f64 {
+    measured(text, name).unwrap_or_else(|| panic!("measurement {name} failed:\n{text}"))
+}
+
+/// Puts `block` in front of the deck's `.end` line.
+pub fn before_end(deck: &str, block: &str) -> String {
+    let at = deck.rfind("\n.end").expect("the deck has no .end line");
+    format!("{}\n{block}{}", &deck[..at], &deck[at..])
+}

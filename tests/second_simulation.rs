@@ -1,0 +1,432 @@
+// Second simulations of dfxtp_2: plain ngspice decks against the buffer-driven benches and the constraint search
+mod common;
+
+use anvil_window::bench::deck::{fill, number, pwl_text, LoadStyle, Values};
+use anvil_window::bench::drive::{self, Calibration};
+use anvil_window::bench::timeline::{max_step, span, Wave};
+use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
+use anvil_window::kit;
+use anvil_window::measure::capacitance::pin_capacitance;
+use anvil_window::measure::characterise::{one_constraint, Drives, Grid, LOAD_BUFFER};
+use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, BAND};
+use anvil_window::spice::{Edge, Tran};
+use common::Setup;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::{Mutex, MutexGuard, OnceLock};
+use std::time::Instant;
+
+const NANOSECOND: f64 = 1e-9;
+const PICOSECOND: f64 = 1e-12;
+const PWL_DECK: &str = include_str!("cases/second/pwl_clock.sp");
+/// Largest step of the sweep decks, fixed here so that the sweep does not follow the crate's step rules.
+const SWEEP_STEP: f64 = 1e-12;
+
+struct Shared {
+    setup: Setup,
+    pool: rayon::ThreadPool,
+}
+
+/// One test at a time on one context and one pool of two threads, so that the
+/// tests stay within two simulation threads and share the cache and loaded benches.
+fn shared() -> MutexGuard<'static, Shared> {
+    static SHARED: OnceLock<Mutex<Shared>> = OnceLock::new();
+    SHARED.get_or_init(|| Mutex::new(Shared { setup: common::setup("second-simulation"), pool: common::pool() })).lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+/// Runs every deck with `ngspice -b`, at most two at a time, in its own folder under `folder`.
+fn batch_all(folder: &Path, decks: &[String]) -> Vec<String> {
+    let next = Mutex::new(0usize);
+    let outputs: Mutex<Vec<Option<String>>> = Mutex::new(vec![None; decks.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..common::THREADS {
+            scope.spawn(|| loop {
+                let index = {
+                    let mut next = next.lock().unwrap();
+                    *next += 1;
+                    *next - 1
+                };
+                if index >= decks.len() {
+                    break;
+                }
+                let text = common::batch(&folder.join(format!("deck-{index}")), &decks[index]);
+                outputs.lock().unwrap()[index] = Some(text);
+            });
+        }
+    });
+    outputs.into_inner().unwrap().into_iter().map(|text| text.expect("a deck was never run")).collect()
+}
+
+// ---------------------------------------------------------------- waveform copy
+
+/// PWL points of one clock edge copied from the recorded shape, its 50% point at `middle`.
+fn copied_edge(calibration: &Calibration, levels: &[f64], scale: f64, middle: f64, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
+    let half = drive::SHAPE_SHARES.iter().position(|s| *s == 0.5).unwrap();
+    let origin = middle - scale * calibration.shape[half];
+    calibration.shape.iter().zip(levels).map(|(t, share)| (origin + scale * t, vdd * if rising { *share } else { 1.0 - *share })).collect()
+}
+
+struct CopyFigures {
+    cell_rise: f64,
+    rise_transition: f64,
+}
+
+fn pwl_deck(setup: &Setup, cell: &CellSpec, calibration: &Calibration, levels: &[f64], style: LoadStyle, capacitor: f64, step: f64) -> (String, f64) {
+    let ctx = &setup.context;
+    let thresholds = ctx.thresholds;
+    let vdd = thresholds.vdd;
+    let netlists = ctx.netlists(&cell.name).unwrap();
+    assert_eq!(kit::ports(&netlists.dut).unwrap(), ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"], "the deck's xdut line assumes this port order");
+
+    // time scale that makes the copy's 20-80% time the calibrated slew
+    let (lower, upper) = (thresholds.slew_lower_rise, thresholds.slew_upper_rise);
+    let at = |share: f64| drive::SHAPE_SHARES.iter().position(|s| (s - share).abs() < 1e-12).unwrap_or_else(|| panic!("no shape point at {share}"));
+    let scale = calibration.slew * thresholds.derate / (calibration.shape[at(upper)] - calibration.shape[at(lower)]);
+
+    // clock stores 0, falls, D rises, clock captures 1
+    let (first, fall, data, second, stop) = (0.5e-9, 1.5e-9, 2.0e-9, 3.0e-9, 4.5e-9);
+    let mut clock = vec![(0.0, 0.0)];
+    clock.extend(copied_edge(calibration, levels, scale, first, true, vdd));
+    clock.extend(copied_edge(calibration, levels, scale, fall, false, vdd));
+    clock.extend(copied_edge(calibration, levels, scale, second, true, vdd));
+    assert!(clock.windows(2).all(|pair| pair[1].0 > pair[0].0), "clock copy times do not rise: {clock:?}");
+    let data = Wave { start: false, edges: vec![(data, true)] }.pwl(vdd).unwrap();
+
+    let load = match style {
+        LoadStyle::Buffered => format!("xload_q q 0 0 vpwr vpwr far_q {LOAD_BUFFER}\ncload_q q 0 {}", number(capacitor)),
+        LoadStyle::Plain => format!("cload_q q 0 {}", number(capacitor)),
+    };
+    let (slew_lower, slew_upper) = thresholds.slew_levels(Edge::Rise);
+    let deck = fill(
+        PWL_DECK,
+        &[
+            ("models", ctx.kit.models().display().to_string()),
+            ("section", ctx.corner.process.clone()),
+            ("subckts", format!("{}{}", netlists.dut, netlists.support)),
+            ("temperature", format!("{}", ctx.corner.temperature)),
+            ("vdd", format!("{vdd}")),
+            ("clock", pwl_text(&clock)),
+            ("data", pwl_text(&data)),
+            ("load", load),
+            ("tran", format!("{} {} 0 {}", number(1e-12), number(stop), number(step))),
+            ("clock_level", number(thresholds.input(Edge::Rise))),
+            ("output_level", number(thresholds.output(Edge::Rise))),
+            ("lower", number(slew_lower)),
+            ("upper", number(slew_upper)),
+            ("after", number(second - span(calibration.slew))),
+        ],
+    )
+    .unwrap();
+    (deck, scale)
+}
+
+fn copy_figures(text: &str, derate: f64) -> CopyFigures {
+    let clock = common::required(text, "clock_middle");
+    CopyFigures {
+        cell_rise: common::required(text, "output_middle") - clock,
+        rise_transition: (common::required(text, "output_upper") - common::required(text, "output_lower")) / derate,
+    }
+}
+
+#[test]
+fn buffer_driven_matches_recorded_waveform() {
+    let guard = shared();
+    let started = Instant::now();
+    let Shared { setup, pool } = &*guard;
+    let ctx = &setup.context;
+    let cell = setup.catalogue.get(common::DFXTP).unwrap();
+    let (slew_ns, load) = (0.1224, 0.0042e-12);
+
+    // buffer-driven point
+    let drives = Drives::new(ctx, cell);
+    let (clock, buffer, point) = pool.install(|| {
+        drives.prepare(&[("CLK".to_string(), Edge::Rise, slew_ns)]).unwrap_or_else(|error| panic!("{error:#}"));
+        let clock = drives.get("CLK", Edge::Rise, slew_ns).unwrap();
+        let buffer = pin_capacitance(ctx, LOAD_BUFFER, "A").unwrap_or_else(|error| panic!("{error:#}")).mean();
+        let point = delay_point(ctx, cell, &clock, load, buffer).unwrap_or_else(|error| panic!("{error:#}"));
+        (clock, buffer, point)
+    });
+    println!(
+        "CLK rise calibration: target {:.1} ps, slew {:.3} ps, rung {:?}, shaping {:.3} fF; {LOAD_BUFFER} A {:.4} fF",
+        clock.target / PICOSECOND,
+        clock.slew / PICOSECOND,
+        clock.rung,
+        clock.shaping * 1e15,
+        buffer * 1e15
+    );
+    println!("buffer-driven: cell_rise {:.4} ps, rise_transition {:.4} ps", point.cell_rise / PICOSECOND, point.rise_transition / PICOSECOND);
+
+    // the same load, and the bench's step so that only the clock drive differs
+    let (style, capacitor) = if load >= buffer { (LoadStyle::Buffered, load - buffer) } else { (LoadStyle::Plain, load) };
+    let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
+    let step = max_step(clock.target.min(output_slew));
+
+    // voltages as the Liberty writes the shape, and as the shape was recorded (ends at SHAPE_END)
+    let written = drive::SHAPE_SHARES.to_vec();
+    let recorded: Vec<f64> = drive::SHAPE_SHARES.iter().map(|s| s.clamp(drive::SHAPE_END, 1.0 - drive::SHAPE_END)).collect();
+    let (deck_written, scale) = pwl_deck(setup, cell, &clock, &written, style, capacitor, step);
+    let (deck_recorded, _) = pwl_deck(setup, cell, &clock, &recorded, style, capacitor, step);
+    let folder = setup.scratch.join("pwl-copy");
+    let texts = batch_all(&folder, &[deck_written, deck_recorded]);
+    let derate = ctx.thresholds.derate;
+    println!("PWL copy: time scale {scale:.6}, {style:?} load with {:.4} fF, max step {:.3} ps", capacitor * 1e15, step / PICOSECOND);
+
+    let mut misses = Vec::new();
+    for (name, text) in [("shares as written", &texts[0]), ("shares as recorded", &texts[1])] {
+        let copy = copy_figures(text, derate);
+        let rise = (copy.cell_rise - point.cell_rise) / point.cell_rise * 100.0;
+        let transition = (copy.rise_transition - point.rise_transition) / point.rise_transition * 100.0;
+        println!(
+            "PWL copy, {name}: cell_rise {:.4} ps ({rise:+.3}%), rise_transition {:.4} ps ({transition:+.3}%)",
+            copy.cell_rise / PICOSECOND,
+            copy.rise_transition / PICOSECOND
+        );
+        if name == "shares as written" {
+            for (figure, error) in [("cell_rise", rise), ("rise_transition", transition)] {
+                if error.abs() > 1.0 {
+                    misses.push(format!("{figure} {error:+.3}%"));
+                }
+            }
+        }
+    }
+    println!("buffer_driven_matches_recorded_waveform: {:.1} s", started.elapsed().as_secs_f64());
+    assert!(misses.is_empty(), "PWL copy against the buffer-driven run, beyond 1%: {}", misses.join(", "));
+}
+
+// ---------------------------------------------------------------- setup point
+
+struct SetupPoint<'a> {
+    cell: &'a CellSpec,
+    constraint: &'a ConstraintSpec,
+    arc: &'a ConstraintArc,
+    grid: Grid,
+    clock: Calibration,
+    data: Calibration,
+    result: ConstraintResult,
+}
+
+/// D setup_rising, rising data, 0.025 ns on both pins, searched as a table's first point.
+fn setup_point<'a>(setup: &'a Setup, pool: &rayon::ThreadPool) -> SetupPoint<'a> {
+    let ctx = &setup.context;
+    let cell = setup.catalogue.get(common::DFXTP).unwrap();
+    let constraint = cell.constraint.iter().find(|c| c.pin == "D" && c.related_pin == "CLK").unwrap();
+    let arc = constraint.arcs.iter().find(|a| a.timing_type == "setup_rising" && a.edge == DataEdge::Rise).unwrap();
+    let grid = setup.grid(&cell.name, "D", "CLK", "setup_rising", arc.table_kind());
+    assert_eq!(grid.degrade_pct, 10.0, "violation_delay_degrade_pct of the shipped group");
+    let (related, constrained) = (0.025, 0.025);
+    let drives = Drives::new(ctx, cell);
+    let (clock, data, result) = pool.install(|| {
+        drives.prepare(&[("CLK".to_string(), Edge::Rise, related), ("D".to_string(), Edge::Rise, constrained)]).unwrap_or_else(|error| panic!("{error:#}"));
+        let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None).unwrap_or_else(|error| panic!("{error:#}"));
+        (drives.get("CLK", Edge::Rise, related).unwrap(), drives.get("D", Edge::Rise, constrained).unwrap(), result)
+    });
+    SetupPoint { cell, constraint, arc, grid, clock, data, result }
+}
+
+/// Verdicts of one sweep deck by hand-written rules on ngspice's own measurements.
+#[derive(Clone, Copy, Debug)]
+struct SweepRun {
+    requested: f64,
+    offset: f64,
+    output_end: f64,
+    delay: Option<f64>,
+    pass_fail: bool,
+    degradation: bool,
+}
+
+/// A plain deck of the constraint bench at one data offset (pin times), judged with `meas`.
+fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
+    let ctx = &setup.context;
+    let thresholds = ctx.thresholds;
+    let vdd = thresholds.vdd;
+    let (clock, data) = (&point.clock, &point.data);
+    let window = point.result.reference.window();
+
+    // pin times: state-setting clock edge, its fall, and the measured edge
+    let first = 0.1e-9 + span(clock.target);
+    let fall = first + 0.6e-9 + span(clock.target);
+    let second = 2.0e-9;
+    assert!(second - offset > fall + span(data.target), "data edge too early for the timeline");
+    let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
+    let data_wave = Wave { start: false, edges: vec![(second - offset - data.delay, true)] };
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct };
+    let spec = plan.spec();
+    let mut sources = BTreeMap::new();
+    let mut shaping = BTreeMap::new();
+    for pin in spec.rungs.keys() {
+        let (wave, capacitor) = match pin.as_str() {
+            "CLK" => (clock_wave.clone(), clock.shaping),
+            "D" => (data_wave.clone(), data.shaping),
+            other => panic!("dfxtp_2 has no input {other}"),
+        };
+        sources.insert(pin.clone(), wave.pwl(vdd).unwrap());
+        shaping.insert(pin.clone(), capacitor);
+    }
+    let values = Values {
+        sources,
+        shaping,
+        loads: spec.loads.keys().map(|o| (o.clone(), 0.0)).collect(),
+        tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP },
+    };
+    let deck = ctx.render(&spec, &values).unwrap();
+    let control = format!(
+        ".control\nrun\n\
+         meas tran clock_middle when v(clk)={clock_level} rise=2\n\
+         meas tran data_middle when v(d)={data_level} rise=1\n\
+         meas tran output_middle when v(q)={output_level} rise=1 td={after}\n\
+         let window_end = clock_middle + {window}\n\
+         meas tran output_end find v(q) at=$&window_end\n\
+         .endc\n",
+        clock_level = number(thresholds.input(Edge::Rise)),
+        data_level = number(thresholds.input(Edge::Rise)),
+        output_level = number(thresholds.output(Edge::Rise)),
+        after = number(second - span(clock.target)),
+        window = number(window),
+    );
+    common::before_end(&deck, &control)
+}
+
+fn judge(text: &str, requested: f64, point: &SetupPoint, vdd: f64) -> SweepRun {
+    let reference = &point.result.reference;
+    let clock = common::required(text, "clock_middle");
+    let data = common::required(text, "data_middle");
+    let output_end = common::required(text, "output_end");
+    let delay = common::measured(text, "output_middle").map(|t| t - clock).filter(|d| *d <= reference.window());
+    SweepRun {
+        requested,
+        offset: clock - data,
+        output_end,
+        delay,
+        pass_fail: output_end > (1.0 - BAND) * vdd,
+        degradation: delay.is_some_and(|d| d <= (1.0 + point.grid.degrade_pct / 100.0) * reference.delay),
+    }
+}
+
+/// 17 decks from each centre - 2 ps to centre + 2 ps in 0.25 ps steps, run as one batch.
+fn sweeps(setup: &Setup, point: &SetupPoint, centres: &[f64], folder: PathBuf) -> Vec<Vec<SweepRun>> {
+    let requested: Vec<f64> = centres.iter().flat_map(|centre| (0..=16).map(move |k| centre - 2e-12 + k as f64 * 0.25e-12)).collect();
+    let decks: Vec<String> = requested.iter().map(|offset| sweep_deck(setup, point, *offset)).collect();
+    let texts = batch_all(&folder, &decks);
+    let runs: Vec<SweepRun> = requested.iter().zip(&texts).map(|(offset, text)| judge(text, *offset, point, setup.context.thresholds.vdd)).collect();
+    runs.chunks(17).map(|chunk| chunk.to_vec()).collect()
+}
+
+/// Smallest swept offset that passes, after checking the sweep holds both outcomes.
+fn first_passing(runs: &[SweepRun], passes: impl Fn(&SweepRun) -> bool, criterion: &str) -> f64 {
+    let mut ordered = runs.to_vec();
+    ordered.sort_by(|a, b| a.offset.total_cmp(&b.offset));
+    assert!(ordered.iter().any(|r| !passes(r)), "{criterion}: every swept offset passes, so the sweep does not hold the boundary");
+    let first = ordered.iter().position(&passes).unwrap_or_else(|| panic!("{criterion}: no swept offset passes"));
+    if let Some(late) = ordered[first..].iter().find(|r| !passes(r)) {
+        println!("{criterion}: offset {:.3} ps fails above the first pass at {:.3} ps", late.offset / PICOSECOND, ordered[first].offset / PICOSECOND);
+    }
+    ordered[first].offset
+}
+
+fn print_sweep(name: &str, runs: &[SweepRun], vdd: f64) {
+    println!("{name} sweep: requested ps, pin offset ps, Q at window end V, delay ps, pass-fail, degradation");
+    for r in runs {
+        let delay = r.delay.map(|d| format!("{:.4}", d / PICOSECOND)).unwrap_or_else(|| "none".into());
+        println!("  {:8.3} {:8.3} {:7.4} ({:+.4} V from the band) {:>9} {} {}", r.requested / PICOSECOND, r.offset / PICOSECOND, r.output_end, r.output_end - (1.0 - BAND) * vdd, delay, r.pass_fail as u8, r.degradation as u8);
+    }
+}
+
+#[test]
+fn setup_against_dense_sweep() {
+    let guard = shared();
+    let started = Instant::now();
+    let Shared { setup, pool } = &*guard;
+    let point = setup_point(setup, pool);
+    let result = &point.result;
+    let vdd = setup.context.thresholds.vdd;
+    println!(
+        "search: pass-fail {:.4} ps, degradation {:.4} ps, {} runs; reference delay {:.4} ps, output slew {:.4} ps, window {:.4} ps, early offset {:.1} ps",
+        result.pass_fail / PICOSECOND,
+        result.degradation / PICOSECOND,
+        result.runs,
+        result.reference.delay / PICOSECOND,
+        result.reference.output_slew / PICOSECOND,
+        result.reference.window() / PICOSECOND,
+        result.reference.offset / PICOSECOND
+    );
+    for replay in &result.replays {
+        println!("  replay {}", replay.describe());
+    }
+    println!("search and calibration: {:.1} s", started.elapsed().as_secs_f64());
+
+    let runs = sweeps(setup, &point, &[result.pass_fail, result.degradation], setup.scratch.join("sweep"));
+    let (pass_fail_runs, degradation_runs) = (&runs[0], &runs[1]);
+    print_sweep("pass-fail", pass_fail_runs, vdd);
+    print_sweep("degradation", degradation_runs, vdd);
+
+    let pass_fail = first_passing(pass_fail_runs, |r| r.pass_fail, "pass-fail");
+    let degradation = first_passing(degradation_runs, |r| r.degradation, "degradation");
+    println!("pass-fail: first passing swept offset {:.4} ps, search {:.4} ps, difference {:+.4} ps", pass_fail / PICOSECOND, result.pass_fail / PICOSECOND, (pass_fail - result.pass_fail) / PICOSECOND);
+    println!("degradation: first passing swept offset {:.4} ps, search {:.4} ps, difference {:+.4} ps", degradation / PICOSECOND, result.degradation / PICOSECOND, (degradation - result.degradation) / PICOSECOND);
+    println!("setup_against_dense_sweep: {:.1} s", started.elapsed().as_secs_f64());
+    assert!((pass_fail - result.pass_fail).abs() <= 0.3 * PICOSECOND, "pass-fail: sweep {:.4} ps against search {:.4} ps", pass_fail / PICOSECOND, result.pass_fail / PICOSECOND);
+    assert!((degradation - result.degradation).abs() <= 0.3 * PICOSECOND, "degradation: sweep {:.4} ps against search {:.4} ps", degradation / PICOSECOND, result.degradation / PICOSECOND);
+}
+
+// ---------------------------------------------------------------- halting
+
+#[test]
+fn halted_and_full_runs_agree() {
+    let guard = shared();
+    let started = Instant::now();
+    let Shared { setup, pool } = &*guard;
+    let ctx = &setup.context;
+    let point = setup_point(setup, pool);
+    let result = &point.result;
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock: &point.clock, data: &point.data, degrade_pct: point.grid.degrade_pct };
+    let boundary = result.replays.iter().find(|r| r.criterion == "pass-fail" && r.end == "passing").unwrap().requested;
+    let offsets = [
+        ("passing", result.liberty + 50.0 * PICOSECOND),
+        ("failing", result.pass_fail.min(result.degradation) - 50.0 * PICOSECOND),
+        ("near the boundary", boundary),
+    ];
+
+    let mut misses = Vec::new();
+    for (name, offset) in offsets {
+        let (halted, full) = pool.install(|| {
+            let halted = plan.run(ctx, &result.reference, offset, true).unwrap_or_else(|error| panic!("{error:#}"));
+            let full = plan.run(ctx, &result.reference, offset, false).unwrap_or_else(|error| panic!("{error:#}"));
+            (halted, full)
+        });
+        let delay = |d: Option<f64>| d.map(|d| format!("{:.5} ps", d / PICOSECOND)).unwrap_or_else(|| "none".into());
+        println!(
+            "{name} ({:.3} ps requested): halted offset {:.5} ps, delay {}, {:?}, end {:.4} ns; full offset {:.5} ps, delay {}, {:?}, end {:.4} ns",
+            offset / PICOSECOND,
+            halted.offset / PICOSECOND,
+            delay(halted.delay),
+            halted.verdict,
+            halted.end / NANOSECOND,
+            full.offset / PICOSECOND,
+            delay(full.delay),
+            full.verdict,
+            full.end / NANOSECOND
+        );
+        if (halted.offset - full.offset).abs() > 0.01 * PICOSECOND {
+            misses.push(format!("{name}: offsets differ by {:.5} ps", (halted.offset - full.offset) / PICOSECOND));
+        }
+        match (halted.delay, full.delay) {
+            (Some(a), Some(b)) if (a - b).abs() <= 0.01 * PICOSECOND => {}
+            (None, None) => {}
+            (a, b) => misses.push(format!("{name}: delays {} and {}", delay(a), delay(b))),
+        }
+        if halted.verdict != full.verdict {
+            misses.push(format!("{name}: verdicts {:?} and {:?}", halted.verdict, full.verdict));
+        }
+        let expected = match name {
+            "passing" => Some(true),
+            "failing" => Some(false),
+            _ => None,
+        };
+        if let Some(pass) = expected {
+            assert_eq!(full.verdict.pass_fail, pass, "{name} offset {:.3} ps: pass-fail verdict", offset / PICOSECOND);
+            assert_eq!(full.verdict.degradation, pass, "{name} offset {:.3} ps: degradation verdict", offset / PICOSECOND);
+        }
+    }
+    println!("halted_and_full_runs_agree: {:.1} s", started.elapsed().as_secs_f64());
+    assert!(misses.is_empty(), "halted and full runs disagree: {}", misses.join("; "));
+}

@@ -1,5 +1,8 @@
-// Measurement hash: the sources that turn simulator samples into stored
-// results. It enters every cache key, so a change here re-measures.
+// Measurement hash: the sources that turn simulator samples into stored results
+// (session, probe and crossings, decision rules, integration, edge and slew
+// measurement). It enters every cache key, so a change here re-measures. Code
+// that only chooses which points to run (searches, refinement, scheduling) is
+// left out: each stored run stands on its own deck text.
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::Path;
@@ -8,8 +11,10 @@ const MEASUREMENT_SOURCES: &[&str] = &[
     "src/spice/session.rs",
     "src/spice/probe.rs",
     "src/spice/ffi.rs",
-    "src/measure",
-    "src/bench",
+    "src/measure/flop.rs",
+    "src/measure/capacitance.rs",
+    "src/bench/drive.rs",
+    "src/bench/run.rs",
 ];
 
 fn visit(path: &Path, files: &mut Vec<std::path::PathBuf>) {

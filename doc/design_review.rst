@@ -20,7 +20,7 @@ First review
      - The 10 ps index slew cannot be reached through a buf_2 → inv_16 driver.
      - buf_2 gives inv_16's 33 fF gate a 196 ps edge, so the DUT pin sees 20 ps rising and 29 ps falling with no shaping capacitor at all. A shaping capacitor can only slow the edge, so the 0.01 ns row and column of every table, and the falling 23 ps and 25 ps points, could never be calibrated.
      - high
-     - The driver is a ladder of two kit inverters, starting with inv_16 → inv_16, which gives 8.7 ps rising and 6.9 ps falling on dlclkp_2's CLK (4.1 fF, the largest input). A pre-check calibrates the smallest index slew on every pin before any measurement. An unreachable target is an error that names pin, edge and slew.
+     - The driver is a ladder of two kit inverters, starting with inv_16 → inv_16. The review measured 8.7 ps rising and 6.9 ps falling on dlclkp_2's CLK (4.1 fF, the largest input). On dfxtp_2 our own runs give 7.92 ps rising and 6.50 ps falling on CLK, and 7.87 and 6.46 ps on D, at a time step of an eighth of the slew (``fastest_rung_reaches_smallest_slew``). At a 10 ps step the same CLK edge reads 10.65 ps, past the 10 ps target, so slew-measuring runs take their step from the fastest edge. A pre-check calibrates the smallest index slew on every pin before any measurement. An unreachable target is an error that names pin, edge and slew.
      - ``fastest_rung_reaches_smallest_slew``, a pre-check inside ``characterise`` and a test in ``tests/bench_drive.rs``. The same check at ss_100C_1v60 comes with release 2 (pending).
    * - 2
      - Pushout has no meaning for the latch or for an outcome without an output edge.
@@ -38,8 +38,8 @@ First review
      - Every circuit loaded into one libngspice copy loads more slowly than the last.
      - Loading the dfxtp_2 bench again and again into one copy took 4, 10, 18, 28, 43, 67, 97, 102 and 109 s (477 s for nine), with or without ``remcirc``. A worker holding 12 benches would spend about 13 min loading.
      - high
-     - One bench per library copy. To change cells the worker closes its copy with ``dlclose`` and opens a fresh one (loads stayed between 6.6 and 7.8 s), and work is grouped by cell.
-     - ``with_bench`` opens a fresh library copy for each cell. ``anvil-window benchmark`` reports the load time of each fresh copy.
+     - One bench per library copy. A worker holds up to 8 copies, one bench each, and closes the least recently used to make room, so a copy never takes a second circuit. Work is grouped by bench.
+     - ``with_bench`` and the session tests in ``tests/spice_session.rs``. ``anvil-window benchmark`` reports the load time of each fresh copy.
    * - 5
      - Constraint work was undercounted about fourfold, and the whole library does not fit in CI.
      - A point takes 28 to 40 runs rather than 22, because neighbouring setup values lie 200 ps apart. A run costs 70 ms at 10 ps slews but 210 ms at 1.5 ns. Refinement to 2 ps adds whole rows and columns (56,000 to 88,000 runs) that were not counted. The library took over 41 min on 2 cores against a 15 min budget, and CI over 54 min against 60.
@@ -75,7 +75,7 @@ First review
      - At ss_100C_1v60 the kit gives dfrtp_4 a clock-to-Q of 0.91 ns at a 10 ps clock slew and 2.05 ns at 1.5 ns, so Q cannot settle inside 1 ns even with early data.
      - medium
      - The window ends 3 early-reference clock-to-Q delays plus 2 output slews after the clock's 50% crossing, so it grows with the corner.
-     - The window rule in ``src/measure/constraint.rs`` with its unit test. The ss run comes with release 2 (pending).
+     - The window rule in ``src/measure/flop.rs`` with its unit test ``window_is_three_delays_and_two_slews``. The ss run comes with release 2 (pending).
 
 One rule changed while these findings were read. A pass used to be decided, and the run halted, as soon as Q reached its band, but a flop's output can sit at the rail while the master is still resolving. A pass is now decided only when Q and the storage nodes named in ``cells.toml`` have stayed in band for one early-reference delay, and replays run without halting.
 
@@ -95,7 +95,7 @@ A second review read the plan and the specification without simulating. Its thre
    * - 1
      - The cache key left out the measurement code, so after a fix to the probe a warm cache would return the old verdicts, and the fragment would carry the new method hash.
      - fixed
-     - Every cache key holds a hash of the measurement sources and of the session settings sent as commands. ``build.rs`` hashes ``src/spice/session.rs``, ``probe.rs`` and ``ffi.rs``, ``src/measure/`` and ``src/bench/``.
+     - Every cache key holds a hash of the measurement sources and of the session settings sent as commands. ``build.rs`` hashes the sources that turn simulator samples into stored results: ``src/spice/session.rs``, ``probe.rs`` and ``ffi.rs``, ``src/measure/flop.rs`` and ``capacitance.rs``, ``src/bench/drive.rs`` and ``run.rs``.
    * - 2
      - Clock and data pin energy is counted twice when an output switches, because the output table keeps the energy of the input edges that the pin tables also carry.
      - not built yet

@@ -173,6 +173,12 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
         let results = s.root.join("build").join("results").join(&s.corner.name);
         write(&results.join(format!("{}.json", cell.name)), &serde_json::to_string_pretty(&result.record)?)?;
         write(&s.root.join("build").join("reports").join(format!("criteria_{}_{}.md", cell.short(), s.corner.name)), &report::criteria(&result.record, &s.corner.name))?;
+        for d in &result.record.delays {
+            println!("{} {}->{}: {}x{} grid, worst check {:.2} of the bound{}", cell.name, d.related_pin, d.pin, d.index_1.len(), d.index_2.len(), d.worst_check.iter().cloned().fold(0.0, f64::max), if d.limited { ", stopped by a refinement limit" } else { "" });
+        }
+        for c in &result.record.constraints {
+            println!("{} {} {} {:?}: {}x{} grid{}", cell.name, c.pin, c.timing_type, c.edge, c.index_1.len(), c.index_2.len(), if c.limited { ", stopped by a refinement limit" } else { "" });
+        }
         for miss in &result.record.misses {
             println!("miss {}: {}", miss.key, miss.error);
             if !pending::lists(&rows, &miss.key) {

@@ -1,6 +1,6 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
-use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint};
+use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined};
 use super::search::Limits;
 use super::work::grouped;
@@ -452,15 +452,34 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     Ok((refined, table_record, points))
 }
 
-/// Whether the constraint (the larger criterion) lies within `allowed` of `predicted` (s):
-/// the run at the upper end passes both criteria and the run at the lower end fails one.
-/// Both runs go to the end of the window.
+/// Whether the constraint (the larger criterion) lies within `allowed` of `predicted` (s, at
+/// the pins): a run with the data at the upper end passes both criteria and a run at the lower
+/// end fails one. Both runs go to the end of the window. The data offset at the pins differs
+/// from the requested one by a fraction of a picosecond, so each end is requested once more,
+/// corrected by that difference, when the first run lands on the wrong side of its end.
 pub fn within(ctx: &Context, plan: &ConstraintPlan, predicted: f64, allowed: f64) -> Result<bool> {
     let reference = plan.reference(ctx)?;
-    let upper = plan.run(ctx, &reference, predicted + allowed, false)?.verdict;
-    let lower = plan.run(ctx, &reference, predicted - allowed, false)?.verdict;
-    Ok(upper.pass_fail && upper.degradation && !(lower.pass_fail && lower.degradation))
+    let (upper_end, lower_end) = (predicted + allowed, predicted - allowed);
+    // each run is asked for a little inside its end, and asked again once, corrected by the
+    // pin offset's difference from the request, when it lands outside
+    let at = |end: f64, upper: bool| -> Result<Outcome2> {
+        let target = if upper { end - VERIFY_INSET } else { end + VERIFY_INSET };
+        let first = plan.run(ctx, &reference, target, false)?;
+        let outside = if upper { first.offset > end } else { first.offset < end };
+        if !first.measured || !outside {
+            return Ok(first);
+        }
+        plan.run(ctx, &reference, target - (first.offset - target), false)
+    };
+    let upper = at(upper_end, true)?;
+    let lower = at(lower_end, false)?;
+    let upper_holds = upper.verdict.pass_fail && upper.verdict.degradation && upper.offset <= upper_end;
+    let lower_holds = !(lower.verdict.pass_fail && lower.verdict.degradation) && lower.offset >= lower_end;
+    Ok(upper_holds && lower_holds)
 }
+
+/// How far inside its end a verification run is asked for (s).
+pub const VERIFY_INSET: f64 = 0.1e-12;
 
 #[allow(clippy::too_many_arguments)]
 pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>) -> Result<ConstraintResult> {

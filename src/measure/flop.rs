@@ -327,7 +327,8 @@ impl ConstraintPlan<'_> {
     fn reference_run(&self, ctx: &Context, offset: f64) -> Result<(f64, f64)> {
         let guess = 2e-9 + 2.0 * span(self.clock.target);
         let timeline = self.timeline(offset, guess);
-        let values = self.values(ctx.thresholds.vdd, &timeline)?;
+        let mut values = self.values(ctx.thresholds.vdd, &timeline)?;
+        values.tran.max_step = values.tran.max_step.min(REFERENCE_STEP);
         let out = node(&self.cell.outputs[0]);
         let clock = node(&self.constraint.related_pin);
         let v = self.captured();
@@ -376,6 +377,9 @@ impl ConstraintPlan<'_> {
 }
 
 const REFERENCE_DOUBLINGS: usize = 4;
+/// Largest time step of an early-reference run. The 0.1% agreement needs the output's 50%
+/// crossing to well under 0.25 ps, and at a 10 ps step it moved by 0.5 ps from run to run.
+const REFERENCE_STEP: f64 = 2e-12;
 /// Early-reference delays at an offset and at half of it must agree within this share.
 pub const REFERENCE_AGREEMENT: f64 = 0.001;
 

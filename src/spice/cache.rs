@@ -7,6 +7,9 @@ use std::fs;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
+/// Numbers the temporary files, so two threads storing one key never share one.
+static PARTIAL: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
+
 pub struct Cache {
     folder: PathBuf,
 }
@@ -78,7 +81,7 @@ impl Cache {
         // Written beside and renamed, so a killed run leaves no half entry.
         let partial = self
             .folder
-            .join(format!("{key}.{}.partial", std::process::id()));
+            .join(format!("{key}.{}.{}.partial", std::process::id(), PARTIAL.fetch_add(1, std::sync::atomic::Ordering::Relaxed)));
         let mut file = fs::File::create(&partial)
             .with_context(|| format!("cannot create {}", partial.display()))?;
         file.write_all(text.as_bytes())

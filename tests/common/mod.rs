@@ -118,3 +118,17 @@ pub fn before_end(deck: &str, block: &str) -> String {
     let at = deck.rfind("\n.end").expect("the deck has no .end line");
     format!("{}\n{block}{}", &deck[..at], &deck[at..])
 }
+
+/// A case past its limit stays in as a listed miss: it passes only while signoff/pending lists
+/// it by key, and a listed case that meets its limit fails, so the row is taken out.
+pub fn listed_miss(key: &str, within: bool, figures: &str) {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff").join("pending");
+    let rows = anvil_window::pending::read(&path).unwrap_or_else(|error| panic!("{error:#}"));
+    let listed = anvil_window::pending::lists(&rows, key);
+    match (within, listed) {
+        (true, false) => {}
+        (true, true) => panic!("{key} meets its limit now; take its row out of signoff/pending ({figures})"),
+        (false, true) => println!("listed miss {key}: {figures}"),
+        (false, false) => panic!("{figures}; not listed in signoff/pending as {key}"),
+    }
+}

@@ -48,7 +48,8 @@ It installs the Debian packages it uses, builds with `--locked`, runs `cargo tes
 | `deck KEY` | prints the runnable ngspice deck behind a cache entry |
 | `hash --check` | fails when a committed fragment's method hash differs from the tree's |
 | `pending --check FILE` | fails when a row of the pending list names an accuracy gate |
-| `benchmark` | times transients, searches, model loads and whole cells on this machine |
+| `netlist CELL` | prints the cell's `.subckt` as the benches draw it |
+| `benchmark [--whole]` | times model loads, transients by slew and constraint searches on this machine; `--whole` adds dfxtp_2 on 1 and 2 workers |
 
 `--jobs` defaults to the available cores. Each worker runs one single-threaded ngspice copy.
 
@@ -59,7 +60,7 @@ It installs the Debian packages it uses, builds with `--locked`, runs `cargo tes
 | `build/liberty/tt_025C_1v80/CELL.lib` | one fragment per characterised cell | no |
 | `build/liberty/anvil_tt_025C_1v80.lib` | the merged library | no |
 | `build/cache/` | one JSON entry per simulated point, keyed by the SHA-256 of its deck | no |
-| `build/run/worker-N/` | each worker's libngspice copy and log | no |
+| `build/run/worker-N-K/` | worker N's library copy K (one bench each) and its log | no |
 | `build/signoff/` | signoff's reports | no |
 | `liberty/tt_025C_1v80/` | the fragments that `merge` takes for cells CI does not rebuild | yes |
 | `reports/` | short reports | yes |
@@ -69,4 +70,4 @@ Nothing under `build/` is committed. Deleting `build/cache/` forces every point 
 
 ## Packages
 
-Every crate the project names is served by crates.io: nom, rayon, clap, libloading, sha2, serde, serde_json, toml, csv and anyhow. They are pinned in `Cargo.lock`. The plan also names indicatif and plotters, but neither is used yet, because nothing draws a plot or shows progress yet.
+Every crate the project names is served by crates.io: nom, rayon, clap, libloading, sha2, serde, serde_json, toml, csv and anyhow. csv is pinned but not used yet, because no report is written as CSV yet. They are pinned in `Cargo.lock`. The plan also names indicatif and plotters, but neither is used yet, because nothing draws a plot or shows progress yet.

@@ -16,7 +16,7 @@ Every DUT input is driven by a kit buffer made of two kit inverters. An ideal 5 
 | 2 | inv_4 | inv_4 |
 | 3 | inv_1 | inv_1 |
 
-The shaping capacitor is found by bisection until the slew measured at the DUT pin is within 0.5% of the target, with the DUT attached in its arc's side state. Slew here is the 20–80% time divided by the library's slew derate. Before any measurement, a pre-check calibrates the smallest index slew (10 ps) on every pin. A target that no rung reaches is an error naming pin, edge and slew. Calibrations are cached like any other point.
+The shaping capacitor is bracketed and then found by regula falsi (the Illinois variant, which keeps bisection's guarantee of a shrinking bracket) until the slew measured at the DUT pin is within 0.5% of the target, with the DUT attached in its arc's side state. Slew here is the 20–80% time divided by the library's slew derate. Before any measurement, a pre-check calibrates the smallest index slew (10 ps) on every pin. A target that no rung reaches is an error naming pin, edge and slew. Calibrations are cached like any other point.
 
 Static side inputs (SCE, RESET_B, DE) are driven from a DC level through the same kind of driver. The DUT has its own supply source, so its energy will exclude the drivers and loads.
 
@@ -26,15 +26,17 @@ The calibrated pin edges are recorded at every index slew, normalised, and writt
 
 ## Timeline
 
-A bench clocks once to set the state and then makes the measured edge. The preamble leaves the output at the opposite of the value under test wherever the cell's function allows, so that a passing run has an output edge to time. Every time in the timeline is computed from the point's slews and offsets, because edges scale with slew (a 1.5 ns slew between 20% and 80% takes 2.5 ns from rail to rail).
+A run starts with the output already at the opposite of the value under test. The slave latch's nodes, named per cell under `initial` in `cells.toml`, get a `.nodeset` at the operating point, and the clock starts low, so the measured edge is the run's only clock edge. A preamble clock edge would cost a whole edge span at the slow slews, where a 1.5 ns slew between 20% and 80% takes 2.5 ns from rail to rail. Every run checks that the output sat in its band before the measured edge, and a run where the operating point did not set the state is an error. Every time in the timeline is computed from the point's slews and offsets.
 
 Offsets are measured at the DUT pins, from the clock pin's 50% crossing to the constrained pin's 50% crossing, as the probe sees them. The source timing is only the search variable, so driver delay never enters a constraint.
 
 ## Simulation runs
 
-Each worker opens its own copy of libngspice, loads the models and exactly one bench, and takes all its work on that cell before it moves on. A further circuit loaded into the same copy loads more slowly each time, so to change cells the worker closes the copy and opens a fresh one. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`.
+Each worker thread opens private copies of libngspice, each loaded with the models and exactly one bench. A further circuit loaded into the same copy loads more slowly each time, so a copy never takes a second bench. A worker holds up to 8 copies at once (the benches of one cell differ in their driver rungs, load style and start state) and closes the least recently used one to make room. Work is grouped by bench, and a worker takes the items of a bench it holds first. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`.
 
-The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, exactly as `meas` does. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and a test runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points, and a run past that count is an error.
+The largest time step is set per run from its fastest edge. Runs that measure a 20–80% slew use an eighth of the fastest slew, from 0.5 ps to 10 ps: a 10 ps step on an 8 ps edge read its 20–80% time 34% long. Constraint runs, which time only 50% crossings and settling, use half the fastest slew, from 2 ps to 10 ps.
+
+The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, as `meas` does. A crossing searched from a given time starts at the last point before it, so a fast edge whose crossing lies inside the first interval is still found. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and a test runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points, and a run past that count is an error.
 
 ## Delay and slew
 
@@ -53,7 +55,7 @@ For each constrained pin, data edge, constraint type and pair of slews (related 
 
 The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). A test checks that every constraint has both before any search starts.
 
-The early reference puts the data edge where the timed delay no longer moves. A second run at half that offset must agree within 0.1%.
+The early reference puts the data edge where the timed delay no longer moves. A second run at half that offset must agree within 0.1%. Both reference runs take a time step of at most 2 ps: at 10 ps the output's 50% crossing moved by 0.5 ps (0.2%) from run to run on dfxtp_2, so the 0.1% test could not settle.
 
 The search is a bisection on the data offset. One run gives both criteria's verdicts, so the two bisections share runs while their brackets overlap. A search starts only from a bracket whose ends have both been simulated, one passing and one failing. The first points of a table start from ±1 ns around the clock. Later points start from the value interpolated from points already measured, ±4 ps, and the bracket is doubled until its ends straddle the boundary. The search stops when the bracket is 0.1 ps wide or after 24 halvings, and the passing end is the result.
 
@@ -70,7 +72,9 @@ Bilinear interpolation can miss a cell's centre by the sum of the two axes' miss
 | Delay, slew | 5% or 2 ps, whichever is larger | 60% of the bound (3% or 1.2 ps) |
 | Setup, hold | 2 ps | 1.2 ps |
 
-An edge midpoint splits its own interval, and a centre splits both. The rest of the bound is left for measurement error. The pass repeats at most four times, with at most 15 points on an axis.
+An edge midpoint splits its own interval. A centre splits the axes along which the edge midpoints of its cell also miss (by at least a quarter of the centre's miss), and both axes when neither does, so a flat axis is not split for its neighbour's curvature. The rest of the bound is left for measurement error. The pass repeats at most four times, with at most 15 points on an axis.
+
+A delay check point costs one run, so it is measured like a grid point. A constraint check point would cost a whole search, so it is verified instead: two runs to the end of the window, at the interpolated value plus and minus 60% of the bound, show whether the larger criterion lies inside that band. The upper run must pass both criteria and the lower run must fail one. A check that fails splits as a measured miss would, and a point that a split makes part of the grid is then searched in full.
 
 ## Validation
 
@@ -92,7 +96,7 @@ Each energy arc class (clock pin, data pin, output) will have one absolute bound
 
 ## Cache and method hash
 
-Each point is written out as the deck text it stands for. That text holds the bench with the point's source values, the DUT's `.subckt` text, the model file's path and SHA-256, the ngspice version string, the analysis line and the probe's rule. The cache key is the SHA-256 of that text together with a hash of the measurement sources, which `build.rs` takes over `src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/` and `src/bench/`, and of the session settings sent as commands. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, written to a temporary file and renamed. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the deck behind an entry, which runs as it is with `ngspice -b`.
+Each point is written out as the deck text it stands for. That text holds the bench with the point's source values, the DUT's `.subckt` text, the model file's path and SHA-256, the ngspice version string, the analysis line and the probe's rule. The cache key is the SHA-256 of that text together with a hash of the measurement sources, which `build.rs` takes over the sources that turn simulator samples into stored results (`src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/flop.rs` and `capacitance.rs`, `src/bench/drive.rs` and `run.rs`), and of the session settings sent as commands. Code that only chooses which points to run, such as the search and the refinement, is left out, because each stored run stands on its own deck text. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, written to a temporary file and renamed. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the deck behind an entry, which runs as it is with `ngspice -b`.
 
 The method hash covers everything that can change a number:
 

@@ -13,6 +13,7 @@ const UNTRACKED: [&str; 9] = ["src", "benches", "tests", "signoff", "liberty", "
 /// The copies share one target folder, and so one output binary: a build and the copy
 /// of its binary must not interleave with another copy's build.
 static BUILD: Mutex<()> = Mutex::new(());
+static ALONE: Mutex<()> = Mutex::new(());
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -142,6 +143,8 @@ fn timing_groups(text: &str, cell: &str, pin: &str) -> Vec<String> {
 
 #[test]
 fn related_pin_d_merges_with_d_on_the_q_timing() {
+    // the three copies share one target folder, so each test runs alone
+    let _alone = ALONE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let fragments = root().join("liberty").join(CORNER);
     let committed: Vec<PathBuf> = std::fs::read_dir(&fragments)
         .map(|entries| entries.filter_map(|entry| entry.ok().map(|entry| entry.path())).filter(|path| path.extension().is_some_and(|e| e == "lib")).collect())
@@ -197,6 +200,7 @@ fn error_lines(output: &Output) -> Vec<String> {
 
 #[test]
 fn x18_length_doubled_draws_two_devices_that_simulate() {
+    let _alone = ALONE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let copy = patched_copy("x18_length_doubled");
     let binary = build(&copy);
     let netlist = String::from_utf8(anvil(&binary, &copy, &["netlist", DFXTP]).stdout).unwrap();
@@ -236,6 +240,7 @@ fn x18_length_doubled_draws_two_devices_that_simulate() {
 
 #[test]
 fn bisection_failing_bracket_fails_the_search_tests() {
+    let _alone = ALONE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let copy = patched_copy("bisection_failing_bracket");
     let _guard = BUILD.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let output = run(&mut nested_cargo(&copy, &["test", "--release", "--locked", "--lib", "measure::search"]), "cargo test");

@@ -19,16 +19,6 @@ pub enum Kind {
     Combinational,
 }
 
-#[derive(Clone, Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct FfSpec {
-    pub state: String,
-    pub state_inverted: String,
-    pub clocked_on: String,
-    pub next_state: String,
-    pub clear: Option<String>,
-    pub preset: Option<String>,
-}
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -37,7 +27,7 @@ pub struct CellSpec {
     pub kind: Kind,
     pub clock: Option<String>,
     pub outputs: Vec<String>,
-    pub ff: Option<FfSpec>,
+    pub ff: Option<crate::liberty::Ff>,
     #[serde(default)]
     pub functions: BTreeMap<String, String>,
     /// internal node -> "Q" or "!Q": the value it holds once the output has settled

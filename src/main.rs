@@ -1,4 +1,3 @@
-use anvil_window::bench::run::Thresholds;
 use anvil_window::bench::Context;
 use anvil_window::cells::Catalogue;
 use anvil_window::kit::{Corner, Kit};
@@ -113,24 +112,10 @@ fn setup(corner: &str) -> Result<Setup> {
     Ok(Setup { root, kit, corner, catalogue, header, grids: KitGrids { lib, file }, ngspice })
 }
 
-fn thresholds(header: &view::Header) -> Thresholds {
-    Thresholds {
-        vdd: header.operating_conditions.voltage,
-        input_rise: header.input_threshold_pct_rise / 100.0,
-        input_fall: header.input_threshold_pct_fall / 100.0,
-        output_rise: header.output_threshold_pct_rise / 100.0,
-        output_fall: header.output_threshold_pct_fall / 100.0,
-        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
-        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
-        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
-        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
-        derate: header.slew_derate_from_library,
-    }
-}
 
 fn context(s: &Setup) -> Result<Context> {
     let cache = Cache::open(&s.root.join("build").join("cache"))?;
-    Context::new(s.root.clone(), s.kit.clone(), s.corner.clone(), thresholds(&s.header), cache, s.root.join("build").join("run"), s.catalogue.clone(), s.ngspice.clone())
+    Context::new(s.root.clone(), s.kit.clone(), s.corner.clone(), characterise::thresholds(&s.header), cache, s.root.join("build").join("run"), s.catalogue.clone(), s.ngspice.clone())
 }
 
 fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
@@ -283,7 +268,7 @@ fn main() {
                 root: s.root.clone(),
                 kit: s.kit.clone(),
                 corner: s.corner.clone(),
-                thresholds: thresholds(&s.header),
+                thresholds: characterise::thresholds(&s.header),
                 catalogue: s.catalogue.clone(),
                 ngspice: s.ngspice.clone(),
                 grids: &s.grids,

@@ -42,6 +42,7 @@ pub struct PgPin {
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
 pub struct Ff {
     pub state: String,
     pub state_inverted: String,

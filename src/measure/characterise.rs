@@ -16,6 +16,22 @@ use std::collections::{BTreeMap, HashMap};
 use rayon::prelude::*;
 use std::sync::Mutex;
 
+/// Measurement thresholds from a library header, as fractions of the supply.
+pub fn thresholds(header: &crate::liberty::view::Header) -> crate::bench::run::Thresholds {
+    crate::bench::run::Thresholds {
+        vdd: header.operating_conditions.voltage,
+        input_rise: header.input_threshold_pct_rise / 100.0,
+        input_fall: header.input_threshold_pct_fall / 100.0,
+        output_rise: header.output_threshold_pct_rise / 100.0,
+        output_fall: header.output_threshold_pct_fall / 100.0,
+        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+        derate: header.slew_derate_from_library,
+    }
+}
+
 /// Added to every slew axis of the kit's grids (ns).
 pub const EXTRA_SLEW: f64 = 0.025;
 /// Buffer whose input loads every output.
@@ -568,14 +584,7 @@ fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refine
             timings,
         });
     }
-    let ff = cell.ff.as_ref().map(|f| liberty::Ff {
-        state: f.state.clone(),
-        state_inverted: f.state_inverted.clone(),
-        clocked_on: f.clocked_on.clone(),
-        next_state: f.next_state.clone(),
-        clear: f.clear.clone(),
-        preset: f.preset.clone(),
-    });
+    let ff = cell.ff.clone();
     Ok(liberty::Cell {
         name: cell.name.clone(),
         area,

@@ -1,7 +1,6 @@
 // Context, kit grids and plain ngspice runs shared by the simulation tests
 #![allow(dead_code)]
 
-use anvil_window::bench::run::Thresholds;
 use anvil_window::bench::Context;
 use anvil_window::cells::Catalogue;
 use anvil_window::kit::{Corner, Kit};
@@ -41,20 +40,6 @@ pub fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-fn thresholds(header: &view::Header) -> Thresholds {
-    Thresholds {
-        vdd: header.operating_conditions.voltage,
-        input_rise: header.input_threshold_pct_rise / 100.0,
-        input_fall: header.input_threshold_pct_fall / 100.0,
-        output_rise: header.output_threshold_pct_rise / 100.0,
-        output_fall: header.output_threshold_pct_fall / 100.0,
-        slew_lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
-        slew_upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
-        slew_lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
-        slew_upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
-        derate: header.slew_derate_from_library,
-    }
-}
 
 /// A context built as the command line builds one, with its cache and run folders in a fresh scratch folder.
 pub fn setup(name: &str) -> Setup {
@@ -70,7 +55,7 @@ pub fn setup(name: &str) -> Setup {
     let header = view::header(&lib, &file).unwrap();
     let ngspice = Session::open(0, &scratch.join("version")).unwrap().version().to_string();
     let cache = Cache::open(&scratch.join("cache")).unwrap();
-    let context = Context::new(root, kit, corner, thresholds(&header), cache, scratch.join("run"), catalogue.clone(), ngspice).unwrap();
+    let context = Context::new(root, kit, corner, anvil_window::measure::characterise::thresholds(&header), cache, scratch.join("run"), catalogue.clone(), ngspice).unwrap();
     Setup { context, catalogue, lib, file, scratch }
 }
 

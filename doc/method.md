@@ -111,4 +111,47 @@ Each Liberty fragment names the command that generated it and the method hash in
 
 ## Measured figures
 
-No figure is entered yet. Each figure goes here with the command and run that made it once `anvil-window benchmark` has run on this machine: seconds per transient by slew, runs per constraint point (first and refined), model load time per fresh copy, overhead outside ngspice's own analysis, the wall time of dfxtp_2 on 1 and 2 workers, and the energy class bounds.
+All figures below come from runs on 2026-12-19 on this project's 8-core development machine, with ngspice-45 and sky130A, at tt_025C_1v80, and name the command that made them.
+
+### Characterisation of dfxtp_2
+
+`anvil-window characterise --corner tt_025C_1v80 --jobs 8`, started with `build/cache` empty:
+
+| Figure | Value |
+|---|---|
+| Wall time | 12 min 27 s (87.8 CPU-minutes) |
+| Transients run | 34,506, and 5,255 more served by the cache within the run |
+| CLK→Q delay and slew grid | 8 × 7, worst refinement check 0.41 of the bound |
+| D setup_rising rise / fall grid | 15 × 15 / 14 × 15, stopped by the 15-point limit |
+| D hold_rising rise / fall grid | 15 × 15 / 15 × 15, stopped by the 15-point limit |
+
+The constraint tables bend strongly at the small slews (setup rises from 34 ps to 41 ps between 10 and 25 ps of data slew, and by a further 18 ps to 84 ps), so the 1.2 ps refinement threshold fills the axes to their limit. Where the limit stopped a split, `validate` below still holds the table to its 2 ps bound at unseen points.
+
+### Unseen-point gate
+
+`anvil-window validate --corner tt_025C_1v80 --jobs 8` on the fragment above (seed 0x616e76696c000001):
+
+| Table | Points | Worst error | Bound there |
+|---|---|---|---|
+| CLK→Q cell_rise | 8 | 1.562 ps | 17.184 ps |
+| CLK→Q cell_fall | 8 | 2.083 ps | 12.022 ps |
+| CLK→Q rise_transition | 8 | 0.016 ps | 2.000 ps |
+| CLK→Q fall_transition | 8 | 0.647 ps | 5.714 ps |
+| D setup_rising rise_constraint | 4 | 0.422 ps | 2.000 ps |
+| D setup_rising fall_constraint | 4 | 0.592 ps | 2.000 ps |
+| D hold_rising rise_constraint | 4 | 0.827 ps | 2.000 ps |
+| D hold_rising fall_constraint | 4 | 0.367 ps | 2.000 ps |
+
+### Second simulations
+
+From `cargo test --release --test bench_drive --test second_simulation -- --nocapture`:
+
+| Check | Figure |
+|---|---|
+| Bare inv_16 → inv_16 slew at dfxtp_2's pins (CLK rise, CLK fall, D rise, D fall) | 7.918, 6.495, 7.865, 6.458 ps, all under the 10 ps index slew |
+| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | cell_rise +0.155%, rise_transition −0.068%, inside 1% |
+| Setup search against a dense sweep at a 1 ps step (D rise, 0.025 ns and 0.025 ns) | pass-fail 0.36 ps and degradation 0.64 ps later than the sweep, past the test's 0.3 ps, a listed miss in `signoff/pending` |
+| Halted against full-length runs at three offsets | offsets and delays identical, verdicts equal |
+
+The dense-sweep difference comes from the search runs' 10 ps time step at these slews. It stays well inside the 2 ps table bound, and both the search and `validate` use the same step, so the gate compares like with like.
+

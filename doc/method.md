@@ -127,6 +127,22 @@ All figures below come from runs on 2026-12-19 on this project's 8-core developm
 
 The constraint tables bend strongly at the small slews (setup rises from 34 ps to 41 ps between 10 and 25 ps of data slew, and by a further 18 ps to 84 ps), so the 1.2 ps refinement threshold fills the axes to their limit. Where the limit stopped a split, `validate` below still holds the table to its 2 ps bound at unseen points.
 
+In the CI run on a clean clone the same command took 728 s. Of its runs, 19,697 belonged to the 885 constraint points searched in full, 22.3 runs each on average (17 to 37, counting both criteria's bisections and the four replays; each point's two early-reference runs come on top), and 320 to 114 drive calibrations. Most of the rest verified refinement check points.
+
+### Benchmark
+
+`anvil-window benchmark` (without `--whole`), each part from an empty cache folder:
+
+| Figure | Value |
+|---|---|
+| Model load per fresh library copy | 3.94, 4.45, 4.74 s |
+| Delay point at 0.0042 pF, clock slew 0.01 / 0.025 / 0.5 / 1.5 ns | 0.926 / 0.288 / 0.583 / 1.251 s per run (1,317 / 587 / 1,303 / 3,085 accepted points) |
+| D setup_rising rise at (0.025, 0.025) ns, no estimate | 29 transients |
+| D setup_rising rise at (0.025, 0.5) ns, started from the first point's 36.49 ps | 34 transients (the estimate lies 73 ps from the result, so the bracket widens) |
+| Overhead outside ngspice's own analysis | 5.9 ms per run, 6.5% |
+
+The wall time of dfxtp_2 on 1 and on 2 workers (`--whole`) was not measured: each takes well over half an hour, and the session had no such slot. The delay runs cost far more than the plan's 70 to 210 ms, because a run that measures a 20–80% slew takes a time step of an eighth of its fastest edge.
+
 ### Unseen-point gate
 
 `anvil-window validate --corner tt_025C_1v80 --jobs 8` on the fragment above (seed 0x616e76696c000001):
@@ -142,6 +158,10 @@ The constraint tables bend strongly at the small slews (setup rises from 34 ps t
 | D hold_rising rise_constraint | 4 | 0.827 ps | 2.000 ps |
 | D hold_rising fall_constraint | 4 | 0.367 ps | 2.000 ps |
 
+### Sign-off
+
+`signoff run signoff/anvil.toml` in the CI run of 2026-12-19 on this machine (a clean clone, the characterisation above made afresh): lock, rebuilt, liberty, logic, reference and arcs passed. The reference check put the median error of our delays and slews against the kit's tt tables at 21.7% (the bound for plain netlists is 25%), and reported our constraints 31.7% from the kit's at the median, which it does not judge. The kit's clock-to-Q is far slower than ours at small loads (cell_rise 279 ps against 181 ps at a 10 ps clock and 0.5 fF) and close at the largest (1.323 ns against 1.303 ns at 0.303 pF).
+
 ### Second simulations
 
 From `cargo test --release --test bench_drive --test second_simulation -- --nocapture`:
@@ -155,3 +175,15 @@ From `cargo test --release --test bench_drive --test second_simulation -- --noca
 
 The dense-sweep difference comes from the search runs' 10 ps time step at these slews. It stays well inside the 2 ps table bound, and both the search and `validate` use the same step, so the gate compares like with like.
 
+
+## Faults
+
+Each fault of the specification is a patch in `tests/faults/` that signoff plants in a copy of the project.
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| `bisection_failing_bracket` | the search returns its failing end | `characterise` stops and prints the replay margins (a command entry that must print "replay miss") |
+| `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `[[rebuilt]]`: the fragment made afresh differs from the committed one |
+| `related_pin_d` | the Liberty writer names D as the related pin of the CLK arcs | `[[rebuilt]]` on the fragment written again from the cache |
+
+The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the fragment again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.

@@ -20,7 +20,7 @@ First review
      - The 10 ps index slew cannot be reached through a buf_2 → inv_16 driver.
      - buf_2 gives inv_16's 33 fF gate a 196 ps edge, so the DUT pin sees 20 ps rising and 29 ps falling with no shaping capacitor at all. A shaping capacitor can only slow the edge, so the 0.01 ns row and column of every table, and the falling 23 ps and 25 ps points, could never be calibrated.
      - high
-     - The driver is a ladder of two kit inverters, starting with inv_16 → inv_16. The review measured 8.7 ps rising and 6.9 ps falling on dlclkp_2's CLK (4.1 fF, the largest input). On dfxtp_2 our own runs give 7.92 ps rising and 6.50 ps falling on CLK, and 7.87 and 6.46 ps on D, at a time step of an eighth of the slew (``fastest_rung_reaches_smallest_slew``). At a 10 ps step the same CLK edge reads 10.65 ps, past the 10 ps target, so slew-measuring runs take their step from the fastest edge. A pre-check calibrates the smallest index slew on every pin before any measurement. An unreachable target is an error that names pin, edge and slew.
+     - The driver is a ladder of two kit inverters, starting with inv_16 → inv_16. The review measured 8.7 ps rising and 6.9 ps falling on dlclkp_2's CLK (4.1 fF, the largest input). On dfxtp_2 our own runs give 7.96 ps rising and 6.55 ps falling on CLK, and 7.87 and 6.46 ps on D, at a time step of an eighth of the slew (``fastest_rung_reaches_smallest_slew``). At a 10 ps step the same CLK edge reads 10.65 ps, past the 10 ps target, so slew-measuring runs take their step from the fastest edge. A pre-check calibrates the smallest index slew on every pin before any measurement. An unreachable target is an error that names pin, edge and slew.
      - ``fastest_rung_reaches_smallest_slew``, a pre-check inside ``characterise`` and a test in ``tests/bench_drive.rs``. The same check at ss_100C_1v60 comes with release 2 (pending).
    * - 2
      - Pushout has no meaning for the latch or for an outcome without an output edge.

@@ -168,10 +168,10 @@ From `cargo test --release --test bench_drive --test second_simulation -- --noca
 
 | Check | Figure |
 |---|---|
-| Bare inv_16 → inv_16 slew at dfxtp_2's pins (CLK rise, CLK fall, D rise, D fall) | 7.918, 6.495, 7.865, 6.458 ps, all under the 10 ps index slew |
-| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | cell_rise +0.155%, rise_transition −0.068%, inside 1% |
+| Bare inv_16 → inv_16 slew at dfxtp_2's pins (CLK rise, CLK fall, D rise, D fall) | 7.957, 6.554, 7.865, 6.458 ps, all under the 10 ps index slew |
+| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | cell_rise 233.51 ps against 234.22 ps (+0.30%), rise_transition 31.83 ps against 31.82 ps (−0.03%), inside 1% |
 | Setup search against a dense sweep at a 1 ps step (D rise, 0.025 ns and 0.025 ns) | pass-fail 0.36 ps and degradation 0.64 ps later than the sweep, past the test's 0.3 ps, a listed miss in `signoff/pending` |
-| Halted against full-length runs at three offsets | offsets and delays identical, verdicts equal |
+| Halted against full-length runs at three offsets (86.5, −17.6 and 31.8 ps requested) | offsets and delays identical to 0.00001 ps, verdicts equal |
 
 The dense-sweep difference comes from the search runs' 10 ps time step at these slews. It stays well inside the 2 ps table bound, and both the search and `validate` use the same step, so the gate compares like with like.
 

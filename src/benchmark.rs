@@ -8,7 +8,7 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::view;
 use crate::measure::capacitance::pin_capacitance;
 use crate::measure::characterise::{self, one_constraint, Drives, Grids, LOAD_BUFFER};
-use crate::measure::flop::{delay_bench, delay_point};
+use crate::measure::flop::{delay_bench, delay_point, Style};
 use crate::pending;
 use crate::spice::session::{stats, Session};
 use crate::spice::{Cache, Edge, Tran};
@@ -138,7 +138,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         for slew in SLEWS {
             let calibration = drives.get(&clock, Edge::Rise, slew)?;
             let (runs_before, stats_before) = (points.runs.load(Ordering::Relaxed), stats::snapshot());
-            delay_point(&points, cell, &calibration, LOAD * 1e-12, buffer).with_context(|| format!("delay point at a clock slew of {slew} ns"))?;
+            delay_point(&points, cell, &calibration, LOAD * 1e-12, buffer, Style::SEARCH).with_context(|| format!("delay point at a clock slew of {slew} ns"))?;
             let spent = stats::snapshot().since(&stats_before);
             if points.runs.load(Ordering::Relaxed) - runs_before != 1 || spent.transients != 1 {
                 bail!("the delay point at {slew} ns took {} transients; one run from an empty cache was expected", spent.transients);
@@ -151,7 +151,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         let mut estimate = None;
         for (related, constrained) in [FIRST_POINT, REFINED_POINT] {
             let before = stats::snapshot();
-            let result = one_constraint(&points, cell, constraint, arc, &grid, &drives, related, constrained, estimate)
+            let result = one_constraint(&points, cell, constraint, arc, &grid, &drives, related, constrained, estimate, Style::SEARCH)
                 .with_context(|| format!("setup_rising point at ({related}, {constrained}) ns"))?;
             let spent = stats::snapshot().since(&before);
             constraints.push(ConstraintFigure {

@@ -8,7 +8,7 @@ use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
 use anvil_window::kit;
 use anvil_window::measure::capacitance::pin_capacitance;
 use anvil_window::measure::characterise::{one_constraint, Drives, Grid, LOAD_BUFFER};
-use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, BAND};
+use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, Style, BAND};
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
 use std::collections::BTreeMap;
@@ -143,7 +143,7 @@ fn buffer_driven_matches_recorded_waveform() {
         drives.prepare(&[("CLK".to_string(), Edge::Rise, slew_ns)]).unwrap_or_else(|error| panic!("{error:#}"));
         let clock = drives.get("CLK", Edge::Rise, slew_ns).unwrap();
         let buffer = pin_capacitance(ctx, LOAD_BUFFER, "A").unwrap_or_else(|error| panic!("{error:#}")).mean();
-        let point = delay_point(ctx, cell, &clock, load, buffer).unwrap_or_else(|error| panic!("{error:#}"));
+        let point = delay_point(ctx, cell, &clock, load, buffer, Style::SEARCH).unwrap_or_else(|error| panic!("{error:#}"));
         (clock, buffer, point)
     });
     println!(
@@ -217,7 +217,7 @@ fn setup_point<'a>(setup: &'a Setup, pool: &rayon::ThreadPool) -> SetupPoint<'a>
     let drives = Drives::new(ctx, cell);
     let (clock, data, result) = pool.install(|| {
         drives.prepare(&[("CLK".to_string(), Edge::Rise, related), ("D".to_string(), Edge::Rise, constrained)]).unwrap_or_else(|error| panic!("{error:#}"));
-        let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None).unwrap_or_else(|error| panic!("{error:#}"));
+        let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None, Style::SEARCH).unwrap_or_else(|error| panic!("{error:#}"));
         (drives.get("CLK", Edge::Rise, related).unwrap(), drives.get("D", Edge::Rise, constrained).unwrap(), result)
     });
     SetupPoint { cell, constraint, arc, grid, clock, data, result }
@@ -249,7 +249,7 @@ fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
     assert!(second - offset > fall + span(data.target), "data edge too early for the timeline");
     let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
     let data_wave = Wave { start: false, edges: vec![(second - offset - data.delay, true)] };
-    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct };
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH };
     let spec = plan.spec();
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
@@ -388,7 +388,7 @@ fn halted_and_full_runs_agree() {
     let ctx = &setup.context;
     let point = setup_point(setup, pool);
     let result = &point.result;
-    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock: &point.clock, data: &point.data, degrade_pct: point.grid.degrade_pct };
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock: &point.clock, data: &point.data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH };
     let boundary = result.replays.iter().find(|r| r.criterion == "pass-fail" && r.end == "passing").unwrap().requested;
     let offsets = [
         ("passing", result.liberty + 50.0 * PICOSECOND),

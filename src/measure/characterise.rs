@@ -1,6 +1,6 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
-use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2};
+use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Style};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined};
 use super::search::Limits;
 use super::work::grouped;
@@ -303,7 +303,7 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
             let bench = delay_bench(cell, calibration.rung, load * 1e-12, buffer)?;
             items.push((ctx.bench_key(&bench), (calibration, *load)));
         }
-        let results = grouped(&items, &|(calibration, load)| delay_point(ctx, cell, calibration, load * 1e-12, buffer));
+        let results = grouped(&items, &|(calibration, load)| delay_point(ctx, cell, calibration, load * 1e-12, buffer, Style::SEARCH));
         results
             .into_iter()
             .map(|r| r.map(|d: DelayPoint| vec![d.cell_rise * 1e9, d.cell_fall * 1e9, d.rise_transition * 1e9, d.fall_transition * 1e9]))
@@ -375,7 +375,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut results: Vec<Option<ConstraintResult>> = vec![None; batch.len()];
         if first {
             let (x, y) = batch[0];
-            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None)?;
+            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH)?;
             measured.lock().unwrap().push(((x, y), result.liberty * 1e9));
             results[0] = Some(result);
             order.remove(0);
@@ -386,10 +386,10 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let guess = estimate(&measured.lock().unwrap(), x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
-        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess));
+        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH));
         for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
             let result = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
             measured.lock().unwrap().push(((*x, *y), result.liberty * 1e9));
@@ -416,13 +416,13 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         for claim in claims {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), claim.clone()));
         }
         let answers = grouped(&items, &|claim: &Claim| {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             within(ctx, &plan, claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
         });
         answers.into_iter().zip(claims).map(|(a, claim)| a.map(|holds| vec![holds]).with_context(|| format!("{label} check at ({}, {})", claim.x, claim.y))).collect()
@@ -498,10 +498,10 @@ pub fn within(ctx: &Context, plan: &ConstraintPlan, predicted: f64, allowed: f64
 pub const VERIFY_INSET: f64 = 0.1e-12;
 
 #[allow(clippy::too_many_arguments)]
-pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>) -> Result<ConstraintResult> {
+pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
     let data = drives.get(&c.pin, data_edge(arc.edge), constrained_ns)?;
-    let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+    let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
     constraint_point(ctx, &plan, guess, &Limits::STANDARD)
 }
 

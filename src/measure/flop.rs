@@ -15,6 +15,28 @@ pub const BAND: f64 = 0.1;
 /// Time from the start of a run to the 50% point of the first clock edge, beyond its span.
 const LEAD: f64 = 0.1e-9;
 
+/// How a run starts.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Start {
+    /// a preamble clock cycle, simulated in full in every run, leaves the state a clocked flop is in
+    Clocked,
+    /// the DC operating point with the cell's .nodeset levels; only for the history figure
+    OperatingPoint,
+}
+
+/// Start state and time step of a run.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Style {
+    pub start: Start,
+    /// a smaller largest time step than the search's own (s), for second simulations
+    pub max_step: Option<f64>,
+}
+
+impl Style {
+    /// Characterisation: clocked start, the search's own time step.
+    pub const SEARCH: Style = Style { start: Start::Clocked, max_step: None };
+}
+
 /// Delay, slew and both criteria of a flop's capture at one point.
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct DelayPoint {
@@ -74,7 +96,7 @@ pub fn delay_bench(cell: &CellSpec, clock_rung: Rung, load: f64, buffer_capacita
 }
 
 /// Delay bench: Q starts low, clock edge 1 captures 1 (cell_rise), edge 2 captures 0 (cell_fall).
-pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64) -> Result<DelayPoint> {
+pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<DelayPoint> {
     let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
     let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
     let output = cell.outputs.first().context("no output")?.clone();
@@ -169,6 +191,7 @@ pub struct ConstraintPlan<'a> {
     pub data: &'a Calibration,
     /// violation_delay_degrade_pct of the shipped group
     pub degrade_pct: f64,
+    pub style: Style,
 }
 
 /// The early-reference run's figures.

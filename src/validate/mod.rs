@@ -6,7 +6,7 @@ use crate::cells::{Catalogue, CellSpec};
 use crate::liberty::{Cell, Library, Table};
 use crate::measure::characterise::{delay_bound, one_constraint, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
 use crate::measure::capacitance::pin_capacitance;
-use crate::measure::flop::{delay_bench, delay_point, ConstraintPlan};
+use crate::measure::flop::{delay_bench, delay_point, ConstraintPlan, Style};
 use crate::measure::work::grouped;
 use crate::pending::{self, Row};
 use crate::spice::Edge;
@@ -120,7 +120,7 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
             }
             let results = grouped(&items, &|(slew, load)| {
                 let calibration = drives.get(&d.related_pin, Edge::Rise, *slew)?;
-                delay_point(ctx, spec, &calibration, load * 1e-12, buffer)
+                delay_point(ctx, spec, &calibration, load * 1e-12, buffer, Style::SEARCH)
             });
             for ((_, (x, y)), result) in items.iter().zip(results) {
                 match result {
@@ -154,12 +154,12 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 for (x, y) in &points {
                     let clock = drives.get(&c.related_pin, Edge::Rise, *x)?;
                     let data = drives.get(&c.pin, if arc.edge == crate::cells::DataEdge::Rise { Edge::Rise } else { Edge::Fall }, *y)?;
-                    let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct };
+                    let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
                     items.push((ctx.bench_key(&plan.spec()), (*x, *y)));
                 }
                 let results = grouped(&items, &|(x, y)| {
                     let liberty = t.at(*x, *y);
-                    one_constraint(ctx, spec, c, arc, &grid, &drives, *x, *y, Some(liberty * 1e-9))
+                    one_constraint(ctx, spec, c, arc, &grid, &drives, *x, *y, Some(liberty * 1e-9), Style::SEARCH)
                 });
                 for ((_, (x, y)), result) in items.iter().zip(results) {
                     match result {

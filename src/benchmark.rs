@@ -151,7 +151,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         let mut estimate = None;
         for (related, constrained) in [FIRST_POINT, REFINED_POINT] {
             let before = stats::snapshot();
-            let result = one_constraint(&points, cell, constraint, arc, &grid, &drives, related, constrained, estimate, Style::SEARCH)
+            let result = one_constraint(&points, cell, constraint, arc, &grid, &drives, related, constrained, estimate, Style::SEARCH, None)
                 .with_context(|| format!("setup_rising point at ({related}, {constrained}) ns"))?;
             let spent = stats::snapshot().since(&before);
             constraints.push(ConstraintFigure {

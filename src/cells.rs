@@ -95,7 +95,25 @@ pub struct ConstraintSpec {
     pub related_pin: String,
     #[serde(default)]
     pub side: BTreeMap<String, u8>,
+    /// pin levels at the preamble's capture edge: "opposite" or "captured" (of the value the
+    /// measured edge must store), "0" or "1"
+    #[serde(default)]
+    pub preamble: BTreeMap<String, String>,
+    /// levels the pins move to once the preamble has captured, before the measured edge
+    #[serde(default)]
+    pub after: BTreeMap<String, String>,
     pub arcs: Vec<ConstraintArc>,
+}
+
+/// A level of cells.toml's preamble and after tables, for an arc that must store `captured`.
+pub fn preamble_level(word: &str, captured: bool) -> Result<bool> {
+    match word {
+        "opposite" => Ok(!captured),
+        "captured" => Ok(captured),
+        "0" => Ok(false),
+        "1" => Ok(true),
+        other => bail!("preamble level {other} is none of opposite, captured, 0, 1"),
+    }
 }
 
 impl ConstraintArc {
@@ -207,6 +225,18 @@ impl CellSpec {
                     bail!("side state {side} contradicts the constraint, which moves that pin");
                 }
             }
+            for (pin, word) in c.preamble.iter().chain(c.after.iter()) {
+                if !inputs.contains(pin) {
+                    bail!("constraint on {}: preamble names {pin}, which is no input of the cell", c.pin);
+                }
+                if Some(pin) == self.clock.as_ref() || pin == &c.related_pin {
+                    bail!("constraint on {}: the preamble sets the clock {pin}, which it must cycle", c.pin);
+                }
+                preamble_level(word, false).with_context(|| format!("constraint on {}, preamble pin {pin}", c.pin))?;
+            }
+            if self.kind == Kind::Flop && !c.preamble.contains_key(&c.pin) {
+                bail!("constraint on {}: the preamble gives no level for the constrained pin", c.pin);
+            }
             for arc in &c.arcs {
                 if !arc.timing_type.starts_with("setup") && !arc.timing_type.starts_with("hold") {
                     bail!("constraint on {}: unknown timing type {}", c.pin, arc.timing_type);
@@ -254,6 +284,7 @@ timing_sense = "non_unate"
 [[cell.constraint]]
 pin = "D"
 related_pin = "CLK"
+preamble = { D = "opposite" }
 arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", reference = "clock_to_output" } ]
 "#;
 
@@ -287,7 +318,7 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn side_state_on_the_moving_pin_fails() {
-        let text = FLOP.replace("related_pin = \"CLK\"\narcs", "related_pin = \"CLK\"\nside = { D = 1 }\narcs");
+        let text = FLOP.replace("preamble = { D = \"opposite\" }", "side = { D = 1 }\npreamble = { D = \"opposite\" }");
         let error = format!("{:#}", Catalogue::parse(&text, "flop").unwrap_err());
         assert!(error.contains("contradicts"), "{error}");
     }
@@ -297,6 +328,22 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
         assert!(Catalogue::parse(&FLOP.replace("kind = \"flop\"", "kind = \"flop\"\ncolour = 1"), "flop").is_err());
         assert!(Catalogue::parse("[[cell]\nname = ", "garbled").is_err());
         assert!(Catalogue::parse(&FLOP.replace("kind = \"flop\"", "kind = \"nokit\""), "flop").is_err());
+    }
+
+    #[test]
+    fn preamble_levels_are_checked() {
+        assert_eq!(preamble_level("opposite", true).unwrap(), false);
+        assert_eq!(preamble_level("captured", true).unwrap(), true);
+        assert_eq!(preamble_level("1", false).unwrap(), true);
+        assert!(preamble_level("high", false).is_err());
+        let missing = FLOP.replace("preamble = { D = \"opposite\" }\n", "");
+        assert!(format!("{:#}", Catalogue::parse(&missing, "flop").unwrap_err()).contains("no level for the constrained pin"));
+        let unknown = FLOP.replace("preamble = { D = \"opposite\" }", "preamble = { D = \"opposite\", SCE = \"0\" }");
+        assert!(format!("{:#}", Catalogue::parse(&unknown, "flop").unwrap_err()).contains("SCE"));
+        let clock = FLOP.replace("preamble = { D = \"opposite\" }", "preamble = { D = \"opposite\", CLK = \"1\" }");
+        assert!(Catalogue::parse(&clock, "flop").is_err());
+        let garbled = FLOP.replace("preamble = { D = \"opposite\" }", "preamble = { D = \"later\" }");
+        assert!(Catalogue::parse(&garbled, "flop").is_err());
     }
 
     #[test]

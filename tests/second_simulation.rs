@@ -217,7 +217,7 @@ fn setup_point<'a>(setup: &'a Setup, pool: &rayon::ThreadPool) -> SetupPoint<'a>
     let drives = Drives::new(ctx, cell);
     let (clock, data, result) = pool.install(|| {
         drives.prepare(&[("CLK".to_string(), Edge::Rise, related), ("D".to_string(), Edge::Rise, constrained)]).unwrap_or_else(|error| panic!("{error:#}"));
-        let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None, Style::SEARCH).unwrap_or_else(|error| panic!("{error:#}"));
+        let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None, Style::SEARCH, None).unwrap_or_else(|error| panic!("{error:#}"));
         (drives.get("CLK", Edge::Rise, related).unwrap(), drives.get("D", Edge::Rise, constrained).unwrap(), result)
     });
     SetupPoint { cell, constraint, arc, grid, clock, data, result }

@@ -16,11 +16,17 @@ pub fn max_step(fastest_slew: f64) -> f64 {
     (fastest_slew / 8.0).clamp(0.5e-12, 10e-12)
 }
 
-/// Largest time step of a run that times only 50% crossings and settling: half the fastest
-/// edge's slew, from 2 ps to 10 ps. Midpoint crossings of a fast edge are far less
-/// sensitive to the step than its 20-80% time.
+/// Input edges below this slew hold a constraint run's step to FAST_EDGE_STEP.
+pub const FAST_EDGE: f64 = 50e-12;
+pub const FAST_EDGE_STEP: f64 = 5e-12;
+pub const SLOW_EDGE_STEP: f64 = 10e-12;
+
+/// Largest time step of a constraint run, which times 50% crossings and settling: half the
+/// fastest input edge, at most 5 ps while an edge is under 50 ps and 10 ps otherwise. At a
+/// 10 ps step on 25 ps edges a check point landed up to 0.36 ps from its requested offset.
 pub fn max_step_crossings(fastest_slew: f64) -> f64 {
-    (fastest_slew / 2.0).clamp(2e-12, 10e-12)
+    let cap = if fastest_slew < FAST_EDGE { FAST_EDGE_STEP } else { SLOW_EDGE_STEP };
+    (fastest_slew / 2.0).clamp(0.5e-12, cap)
 }
 
 /// A logic waveform at a source: its start level and its edges (time of the 50% point, new level).
@@ -76,8 +82,11 @@ mod tests {
         assert_eq!(max_step(2e-12), 0.5e-12);
         assert!((max_step(40e-12) - 5e-12).abs() < 1e-24);
         assert_eq!(max_step_crossings(10e-12), 5e-12);
-        assert_eq!(max_step_crossings(2e-12), 2e-12);
+        assert_eq!(max_step_crossings(8e-12), 4e-12);
         assert_eq!(max_step_crossings(1.5e-9), 10e-12);
+        // the cap changes at a 50 ps edge
+        assert_eq!(max_step_crossings(49e-12), 5e-12);
+        assert_eq!(max_step_crossings(51e-12), 10e-12);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
-use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Style};
+use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined};
 use super::search::Limits;
 use super::work::grouped;
@@ -361,35 +361,57 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     let measured: Mutex<Vec<((f64, f64), f64)>> = Mutex::new(Vec::new());
     let points: Mutex<Vec<(String, f64, f64, ConstraintResult)>> = Mutex::new(Vec::new());
     let label = format!("{} {:?}", arc.timing_type, arc.edge);
+    let references = SharedReferences::default();
+    let data_ends = (axis_2[0], axis_2[axis_2.len() - 1]);
+    // the reference a point at this clock slew uses: shared across data slews where the two ends agree
+    let reference_at = |x: f64, y: f64| -> Result<Reference> {
+        let own = |slew: f64| -> Result<Reference> {
+            let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
+            let data = drives.get(&c.pin, data_edge(arc.edge), slew)?;
+            ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }.reference(ctx)
+        };
+        if !shareable(arc) {
+            return own(y);
+        }
+        match references.get(x, || Ok((own(data_ends.0)?, own(data_ends.1)?)))? {
+            Some(shared) => Ok(shared),
+            None => own(y),
+        }
+    };
     let mut measure = |batch: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
         let mut wanted = Vec::new();
         for (related, constrained) in batch {
             wanted.push((c.related_pin.clone(), Edge::Rise, *related));
             wanted.push((c.pin.clone(), data_edge(arc.edge), *constrained));
+            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.0));
+            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.1));
         }
         drives.prepare(&wanted)?;
 
-        // a table's first point starts from the wide bracket; the rest from estimates
+        // A table's first point starts from the wide bracket, the rest from estimates. Estimates
+        // use only points of earlier batches, so the offsets a search visits do not depend on
+        // which worker finished first.
         let mut order: Vec<usize> = (0..batch.len()).collect();
         let first = measured.lock().unwrap().is_empty();
         let mut results: Vec<Option<ConstraintResult>> = vec![None; batch.len()];
         if first {
             let (x, y) = batch[0];
-            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH)?;
+            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH, Some(reference_at(x, y)?))?;
             measured.lock().unwrap().push(((x, y), result.liberty * 1e9));
             results[0] = Some(result);
             order.remove(0);
         }
+        let known = measured.lock().unwrap().clone();
         let mut items = Vec::new();
         for index in order {
             let (x, y) = batch[index];
-            let guess = estimate(&measured.lock().unwrap(), x, y).map(|v| v * 1e-9);
+            let guess = estimate(&known, x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
-        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH));
+        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH, Some(reference_at(*x, *y)?)));
         for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
             let result = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
             measured.lock().unwrap().push(((*x, *y), result.liberty * 1e9));
@@ -423,7 +445,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
             let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
-            within(ctx, &plan, claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
+            within(&|offset| plan.run(ctx, &reference_at(claim.x, claim.y)?, offset, false), claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
         });
         answers.into_iter().zip(claims).map(|(a, claim)| a.map(|holds| vec![holds]).with_context(|| format!("{label} check at ({}, {})", claim.x, claim.y))).collect()
     };
@@ -473,19 +495,24 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
 /// end fails one. Both runs go to the end of the window. The data offset at the pins differs
 /// from the requested one by a fraction of a picosecond, so each end is requested once more,
 /// corrected by that difference, when the first run lands on the wrong side of its end.
-pub fn within(ctx: &Context, plan: &ConstraintPlan, predicted: f64, allowed: f64) -> Result<bool> {
-    let reference = plan.reference(ctx)?;
+pub fn within(run: &dyn Fn(f64) -> Result<Outcome2>, predicted: f64, allowed: f64) -> Result<bool> {
     let (upper_end, lower_end) = (predicted + allowed, predicted - allowed);
+    let measured = |outcome: Outcome2| -> Result<Outcome2> {
+        if !outcome.measured {
+            bail!("the data edge of a check run at {:.3} ps lies beyond the run, so its offset at the pins was not measured", outcome.offset * 1e12);
+        }
+        Ok(outcome)
+    };
     // each run is asked for a little inside its end, and asked again once, corrected by the
     // pin offset's difference from the request, when it lands outside
     let at = |end: f64, upper: bool| -> Result<Outcome2> {
         let target = if upper { end - VERIFY_INSET } else { end + VERIFY_INSET };
-        let first = plan.run(ctx, &reference, target, false)?;
+        let first = measured(run(target)?)?;
         let outside = if upper { first.offset > end } else { first.offset < end };
-        if !first.measured || !outside {
+        if !outside {
             return Ok(first);
         }
-        plan.run(ctx, &reference, target - (first.offset - target), false)
+        measured(run(target - (first.offset - target))?)
     };
     let upper = at(upper_end, true)?;
     let lower = at(lower_end, false)?;
@@ -498,11 +525,47 @@ pub fn within(ctx: &Context, plan: &ConstraintPlan, predicted: f64, allowed: f64
 pub const VERIFY_INSET: f64 = 0.1e-12;
 
 #[allow(clippy::too_many_arguments)]
-pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style) -> Result<ConstraintResult> {
+/// One constraint point. With no shared reference, the point takes its own early reference.
+pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
     let data = drives.get(&c.pin, data_edge(arc.edge), constrained_ns)?;
     let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
-    constraint_point(ctx, &plan, guess, &Limits::STANDARD)
+    let reference = match shared {
+        Some(reference) => reference,
+        None => plan.reference(ctx)?,
+    };
+    constraint_point(ctx, &plan, &reference, guess, &Limits::STANDARD)
+}
+
+/// Whether an arc's early reference may serve every data slew at one clock slew. The latch's
+/// setup times D to Q from D's own edge, so its reference moves with the data slew.
+fn shareable(arc: &ConstraintArc) -> bool {
+    arc.reference == crate::cells::Reference::ClockToOutput
+}
+
+/// Early references at the table's smallest and largest data slew agree within 0.1%.
+pub fn share(smallest: &Reference, largest: &Reference) -> bool {
+    (smallest.delay - largest.delay).abs() <= REFERENCE_AGREEMENT * smallest.delay
+}
+
+/// One early reference per clock slew of a table, where the pre-search test allows it.
+#[derive(Default)]
+pub struct SharedReferences {
+    by_clock_slew: Mutex<HashMap<u64, Option<Reference>>>,
+}
+
+impl SharedReferences {
+    /// The shared reference at `clock_slew`, or None when the references at the table's two
+    /// data-slew ends (given by `ends`) disagree.
+    pub fn get(&self, clock_slew: f64, ends: impl FnOnce() -> Result<(Reference, Reference)>) -> Result<Option<Reference>> {
+        if let Some(known) = self.by_clock_slew.lock().unwrap().get(&clock_slew.to_bits()) {
+            return Ok(*known);
+        }
+        let (smallest, largest) = ends()?;
+        let shared = share(&smallest, &largest).then_some(smallest);
+        self.by_clock_slew.lock().unwrap().insert(clock_slew.to_bits(), shared);
+        Ok(shared)
+    }
 }
 
 fn table(index_1: &[f64], index_2: &[f64], values: Vec<Vec<f64>>) -> Table {
@@ -667,5 +730,35 @@ mod tests {
         assert_eq!(estimate(&[], 0.0, 0.0), None);
         // one point
         assert_eq!(estimate(&m[..1], 0.4, 0.4), Some(1.0));
+    }
+
+    fn reference(delay: f64) -> Reference {
+        Reference { offset: 1e-9, delay, output_slew: 30e-12 }
+    }
+
+    #[test]
+    fn references_share_within_a_tenth_of_a_percent() {
+        let base = 300e-12;
+        assert!(share(&reference(base), &reference(base * 1.0009)));
+        assert!(share(&reference(base * 1.0009), &reference(base)));
+        assert!(!share(&reference(base), &reference(base * 1.0011)));
+        assert!(!share(&reference(base * 1.0011), &reference(base)));
+    }
+
+    #[test]
+    fn clock_slews_keep_their_own_references() {
+        for (first, second) in [(300e-12, 320e-12), (320e-12, 300e-12)] {
+            let shared = SharedReferences::default();
+            let a = shared.get(0.01, || Ok((reference(first), reference(first)))).unwrap().unwrap();
+            let b = shared.get(0.5, || Ok((reference(second), reference(second)))).unwrap().unwrap();
+            assert_eq!(a.delay, first);
+            assert_eq!(b.delay, second);
+            // a second ask at the same slew runs nothing
+            let again = shared.get(0.01, || panic!("computed twice")).unwrap().unwrap();
+            assert_eq!(again.delay, first);
+        }
+        let shared = SharedReferences::default();
+        assert_eq!(shared.get(0.01, || Ok((reference(300e-12), reference(301e-12)))).unwrap(), None);
+        assert!(shared.get(0.5, || anyhow::bail!("no run")).is_err());
     }
 }

@@ -4,11 +4,12 @@ use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
 use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
 use crate::bench::Context;
-use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
+use crate::cells::{preamble_level, CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
 use crate::spice::{probe::Full, Edge, Rule, Trace, Tran};
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
+use std::sync::Mutex;
 
 /// Settled band: within this share of the supply from the rail.
 pub const BAND: f64 = 0.1;
@@ -35,6 +36,11 @@ pub struct Style {
 impl Style {
     /// Characterisation: clocked start, the search's own time step.
     pub const SEARCH: Style = Style { start: Start::Clocked, max_step: None };
+
+    /// A run's largest time step under this style.
+    pub fn cap(&self, step: f64) -> f64 {
+        self.max_step.map_or(step, |cap| step.min(cap))
+    }
 }
 
 /// Delay, slew and both criteria of a flop's capture at one point.
@@ -95,7 +101,8 @@ pub fn delay_bench(cell: &CellSpec, clock_rung: Rung, load: f64, buffer_capacita
     Ok(BenchSpec { cell: cell.name.clone(), rungs, loads: [(output, style)].into(), storage: cell.storage.keys().cloned().collect(), initial: cell.initial_levels(false) })
 }
 
-/// Delay bench: Q starts low, clock edge 1 captures 1 (cell_rise), edge 2 captures 0 (cell_fall).
+/// Delay bench: a preamble clock edge captures 0, edge 1 captures 1 (cell_rise) and edge 2
+/// captures 0 (cell_fall), so both measured edges start from a clocked state.
 pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<DelayPoint> {
     let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
     let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
@@ -106,14 +113,19 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     let spec = delay_bench(cell, clock.rung, load, buffer_capacitance)?;
     let capacitor = if load >= buffer_capacitance { load - buffer_capacitance } else { load };
 
-    // Q starts low at the operating point and D high: edge 1 captures 1, edge 2 captures 0,
-    // each cycle long enough for the output to settle at this load
+    // each cycle is long enough for the output to settle at this load
     let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
-    let first = LEAD + span(slew);
-    let edges = [first, first + cycle];
+    let preamble = LEAD + span(slew);
+    let edges = [preamble + cycle, preamble + 2.0 * cycle];
     let source = |t: f64| t - clock.delay;
-    let clock_wave = Wave { start: false, edges: vec![(source(edges[0]), true), (source(edges[0] + cycle / 2.0), false), (source(edges[1]), true)] };
-    let data_wave = Wave { start: true, edges: vec![(edges[0] + 0.75 * cycle, false)] };
+    let mut clock_edges = Vec::new();
+    for edge in [preamble, edges[0]] {
+        clock_edges.push((source(edge), true));
+        clock_edges.push((source(edge + cycle / 2.0), false));
+    }
+    clock_edges.push((source(edges[1]), true));
+    let clock_wave = Wave { start: false, edges: clock_edges };
+    let data_wave = Wave { start: false, edges: vec![(preamble + 0.75 * cycle, true), (edges[0] + 0.75 * cycle, false)] };
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
     for (p, level) in held(cell, &BTreeMap::new()) {
@@ -129,7 +141,7 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     }
     // the output edge is about 15 ps at the smallest load and slows with it
     let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
-    let step = max_step(slew.min(output_slew));
+    let step = style.cap(max_step(slew.min(output_slew)));
     let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[1] + cycle, max_step: step } };
 
     let clock_node = node(&clock_pin);
@@ -138,11 +150,11 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     let mut rule = SettledAfter { node: out.clone(), after: edges[1], level: false, vdd };
     ctx.simulate(&spec, &values, &mut rule, "flop clock-to-output delay and slew", |trace| {
         let start = |edge: f64| edge - span(slew);
-        // output must sit in its band before each measured edge
+        // the output must sit in its band before each measured edge
         for (edge, level) in [(edges[0], false), (edges[1], true)] {
             let v = trace.value_at(&out, start(edge))?;
             if !band_holds(v, level, vdd) {
-                bail!("{out} is {v:.3} V before the clock edge at {edge:e} s; the start state or the timeline is wrong for this load");
+                bail!("{out} is {v:.3} V before the clock edge at {edge:e} s; the preamble or the timeline is wrong for this load");
             }
         }
         let clock_rise = trace.cross(&clock_node, thresholds.input(Edge::Rise), Edge::Rise, start(edges[0]), 1).context("clock edge 1 missing")?;
@@ -175,7 +187,7 @@ impl Rule for SettledAfter {
         }
     }
     fn text(&self) -> String {
-        format!("halt when {} is in the {} band after {:e} s", self.node, if self.level { "high" } else { "low" }, self.after)
+        format!("halt when {} is in the {} band ({} of {} V from the rail) after {:e} s", self.node, if self.level { "high" } else { "low" }, BAND, self.vdd, self.after)
     }
 }
 
@@ -230,14 +242,43 @@ pub struct Outcome2 {
     /// worst distance inside the settled band at the end (V)
     pub band_margin: f64,
     pub end: f64,
+    /// the run stopped before the window's end
+    pub halted: bool,
+    /// the run went past the pushout deadline
+    pub past_deadline: bool,
+}
+
+impl Outcome2 {
+    /// Whether this search run's verdict on one criterion can serve as the replay of its
+    /// failing end: a run that went to the window's end, or one halted only after the
+    /// pushout deadline had passed.
+    pub fn final_failure(&self) -> bool {
+        !self.halted || self.past_deadline
+    }
 }
 
 struct Timeline {
+    clock: Wave,
     /// pin time of the 50% point of the measured clock edge
     clock_edge: f64,
-    data: Wave,
+    /// waveforms of the constrained pin and of every pin the preamble sets
+    pins: BTreeMap<String, Wave>,
+    /// the constrained pin's measured edge is its first crossing after this time
+    data_from: f64,
+    /// when the preamble's capture is complete: the clock is still high and the master closed
+    captured_at: Option<f64>,
     stop: f64,
 }
+
+/// Time the clock stays high after the preamble's capture edge has completed, so that Q and
+/// the slave settle at tt with margin; the start check catches a corner where they do not.
+const PREAMBLE_HIGH: f64 = 1.0e-9;
+/// Time after the preamble's falling edge has completed before the measured edge starts.
+const PREAMBLE_LOW: f64 = 0.5e-9;
+/// Pins keep their preamble levels this long after the capture edge has completed.
+const HOLD_GUARD: f64 = 0.5e-9;
+/// An early data edge lies this far plus both edges' spans from the clock.
+const REFERENCE_START: f64 = 0.5e-9;
 
 /// Extra simulated time after the planned window end, so the window measured from the
 /// actual clock crossing lies inside the run.
@@ -274,48 +315,115 @@ impl ConstraintPlan<'_> {
         }
     }
 
-    /// Pin times of the run at `offset`, with `window` after the measured clock edge. The
-    /// output starts at the other level at the operating point, with the clock low, so the
-    /// measured edge is the run's only clock edge.
-    fn timeline(&self, offset: f64, window: f64) -> Timeline {
+    /// Pin times of the run at `offset`, with `window` after the measured clock edge.
+    ///
+    /// Clocked start: at the preamble's capture edge every pin sits at its cells.toml preamble
+    /// level, so the edge stores the opposite of the value under test. The `after` moves and,
+    /// for hold, the constrained pin's move to the captured value follow once the capture edge
+    /// has completed. The measured edge comes after the preamble's falling edge has settled.
+    /// Operating-point start: the measured edge is the run's only clock edge.
+    fn timeline(&self, offset: f64, window: f64) -> Result<Timeline> {
         let v = self.captured();
         let clock_span = span(self.clock.target);
         let data_span = span(self.data.target);
         let data_at = |t: f64| t - self.data.delay;
-        let (second, data) = if self.arc.is_setup() {
-            // data moves from !v to v `offset` before the clock
-            let second = (LEAD + clock_span).max(LEAD + data_span + offset);
-            (second, Wave { start: !v, edges: vec![(data_at(second - offset), v)] })
-        } else {
-            // data holds v from the start and moves to !v `offset` after the clock
-            let second = (LEAD + clock_span).max(LEAD + data_span - offset);
-            (second, Wave { start: v, edges: vec![(data_at(second + offset), !v)] })
+        let pin = &self.constraint.pin;
+
+        if self.style.start == Start::OperatingPoint {
+            let (measured, data) = if self.arc.is_setup() {
+                // data moves from !v to v `offset` before the clock
+                let measured = (LEAD + clock_span).max(LEAD + data_span + offset);
+                (measured, Wave { start: !v, edges: vec![(data_at(measured - offset), v)] })
+            } else {
+                // data holds v from the start and moves to !v `offset` after the clock
+                let measured = (LEAD + clock_span).max(LEAD + data_span - offset);
+                (measured, Wave { start: v, edges: vec![(data_at(measured + offset), !v)] })
+            };
+            let mut pins = BTreeMap::new();
+            pins.insert(pin.clone(), data);
+            let clock = Wave { start: false, edges: vec![(measured - self.clock.delay, true)] };
+            return Ok(Timeline { clock, clock_edge: measured, pins, data_from: 0.0, captured_at: None, stop: measured + window + WINDOW_GUARD });
+        }
+
+        // preamble cycle
+        let capture = LEAD + clock_span.max(data_span);
+        let release = capture + clock_span + PREAMBLE_HIGH;
+        let free = capture + 0.5 * clock_span + HOLD_GUARD;
+        let ready = release + clock_span + PREAMBLE_LOW;
+        let levels = |words: &BTreeMap<String, String>| -> Result<BTreeMap<String, bool>> {
+            words.iter().map(|(p, w)| Ok((p.clone(), preamble_level(w, v)?))).collect()
         };
-        Timeline { clock_edge: second, data, stop: second + window + WINDOW_GUARD }
+        let at_capture = levels(&self.constraint.preamble)?;
+        let moves = levels(&self.constraint.after)?;
+        let data_start = *at_capture.get(pin).with_context(|| format!("{}: the preamble gives no level for {pin}", self.cell.name))?;
+        let mut data = Wave { start: data_start, edges: Vec::new() };
+        let mut level = data_start;
+        let moved = free + 0.5 * data_span;
+        if let Some(&next) = moves.get(pin) {
+            if next != level {
+                data.edges.push((data_at(moved), next));
+                level = next;
+            }
+        }
+        let (measured, data_from) = if self.arc.is_setup() {
+            if level == v {
+                bail!("{} {}: the preamble leaves {pin} at the value under test, so setup has no data edge", self.cell.name, self.arc.timing_type);
+            }
+            // the data edge must not start before the preamble's hold time has passed
+            let measured = ready.max(free + 0.5 * data_span + offset);
+            data.edges.push((data_at(measured - offset), v));
+            (measured, 0.0)
+        } else {
+            if level != v {
+                data.edges.push((data_at(moved), v));
+            }
+            // the captured value is set up far from the measured edge, and leaves `offset` after it
+            let far = REFERENCE_START + clock_span + data_span;
+            let measured = ready.max(moved + far).max(moved + data_span + WINDOW_GUARD - offset);
+            data.edges.push((data_at(measured + offset), !v));
+            (measured, moved + 0.5 * data_span)
+        };
+
+        let clock_at = |t: f64| t - self.clock.delay;
+        let clock = Wave { start: false, edges: vec![(clock_at(capture), true), (clock_at(release), false), (clock_at(measured), true)] };
+        let mut pins = BTreeMap::new();
+        for (p, &start) in &at_capture {
+            if p == pin {
+                continue;
+            }
+            let mut wave = Wave { start, edges: Vec::new() };
+            if let Some(&next) = moves.get(p) {
+                if next != start {
+                    wave.edges.push((moved, next));
+                }
+            }
+            pins.insert(p.clone(), wave);
+        }
+        pins.insert(pin.clone(), data);
+        Ok(Timeline { clock, clock_edge: measured, pins, data_from, captured_at: Some(release - 0.5 * clock_span - WINDOW_GUARD), stop: measured + window + WINDOW_GUARD })
     }
 
     fn values(&self, vdd: f64, timeline: &Timeline) -> Result<Values> {
         let clock_pin = &self.constraint.related_pin;
-        let clock_at = |t: f64| t - self.clock.delay;
-        let clock = Wave { start: false, edges: vec![(clock_at(timeline.clock_edge), true)] };
         let mut sources = BTreeMap::new();
         let mut shaping = BTreeMap::new();
         for (p, level) in held(self.cell, &self.constraint.side) {
             let (wave, cap) = if &p == clock_pin {
-                (clock.clone(), self.clock.shaping)
+                (timeline.clock.clone(), self.clock.shaping)
             } else if p == self.constraint.pin {
-                (timeline.data.clone(), self.data.shaping)
+                (timeline.pins[&p].clone(), self.data.shaping)
             } else {
-                (Wave::constant(level), 0.0)
+                (timeline.pins.get(&p).cloned().unwrap_or_else(|| Wave::constant(level)), 0.0)
             };
             sources.insert(p.clone(), wave.pwl(vdd)?);
             shaping.insert(p, cap);
         }
+        let step = max_step_crossings(self.clock.target.min(self.data.target));
         Ok(Values {
             sources,
             shaping,
             loads: self.cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
-            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: max_step_crossings(self.clock.target.min(self.data.target)) },
+            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: self.style.cap(step) },
         })
     }
 
@@ -334,7 +442,7 @@ impl ConstraintPlan<'_> {
         if self.arc.outcome != Outcome::Edge {
             bail!("{} {}: outcomes with no output edge are not built yet", self.cell.name, self.arc.timing_type);
         }
-        let mut offset = 0.5e-9 + span(self.clock.target) + span(self.data.target);
+        let mut offset = REFERENCE_START + span(self.clock.target) + span(self.data.target);
         for _ in 0..REFERENCE_DOUBLINGS {
             let far = self.reference_run(ctx, offset)?;
             let near = self.reference_run(ctx, offset / 2.0)?;
@@ -349,9 +457,12 @@ impl ConstraintPlan<'_> {
     /// (delay, output slew) with the data at `offset`.
     fn reference_run(&self, ctx: &Context, offset: f64) -> Result<(f64, f64)> {
         let guess = 2e-9 + 2.0 * span(self.clock.target);
-        let timeline = self.timeline(offset, guess);
+        let timeline = self.timeline(offset, guess)?;
         let mut values = self.values(ctx.thresholds.vdd, &timeline)?;
         values.tran.max_step = values.tran.max_step.min(REFERENCE_STEP);
+        let watched = self.watched();
+        let captured_at = timeline.captured_at;
+        let vdd = ctx.thresholds.vdd;
         let out = node(&self.cell.outputs[0]);
         let clock = node(&self.constraint.related_pin);
         let v = self.captured();
@@ -360,6 +471,7 @@ impl ConstraintPlan<'_> {
         let thresholds = ctx.thresholds;
         let edge = if v { Edge::Rise } else { Edge::Fall };
         ctx.simulate(&self.spec(), &values, &mut rule, "early-reference clock-to-output", |trace| {
+            start_state(trace, &watched, captured_at, search_from, vdd)?;
             let clock_time = trace.cross(&clock, thresholds.input(Edge::Rise), Edge::Rise, search_from, 1).context("measured clock edge missing")?;
             let out_time = trace.cross(&out, thresholds.output(edge), edge, clock_time, 1).context("output never switches with early data")?;
             let (slew, _) = thresholds.slew(trace, &out, edge, clock_time)?;
@@ -370,7 +482,7 @@ impl ConstraintPlan<'_> {
     /// One run at `offset`, halted once both criteria are decided, or to the end of the window.
     pub fn run(&self, ctx: &Context, reference: &Reference, offset: f64, halting: bool) -> Result<Outcome2> {
         let window = reference.window();
-        let timeline = self.timeline(offset, window);
+        let timeline = self.timeline(offset, window)?;
         let values = self.values(ctx.thresholds.vdd, &timeline)?;
         let clock_from = timeline.clock_edge - span(self.clock.target);
         let judge = Judge {
@@ -378,7 +490,10 @@ impl ConstraintPlan<'_> {
             data: node(&self.constraint.pin),
             data_edge: self.data_edge(),
             setup: self.arc.is_setup(),
+            start: self.style.start,
             clock_from,
+            data_from: timeline.data_from,
+            captured_at: timeline.captured_at,
             watched: self.watched(),
             vdd: ctx.thresholds.vdd,
             clock_level: ctx.thresholds.input(Edge::Rise),
@@ -389,7 +504,7 @@ impl ConstraintPlan<'_> {
             window,
             requested: offset,
         };
-        let what = format!("{} {:?} run at one offset", self.arc.timing_type, self.arc.edge);
+        let what = format!("{} {:?} run at one offset; {}", self.arc.timing_type, self.arc.edge, judge.describe());
         if halting {
             let mut rule = CaptureRule { judge: judge.clone(), clock_time: None, last_outside: 0.0 };
             ctx.simulate(&self.spec(), &values, &mut rule, &what, |trace| judge.outcome(trace))
@@ -406,6 +521,29 @@ const REFERENCE_STEP: f64 = 2e-12;
 /// Early-reference delays at an offset and at half of it must agree within this share.
 pub const REFERENCE_AGREEMENT: f64 = 0.001;
 
+/// The preamble must have stored the opposite of the value under test in every watched node
+/// by `captured_at`, and the output must still hold it before the measured edge at `before`.
+/// A start from the operating point sets only the output.
+fn start_state(trace: &Trace, watched: &[(String, bool)], captured_at: Option<f64>, before: f64, vdd: f64) -> Result<()> {
+    let mut checks: Vec<(&str, bool, f64)> = Vec::new();
+    if let Some(at) = captured_at {
+        checks.extend(watched.iter().map(|(name, level)| (name.as_str(), *level, at)));
+    }
+    let (output, level) = &watched[0];
+    checks.push((output, *level, before));
+    for (name, level, at) in checks {
+        let value = trace.value_at(name, at)?;
+        if !band_holds(value, !level, vdd) {
+            bail!(
+                "{name} is {value:.3} V at {at:.4e} s, not in its {} band; the {} did not leave the start state",
+                if level { "low" } else { "high" },
+                if captured_at.is_some() { "preamble" } else { "operating point" }
+            );
+        }
+    }
+    Ok(())
+}
+
 /// How a run's trace is judged.
 #[derive(Clone, Debug)]
 struct Judge {
@@ -413,7 +551,10 @@ struct Judge {
     data: String,
     data_edge: Edge,
     setup: bool,
+    start: Start,
     clock_from: f64,
+    data_from: f64,
+    captured_at: Option<f64>,
     watched: Vec<(String, bool)>,
     vdd: f64,
     clock_level: f64,
@@ -426,6 +567,30 @@ struct Judge {
 }
 
 impl Judge {
+    /// Every number the judgement uses, for the cache key.
+    fn describe(&self) -> String {
+        let watched: Vec<String> = self.watched.iter().map(|(n, l)| format!("{n}={}", u8::from(*l))).collect();
+        format!(
+            "judged by: {} in band ({BAND} of {} V); reference {:.6e} s; deadline {:.6e} s; window {:.6e} s; \
+             clock {} at {} V from {:.6e} s; data {} {:?} at {} V from {:.6e} s; output at {} V; start {:?} checked at {:?}",
+            watched.join(" "),
+            self.vdd,
+            self.reference,
+            self.deadline,
+            self.window,
+            self.clock,
+            self.clock_level,
+            self.clock_from,
+            self.data,
+            self.data_edge,
+            self.data_level,
+            self.data_from,
+            self.output_level,
+            self.start,
+            self.captured_at,
+        )
+    }
+
     fn output_edge(&self) -> Edge {
         if self.watched[0].1 {
             Edge::Rise
@@ -439,16 +604,11 @@ impl Judge {
     }
 
     fn outcome(&self, trace: &Trace) -> Result<Outcome2> {
-        // the output must start at the other level, as the operating point set it
-        let (output, level) = &self.watched[0];
-        let before = trace.value_at(output, self.clock_from)?;
-        if !band_holds(before, !level, self.vdd) {
-            bail!("{output} is {before:.3} V before the clock edge; the operating point did not set the start state");
-        }
+        start_state(trace, &self.watched, self.captured_at, self.clock_from, self.vdd)?;
         let clock_time = self.clock_time(trace).context("measured clock edge missing")?;
         let end = trace.end();
         let window_end = clock_time + self.window;
-        let data_time = trace.cross(&self.data, self.data_level, self.data_edge, 0.0, 1);
+        let data_time = trace.cross(&self.data, self.data_level, self.data_edge, self.data_from, 1);
         let (offset, measured) = match data_time {
             Some(t) if self.setup => (clock_time - t, true),
             Some(t) => (t - clock_time, true),
@@ -478,7 +638,9 @@ impl Judge {
             }
         }
         let pass_fail = margin >= 0.0 && (end >= window_end || at - last_outside >= self.reference);
-        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end })
+        let halted = end < window_end;
+        let past_deadline = end > clock_time + self.deadline;
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end, halted, past_deadline })
     }
 }
 
@@ -514,10 +676,7 @@ impl Rule for CaptureRule {
     }
 
     fn text(&self) -> String {
-        format!(
-            "halt when {} and storage nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided",
-            self.judge.watched[0].0, self.judge.reference, self.judge.deadline
-        )
+        format!("halt when the watched nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided", self.judge.reference, self.judge.deadline)
     }
 }
 
@@ -557,16 +716,32 @@ impl Replay {
     }
 }
 
-/// Search, then replay both ends of each criterion's bracket without halting.
-pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, estimate: Option<f64>, limits: &Limits) -> Result<ConstraintResult> {
-    let reference = plan.reference(ctx)?;
-    let mut run = |offset: f64| plan.run(ctx, &reference, offset, true).map(|o| o.verdict);
+/// Search, then replay the ends of each criterion's bracket without halting. A search run
+/// that went to the window's end is its own replay, and so is a failing end halted only
+/// after the pushout deadline had passed.
+pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, reference: &Reference, estimate: Option<f64>, limits: &Limits) -> Result<ConstraintResult> {
+    let reference = *reference;
+    let searched: Mutex<HashMap<u64, Outcome2>> = Mutex::new(HashMap::new());
+    let mut run = |offset: f64| {
+        let outcome = plan.run(ctx, &reference, offset, true)?;
+        searched.lock().unwrap().insert(offset.to_bits(), outcome);
+        Ok(outcome.verdict)
+    };
     let found: Found = search::search(&mut run, search::start_bracket(estimate), limits)?;
+    let searched = searched.into_inner().unwrap();
     let mut replays = Vec::new();
+    let mut runs = found.runs;
     for (criterion, boundary) in [("pass-fail", found.pass_fail), ("degradation", found.degradation)] {
         let Boundary { pass, fail, .. } = boundary;
         for (end, offset, expect) in [("passing", pass, true), ("failing", fail, false)] {
-            let outcome = plan.run(ctx, &reference, offset, false)?;
+            let own = searched.get(&offset.to_bits()).copied().filter(|o| own_replay(o, expect));
+            let outcome = match own {
+                Some(outcome) => outcome,
+                None => {
+                    runs += 1;
+                    plan.run(ctx, &reference, offset, false)?
+                }
+            };
             let verdict = if criterion == "pass-fail" { outcome.verdict.pass_fail } else { outcome.verdict.degradation };
             replays.push(Replay { criterion: criterion.into(), end: end.into(), requested: offset, outcome, agrees: verdict == expect });
         }
@@ -581,7 +756,12 @@ pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, estimate: Option<f
         bail!("{} {}: the passing data edge lies beyond the window", plan.cell.name, plan.arc.timing_type);
     }
     let (pass_fail, degradation) = (pass_fail.offset, degradation.offset);
-    Ok(ConstraintResult { pass_fail, degradation, liberty: search::liberty_value(&found_at(pass_fail, degradation)), runs: found.runs + replays.len(), reference, replays })
+    Ok(ConstraintResult { pass_fail, degradation, liberty: search::liberty_value(&found_at(pass_fail, degradation)), runs, reference, replays })
+}
+
+/// Whether a search run may stand as the replay of a bracket end that should `pass`.
+fn own_replay(outcome: &Outcome2, pass: bool) -> bool {
+    !outcome.halted || (!pass && outcome.final_failure())
 }
 
 /// The measured passing ends as a search result, so the Liberty value is picked in one place.
@@ -600,6 +780,22 @@ mod tests {
         assert_eq!(value(31.4e-12, 36.0e-12), 36.0e-12);
         assert_eq!(value(36.0e-12, 31.4e-12), 36.0e-12);
         assert_eq!(value(-12.0e-12, -15.0e-12), -12.0e-12);
+    }
+
+    fn outcome(halted: bool, past_deadline: bool) -> Outcome2 {
+        Outcome2 { verdict: Verdict { pass_fail: false, degradation: false }, offset: 30e-12, measured: true, delay: None, pushout_pct: None, band_margin: -0.1, end: 1e-9, halted, past_deadline }
+    }
+
+    #[test]
+    fn replay_rule() {
+        // a run to the window's end stands for either end
+        assert!(own_replay(&outcome(false, true), true));
+        assert!(own_replay(&outcome(false, true), false));
+        // a failing end halted after its deadline stands, one halted before it does not
+        assert!(own_replay(&outcome(true, true), false));
+        assert!(!own_replay(&outcome(true, false), false));
+        // a halted passing end is always run again
+        assert!(!own_replay(&outcome(true, true), true));
     }
 
     #[test]

@@ -159,7 +159,7 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 }
                 let results = grouped(&items, &|(x, y)| {
                     let liberty = t.at(*x, *y);
-                    one_constraint(ctx, spec, c, arc, &grid, &drives, *x, *y, Some(liberty * 1e-9), Style::SEARCH)
+                    one_constraint(ctx, spec, c, arc, &grid, &drives, *x, *y, Some(liberty * 1e-9), Style::SEARCH, None)
                 });
                 for ((_, (x, y)), result) in items.iter().zip(results) {
                     match result {

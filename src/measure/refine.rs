@@ -1,10 +1,8 @@
-// Index refinement on cell centres and edge midpoints.
+// Index refinement: one-dimensional cuts per axis, then one pass over cell centres.
 use std::collections::{BTreeMap, HashMap, HashSet};
 
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
-
-use crate::liberty::Table;
 
 /// Gives, per point (x, y), one value per table.
 pub type MeasureBatch<'a> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<Vec<f64>>> + 'a;
@@ -32,6 +30,7 @@ pub enum Checks<'a, 'b> {
 pub struct RefineLimits {
     /// part of the accuracy bound that interpolation may use; the rest is left for measurement error
     pub share: f64,
+    /// most passes on the cuts; the centre pass comes after them
     pub passes: usize,
     /// most values on one axis
     pub max_points: usize,
@@ -41,22 +40,34 @@ impl RefineLimits {
     pub const STANDARD: RefineLimits = RefineLimits { share: 0.6, passes: 4, max_points: 15 };
 }
 
+/// An interval left unchecked or unsplit because its axis holds `max_points` values.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Whole {
+    /// "index_1" or "index_2"
+    pub axis: String,
+    pub low: f64,
+    pub high: f64,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Refined {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     /// per table, [i1][i2]; a one-axis table has rows of length 1
     pub values: Vec<Vec<Vec<f64>>>,
+    /// passes that ran checks, the centre pass included
     pub passes: usize,
-    /// one line per interval split, or left whole by a limit, with the check that asked for it
+    /// one line per interval split or left whole, with the check that asked for it
     pub splits: Vec<String>,
-    /// per table, the largest miss over bound in the last pass
+    /// per table, the largest miss over bound among checks whose intervals were not split afterwards
     pub worst_check: Vec<f64>,
-    /// a split was refused by the point limit, or the last allowed pass still split
+    /// intervals that `validate` must sample, because the point limit stopped their checks or splits
+    pub whole: Vec<Whole>,
+    /// an interval was left whole, or the last cut pass allowed still split
     pub limited: bool,
 }
 
-#[derive(Clone, Copy, PartialEq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 enum Axis {
     First,
     Second,
@@ -71,25 +82,77 @@ impl Axis {
     }
 }
 
-/// A point tested against interpolation and the intervals it splits when it misses.
+/// One interval of an axis as it stands in a pass.
+#[derive(Clone, Copy, Debug)]
+struct Span {
+    axis: Axis,
+    index: usize,
+    low: f64,
+    high: f64,
+}
+
+type SpanKey = (Axis, u64, u64);
+
+impl Span {
+    fn key(&self) -> SpanKey {
+        (self.axis, self.low.to_bits(), self.high.to_bits())
+    }
+
+    fn middle(&self) -> f64 {
+        0.5 * (self.low + self.high)
+    }
+}
+
+fn spans(axis: Axis, values: &[f64]) -> Vec<Span> {
+    values
+        .windows(2)
+        .enumerate()
+        .map(|(index, pair)| Span { axis, index, low: pair[0], high: pair[1] })
+        .collect()
+}
+
+/// A point compared with the mean of its corners, which is what bilinear interpolation
+/// gives at an edge midpoint or a cell centre.
+#[derive(Clone)]
 struct Check {
     x: f64,
     y: f64,
     kind: &'static str,
-    interval_1: Option<usize>,
-    interval_2: Option<usize>,
+    spans: Vec<Span>,
+    corners: Vec<(f64, f64)>,
 }
 
-/// Worst miss asking to split one interval.
-struct Request {
-    ratio: f64,
-    reason: String,
+impl Check {
+    /// The midpoint of `span` on the grid line through `at` on the other axis.
+    fn edge(span: Span, at: f64) -> Check {
+        let (x, y, corners) = match span.axis {
+            Axis::First => (span.middle(), at, vec![(span.low, at), (span.high, at)]),
+            Axis::Second => (at, span.middle(), vec![(at, span.low), (at, span.high)]),
+        };
+        Check { x, y, kind: "cut midpoint", spans: vec![span], corners }
+    }
+
+    fn centre(first: Span, second: Span) -> Check {
+        Check {
+            x: first.middle(),
+            y: second.middle(),
+            kind: "centre",
+            spans: vec![first, second],
+            corners: vec![(first.low, second.low), (first.low, second.high), (first.high, second.low), (first.high, second.high)],
+        }
+    }
+}
+
+type EdgeKey = (SpanKey, u64);
+
+fn edge_key(span: Span, at: f64) -> EdgeKey {
+    (span.key(), at.to_bits())
 }
 
 /// Measured values by point, so no point is asked for twice.
-struct Measured<'a> {
+struct Measured<'r, 'm> {
     tables: usize,
-    measure: &'a mut MeasureBatch<'a>,
+    measure: &'r mut MeasureBatch<'m>,
     values: HashMap<(u64, u64), Vec<f64>>,
 }
 
@@ -97,7 +160,7 @@ fn key(x: f64, y: f64) -> (u64, u64) {
     (x.to_bits(), y.to_bits())
 }
 
-impl Measured<'_> {
+impl Measured<'_, '_> {
     fn fetch(&mut self, points: &[(f64, f64)]) -> Result<()> {
         let mut wanted = HashSet::new();
         let missing: Vec<(f64, f64)> = points
@@ -127,6 +190,158 @@ impl Measured<'_> {
     }
 }
 
+/// Judges checks against interpolation, as misses over the bound per table.
+struct Judge<'b, 'r, 'm, 'v, 'w> {
+    tables: usize,
+    share: f64,
+    bound: &'b dyn Fn(usize, f64) -> f64,
+    measured: Measured<'r, 'm>,
+    checks_by: Checks<'v, 'w>,
+}
+
+impl Judge<'_, '_, '_, '_, '_> {
+    /// Corners, and check points when they are measured, go to `measure` in one batch and
+    /// claims to `verify` in one more. A verified check that holds counts as a miss of 0,
+    /// and one that fails as twice the share.
+    fn misses(&mut self, checks: &[Check]) -> Result<Vec<Vec<f64>>> {
+        if checks.is_empty() {
+            return Ok(Vec::new());
+        }
+
+        let mut batch: Vec<(f64, f64)> = checks.iter().flat_map(|check| check.corners.iter().copied()).collect();
+        if matches!(self.checks_by, Checks::Measure) {
+            batch.extend(checks.iter().map(|check| (check.x, check.y)));
+        }
+        self.measured.fetch(&batch)?;
+
+        let measured = &self.measured;
+        let bound = self.bound;
+        let allowed = |table: usize, value: f64| -> Result<f64> {
+            let allowed = bound(table, value);
+            ensure!(
+                allowed.is_finite() && allowed > 0.0,
+                "accuracy bound {allowed} for table {table} at value {value} is not above zero"
+            );
+            Ok(allowed)
+        };
+        let predicted = |check: &Check, table: usize| {
+            let sum: f64 = check.corners.iter().map(|&(x, y)| measured.at(x, y)[table]).sum();
+            sum / check.corners.len() as f64
+        };
+
+        let verify = match &mut self.checks_by {
+            Checks::Measure => {
+                let mut rows = Vec::with_capacity(checks.len());
+                for check in checks {
+                    let mut row = Vec::with_capacity(self.tables);
+                    for table in 0..self.tables {
+                        let value = measured.at(check.x, check.y)[table];
+                        row.push((value - predicted(check, table)).abs() / allowed(table, value)?);
+                    }
+                    rows.push(row);
+                }
+                return Ok(rows);
+            }
+            Checks::Verify(verify) => verify,
+        };
+
+        let mut claims = Vec::with_capacity(checks.len());
+        for check in checks {
+            let mut claim = Claim { x: check.x, y: check.y, predicted: Vec::new(), allowed: Vec::new() };
+            for table in 0..self.tables {
+                let guess = predicted(check, table);
+                claim.allowed.push(self.share * allowed(table, guess)?);
+                claim.predicted.push(guess);
+            }
+            claims.push(claim);
+        }
+        let answers = verify(&claims)?;
+        ensure!(answers.len() == claims.len(), "verifier answered {} of {} checks", answers.len(), claims.len());
+        let mut rows = Vec::with_capacity(claims.len());
+        for answer in answers {
+            ensure!(answer.len() == self.tables, "verifier answered {} of {} tables", answer.len(), self.tables);
+            rows.push(answer.iter().map(|holds| if *holds { 0.0 } else { 2.0 * self.share }).collect());
+        }
+        Ok(rows)
+    }
+}
+
+/// Worst miss asking to split one interval.
+struct Request {
+    ratio: f64,
+    reason: String,
+}
+
+fn request(requests: &mut BTreeMap<usize, Request>, span: Span, ratio: f64, reason: impl FnOnce() -> String) {
+    if requests.get(&span.index).is_none_or(|held| ratio > held.ratio) {
+        requests.insert(span.index, Request { ratio, reason: reason() });
+    }
+}
+
+fn reason(table: usize, check: &Check, ratio: f64) -> String {
+    format!("table {table} {} at ({}, {}) misses by {ratio:.3} of its bound", check.kind, check.x, check.y)
+}
+
+/// Split and whole lines, with each whole interval named once.
+#[derive(Default)]
+struct Notes {
+    splits: Vec<String>,
+    whole: Vec<Whole>,
+    seen: HashSet<SpanKey>,
+}
+
+impl Notes {
+    fn leave_whole(&mut self, pass: usize, span: Span, max_points: usize, why: &str) {
+        if self.seen.insert(span.key()) {
+            self.splits.push(format!(
+                "pass {pass}: {} interval {} to {} left whole at {max_points} points: {why}",
+                span.axis.name(),
+                span.low,
+                span.high
+            ));
+            self.whole.push(Whole { axis: span.axis.name().to_string(), low: span.low, high: span.high });
+        }
+    }
+}
+
+/// Adds the midpoints of the worst requested intervals to `axis`, as many as `max_points`
+/// allows, and leaves the rest whole. Gives the number of points added.
+fn split_axis(
+    axis: &mut Vec<f64>,
+    which: Axis,
+    requests: BTreeMap<usize, Request>,
+    max_points: usize,
+    pass: usize,
+    notes: &mut Notes,
+) -> usize {
+    let mut ranked: Vec<(usize, Request)> = requests.into_iter().collect();
+    ranked.sort_by(|a, b| b.1.ratio.total_cmp(&a.1.ratio));
+    let room = max_points.saturating_sub(axis.len());
+    let all = spans(which, axis);
+
+    let mut added = Vec::new();
+    for (rank, (interval, request)) in ranked.iter().enumerate() {
+        let span = all[*interval];
+        if rank < room {
+            added.push(span.middle());
+            notes.splits.push(format!(
+                "pass {pass}: {} interval {} to {} split: {}",
+                which.name(),
+                span.low,
+                span.high,
+                request.reason
+            ));
+        } else {
+            notes.leave_whole(pass, span, max_points, &request.reason);
+        }
+    }
+
+    let count = added.len();
+    axis.extend(added);
+    axis.sort_by(f64::total_cmp);
+    count
+}
+
 fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     if let Some(bad) = axis.iter().find(|value| !value.is_finite()) {
         bail!("{name} holds {bad}");
@@ -137,8 +352,11 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     Ok(())
 }
 
-fn midpoint(axis: &[f64], interval: usize) -> f64 {
-    0.5 * (axis[interval] + axis[interval + 1])
+/// First, middle and last values of an axis: the grid lines that carry its neighbour's cuts.
+fn cut_lines(axis: &[f64]) -> Vec<f64> {
+    let mut lines = vec![axis[0], axis[axis.len() / 2], axis[axis.len() - 1]];
+    lines.dedup_by(|a, b| a.to_bits() == b.to_bits());
+    lines
 }
 
 fn grid_points(xs: &[f64], ys: &[f64]) -> Vec<(f64, f64)> {
@@ -148,79 +366,9 @@ fn grid_points(xs: &[f64], ys: &[f64]) -> Vec<(f64, f64)> {
 /// A centre miss splits an axis whose edge midpoints in that cell miss by at least this share of it.
 pub const CENTRE_SHARE: f64 = 0.25;
 
-/// Every interval midpoint along each grid line, and the centre of every cell.
-fn checks(xs: &[f64], ys: &[f64]) -> Vec<Check> {
-    let mut list = Vec::new();
-
-    // edge midpoints along index_1
-    for i in 0..xs.len().saturating_sub(1) {
-        for &y in ys {
-            list.push(Check { x: midpoint(xs, i), y, kind: "edge midpoint", interval_1: Some(i), interval_2: None });
-        }
-    }
-
-    // edge midpoints along index_2
-    for j in 0..ys.len().saturating_sub(1) {
-        for &x in xs {
-            list.push(Check { x, y: midpoint(ys, j), kind: "edge midpoint", interval_1: None, interval_2: Some(j) });
-        }
-    }
-
-    // cell centres
-    for i in 0..xs.len().saturating_sub(1) {
-        for j in 0..ys.len().saturating_sub(1) {
-            list.push(Check {
-                x: midpoint(xs, i),
-                y: midpoint(ys, j),
-                kind: "centre",
-                interval_1: Some(i),
-                interval_2: Some(j),
-            });
-        }
-    }
-    list
-}
-
-/// Adds the midpoints of the worst requested intervals to `axis`, as many as `max_points`
-/// allows, and notes the rest.
-fn split_axis(
-    axis: &mut Vec<f64>,
-    which: Axis,
-    requests: BTreeMap<usize, Request>,
-    max_points: usize,
-    pass: usize,
-    splits: &mut Vec<String>,
-) -> (usize, bool) {
-    let mut ranked: Vec<(usize, Request)> = requests.into_iter().collect();
-    ranked.sort_by(|a, b| b.1.ratio.total_cmp(&a.1.ratio));
-    let room = max_points.saturating_sub(axis.len());
-
-    let mut added = Vec::new();
-    let mut limited = false;
-    for (rank, (interval, request)) in ranked.iter().enumerate() {
-        let (low, high) = (axis[*interval], axis[interval + 1]);
-        if rank < room {
-            added.push(midpoint(axis, *interval));
-            splits.push(format!("pass {pass}: {} interval {low} to {high} split: {}", which.name(), request.reason));
-        } else {
-            limited = true;
-            splits.push(format!(
-                "pass {pass}: {} interval {low} to {high} left whole at {max_points} points: {}",
-                which.name(),
-                request.reason
-            ));
-        }
-    }
-
-    let count = added.len();
-    axis.extend(added);
-    axis.sort_by(f64::total_cmp);
-    (count, limited)
-}
-
 /// Refines the shared axes of `tables` tables until bilinear interpolation meets `share`
-/// of `bound` at every cell centre and edge midpoint. `measure` gives, per point, one
-/// value per table; a one-axis table has an empty `index_2` and is measured at y = 0.
+/// of `bound` on the cuts and at every cell centre. `measure` gives, per point, one value
+/// per table; a one-axis table has an empty `index_2` and is measured at y = 0.
 pub fn refine(
     index_1: &[f64],
     index_2: &[f64],
@@ -232,15 +380,14 @@ pub fn refine(
     refine_with(index_1, index_2, tables, bound, measure, Checks::Measure, limits)
 }
 
-/// As `refine`, with the check points judged as `checks` says. A verified check that holds
-/// counts as a miss of 0 in `worst_check`, and one that fails as twice the share.
+/// As `refine`, with the check points judged as `checks_by` says.
 pub fn refine_with(
     index_1: &[f64],
     index_2: &[f64],
     tables: usize,
     bound: &dyn Fn(usize, f64) -> f64,
     measure: &mut MeasureBatch<'_>,
-    mut checks_by: Checks<'_, '_>,
+    checks_by: Checks<'_, '_>,
     limits: &RefineLimits,
 ) -> Result<Refined> {
     ensure!(!index_1.is_empty(), "index_1 is empty");
@@ -253,147 +400,195 @@ pub fn refine_with(
         "refinement share {} is outside (0, 1]",
         limits.share
     );
+    let max_points = limits.max_points;
 
     let one_axis = index_2.is_empty();
     let mut xs = index_1.to_vec();
     let mut ys = if one_axis { vec![0.0] } else { index_2.to_vec() };
-    let mut measured = Measured { tables, measure, values: HashMap::new() };
-    let mut splits = Vec::new();
-    let mut worst_check = vec![0.0; tables];
+    let mut judge =
+        Judge { tables, share: limits.share, bound, measured: Measured { tables, measure, values: HashMap::new() }, checks_by };
+    let mut notes = Notes::default();
     let mut limited = false;
     let mut passes = 0;
 
+    // Each interval is checked on the cuts once, in the pass after it appears. Its cut
+    // midpoints interpolate between the same two points in every later pass, so a check
+    // that held once holds for good.
+    let cuts_1 = cut_lines(&ys);
+    let cuts_2 = cut_lines(&xs);
+    let mut checked: HashSet<SpanKey> = HashSet::new();
+    let mut edges: HashMap<EdgeKey, Vec<f64>> = HashMap::new();
+    let mut judged: Vec<(Vec<Span>, Vec<f64>)> = Vec::new();
+
+    // cut passes
     while passes < limits.passes {
+        let mut list = Vec::new();
+        for (which, axis, cuts) in [(Axis::First, &xs, &cuts_1), (Axis::Second, &ys, &cuts_2)] {
+            if axis.len() >= max_points {
+                continue;
+            }
+            for span in spans(which, axis) {
+                if checked.insert(span.key()) {
+                    list.extend(cuts.iter().map(|&at| Check::edge(span, at)));
+                }
+            }
+        }
+        if list.is_empty() {
+            break;
+        }
         passes += 1;
         let pass = passes;
 
-        // grid and checks in one batch
-        let list = checks(&xs, &ys);
-        let mut batch = grid_points(&xs, &ys);
-        if matches!(checks_by, Checks::Measure) {
-            batch.extend(list.iter().map(|check| (check.x, check.y)));
-        }
-        measured.fetch(&batch)?;
-
-        let interpolated: Vec<Table> = (0..tables)
-            .map(|table| Table {
-                index_1: xs.clone(),
-                index_2: if one_axis { Vec::new() } else { ys.clone() },
-                values: xs.iter().map(|&x| ys.iter().map(|&y| measured.at(x, y)[table]).collect()).collect(),
-            })
-            .collect();
-
-        // compare
-        worst_check = vec![0.0; tables];
-        let mut ratios: HashMap<(u64, u64), Vec<f64>> = HashMap::new();
-        match &mut checks_by {
-            Checks::Measure => {
-                for check in &list {
-                    let mut row = Vec::with_capacity(tables);
-                    for (table, grid) in interpolated.iter().enumerate() {
-                        let value = measured.at(check.x, check.y)[table];
-                        let allowed = bound(table, value);
-                        ensure!(
-                            allowed.is_finite() && allowed > 0.0,
-                            "accuracy bound {allowed} for table {table} at value {value} is not above zero"
-                        );
-                        let ratio = (value - grid.at(check.x, check.y)).abs() / allowed;
-                        worst_check[table] = f64::max(worst_check[table], ratio);
-                        row.push(ratio);
-                    }
-                    ratios.insert(key(check.x, check.y), row);
-                }
-            }
-            Checks::Verify(verify) => {
-                let mut claims = Vec::with_capacity(list.len());
-                for check in &list {
-                    let mut claim = Claim { x: check.x, y: check.y, predicted: Vec::new(), allowed: Vec::new() };
-                    for (table, grid) in interpolated.iter().enumerate() {
-                        let predicted = grid.at(check.x, check.y);
-                        let allowed = bound(table, predicted);
-                        ensure!(
-                            allowed.is_finite() && allowed > 0.0,
-                            "accuracy bound {allowed} for table {table} at value {predicted} is not above zero"
-                        );
-                        claim.predicted.push(predicted);
-                        claim.allowed.push(limits.share * allowed);
-                    }
-                    claims.push(claim);
-                }
-                let answers = verify(&claims)?;
-                ensure!(answers.len() == claims.len(), "verifier answered {} of {} checks", answers.len(), claims.len());
-                for (check, answer) in list.iter().zip(answers) {
-                    ensure!(answer.len() == tables, "verifier answered {} of {tables} tables", answer.len());
-                    let row: Vec<f64> = answer.iter().map(|holds| if *holds { 0.0 } else { 2.0 * limits.share }).collect();
-                    for (table, ratio) in row.iter().enumerate() {
-                        worst_check[table] = f64::max(worst_check[table], *ratio);
-                    }
-                    ratios.insert(key(check.x, check.y), row);
-                }
-            }
-        }
-        let ratio_at = |x: f64, y: f64, table: usize| ratios[&key(x, y)][table];
-
+        let misses = judge.misses(&list)?;
         let mut requests_1: BTreeMap<usize, Request> = BTreeMap::new();
         let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
-        for check in &list {
-            for table in 0..tables {
-                let ratio = ratio_at(check.x, check.y, table);
-                if ratio <= limits.share {
-                    continue;
-                }
-                let reason = || {
-                    format!(
-                        "table {table} {} at ({}, {}) misses by {:.3} of its bound",
-                        check.kind, check.x, check.y, ratio
-                    )
-                };
-
-                // A centre splits the axes along which its cell's edge midpoints also miss, and
-                // both when neither does, so a flat axis is not split for its neighbour's curvature.
-                let (mut split_1, mut split_2) = (check.interval_1.is_some(), check.interval_2.is_some());
-                if let (Some(i), Some(j)) = (check.interval_1, check.interval_2) {
-                    let along_1 = ratio_at(midpoint(&xs, i), ys[j], table).max(ratio_at(midpoint(&xs, i), ys[j + 1], table));
-                    let along_2 = ratio_at(xs[i], midpoint(&ys, j), table).max(ratio_at(xs[i + 1], midpoint(&ys, j), table));
-                    let share = CENTRE_SHARE * ratio;
-                    (split_1, split_2) = match (along_1 >= share, along_2 >= share) {
-                        (false, false) => (true, true),
-                        pair => pair,
-                    };
-                }
-                for (interval, wanted, requests) in
-                    [(check.interval_1, split_1, &mut requests_1), (check.interval_2, split_2, &mut requests_2)]
-                {
-                    let Some(interval) = interval else { continue };
-                    if !wanted {
-                        continue;
-                    }
-                    let worse = requests.get(&interval).is_none_or(|held| ratio > held.ratio);
-                    if worse {
-                        requests.insert(interval, Request { ratio, reason: reason() });
-                    }
+        for (check, row) in list.iter().zip(misses) {
+            let span = check.spans[0];
+            let requests = match span.axis {
+                Axis::First => &mut requests_1,
+                Axis::Second => &mut requests_2,
+            };
+            for (table, &ratio) in row.iter().enumerate() {
+                if ratio > limits.share {
+                    request(requests, span, ratio, || reason(table, check, ratio));
                 }
             }
+            let at = if span.axis == Axis::First { check.y } else { check.x };
+            edges.insert(edge_key(span, at), row.clone());
+            judged.push((check.spans.clone(), row));
         }
 
-        // split
-        let (added_1, limited_1) = split_axis(&mut xs, Axis::First, requests_1, limits.max_points, pass, &mut splits);
-        let (added_2, limited_2) = split_axis(&mut ys, Axis::Second, requests_2, limits.max_points, pass, &mut splits);
-        limited |= limited_1 || limited_2;
-        if added_1 + added_2 == 0 {
+        let added = split_axis(&mut xs, Axis::First, requests_1, max_points, pass, &mut notes)
+            + split_axis(&mut ys, Axis::Second, requests_2, max_points, pass, &mut notes);
+        if added == 0 {
             break;
         }
         if pass == limits.passes {
             limited = true;
-            splits.push(format!("pass {pass}: last pass allowed still split, grid not checked again"));
+            notes.splits.push(format!("pass {pass}: last cut pass allowed still split, its new intervals not checked on the cuts"));
+        }
+    }
+
+    // An interval that appeared on a full axis never had its cut check.
+    for (which, axis) in [(Axis::First, &xs), (Axis::Second, &ys)] {
+        if axis.len() >= max_points {
+            for span in spans(which, axis).into_iter().filter(|span| !checked.contains(&span.key())) {
+                notes.leave_whole(passes, span, max_points, "no cut check run");
+            }
+        }
+    }
+
+    // centre pass
+    if !one_axis && xs.len() > 1 && ys.len() > 1 {
+        let (spans_1, spans_2) = (spans(Axis::First, &xs), spans(Axis::Second, &ys));
+        if xs.len() >= max_points && ys.len() >= max_points {
+            for span in spans_1.iter().chain(&spans_2) {
+                notes.leave_whole(passes + 1, *span, max_points, "no centre check run");
+            }
+        } else {
+            passes += 1;
+            let pass = passes;
+            let centres: Vec<Check> =
+                spans_1.iter().flat_map(|&first| spans_2.iter().map(move |&second| Check::centre(first, second))).collect();
+            let misses = judge.misses(&centres)?;
+            let missed: Vec<(&Check, Vec<f64>)> = centres
+                .iter()
+                .zip(misses)
+                .filter_map(|(check, row)| {
+                    judged.push((check.spans.clone(), row.clone()));
+                    row.iter().any(|&ratio| ratio > limits.share).then_some((check, row))
+                })
+                .collect();
+
+            // edge midpoints of the missed cells that no cut covered, in one batch
+            let sides = |check: &Check| {
+                let (first, second) = (check.spans[0], check.spans[1]);
+                [
+                    Check::edge(first, second.low),
+                    Check::edge(first, second.high),
+                    Check::edge(second, first.low),
+                    Check::edge(second, first.high),
+                ]
+            };
+            let open = |side: &Check| match side.spans[0].axis {
+                Axis::First => xs.len() < max_points,
+                Axis::Second => ys.len() < max_points,
+            };
+            let side_key = |side: &Check| {
+                let at = if side.spans[0].axis == Axis::First { side.y } else { side.x };
+                edge_key(side.spans[0], at)
+            };
+            let mut wanted = Vec::new();
+            let mut asked = HashSet::new();
+            for (check, _) in &missed {
+                for side in sides(check).into_iter().filter(|side| open(side)) {
+                    let edge = side_key(&side);
+                    if !edges.contains_key(&edge) && asked.insert(edge) {
+                        wanted.push((edge, side));
+                    }
+                }
+            }
+            let list: Vec<Check> = wanted.iter().map(|(_, side)| side.clone()).collect();
+            for ((edge, side), row) in wanted.into_iter().zip(judge.misses(&list)?) {
+                judged.push((side.spans.clone(), row.clone()));
+                edges.insert(edge, row);
+            }
+
+            // A missed centre splits the axes along which its cell's edge midpoints also
+            // miss, and both when neither does, so a flat axis is not split for its
+            // neighbour's curvature. A full axis is not sampled: its interval is asked to
+            // split, which leaves it whole for validate, and the open axis splits only on
+            // its own edges.
+            let mut requests_1: BTreeMap<usize, Request> = BTreeMap::new();
+            let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
+            for (check, row) in &missed {
+                let [low_1, high_1, low_2, high_2] =
+                    sides(check).map(|side| if open(&side) { Some(edges[&side_key(&side)].clone()) } else { None });
+                for (table, &ratio) in row.iter().enumerate() {
+                    if ratio <= limits.share {
+                        continue;
+                    }
+                    let least = CENTRE_SHARE * ratio;
+                    let along = |low: &Option<Vec<f64>>, high: &Option<Vec<f64>>| {
+                        low.as_ref().zip(high.as_ref()).map(|(low, high)| low[table].max(high[table]) >= least)
+                    };
+                    let (split_1, split_2) = match (along(&low_1, &high_1), along(&low_2, &high_2)) {
+                        (Some(false), Some(false)) => (true, true),
+                        (Some(first), Some(second)) => (first, second),
+                        (first, second) => (first.unwrap_or(true), second.unwrap_or(true)),
+                    };
+                    if split_1 {
+                        request(&mut requests_1, check.spans[0], ratio, || reason(table, check, ratio));
+                    }
+                    if split_2 {
+                        request(&mut requests_2, check.spans[1], ratio, || reason(table, check, ratio));
+                    }
+                }
+            }
+            split_axis(&mut xs, Axis::First, requests_1, max_points, pass, &mut notes);
+            split_axis(&mut ys, Axis::Second, requests_2, max_points, pass, &mut notes);
         }
     }
 
     // new rows and columns; midpoints already measured are reused
-    measured.fetch(&grid_points(&xs, &ys))?;
+    judge.measured.fetch(&grid_points(&xs, &ys))?;
 
+    let standing: HashSet<SpanKey> =
+        spans(Axis::First, &xs).iter().chain(&spans(Axis::Second, &ys)).map(Span::key).collect();
+    let mut worst_check = vec![0.0; tables];
+    for (spans, row) in &judged {
+        if spans.iter().all(|span| standing.contains(&span.key())) {
+            for (worst, &ratio) in worst_check.iter_mut().zip(row) {
+                *worst = f64::max(*worst, ratio);
+            }
+        }
+    }
+
+    let Notes { splits, mut whole, .. } = notes;
+    whole.sort_by(|a, b| a.axis.cmp(&b.axis).then(a.low.total_cmp(&b.low)));
+    limited |= !whole.is_empty();
     let values = (0..tables)
-        .map(|table| xs.iter().map(|&x| ys.iter().map(|&y| measured.at(x, y)[table]).collect()).collect())
+        .map(|table| xs.iter().map(|&x| ys.iter().map(|&y| judge.measured.at(x, y)[table]).collect()).collect())
         .collect();
     Ok(Refined {
         index_1: xs,
@@ -402,6 +597,7 @@ pub fn refine_with(
         passes,
         splits,
         worst_check,
+        whole,
         limited,
     })
 }
@@ -410,25 +606,30 @@ pub fn refine_with(
 mod tests {
     use super::*;
     use anyhow::anyhow;
+    use std::cell::RefCell;
 
     type Surface = Box<dyn Fn(f64, f64) -> f64>;
 
-    /// Synthetic tables (values in ps) that log every point asked for.
+    /// Synthetic tables (values in ps) that log every batch asked for.
     struct Probe {
         surfaces: Vec<Surface>,
-        asked: Vec<(f64, f64)>,
+        batches: Vec<Vec<(f64, f64)>>,
     }
 
     impl Probe {
         fn new(surfaces: Vec<Surface>) -> Self {
-            Probe { surfaces, asked: Vec::new() }
+            Probe { surfaces, batches: Vec::new() }
+        }
+
+        fn asked(&self) -> Vec<(f64, f64)> {
+            self.batches.concat()
         }
 
         fn refine(&mut self, index_1: &[f64], index_2: &[f64], bound: f64, limits: &RefineLimits) -> Result<Refined> {
             let surfaces = &self.surfaces;
-            let asked = &mut self.asked;
+            let batches = &mut self.batches;
             let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
-                asked.extend_from_slice(points);
+                batches.push(points.to_vec());
                 Ok(points.iter().map(|&(x, y)| surfaces.iter().map(|f| f(x, y)).collect()).collect())
             };
             let refined = refine(index_1, index_2, self.surfaces.len(), &|_, _| bound, &mut measure, limits)?;
@@ -438,8 +639,9 @@ mod tests {
         }
 
         fn assert_each_point_once(&self) {
-            let unique: HashSet<(u64, u64)> = self.asked.iter().map(|&(x, y)| key(x, y)).collect();
-            assert_eq!(unique.len(), self.asked.len(), "a point was measured twice");
+            let asked = self.asked();
+            let unique: HashSet<(u64, u64)> = asked.iter().map(|&(x, y)| key(x, y)).collect();
+            assert_eq!(unique.len(), asked.len(), "a point was measured twice");
         }
 
         fn assert_values(&self, refined: &Refined) {
@@ -456,6 +658,42 @@ mod tests {
         }
     }
 
+    /// Points asked for off the grid the refinement started from.
+    fn off_grid(asked: &[(f64, f64)], index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+        asked.iter().copied().filter(|(x, y)| !index_1.contains(x) || !index_2.contains(y)).collect()
+    }
+
+    /// A verifier that knows the surface.
+    fn verify_on(surface: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[Claim]) -> Result<Vec<Vec<bool>>> {
+        move |claims: &[Claim]| {
+            Ok(claims
+                .iter()
+                .map(|c| c.predicted.iter().zip(&c.allowed).map(|(p, a)| (surface(c.x, c.y) - p).abs() <= *a).collect())
+                .collect())
+        }
+    }
+
+    /// Refines one surface with verified checks, logging the claim batches.
+    fn verified(
+        surface: impl Fn(f64, f64) -> f64 + Clone + 'static,
+        index_1: &[f64],
+        index_2: &[f64],
+        limits: &RefineLimits,
+    ) -> (Refined, Vec<Vec<Claim>>) {
+        let claims = RefCell::new(Vec::new());
+        let on_grid = surface.clone();
+        let mut measure =
+            move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, y)| vec![on_grid(x, y)]).collect()) };
+        let mut judge = verify_on(surface);
+        let mut verify = |batch: &[Claim]| -> Result<Vec<Vec<bool>>> {
+            claims.borrow_mut().push(batch.to_vec());
+            judge(batch)
+        };
+        let refined =
+            refine_with(index_1, index_2, 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), limits).unwrap();
+        (refined, claims.into_inner())
+    }
+
     const INDEX_1: [f64; 3] = [0.01, 0.5, 1.5];
     const INDEX_2: [f64; 3] = [0.001, 0.01, 0.1];
     const BOUND: f64 = 2.0;
@@ -466,31 +704,117 @@ mod tests {
         let refined = probe.refine(&INDEX_1, &INDEX_2, BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, INDEX_1);
         assert_eq!(refined.index_2, INDEX_2);
-        assert_eq!(refined.passes, 1);
+        assert_eq!(refined.passes, 2);
         assert!(refined.splits.is_empty());
+        assert!(refined.whole.is_empty());
         assert!(refined.worst_check[0] < 1e-9);
         assert!(!refined.limited);
-        // 9 grid points, 12 edge midpoints, 4 centres
-        assert_eq!(probe.asked.len(), 25);
+        // one cut pass: 9 grid points and 12 cut midpoints; the centre pass: 4 centres
+        assert_eq!(probe.batches.iter().map(Vec::len).collect::<Vec<_>>(), [21, 4]);
     }
 
     #[test]
-    fn centre_check_splits_what_edges_miss() {
-        // edge midpoints miss by 0.95 ps (x interval 1 wide, y interval 2 wide), the centre by 1.9 ps
+    fn sharp_bend_splits_only_its_axis() {
+        // a kink at x = 0.3 misses the midpoint of [0.2, 0.5] by 2 ps; y is a plane
+        let mut probe = Probe::new(vec![Box::new(|x: f64, y| 40.0 * (0.3 - x).max(0.0) + 3.0 * y)]);
+        let index_2 = [0.01, 0.025, 0.5, 1.5];
+        let refined = probe.refine(&[0.0, 0.2, 0.5, 1.0], &index_2, BOUND, &RefineLimits::STANDARD).unwrap();
+        assert_eq!(refined.index_1, [0.0, 0.2, 0.35, 0.5, 1.0]);
+        assert_eq!(refined.index_2, index_2);
+        assert_eq!(refined.splits.len(), 1, "{:?}", refined.splits);
+        assert!(refined.splits[0].starts_with("pass 1: index_1 interval 0.2 to 0.5 split"));
+        // the halves miss by 1 ps and 0 ps
+        assert!((refined.worst_check[0] - 0.5).abs() < 1e-9);
+        assert!(!refined.limited);
+    }
+
+    #[test]
+    fn bowl_is_caught_at_the_centre() {
+        // cut midpoints miss by 0.95 ps (x interval 1 wide, y interval 2 wide), the centre by 1.9 ps
         let mut probe = Probe::new(vec![Box::new(|x, y| 3.8 * x * x + 0.95 * y * y + 0.7 * x + 5.0)]);
         let refined = probe.refine(&[0.2, 1.2], &[0.5, 2.5], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, [0.2, 0.7, 1.2]);
         assert_eq!(refined.index_2, [0.5, 1.5, 2.5]);
         assert_eq!(refined.splits.len(), 2);
         assert!(
-            refined.splits.iter().all(|line| line.contains("pass 1") && line.contains("centre")),
+            refined.splits.iter().all(|line| line.starts_with("pass 2") && line.contains("centre")),
             "{:?}",
             refined.splits
         );
         assert_eq!(refined.passes, 2);
-        // halved intervals: centre misses 1.9 / 4 ps
-        assert!((refined.worst_check[0] - 0.475 / BOUND).abs() < 1e-9);
+        // every check lay on an interval split afterwards
+        assert_eq!(refined.worst_check[0], 0.0);
         assert!(!refined.limited);
+        // the new rows and columns are the cut midpoints and the centre, already measured
+        assert_eq!(probe.asked().len(), 9);
+    }
+
+    #[test]
+    fn bowl_is_caught_at_the_centre_when_verified() {
+        let (refined, claims) =
+            verified(|x, y| 3.8 * x * x + 0.95 * y * y + 0.7 * x + 5.0, &[0.2, 1.2], &[0.5, 2.5], &RefineLimits::STANDARD);
+        assert_eq!(refined.index_1, [0.2, 0.7, 1.2]);
+        assert_eq!(refined.index_2, [0.5, 1.5, 2.5]);
+        assert_eq!(claims.iter().map(Vec::len).collect::<Vec<_>>(), [4, 1]);
+    }
+
+    // t² up to 1, then its tangent
+    fn bend(t: f64) -> f64 {
+        if t < 1.0 {
+            t * t
+        } else {
+            2.0 * t - 1.0
+        }
+    }
+
+    const FIVE: [f64; 5] = [0.0, 1.0, 2.0, 3.0, 4.0];
+
+    #[test]
+    fn edges_off_the_cuts_come_in_one_batch() {
+        // only the cell [0, 1] x [0, 1] misses: 1.9 ps at its centre, 0.95 ps at its edge midpoints
+        let mut probe = Probe::new(vec![Box::new(|x, y| 3.8 * bend(x) + 3.8 * bend(y))]);
+        let refined = probe.refine(&FIVE, &FIVE, BOUND, &RefineLimits::STANDARD).unwrap();
+        assert_eq!(refined.index_1, [0.0, 0.5, 1.0, 2.0, 3.0, 4.0]);
+        assert_eq!(refined.index_2, [0.0, 0.5, 1.0, 2.0, 3.0, 4.0]);
+
+        // cut pass, centre pass, the two edge midpoints on lines 1, then the new grid points
+        assert_eq!(probe.batches.len(), 4);
+        assert_eq!(probe.batches[2], [(0.5, 1.0), (1.0, 0.5)]);
+        assert_eq!(probe.batches[1].iter().filter(|(x, y)| x.fract() == 0.5 && y.fract() == 0.5).count(), 16);
+    }
+
+    #[test]
+    fn edges_off_the_cuts_when_verified() {
+        let (refined, claims) = verified(|x, y| 3.8 * bend(x) + 3.8 * bend(y), &FIVE, &FIVE, &RefineLimits::STANDARD);
+        assert_eq!(refined.index_1.len(), 6);
+        assert_eq!(refined.index_2.len(), 6);
+        // 4 intervals on 3 cuts per axis, 16 centres, 2 edge midpoints
+        assert_eq!(claims.iter().map(Vec::len).collect::<Vec<_>>(), [24, 16, 2]);
+    }
+
+    #[test]
+    fn centre_share_just_inside_and_just_past() {
+        // f = a x² + b y² on one cell: edges miss a/4 and b/4, the centre (a + b)/4, so the
+        // y edges reach a quarter of the centre's miss at b = a/3
+        let a = 4.4;
+        for (b, split_2) in [(a / 3.0 * 0.999, false), (a / 3.0 * 1.001, true)] {
+            let mut probe = Probe::new(vec![Box::new(move |x, y| a * x * x + b * y * y)]);
+            let refined = probe.refine(&[0.0, 1.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
+            assert_eq!(refined.index_1, [0.0, 0.5, 1.0], "b = {b}");
+            assert_eq!(refined.index_2.len() == 3, split_2, "b = {b}");
+        }
+    }
+
+    #[test]
+    fn centre_share_in_both_orders() {
+        // as above with the axes swapped
+        let a = 4.4;
+        for (b, split_1) in [(a / 3.0 * 0.999, false), (a / 3.0 * 1.001, true)] {
+            let mut probe = Probe::new(vec![Box::new(move |x, y| b * x * x + a * y * y)]);
+            let refined = probe.refine(&[0.0, 1.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
+            assert_eq!(refined.index_2, [0.0, 0.5, 1.0], "b = {b}");
+            assert_eq!(refined.index_1.len() == 3, split_1, "b = {b}");
+        }
     }
 
     #[test]
@@ -503,6 +827,18 @@ mod tests {
             assert_eq!(refined.index_1.len() == 3, splits, "miss {quarter}");
             // the centre misses as much as the x edges, so only index_1 splits
             assert_eq!(refined.index_2.len(), 2, "miss {quarter}");
+        }
+    }
+
+    #[test]
+    fn centre_share_threshold() {
+        // edges miss 0.59 ps each, the centre just under and just over 1.2 ps
+        for (centre, splits) in [(1.1999, false), (1.2001, true)] {
+            let (a, b) = (4.0 * 0.59, 4.0 * (centre - 0.59));
+            let mut probe = Probe::new(vec![Box::new(move |x, y| a * x * x + b * y * y)]);
+            let refined = probe.refine(&[0.0, 1.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
+            assert_eq!(refined.index_1.len() == 3 && refined.index_2.len() == 3, splits, "centre miss {centre}");
+            assert_eq!(refined.index_1.len(), refined.index_2.len(), "centre miss {centre}");
         }
     }
 
@@ -537,12 +873,25 @@ mod tests {
         assert_eq!(refined.passes, 4);
         assert_eq!(refined.index_1.len(), 17);
         assert!(refined.limited);
-        assert!(refined.splits.last().unwrap().contains("last pass allowed"));
+        assert!(refined.whole.is_empty());
+        assert!(refined.splits.last().unwrap().contains("last cut pass allowed"));
+    }
+
+    #[test]
+    fn each_interval_is_checked_once() {
+        let limits = RefineLimits { max_points: 100, ..RefineLimits::STANDARD };
+        let (refined, claims) = verified(|x, _| 1000.0 * x * x, &[0.0, 1.0], &[], &limits);
+        assert_eq!(refined.index_1.len(), 17);
+        assert_eq!(claims.iter().map(Vec::len).collect::<Vec<_>>(), [1, 2, 4, 8]);
     }
 
     // curved only in [12, 13], missing there by 2 ps
     fn curved_at_twelve(x: f64) -> f64 {
         8.0 * (x - 12.0).max(0.0).powi(2) + 0.5 * x
+    }
+
+    fn whole(axis: &str, low: f64, high: f64) -> Whole {
+        Whole { axis: axis.to_string(), low, high }
     }
 
     #[test]
@@ -552,7 +901,12 @@ mod tests {
         let refined = probe.refine(&axis, &[], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1.len(), 15);
         assert!(refined.index_1.contains(&12.5));
-        assert!(!refined.limited);
+        assert_eq!(refined.passes, 1);
+
+        // the halves are not checked, and are named for validate
+        assert_eq!(refined.whole, [whole("index_1", 12.0, 12.5), whole("index_1", 12.5, 13.0)]);
+        assert!(refined.limited);
+        assert!(refined.splits[1].contains("left whole at 15 points: no cut check run"), "{:?}", refined.splits);
     }
 
     #[test]
@@ -562,19 +916,77 @@ mod tests {
         let refined = probe.refine(&axis, &[], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, axis);
         assert!(refined.limited);
-        assert_eq!(refined.passes, 1);
-        assert!(refined.splits[0].contains("left whole at 15 points"), "{:?}", refined.splits);
+        assert_eq!(refined.passes, 0);
+
+        // no check at all: the grid is all that is measured
+        assert!(off_grid(&probe.asked(), &axis, &[0.0]).is_empty());
+        assert_eq!(refined.whole.len(), 14);
+        assert_eq!(refined.splits.len(), 14);
+        assert!(refined.splits[12].contains("12 to 13 left whole at 15 points"), "{:?}", refined.splits);
+    }
+
+    #[test]
+    fn full_axes_run_no_checks() {
+        let full: Vec<f64> = (0..15).map(f64::from).collect();
+        let mut probe = Probe::new(vec![Box::new(|x, y| curved_at_twelve(x) + curved_at_twelve(y))]);
+        let refined = probe.refine(&full, &full, BOUND, &RefineLimits::STANDARD).unwrap();
+        assert!(off_grid(&probe.asked(), &full, &full).is_empty());
+        assert_eq!(refined.passes, 0);
+        assert_eq!(refined.whole.len(), 28);
+        assert!(refined.whole.contains(&whole("index_2", 12.0, 13.0)));
+        assert!(refined.limited);
+
+        // with verified checks, no claim either
+        let (refined, claims) =
+            verified(|x, y| curved_at_twelve(x) + curved_at_twelve(y), &full, &full, &RefineLimits::STANDARD);
+        assert!(claims.is_empty());
+        assert_eq!(refined.whole.len(), 28);
+    }
+
+    #[test]
+    fn full_axis_keeps_its_neighbour_checked() {
+        // index_1 is full, so only index_2 intervals are checked on the cuts
+        let full: Vec<f64> = (0..15).map(f64::from).collect();
+        let index_2 = [0.0, 1.0, 2.0];
+        let mut probe = Probe::new(vec![Box::new(|x, y| curved_at_twelve(x) + 6.0 * y * y)]);
+        let refined = probe.refine(&full, &index_2, BOUND, &RefineLimits::STANDARD).unwrap();
+        assert_eq!(refined.index_1, full);
+        assert!(refined.index_2.len() > 3);
+        let along_1 = probe.asked().iter().filter(|(x, y)| x.fract() == 0.5 && refined.index_2.contains(y)).count();
+        assert_eq!(along_1, 0);
+        assert_eq!(refined.whole.len(), 14);
+        assert!(refined.whole.iter().all(|interval| interval.axis == "index_1"));
+        assert!(refined.passes >= 2);
     }
 
     #[test]
     fn point_limit_keeps_the_worst_split() {
-        // [0, 1] misses by 1.5 ps, [12, 13] by 2 ps; only one point fits
+        // only one point fits; the worse interval wins with either one ahead
         let axis: Vec<f64> = (0..14).map(f64::from).collect();
-        let mut probe = Probe::new(vec![Box::new(|x, _| curved_at_twelve(x) + 6.0 * (1.0 - x).max(0.0).powi(2))]);
-        let refined = probe.refine(&axis, &[], BOUND, &RefineLimits::STANDARD).unwrap();
-        assert_eq!(refined.index_1.len(), 15);
-        assert!(refined.index_1.contains(&12.5) && !refined.index_1.contains(&0.5));
-        assert!(refined.limited);
+        for (low, high, kept, left) in [(6.0, 8.0, 12.5, 0.5), (8.0, 6.0, 0.5, 12.5)] {
+            let mut probe = Probe::new(vec![Box::new(move |x: f64, _| {
+                low * (1.0 - x).max(0.0).powi(2) + high * (x - 12.0).max(0.0).powi(2) + 0.5 * x
+            })]);
+            let refined = probe.refine(&axis, &[], BOUND, &RefineLimits::STANDARD).unwrap();
+            assert_eq!(refined.index_1.len(), 15);
+            assert!(refined.index_1.contains(&kept) && !refined.index_1.contains(&left), "{:?}", refined.index_1);
+            let refused = whole("index_1", left - 0.5, left + 0.5);
+            assert!(refined.whole.contains(&refused), "{:?}", refined.whole);
+            assert!(refined.splits.iter().any(|line| line.contains("left whole at 15 points: table 0 cut midpoint")));
+            assert!(refined.limited);
+        }
+    }
+
+    #[test]
+    fn worst_cut_names_the_split() {
+        // one interval on two cuts missing 1.5 and 2 ps, in both orders
+        for (slope, worst) in [(2.0, "(0.5, 1)"), (-2.0, "(0.5, 0)")] {
+            let start = if slope > 0.0 { 6.0 } else { 8.0 };
+            let mut probe = Probe::new(vec![Box::new(move |x, y| (start + slope * y) * x * x)]);
+            let refined = probe.refine(&[0.0, 1.0], &[0.0, 1.0], BOUND, &RefineLimits::STANDARD).unwrap();
+            let line = refined.splits.iter().find(|line| line.contains("index_1 interval 0 to 1 split")).unwrap();
+            assert!(line.contains(worst) && line.contains("misses by 1.000"), "{line}");
+        }
     }
 
     #[test]
@@ -618,7 +1030,7 @@ mod tests {
         let refined = probe.refine(&[0.0, 1.0, 2.0], &[], BOUND, &RefineLimits::STANDARD).unwrap();
         assert_eq!(refined.index_1, [0.0, 0.5, 1.0, 1.5, 2.0]);
         assert!(refined.index_2.is_empty());
-        assert!(probe.asked.iter().all(|&(_, y)| y == 0.0));
+        assert!(probe.asked().iter().all(|&(_, y)| y == 0.0));
         assert_eq!(refined.passes, 2);
     }
 
@@ -642,50 +1054,104 @@ mod tests {
     }
 
     #[test]
+    fn every_batch_is_checked() {
+        // the surface of edges_off_the_cuts_come_in_one_batch asks for four batches; a
+        // failure or a short answer in any of them fails the refinement
+        let surface = |x: f64, y: f64| 3.8 * bend(x) + 3.8 * bend(y);
+        for fault in 1..=4 {
+            for short in [false, true] {
+                let mut count = 0;
+                let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+                    count += 1;
+                    let mut rows: Vec<Vec<f64>> = points.iter().map(|&(x, y)| vec![surface(x, y)]).collect();
+                    if count == fault {
+                        if !short {
+                            bail!("ngspice stopped");
+                        }
+                        rows.pop();
+                    }
+                    Ok(rows)
+                };
+                let outcome = refine(&FIVE, &FIVE, 1, &|_, _| BOUND, &mut measure, &RefineLimits::STANDARD);
+                assert!(outcome.is_err(), "batch {fault}, short {short}");
+            }
+        }
+    }
+
+    #[test]
+    fn every_claim_batch_is_checked() {
+        // cut pass, centres, edge midpoints
+        let surface = |x: f64, y: f64| 3.8 * bend(x) + 3.8 * bend(y);
+        for fault in 1..=3 {
+            for short in [false, true] {
+                let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+                    Ok(points.iter().map(|&(x, y)| vec![surface(x, y)]).collect())
+                };
+                let mut judge = verify_on(surface);
+                let mut count = 0;
+                let mut verify = |claims: &[Claim]| -> Result<Vec<Vec<bool>>> {
+                    count += 1;
+                    let mut answers = judge(claims)?;
+                    if count == fault {
+                        if !short {
+                            bail!("ngspice stopped");
+                        }
+                        answers.pop();
+                    }
+                    Ok(answers)
+                };
+                let outcome = refine_with(
+                    &FIVE,
+                    &FIVE,
+                    1,
+                    &|_, _| BOUND,
+                    &mut measure,
+                    Checks::Verify(&mut verify),
+                    &RefineLimits::STANDARD,
+                );
+                assert!(outcome.is_err(), "claim batch {fault}, short {short}");
+            }
+        }
+    }
+
+    #[test]
     fn garbled_input() {
         let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(vec![vec![1.0]; points.len()]) };
         let limits = RefineLimits::STANDARD;
         let error = refine(&[0.5, 0.01, 1.5], &INDEX_2, 1, &|_, _| BOUND, &mut measure, &limits).unwrap_err();
         assert!(format!("{error:#}").contains("index_1 is not strictly increasing"));
+        let error = refine(&INDEX_1, &[0.001, 0.01, 0.01], 1, &|_, _| BOUND, &mut measure, &limits).unwrap_err();
+        assert!(format!("{error:#}").contains("index_2 is not strictly increasing"));
         assert!(refine(&INDEX_1, &[0.001, f64::NAN], 1, &|_, _| BOUND, &mut measure, &limits).is_err());
+        assert!(refine(&[0.01, f64::INFINITY], &INDEX_2, 1, &|_, _| BOUND, &mut measure, &limits).is_err());
         assert!(refine(&[], &INDEX_2, 1, &|_, _| BOUND, &mut measure, &limits).is_err());
         assert!(refine(&INDEX_1, &INDEX_2, 0, &|_, _| BOUND, &mut measure, &limits).is_err());
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| 0.0, &mut measure, &limits).is_err());
+        assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| f64::NAN, &mut measure, &limits).is_err());
         let no_share = RefineLimits { share: 0.0, ..limits };
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &no_share).is_err());
+        let too_much = RefineLimits { share: 1.01, ..limits };
+        assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &too_much).is_err());
         let no_pass = RefineLimits { passes: 0, ..limits };
         assert!(refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &no_pass).is_err());
     }
 
-    /// A verifier that knows the surface.
-    fn verify_on(surface: impl Fn(f64, f64) -> f64 + 'static) -> impl FnMut(&[Claim]) -> Result<Vec<Vec<bool>>> {
-        move |claims: &[Claim]| {
-            Ok(claims
-                .iter()
-                .map(|c| c.predicted.iter().zip(&c.allowed).map(|(p, a)| (surface(c.x, c.y) - p).abs() <= *a).collect())
-                .collect())
-        }
-    }
-
     #[test]
     fn verified_checks_split_as_measured_ones() {
-        for surface in [
-            Box::new(|x: f64, y: f64| 2.0 * x.ln() + 30.0 * y) as Box<dyn Fn(f64, f64) -> f64>,
-            Box::new(|x: f64, y: f64| 3.8 * (x - 0.2) * (x - 0.2) + 0.4 * y),
-        ] {
-            let surface = std::rc::Rc::new(surface);
-            let measured = {
-                let s = surface.clone();
-                let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, y)| vec![s(x, y)]).collect()) };
-                refine(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, &RefineLimits::STANDARD).unwrap()
-            };
-            let s = surface.clone();
-            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, y)| vec![s(x, y)]).collect()) };
-            let s = surface.clone();
-            let mut verify = verify_on(move |x, y| s(x, y));
-            let verified = refine_with(&INDEX_1, &INDEX_2, 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD).unwrap();
-            assert_eq!(verified.index_1, measured.index_1);
-            assert_eq!(verified.index_2, measured.index_2);
+        let surfaces: [fn(f64, f64) -> f64; 4] = [
+            |x, y| 2.0 * (x + 0.01).ln() + 30.0 * y,
+            |x, y| 3.8 * (x - 0.2) * (x - 0.2) + 0.4 * y,
+            |x, y| 3.8 * bend(x) + 3.8 * bend(y),
+            |x, y| 40.0 * (0.3 - x).max(0.0) + 3.0 * y,
+        ];
+        for surface in surfaces {
+            for (index_1, index_2) in [(&INDEX_1[..], &INDEX_2[..]), (&FIVE[..], &FIVE[..])] {
+                let mut probe = Probe::new(vec![Box::new(surface)]);
+                let measured = probe.refine(index_1, index_2, BOUND, &RefineLimits::STANDARD).unwrap();
+                let (verified, _) = verified(surface, index_1, index_2, &RefineLimits::STANDARD);
+                assert_eq!(verified.index_1, measured.index_1);
+                assert_eq!(verified.index_2, measured.index_2);
+            }
         }
     }
 
@@ -694,9 +1160,7 @@ mod tests {
         // a single interval whose midpoint misses by 1.1999 or 1.2001 ps against 0.6 of 2 ps
         for (miss, splits) in [(1.1999, false), (1.2001, true)] {
             let a = 4.0 * miss;
-            let mut measure = move |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, _)| vec![a * x * x]).collect()) };
-            let mut verify = verify_on(move |x, _| a * x * x);
-            let refined = refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD).unwrap();
+            let (refined, _) = verified(move |x, _| a * x * x, &[0.0, 1.0], &[], &RefineLimits::STANDARD);
             assert_eq!(refined.index_1.len() == 3, splits, "miss {miss}");
         }
     }
@@ -704,9 +1168,15 @@ mod tests {
     #[test]
     fn verifier_errors_and_short_answers_fail() {
         let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> { Ok(points.iter().map(|&(x, _)| vec![x]).collect()) };
+        let limits = RefineLimits::STANDARD;
         let mut failing = |_: &[Claim]| -> Result<Vec<Vec<bool>>> { Err(anyhow!("ngspice stopped")) };
-        assert!(refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut failing), &RefineLimits::STANDARD).is_err());
+        let error = refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut failing), &limits).unwrap_err();
+        assert!(format!("{error:#}").contains("ngspice stopped"));
         let mut short = |_: &[Claim]| -> Result<Vec<Vec<bool>>> { Ok(Vec::new()) };
-        assert!(refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut short), &RefineLimits::STANDARD).is_err());
+        assert!(refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut short), &limits).is_err());
+        let mut two_tables = |claims: &[Claim]| -> Result<Vec<Vec<bool>>> { Ok(vec![vec![true, true]; claims.len()]) };
+        let error =
+            refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut two_tables), &limits).unwrap_err();
+        assert!(format!("{error:#}").contains("answered 2 of 1 tables"));
     }
 }

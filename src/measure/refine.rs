@@ -132,6 +132,16 @@ impl Check {
         Check { x, y, kind: "cut midpoint", spans: vec![span], corners }
     }
 
+    /// An edge midpoint by its interval and grid line.
+    fn edge_key(&self) -> EdgeKey {
+        let span = self.spans[0];
+        let at = match span.axis {
+            Axis::First => self.y,
+            Axis::Second => self.x,
+        };
+        (span.key(), at.to_bits())
+    }
+
     fn centre(first: Span, second: Span) -> Check {
         Check {
             x: first.middle(),
@@ -144,10 +154,6 @@ impl Check {
 }
 
 type EdgeKey = (SpanKey, u64);
-
-fn edge_key(span: Span, at: f64) -> EdgeKey {
-    (span.key(), at.to_bits())
-}
 
 /// Measured values by point, so no point is asked for twice.
 struct Measured<'r, 'm> {
@@ -453,8 +459,7 @@ pub fn refine_with(
                     request(requests, span, ratio, || reason(table, check, ratio));
                 }
             }
-            let at = if span.axis == Axis::First { check.y } else { check.x };
-            edges.insert(edge_key(span, at), row.clone());
+            edges.insert(check.edge_key(), row.clone());
             judged.push((check.spans.clone(), row));
         }
 
@@ -514,15 +519,11 @@ pub fn refine_with(
                 Axis::First => xs.len() < max_points,
                 Axis::Second => ys.len() < max_points,
             };
-            let side_key = |side: &Check| {
-                let at = if side.spans[0].axis == Axis::First { side.y } else { side.x };
-                edge_key(side.spans[0], at)
-            };
             let mut wanted = Vec::new();
             let mut asked = HashSet::new();
             for (check, _) in &missed {
                 for side in sides(check).into_iter().filter(|side| open(side)) {
-                    let edge = side_key(&side);
+                    let edge = side.edge_key();
                     if !edges.contains_key(&edge) && asked.insert(edge) {
                         wanted.push((edge, side));
                     }
@@ -543,7 +544,7 @@ pub fn refine_with(
             let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
             for (check, row) in &missed {
                 let [low_1, high_1, low_2, high_2] =
-                    sides(check).map(|side| if open(&side) { Some(edges[&side_key(&side)].clone()) } else { None });
+                    sides(check).map(|side| if open(&side) { Some(edges[&side.edge_key()].clone()) } else { None });
                 for (table, &ratio) in row.iter().enumerate() {
                     if ratio <= limits.share {
                         continue;

@@ -3,6 +3,7 @@ use anvil_window::cells::Catalogue;
 use anvil_window::kit::{Corner, Kit};
 use anvil_window::liberty::{self, parse::Group, view, Library};
 use anvil_window::measure::characterise::{self, Grid, Grids};
+use anvil_window::measure::history;
 use anvil_window::spice::{session::Session, Cache};
 use anvil_window::{method, pending, report, validate};
 use anyhow::{bail, Context as _, Result};
@@ -44,6 +45,22 @@ enum Command {
         /// another seed gives a score, not the gate
         #[arg(long)]
         seed: Option<u64>,
+    },
+    /// Constraint tables from a clocked start against the DC operating point, never written to the Liberty
+    History {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// cells by full or short name, comma separated (every cell of cells.toml when absent)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// tables as pin/timing_type/kind, comma separated (every constraint table when absent)
+        #[arg(long, value_delimiter = ',')]
+        tables: Vec<String>,
+        /// only the first grid points of each table, row by row, for a trial
+        #[arg(long)]
+        points: Option<usize>,
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Print the deck of a cached point
     Deck { key: String },
@@ -227,6 +244,50 @@ fn run_validate(corner: &str, jobs: Option<usize>, seed: Option<u64>) -> Result<
     Ok(())
 }
 
+fn history(corner: &str, cells: &[String], selection: &history::Selection, jobs: Option<usize>) -> Result<()> {
+    let s = setup(corner)?;
+    let ctx = context(&s)?;
+    let chosen: Vec<_> = if cells.is_empty() { s.catalogue.cell.iter().collect() } else { cells.iter().map(|c| s.catalogue.get(c)).collect::<Result<_>>()? };
+    let arcs = history::chosen(&chosen, selection)?;
+    let mut command = format!("anvil-window history --corner {}", s.corner.name);
+    if !cells.is_empty() {
+        command.push_str(&format!(" --cells {}", cells.join(",")));
+    }
+    if !selection.tables.is_empty() {
+        command.push_str(&format!(" --tables {}", selection.tables.join(",")));
+    }
+    if let Some(points) = selection.points {
+        command.push_str(&format!(" --points {points}"));
+    }
+
+    let pool = pool(jobs)?;
+    let started = Instant::now();
+    let mut tables = Vec::new();
+    let mut hashes = Vec::new();
+    for cell in chosen {
+        let mine: Vec<_> = arcs.iter().filter(|(c, _, _)| c.name == cell.name).map(|(_, c, arc)| (*c, *arc)).collect();
+        if mine.is_empty() {
+            continue;
+        }
+        tables.extend(pool.install(|| history::measure(&ctx, cell, &mine, &s.grids, selection))?);
+        hashes.push((cell.name.clone(), method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?));
+    }
+    let text = history::report(&s.corner.name, &command, &hashes, &tables);
+    write(&s.root.join("reports").join(format!("history_{}.md", s.corner.name)), &text)?;
+    print!("{text}");
+    println!(
+        "{} runs, {} from the cache, {:.1} s",
+        ctx.runs.load(std::sync::atomic::Ordering::Relaxed),
+        ctx.hits.load(std::sync::atomic::Ordering::Relaxed),
+        started.elapsed().as_secs_f64()
+    );
+    let failed: usize = tables.iter().map(|t| t.failures.len()).sum();
+    if failed > 0 {
+        bail!("{failed} runs of the history figure failed");
+    }
+    Ok(())
+}
+
 fn hash(corner: &str, check: bool) -> Result<()> {
     let s = setup(corner)?;
     let folder = s.root.join("liberty").join(&s.corner.name);
@@ -257,6 +318,7 @@ fn main() {
         Command::Characterise { corner, cells, jobs } => characterise(&corner, &cells, jobs),
         Command::Merge { corner } => merge(&corner),
         Command::Validate { corner, jobs, seed } => run_validate(&corner, jobs, seed),
+        Command::History { corner, cells, tables, points, jobs } => history(&corner, &cells, &history::Selection { tables, points }, jobs),
         Command::Deck { key } => std::env::current_dir()
             .map_err(anyhow::Error::from)
             .and_then(|root| Cache::open(&root.join("build").join("cache")))

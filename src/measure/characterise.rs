@@ -106,7 +106,7 @@ pub struct Characterised {
     pub record: CellRecord,
 }
 
-fn with_extra_slew(axis: &[f64]) -> Vec<f64> {
+pub fn with_extra_slew(axis: &[f64]) -> Vec<f64> {
     let mut out = axis.to_vec();
     if !out.iter().any(|v| (v - EXTRA_SLEW).abs() < 1e-12) {
         out.push(EXTRA_SLEW);

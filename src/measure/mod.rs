@@ -4,3 +4,4 @@ pub mod flop;
 pub mod capacitance;
 pub mod work;
 pub mod characterise;
+pub mod history;

@@ -181,6 +181,11 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
         for c in &result.record.constraints {
             println!("{} {} {} {:?}: {}x{} grid{}", cell.name, c.pin, c.timing_type, c.edge, c.index_1.len(), c.index_2.len(), if c.limited { ", stopped by a refinement limit" } else { "" });
         }
+        for (arc, whole) in result.record.delays.iter().map(|d| (format!("{}->{}", d.related_pin, d.pin), &d.whole)).chain(result.record.constraints.iter().map(|c| (format!("{} {} {:?}", c.pin, c.timing_type, c.edge), &c.whole))) {
+            for interval in whole {
+                println!("{} {arc}: {} interval {} to {} left whole at the point limit; validate places a point in it", cell.name, interval.axis, interval.low, interval.high);
+            }
+        }
         for miss in &result.record.misses {
             println!("miss {}: {}", miss.key, miss.error);
             if !pending::lists(&rows, &miss.key) {

@@ -1,7 +1,7 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
 use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
-use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined};
+use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined, Whole};
 use super::search::Limits;
 use super::work::grouped;
 use crate::bench::deck::Rung;
@@ -71,6 +71,8 @@ pub struct ConstraintRecord {
     pub degradation: Vec<Vec<f64>>,
     pub liberty: Vec<Vec<f64>>,
     pub splits: Vec<String>,
+    /// intervals left whole at the point limit, where validate places a point
+    pub whole: Vec<Whole>,
     pub worst_check: f64,
     pub limited: bool,
 }
@@ -82,6 +84,7 @@ pub struct DelayRecord {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub splits: Vec<String>,
+    pub whole: Vec<Whole>,
     pub worst_check: Vec<f64>,
     pub limited: bool,
     /// loads below the buf_1 input capacitance, carried by a plain capacitor (pF)
@@ -342,6 +345,7 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
         index_1: delays.index_1.clone(),
         index_2: delays.index_2.clone(),
         splits: delays.splits.clone(),
+        whole: delays.whole.clone(),
         worst_check: delays.worst_check.clone(),
         limited: delays.limited,
         plain_loads: delays.index_2.iter().copied().filter(|l| l * 1e-12 < buffer).collect(),
@@ -484,6 +488,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         pass_fail,
         degradation,
         splits: refined.splits.clone(),
+        whole: refined.whole.clone(),
         worst_check: refined.worst_check[0],
         limited: refined.limited,
     };

@@ -188,7 +188,7 @@ pub fn measure(ctx: &Context, cell: &CellSpec, arcs: &[(&ConstraintSpec, &Constr
     let results = grouped(&items, &|(table, point, style)| {
         let (c, arc, grid, points) = &tables[*table];
         let (related, constrained) = points[*point];
-        one_constraint(ctx, cell, c, arc, grid, &drives, related, constrained, None, *style)
+        one_constraint(ctx, cell, c, arc, grid, &drives, related, constrained, None, *style, None)
     });
 
     // pair the two starts of each point

@@ -27,9 +27,33 @@ struct EntryIn<T> {
 }
 
 impl Cache {
+    /// Opens the folder and removes the temporary files of writers that are gone.
     pub fn open(dir: &Path) -> Result<Cache> {
         fs::create_dir_all(dir)
             .with_context(|| format!("cannot create cache folder {}", dir.display()))?;
+        let listing = fs::read_dir(dir)
+            .with_context(|| format!("cannot list cache folder {}", dir.display()))?;
+        for entry in listing {
+            let path = entry
+                .with_context(|| format!("cannot list cache folder {}", dir.display()))?
+                .path();
+            let name = path.file_name().unwrap_or_default().to_string_lossy();
+            let Some(stem) = name.strip_suffix(".partial") else {
+                continue;
+            };
+            if writer(stem).is_some_and(alive) {
+                continue;
+            }
+            match fs::remove_file(&path) {
+                Ok(()) => {}
+                // another process opening the cache removed it first
+                Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+                Err(error) => {
+                    return Err(error)
+                        .with_context(|| format!("cannot remove stale {}", path.display()))
+                }
+            }
+        }
         Ok(Cache {
             folder: dir.to_path_buf(),
         })
@@ -59,8 +83,15 @@ impl Cache {
                     .with_context(|| format!("cannot read cache entry {}", path.display()))
             }
         };
-        let entry = serde_json::from_str(&text)
+        let entry: EntryIn<T> = serde_json::from_str(&text)
             .with_context(|| format!("garbled cache entry {}", path.display()))?;
+        let stored = Cache::key(&entry.deck);
+        if stored != key {
+            bail!(
+                "cache entry {} holds the deck of key {stored}, not of key {key}",
+                path.display()
+            );
+        }
         Ok(Some(entry))
     }
 
@@ -100,6 +131,23 @@ impl Cache {
             None => bail!("no cache entry {key} in {}", self.folder.display()),
         }
     }
+}
+
+/// The process id in a temporary file's name (`KEY.PID.COUNT`).
+fn writer(stem: &str) -> Option<u32> {
+    let mut parts = stem.split('.');
+    let (Some(key), Some(pid), Some(count), None) = (parts.next(), parts.next(), parts.next(), parts.next()) else {
+        return None;
+    };
+    if key.len() != 64 || count.parse::<u64>().is_err() {
+        return None;
+    }
+    pid.parse().ok()
+}
+
+/// Shards share the cache, so a temporary file is removed only once its writer has exited.
+fn alive(pid: u32) -> bool {
+    pid == std::process::id() || Path::new("/proc").join(pid.to_string()).exists()
 }
 
 #[cfg(test)]
@@ -174,6 +222,62 @@ mod tests {
         let cache = Cache::open(&scratch("badkey")).unwrap();
         assert!(cache.get::<f64>("../escape").is_err());
         assert!(cache.put("abc", "deck", &1.0).is_err());
+    }
+
+    #[test]
+    fn entry_under_another_key_fails_naming_both() {
+        let folder = scratch("swapped");
+        let cache = Cache::open(&folder).unwrap();
+        let (one, two) = (Cache::key("deck one"), Cache::key("deck two"));
+        cache.put(&one, "deck one", &1.0).unwrap();
+        cache.put(&two, "deck two", &2.0).unwrap();
+        fs::copy(folder.join(format!("{one}.json")), folder.join(format!("{two}.json"))).unwrap();
+        let error = format!("{:#}", cache.get::<f64>(&two).unwrap_err());
+        assert!(error.contains(&one) && error.contains(&two), "{error}");
+        assert!(cache.deck(&two).is_err());
+        assert_eq!(cache.get::<f64>(&one).unwrap(), Some(1.0));
+    }
+
+    #[test]
+    fn deck_one_byte_off_its_key_fails() {
+        let folder = scratch("byte");
+        let cache = Cache::open(&folder).unwrap();
+        let key = Cache::key("deck");
+        fs::write(folder.join(format!("{key}.json")), "{\"deck\": \"deck \", \"result\": 1.0}").unwrap();
+        assert!(cache.get::<f64>(&key).is_err());
+        fs::write(folder.join(format!("{key}.json")), "{\"deck\": \"deck\", \"result\": 1.0}").unwrap();
+        assert_eq!(cache.get::<f64>(&key).unwrap(), Some(1.0));
+    }
+
+    #[test]
+    fn stale_partial_is_removed_on_open() {
+        let folder = scratch("stale");
+        let cache = Cache::open(&folder).unwrap();
+        let key = Cache::key("kept");
+        cache.put(&key, "kept", &1.0).unwrap();
+        let mut child = std::process::Command::new("true").spawn().unwrap();
+        let gone = child.id();
+        child.wait().unwrap();
+        let stale = folder.join(format!("{key}.{gone}.0.partial"));
+        let garbled = folder.join("half.partial");
+        let running = folder.join(format!("{key}.{}.7.partial", std::process::id()));
+        for path in [&stale, &garbled, &running] {
+            fs::write(path, "{\"deck\": \"ke").unwrap();
+        }
+        let cache = Cache::open(&folder).unwrap();
+        assert!(!stale.exists() && !garbled.exists());
+        assert!(running.exists(), "a live writer's file must stay");
+        assert_eq!(cache.get::<f64>(&key).unwrap(), Some(1.0));
+    }
+
+    #[test]
+    fn writer_of_a_partial_name() {
+        let key = Cache::key("a");
+        assert_eq!(writer(&format!("{key}.123.4")), Some(123));
+        assert_eq!(writer(&format!("{key}.123")), None);
+        assert_eq!(writer(&format!("{key}.123.4.5")), None);
+        assert_eq!(writer(&format!("{key}.x.4")), None);
+        assert_eq!(writer("abc.123.4"), None);
     }
 
     #[test]

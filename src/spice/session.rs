@@ -141,6 +141,12 @@ fn is_failure(text: &str) -> bool {
         || lower.contains("simulation not started")
 }
 
+/// True once a run has come to its stop time. ngspice ends a transient within 100 units in
+/// the last place of it, so the same test is used here.
+fn reached(end: f64, stop: f64) -> bool {
+    end >= stop || (end > 0.0 && stop.to_bits() - end.to_bits() <= 100)
+}
+
 /// Vector name as compared: lower case, v(x) as x, i(x) as x#branch.
 fn vector_key(name: &str) -> String {
     let lower = name.trim().to_ascii_lowercase();
@@ -264,11 +270,29 @@ unsafe extern "C" fn on_data(
             }
         };
 
+        // a point that lacks a watched vector fails the run rather than leave a gap in the trace
         let Some(time) = value(probe.scale) else {
+            let line = format!("accepted point {} carries no time", probe.trace.time.len() + 1);
+            state.failures.push(line);
+            shared.changed.notify_all();
             return;
         };
-        let point: Option<Vec<f64>> = probe.columns.iter().map(|&column| value(column)).collect();
-        let Some(point) = point else { return };
+        let mut point = Vec::with_capacity(probe.columns.len());
+        let mut absent = None;
+        for (&column, name) in probe.columns.iter().zip(&probe.trace.names) {
+            match value(column) {
+                Some(sample) => point.push(sample),
+                None => {
+                    absent = Some(name.clone());
+                    break;
+                }
+            }
+        }
+        if let Some(name) = absent {
+            state.failures.push(format!("accepted point at {time:e} s carries no value of {name}"));
+            shared.changed.notify_all();
+            return;
+        }
         probe.trace.time.push(time);
         for (series, sample) in probe.trace.values.iter_mut().zip(point) {
             series.push(sample);
@@ -689,6 +713,14 @@ impl Session {
                 tran.line()
             );
         }
+        if probe.outcome == Outcome::Running && !reached(probe.trace.end(), tran.stop) {
+            bail!(
+                "transient run {} ({}) stopped at {:e} s, before its end time, and its rule never halted it",
+                self.runs,
+                tran.line(),
+                probe.trace.end()
+            );
+        }
         Ok(probe.trace)
     }
 
@@ -985,5 +1017,33 @@ pub mod stats {
             add(&ANALYSIS_NANOS, self.analysis.unwrap_or_default());
             POINTS.fetch_add(self.points as u64, Ordering::Relaxed);
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ulps_below(stop: f64, count: u64) -> f64 {
+        f64::from_bits(stop.to_bits() - count)
+    }
+
+    #[test]
+    fn stop_time_is_reached_within_100_ulps() {
+        let stop = 3.3e-9;
+        assert!(reached(stop, stop));
+        assert!(reached(stop * 1.5, stop));
+        assert!(reached(ulps_below(stop, 100), stop));
+        assert!(!reached(ulps_below(stop, 101), stop));
+        assert!(!reached(2.001e-9, stop));
+        assert!(!reached(0.0, stop));
+        assert!(!reached(f64::NAN, stop));
+    }
+
+    #[test]
+    fn vector_keys() {
+        assert_eq!(vector_key("V(Out)"), "out");
+        assert_eq!(vector_key("i(vdut)"), "vdut#branch");
+        assert_eq!(vector_key("xdut.a_561_413#"), "xdut.a_561_413#");
     }
 }

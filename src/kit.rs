@@ -1,9 +1,35 @@
 // The kit's files: netlists, device models, Liberty and LEF.
+use crate::liberty::{parse::Group, view};
+use crate::measure::characterise::Grid;
 use anyhow::{bail, Context, Result};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 
 pub const LIBRARY: &str = "sky130_fd_sc_hd";
+
+/// Cells that drive, load and join the benches without a statement in cells.toml.
+pub const SUPPORT_CELLS: [&str; 6] = [
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__inv_4",
+    "sky130_fd_sc_hd__inv_16",
+    "sky130_fd_sc_hd__buf_1",
+    "sky130_fd_sc_hd__buf_2",
+    "sky130_fd_sc_hd__nand2_1",
+];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+/// A pin of a cell as the kit's LEF declares it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct KitPin {
+    pub name: String,
+    pub direction: Direction,
+}
 
 #[derive(Clone, Debug)]
 pub struct Kit {
@@ -100,6 +126,83 @@ impl Kit {
         let text = std::fs::read_to_string(self.netlist()).with_context(|| format!("reading {}", self.netlist().display()))?;
         subckt_text(&text, cell).with_context(|| format!("{}", self.netlist().display()))
     }
+
+    /// Pins of a cell with the directions the kit's LEF gives them.
+    pub fn pins(&self, cell: &str) -> Result<Vec<KitPin>> {
+        let text = std::fs::read_to_string(self.lef()).with_context(|| format!("reading {}", self.lef().display()))?;
+        lef_pins(&text, cell).with_context(|| format!("{}", self.lef().display()))
+    }
+
+    /// Output pins of a cell, in LEF order.
+    pub fn outputs(&self, cell: &str) -> Result<Vec<String>> {
+        Ok(self.pins(cell)?.into_iter().filter(|pin| pin.direction == Direction::Output).map(|pin| pin.name).collect())
+    }
+}
+
+/// Pins of `cell` from the LEF text, each with its DIRECTION. A pin without one fails.
+pub fn lef_pins(lef: &str, cell: &str) -> Result<Vec<KitPin>> {
+    let mut inside = false;
+    let mut found = false;
+    let mut pins: Vec<KitPin> = Vec::new();
+    let mut open: Option<(String, usize, Option<Direction>)> = None;
+    for (index, line) in lef.lines().enumerate() {
+        let number = index + 1;
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] if *name == cell => {
+                inside = true;
+                found = true;
+            }
+            ["END", name] if inside && *name == cell => {
+                if let Some((pin, start, _)) = open.take() {
+                    bail!("LEF line {start}: pin {pin} of {cell} has no END");
+                }
+                inside = false;
+            }
+            ["PIN", name, ..] if inside && open.is_none() => open = Some((name.to_string(), number, None)),
+            ["DIRECTION", direction, ..] if inside && open.is_some() => {
+                let direction = match direction.trim_end_matches(';') {
+                    "INPUT" => Direction::Input,
+                    "OUTPUT" => Direction::Output,
+                    "INOUT" => Direction::Inout,
+                    other => bail!("LEF line {number}: direction {other} of {cell} is not INPUT, OUTPUT or INOUT"),
+                };
+                if let Some((_, _, slot)) = open.as_mut() {
+                    *slot = Some(direction);
+                }
+            }
+            ["END", name] if inside => {
+                if let Some((pin, start, direction)) = open.take_if(|(pin, _, _)| pin == name) {
+                    let direction = direction.with_context(|| format!("LEF line {start}: pin {pin} of {cell} has no DIRECTION"))?;
+                    pins.push(KitPin { name: pin, direction });
+                }
+            }
+            _ => {}
+        }
+    }
+    if !found {
+        bail!("LEF has no macro {cell}");
+    }
+    if inside {
+        bail!("LEF macro {cell} has no END");
+    }
+    if pins.is_empty() {
+        bail!("LEF macro {cell} has no pins");
+    }
+    Ok(pins)
+}
+
+/// The grid of one shipped table and the p of its timing group. A constraint group must state
+/// `violation_delay_degrade_pct`, because the search's pushout deadline is built on it.
+pub fn shipped_grid(lib: &Group, file: &str, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Result<Grid> {
+    let table = view::shipped_table(lib, file, cell, pin, related_pin, timing_type, kind)?;
+    let degrade_pct = match (kind.ends_with("_constraint"), table.degrade_pct) {
+        (_, Some(pct)) => pct,
+        (true, None) => bail!("{file}:{}: {cell} pin {pin} {timing_type} {kind} from {related_pin} has no violation_delay_degrade_pct", table.line),
+        // delay tables carry no p and no search reads one from them
+        (false, None) => f64::NAN,
+    };
+    Ok(Grid { index_1: table.index_1, index_2: table.index_2, variables: table.variables, degrade_pct })
 }
 
 fn section_files(library: &Path, section: &str, files: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
@@ -210,6 +313,65 @@ mod tests {
         let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| ".".into());
         let error = format!("{:#}", Kit::open(Path::new(&root), "nokit").unwrap_err());
         assert!(error.contains("nokit"), "{error}");
+    }
+
+    const LEF: &str = "MACRO cell_a\n  PIN A\n    DIRECTION INPUT ;\n    PORT\n    END\n  END A\n  PIN VPWR\n    DIRECTION INOUT ;\n  END VPWR\n  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\n  OBS\n  END\nEND cell_a\n";
+
+    #[test]
+    fn lef_pins_and_directions() {
+        let pins = lef_pins(LEF, "cell_a").unwrap();
+        let seen: Vec<(&str, Direction)> = pins.iter().map(|p| (p.name.as_str(), p.direction)).collect();
+        assert_eq!(seen, vec![("A", Direction::Input), ("VPWR", Direction::Inout), ("Y", Direction::Output)]);
+        assert!(lef_pins(LEF, "nokit_cell").unwrap_err().to_string().contains("no macro nokit_cell"));
+    }
+
+    #[test]
+    fn lef_pin_without_direction_fails() {
+        let error = format!("{:#}", lef_pins(&LEF.replace("    DIRECTION OUTPUT ;\n", ""), "cell_a").unwrap_err());
+        assert!(error.contains("line 10") && error.contains("pin Y"), "{error}");
+        let error = format!("{:#}", lef_pins(&LEF.replace("OUTPUT", "FEEDTHRU"), "cell_a").unwrap_err());
+        assert!(error.contains("FEEDTHRU"), "{error}");
+        assert!(lef_pins(&LEF.replace("END cell_a\n", ""), "cell_a").is_err());
+        assert!(lef_pins(&LEF.replace("  END Y\n", ""), "cell_a").is_err());
+    }
+
+    fn liberty_case(name: &str, edit: &dyn Fn(String) -> String) -> (Group, String) {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name);
+        let file = path.display().to_string();
+        let text = edit(std::fs::read_to_string(&path).unwrap());
+        (crate::liberty::parse::parse(&text, &file).unwrap(), file)
+    }
+
+    #[test]
+    fn constraint_grid_carries_p() {
+        let (lib, file) = liberty_case("small.lib", &|text| text);
+        let grid = shipped_grid(&lib, &file, "flop", "D", "CLK", "setup_rising", "rise_constraint").unwrap();
+        assert_eq!((grid.index_1, grid.index_2, grid.degrade_pct), (vec![0.01, 0.5], vec![0.01, 0.5], 10.0));
+    }
+
+    #[test]
+    fn constraint_grid_without_p_fails() {
+        let (lib, file) = liberty_case("no_degrade.lib", &|text| text);
+        let error = format!("{:#}", shipped_grid(&lib, &file, "flop", "D", "CLK", "setup_rising", "rise_constraint").unwrap_err());
+        assert!(error.contains("no_degrade.lib:42:") && error.contains("violation_delay_degrade_pct"), "{error}");
+        assert!(error.contains("flop") && error.contains("pin D") && error.contains("setup_rising"), "{error}");
+    }
+
+    #[test]
+    fn delay_grid_needs_no_p() {
+        let (lib, file) = liberty_case("no_degrade.lib", &|text| text.replace("rise_constraint", "cell_rise").replace("setup_rising", "rising_edge"));
+        let grid = shipped_grid(&lib, &file, "flop", "D", "CLK", "rising_edge", "cell_rise").unwrap();
+        assert_eq!(grid.index_1, vec![0.01, 0.5]);
+    }
+
+    #[test]
+    fn kit_outputs_from_lef() {
+        let kit = Kit::from_env().unwrap();
+        assert_eq!(kit.outputs("sky130_fd_sc_hd__buf_1").unwrap(), vec!["X"]);
+        assert_eq!(kit.outputs("sky130_fd_sc_hd__dfxtp_2").unwrap(), vec!["Q"]);
+        for cell in SUPPORT_CELLS {
+            assert_eq!(kit.outputs(cell).unwrap().len(), 1, "{cell}");
+        }
     }
 
     #[test]

@@ -1,6 +1,6 @@
 use anvil_window::bench::Context;
 use anvil_window::cells::Catalogue;
-use anvil_window::kit::{Corner, Kit};
+use anvil_window::kit::{self, Corner, Kit};
 use anvil_window::liberty::{self, parse::Group, view, Library};
 use anvil_window::measure::characterise::{self, Grid, Grids};
 use anvil_window::spice::{session::Session, Cache};
@@ -76,8 +76,7 @@ struct KitGrids {
 
 impl Grids for KitGrids {
     fn grid(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Result<Grid> {
-        let t = view::shipped_table(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind)?;
-        Ok(Grid { index_1: t.index_1, index_2: t.index_2, variables: t.variables, degrade_pct: t.degrade_pct.unwrap_or(f64::NAN) })
+        kit::shipped_grid(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind)
     }
 }
 
@@ -107,9 +106,23 @@ fn setup(corner: &str) -> Result<Setup> {
     if (header.seconds_per_time_unit - 1e-9).abs() > 1e-15 || (header.farads_per_capacitance_unit - 1e-12).abs() > 1e-18 {
         bail!("{file}: only ns and pF libraries are read");
     }
+    let grids = KitGrids { lib, file };
+
+    // every grid and p a cell takes, before any run
+    for cell in &catalogue.cell {
+        for d in &cell.delay {
+            grids.grid(&cell.name, &d.pin, &d.related_pin, &d.timing_type, "cell_rise")?;
+        }
+        for c in &cell.constraint {
+            for arc in &c.arcs {
+                grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?;
+            }
+        }
+    }
+
     let run_root = root.join("build").join("run");
     let ngspice = Session::open(0, &run_root.join("version"))?.version().to_string();
-    Ok(Setup { root, kit, corner, catalogue, header, grids: KitGrids { lib, file }, ngspice })
+    Ok(Setup { root, kit, corner, catalogue, header, grids, ngspice })
 }
 
 
@@ -142,7 +155,7 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
         let started = Instant::now();
         let area = view::lef_area(&lef, &cell.name)?;
         let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area, &|key| pending::lists(&rows, key)))?;
-        let hash = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?;
+        let hash = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, cell, &s.grids.lib, &s.grids.file)?;
         let library = Library {
             name: format!("anvil_{}", s.corner.name),
             comment: vec![
@@ -232,7 +245,7 @@ fn hash(corner: &str, check: bool) -> Result<()> {
     let folder = s.root.join("liberty").join(&s.corner.name);
     let mut bad = Vec::new();
     for cell in &s.catalogue.cell {
-        let expected = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?;
+        let expected = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, cell, &s.grids.lib, &s.grids.file)?;
         if !check {
             println!("{} {expected}", cell.name);
             continue;

@@ -126,8 +126,10 @@ impl Context {
 
     /// The text a point's cache key is the hash of: a runnable deck plus what else decides the result.
     pub fn key_text(&self, deck: &str, rule: &str, measure: &str) -> String {
+        // destructured, so that a new threshold cannot be left out of the key
+        let Thresholds { vdd, input_rise, input_fall, output_rise, output_fall, slew_lower_rise, slew_upper_rise, slew_lower_fall, slew_upper_fall, derate } = self.thresholds;
         format!(
-            "{deck}* rule: {rule}\n* measure: {measure}\n* models: {} {}\n* ngspice: {}\n* session: {}\n* measurement sources: {MEASUREMENT_HASH}\n",
+            "{deck}* rule: {rule}\n* measure: {measure}\n* supply: {vdd} V\n* thresholds: input rise {input_rise} fall {input_fall}, output rise {output_rise} fall {output_fall}, slew rise {slew_lower_rise} to {slew_upper_rise} fall {slew_lower_fall} to {slew_upper_fall}, slew derate {derate}\n* models: {} {}\n* ngspice: {}\n* session: {}\n* measurement sources: {MEASUREMENT_HASH}\n",
             self.kit.models().display(),
             self.model_hash,
             self.ngspice,

@@ -288,7 +288,7 @@ fn history(corner: &str, cells: &[String], selection: &history::Selection, jobs:
             continue;
         }
         tables.extend(pool.install(|| history::measure(&ctx, cell, &mine, &s.grids, selection))?);
-        hashes.push((cell.name.clone(), method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?));
+        hashes.push((cell.name.clone(), method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, cell, &s.grids.lib, &s.grids.file)?));
     }
     let text = history::report(&s.corner.name, &command, &hashes, &tables);
     write(&s.root.join("reports").join(format!("history_{}.md", s.corner.name)), &text)?;

@@ -3,6 +3,7 @@ use anvil_window::cells::Catalogue;
 use anvil_window::kit::{Corner, Kit};
 use anvil_window::liberty::{self, parse::Group, view, Library};
 use anvil_window::measure::characterise::{self, Grid, Grids};
+use anvil_window::measure::flop::{Start, Style};
 use anvil_window::spice::{session::Session, Cache};
 use anvil_window::{method, pending, report, validate};
 use anyhow::{bail, Context as _, Result};
@@ -39,6 +40,24 @@ enum Command {
     Validate {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
+        /// cells by full or short name, comma separated (every cell of cells.toml when absent)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// the Liberty to check (the merged build/liberty/anvil_CORNER.lib when absent)
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// largest time step of every run, ps
+        #[arg(long, default_value_t = 2, value_parser = clap::value_parser!(u32).range(1..=2))]
+        step_ps: u32,
+        /// exactly this many points per table, one of them in the last interval of each axis
+        #[arg(long)]
+        per_table: Option<usize>,
+        /// check the setup and hold tables only
+        #[arg(long)]
+        constraints_only: bool,
+        /// where the report goes (build/reports/validate_CORNER.md when absent)
+        #[arg(long)]
+        report: Option<PathBuf>,
         #[arg(long)]
         jobs: Option<usize>,
         /// another seed gives a score, not the gate
@@ -209,17 +228,52 @@ fn merge(corner: &str) -> Result<()> {
     write(&root.join("build").join("liberty").join(format!("{name}.lib")), &text)
 }
 
-fn run_validate(corner: &str, jobs: Option<usize>, seed: Option<u64>) -> Result<()> {
-    let s = setup(corner)?;
+struct ValidateArgs {
+    corner: String,
+    cells: Vec<String>,
+    liberty: Option<PathBuf>,
+    step_ps: u32,
+    per_table: Option<usize>,
+    constraints_only: bool,
+    report: Option<PathBuf>,
+    jobs: Option<usize>,
+    seed: Option<u64>,
+}
+
+fn run_validate(args: ValidateArgs) -> Result<()> {
+    let options = validate::Options {
+        seed: args.seed.unwrap_or(validate::SEED),
+        style: Style { start: Start::Clocked, max_step: Some(f64::from(args.step_ps) * 1e-12) },
+        per_table: args.per_table,
+        constraints_only: args.constraints_only,
+    };
+    options.check()?;
+    let s = setup(&args.corner)?;
     let ctx = context(&s)?;
     let rows = pending::read(&s.root.join("signoff").join("pending"))?;
-    let path = s.root.join("build").join("liberty").join(format!("anvil_{}.lib", s.corner.name));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}; run merge first", path.display()))?;
-    let library = liberty::write::read_library(&liberty::parse::parse(&text, &path.display().to_string())?, &path.display().to_string())?;
-    let seed = seed.unwrap_or(validate::SEED);
-    let outcome = pool(jobs)?.install(|| validate::validate(&ctx, &s.catalogue, &library, &s.grids, &rows, seed))?;
-    let text = validate::report(&outcome, &s.corner.name, seed);
-    write(&s.root.join("build").join("reports").join(format!("validate_{}.md", s.corner.name)), &text)?;
+
+    // library and cells
+    let path = args.liberty.clone().unwrap_or_else(|| PathBuf::from("build").join("liberty").join(format!("anvil_{}.lib", s.corner.name)));
+    let full = s.root.join(&path);
+    let text = std::fs::read_to_string(&full).with_context(|| format!("reading {}{}", full.display(), if args.liberty.is_none() { "; run merge first" } else { "" }))?;
+    let library = liberty::write::read_library(&liberty::parse::parse(&text, &full.display().to_string())?, &full.display().to_string())?;
+    let scope: Vec<String> = if args.cells.is_empty() { s.catalogue.cell.iter().map(|c| c.name.clone()).collect() } else { args.cells.iter().map(|c| s.catalogue.get(c).map(|spec| spec.name.clone())).collect::<Result<_>>()? };
+    let mut sources = Vec::new();
+    let mut hashes = Vec::new();
+    for cell in library.cells.iter().filter(|c| scope.contains(&c.name)) {
+        sources.push((cell.name.clone(), validate::source(&s.root, &s.corner.name, &cell.name)?));
+        hashes.push((cell.name.clone(), method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, &cell.name)?));
+    }
+    if sources.is_empty() {
+        bail!("{} holds none of the cells asked for", path.display());
+    }
+
+    let outcome = pool(args.jobs)?.install(|| validate::validate(&ctx, &s.catalogue, &library, &s.grids, &rows, &scope, &sources, &options))?;
+    let command = std::iter::once("anvil-window".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let header = validate::Header { corner: &s.corner.name, command: &command, library: &path.display().to_string(), options: &options, hashes: &hashes };
+    let text = validate::report(&outcome, &header);
+    let report = args.report.unwrap_or_else(|| PathBuf::from("build").join("reports").join(format!("validate_{}.md", s.corner.name)));
+    write(&s.root.join(&report), &text)?;
     print!("{text}");
     if !outcome.passes() {
         bail!("the unseen-point gate is not met");
@@ -256,7 +310,7 @@ fn main() {
     let result = match cli.command {
         Command::Characterise { corner, cells, jobs } => characterise(&corner, &cells, jobs),
         Command::Merge { corner } => merge(&corner),
-        Command::Validate { corner, jobs, seed } => run_validate(&corner, jobs, seed),
+        Command::Validate { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed } => run_validate(ValidateArgs { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed }),
         Command::Deck { key } => std::env::current_dir()
             .map_err(anyhow::Error::from)
             .and_then(|root| Cache::open(&root.join("build").join("cache")))

@@ -198,8 +198,23 @@ fn error_lines(output: &Output) -> Vec<String> {
     text.lines().filter(|line| line.to_ascii_lowercase().contains("error")).map(String::from).collect()
 }
 
+/// The `command` and `says` of a `[[fault]]` entry in signoff/anvil.toml, with the command's
+/// arguments after `cargo run ... --`; the entry must have no build step.
+fn fault_command(name: &str) -> (Vec<String>, String) {
+    let path = root().join("signoff").join("anvil.toml");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
+    let config: toml::Value = toml::from_str(&text).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    let faults = config.get("fault").and_then(|f| f.as_array()).unwrap_or_else(|| panic!("{} has no [[fault]] entries", path.display()));
+    let entry = faults.iter().find(|f| f.get("name").and_then(|n| n.as_str()) == Some(name)).unwrap_or_else(|| panic!("{} has no fault {name}", path.display()));
+    assert!(entry.get("build").is_none(), "fault {name} has a build step, so it characterises again");
+    let command = entry.get("command").and_then(|c| c.as_str()).unwrap_or_else(|| panic!("fault {name} has no command"));
+    let says = entry.get("says").and_then(|c| c.as_str()).unwrap_or_else(|| panic!("fault {name} has no says"));
+    let arguments = command.strip_prefix("cargo run --release --locked --quiet -- ").unwrap_or_else(|| panic!("fault {name} does not run the binary through cargo run: {command}"));
+    (arguments.split_whitespace().map(String::from).collect(), says.to_string())
+}
+
 #[test]
-fn x18_length_doubled_draws_two_devices_that_simulate() {
+fn x18_length_doubled_draws_two_devices_that_validate_misses() {
     let _alone = ALONE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let copy = patched_copy("x18_length_doubled");
     let binary = build(&copy);
@@ -235,6 +250,18 @@ fn x18_length_doubled_draws_two_devices_that_simulate() {
     std::fs::write(folder.join("long.sub"), plain + "\n").unwrap();
     let output = ngspice(&folder, "long.sp", &capture_deck("long.sub"));
     assert!(!output.status.success() || !error_lines(&output).is_empty(), "a plain X18 of L = 0.30 um ran without error, so the deck check above shows nothing\n{}", shown(&output));
+
+    // the entry's own command on the copy: validate against the committed fragment
+    let (arguments, says) = fault_command("x18_length_doubled");
+    assert_eq!(arguments.first().map(String::as_str), Some("validate"), "the x18 command is not a validate run: {arguments:?}");
+    let fragment = root().join("liberty").join(CORNER).join(format!("{DFXTP}.lib"));
+    assert!(fragment.is_file(), "no committed fragment {}", fragment.display());
+    let output = run(Command::new(&binary).args(&arguments).current_dir(&copy), "anvil-window validate");
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    eprintln!("{text}");
+    assert!(!output.status.success(), "validate passed on the patched netlist\n{}", shown(&output));
+    assert!(text.contains(&says), "validate on the patched netlist did not print {says:?}\n{}", shown(&output));
+    assert!(!text.contains("- run failed:"), "a validate run failed on the patched netlist\n{}", shown(&output));
     remove(&copy);
 }
 

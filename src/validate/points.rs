@@ -11,8 +11,7 @@ pub const DENSE_POINTS: usize = 12;
 /// Points per table of a committed fragment.
 pub const COMMITTED_POINTS: usize = 2;
 
-/// A written axis value and a record's value agree within this (ns or pF), because the
-/// Liberty writer rounds what the record holds in full.
+/// Relative difference at which a record's interval end still names an axis value
 const AXIS_MATCH: f64 = 1e-6;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
@@ -330,7 +329,7 @@ mod tests {
         }
         assert!(draw(&INDEX_1, &[], &Draw::Dense(vec![whole(Axis::Index2, 0.0005, 0.01)]), 7).is_err());
 
-        // written values rounded by the Liberty writer still match
+        // a hair off the axis value still names it
         assert!(draw(&INDEX_1, &INDEX_2, &Draw::Dense(vec![whole(Axis::Index1, 0.0250000001, 0.5)]), 7).is_ok());
 
         // an unknown axis or a missing end does not read

@@ -26,9 +26,7 @@ pub struct Setup {
 impl Setup {
     /// The kit's shipped grid of one table, with its group's degradation percentage.
     pub fn grid(&self, cell: &str, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Grid {
-        let table = view::shipped_table(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind)
-            .unwrap_or_else(|error| panic!("shipped {timing_type} {kind} of {cell} {related_pin}->{pin}: {error:#}"));
-        Grid { index_1: table.index_1, index_2: table.index_2, variables: table.variables, degrade_pct: table.degrade_pct.unwrap_or(f64::NAN) }
+        anvil_window::kit::shipped_grid(&self.lib, &self.file, cell, pin, related_pin, timing_type, kind).unwrap_or_else(|error| panic!("shipped {timing_type} {kind} of {cell} {related_pin}->{pin}: {error:#}"))
     }
 }
 

@@ -6,6 +6,7 @@ pub mod liberty;
 pub mod measure;
 pub mod method;
 pub mod pending;
+pub mod progress;
 pub mod report;
 pub mod spice;
 pub mod validate;

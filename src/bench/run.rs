@@ -145,20 +145,34 @@ impl Context {
 
     /// Runs any bench's point, or reads it from the cache.
     pub fn simulate_point<T: Serialize + DeserializeOwned>(&self, point: &Point, rule: &mut dyn Rule, what: &str, measure: impl FnOnce(&Trace) -> Result<T>) -> Result<T> {
+        use crate::progress;
+        use std::time::Instant;
+
+        let kind = progress::kind(what, rule.text() != crate::spice::Full.text());
         let key_text = self.key_text(&point.deck, &rule.text(), what);
         let key = Cache::key(&key_text);
         if let Some(hit) = self.cache.get::<T>(&key)? {
             self.hits.fetch_add(1, Ordering::Relaxed);
+            progress::TALLY.hit(kind);
             return Ok(hit);
         }
         let bench_id = format!("{} {}", self.corner.name, point.bench);
         debug_assert!(!bench_id.is_empty());
         let max_points = self.max_points;
+
+        // a new copy's open and load end where the closure starts
+        let fresh = !session::held_benches().contains(&bench_id);
+        let started = Instant::now();
+        let mut began = None;
         let trace = session::with_bench(&self.run_root, &bench_id, &|| point.deck.clone(), &mut |s| {
+            began = Some(Instant::now());
             s.alter(&point.changes)?;
             s.transient(&point.tran, &point.watch, rule, max_points)
-        })
-        .with_context(|| format!("simulating {} ({what})", point.bench))?;
+        });
+        let ended = Instant::now();
+        let copy = fresh.then(|| began.unwrap_or(ended).duration_since(started).as_secs_f64());
+        progress::TALLY.record(kind, &bench_id, began.map(|began| ended.duration_since(began).as_secs_f64()), copy);
+        let trace = trace.with_context(|| format!("simulating {} ({what})", point.bench))?;
         self.runs.fetch_add(1, Ordering::Relaxed);
         let result = measure(&trace).with_context(|| format!("measuring {what} on {}; deck key {key}", point.bench))?;
         self.cache.put(&key, &key_text, &result)?;

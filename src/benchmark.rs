@@ -10,6 +10,7 @@ use crate::measure::capacitance::pin_capacitance;
 use crate::measure::characterise::{self, one_constraint, Drives, Grids, LOAD_BUFFER};
 use crate::measure::flop::{delay_bench, delay_point, Style};
 use crate::pending;
+use crate::progress::{self, Kind, Summary};
 use crate::spice::session::{stats, Session};
 use crate::spice::{Cache, Edge, Tran};
 use anyhow::{bail, Context as _, Result};
@@ -82,8 +83,23 @@ pub struct ConstraintFigure {
 pub struct WholeFigure {
     pub workers: usize,
     pub wall_seconds: f64,
+    /// of the whole process, ngspice's threads included
+    pub cpu_seconds: f64,
     pub transients: u64,
+    /// library copies opened
+    pub copies: u64,
     pub loads: u64,
+    /// constraint points the characterisation measured
+    pub constraint_points: usize,
+    pub kinds: Summary,
+}
+
+impl WholeFigure {
+    /// Early references, search runs and replays over the constraint points measured.
+    pub fn runs_per_constraint_point(&self) -> Option<f64> {
+        let runs: u64 = [Kind::EarlyReference, Kind::HaltedSearch, Kind::Replay].iter().map(|kind| self.kinds.row(*kind).runs).sum();
+        (self.constraint_points > 0).then(|| runs as f64 / self.constraint_points as f64)
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -93,6 +109,8 @@ pub struct Figures {
     pub loads: Vec<LoadFigure>,
     pub slews: Vec<SlewFigure>,
     pub constraints: Vec<ConstraintFigure>,
+    /// every run and cache hit of the delay and constraint points, calibrations included
+    pub kinds: Summary,
     /// None when the whole characterisation was not asked for
     pub whole: Option<Vec<WholeFigure>>,
 }
@@ -119,6 +137,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
     // delay and constraint points
     let pool = rayon::ThreadPoolBuilder::new().num_threads(THREADS).build()?;
     let points = context(inputs, &folder.join("points"))?;
+    let kinds_before = progress::TALLY.summary();
     let (buffer, slews, constraints) = pool.install(|| -> Result<_> {
         let buffer = pin_capacitance(&points, LOAD_BUFFER, "A")?.mean();
         let drives = Drives::new(&points, cell);
@@ -169,6 +188,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         Ok((buffer, slews, constraints))
     })?;
     drop(pool);
+    let kinds = progress::TALLY.summary().since(&kinds_before);
 
     // model loads, each in a fresh copy of its own
     let fastest = Rung::Inv16;
@@ -194,7 +214,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         loads.push(LoadFigure { copy, open_seconds: spent.open_seconds, load_seconds: spent.load_seconds });
     }
 
-    let mut figures = Figures { command, date: today(), loads, slews, constraints, whole: None };
+    let mut figures = Figures { command, date: today(), loads, slews, constraints, kinds, whole: None };
     if whole {
         let rows = pending::read(&inputs.root.join("signoff").join("pending"))?;
         let lef = std::fs::read_to_string(inputs.kit.lef()).with_context(|| format!("reading {}", inputs.kit.lef().display()))?;
@@ -202,24 +222,67 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         let mut runs = Vec::new();
         for workers in WHOLE_WORKERS {
             let ctx = context(inputs, &folder.join(format!("whole-{workers}")))?;
-            let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
-            let before = stats::snapshot();
-            let started = Instant::now();
-            pool.install(|| characterise::characterise(&ctx, cell, inputs.grids, area, &|key| pending::lists(&rows, key)))
-                .with_context(|| format!("characterising {CELL} on {workers} workers"))?;
-            let wall_seconds = started.elapsed().as_secs_f64();
-            let spent = stats::snapshot().since(&before);
-            runs.push(WholeFigure { workers, wall_seconds, transients: spent.transients, loads: spent.loads });
+            let figure = measure_whole(workers, || {
+                let result = characterise::characterise(&ctx, cell, inputs.grids, area, &|key| pending::lists(&rows, key))?;
+                Ok(result.record.constraint_points.len())
+            })
+            .with_context(|| format!("characterising {CELL} on {workers} workers"))?;
+            println!("{workers} workers: {}", figure.kinds.line());
+            runs.push(figure);
         }
+        let report = whole_report(&runs, &figures.command, &figures.date, &inputs.corner.name, &inputs.ngspice);
+        write(&inputs.root.join("reports").join(WHOLE_REPORT), &report)?;
         figures.whole = Some(runs);
     }
 
     let text = format(&figures);
     print!("{text}");
-    let report = inputs.root.join("build").join("reports").join("benchmark.md");
-    std::fs::create_dir_all(report.parent().unwrap())?;
-    std::fs::write(&report, &text).with_context(|| format!("writing {}", report.display()))?;
+    write(&inputs.root.join("build").join("reports").join("benchmark.md"), &text)?;
     Ok(figures)
+}
+
+/// Name of the committed report of the whole characterisation, under reports/.
+pub const WHOLE_REPORT: &str = "benchmark_dfxtp_2.md";
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+/// Runs `job` on a pool of `workers` threads and measures it. The job returns the number of
+/// constraint points it measured. Other simulations in the process at the same time would be
+/// counted too, so the benchmark runs nothing beside it.
+pub fn measure_whole(workers: usize, job: impl FnOnce() -> Result<usize> + Send) -> Result<WholeFigure> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build()?;
+    let (stats_before, kinds_before, cpu_before) = (stats::snapshot(), progress::TALLY.summary(), cpu_seconds()?);
+    let started = Instant::now();
+    let constraint_points = pool.install(job)?;
+    let wall_seconds = started.elapsed().as_secs_f64();
+    let cpu_seconds = cpu_seconds()? - cpu_before;
+    let spent = stats::snapshot().since(&stats_before);
+    let kinds = progress::TALLY.summary().since(&kinds_before);
+    Ok(WholeFigure { workers, wall_seconds, cpu_seconds, transients: spent.transients, copies: spent.opens, loads: spent.loads, constraint_points, kinds })
+}
+
+/// CPU time of the whole process, every thread included.
+fn cpu_seconds() -> Result<f64> {
+    #[repr(C)]
+    struct Timespec {
+        seconds: i64,
+        nanoseconds: i64,
+    }
+    extern "C" {
+        fn clock_gettime(clock: i32, time: *mut Timespec) -> i32;
+    }
+    // CLOCK_PROCESS_CPUTIME_ID on Linux
+    const PROCESS_CPU_TIME: i32 = 2;
+    let mut time = Timespec { seconds: 0, nanoseconds: 0 };
+    if unsafe { clock_gettime(PROCESS_CPU_TIME, &mut time) } != 0 {
+        bail!("clock_gettime could not read the process CPU time: {}", std::io::Error::last_os_error());
+    }
+    Ok(time.seconds as f64 + time.nanoseconds as f64 * 1e-9)
 }
 
 /// A context as the command line builds one, with its cache and run folders under `folder`.
@@ -333,21 +396,99 @@ pub fn format(figures: &Figures) -> String {
     let _ = writeln!(out, "|---:|---:|---:|---:|---:|");
     let _ = writeln!(out, "| {runs} | {inside:.3} | {analysis:.3} | {:.1} | {} |", 1e3 * per(inside - analysis, runs), share(inside - analysis, inside));
 
+    let _ = writeln!(out, "\n## Runs by kind\n");
+    let _ = writeln!(out, "Every run and cache hit of the delay and constraint points above, their drive calibrations and the buffer's pin capacitance included.\n");
+    out.push_str(&figures.kinds.table());
+
     let _ = writeln!(out, "\n## Whole characterisation\n");
     match &figures.whole {
         None => {
             let _ = writeln!(out, "Not run (`--whole` adds it).");
         }
         Some(rows) => {
-            let _ = writeln!(out, "| Workers | Wall (min) | Transients | Library loads |");
-            let _ = writeln!(out, "|---:|---:|---:|---:|");
-            for row in rows {
-                let _ = writeln!(out, "| {} | {:.1} | {} | {} |", row.workers, row.wall_seconds / 60.0, row.transients, row.loads);
-            }
+            out.push_str(&whole_table(rows));
+            let _ = writeln!(out, "\nRuns by kind are in reports/{WHOLE_REPORT}.");
         }
     }
     out
 }
+
+/// One row per worker count. The speed-up is against the first row.
+fn whole_table(rows: &[WholeFigure]) -> String {
+    let mut out = String::from("| Workers | Wall (min) | CPU (min) | Transients | Library copies | Benches run | Runs per constraint point | Speed-up |\n|---:|---:|---:|---:|---:|---:|---:|---:|\n");
+    let first = rows.first().map(|row| row.wall_seconds);
+    for row in rows {
+        let per_point = row.runs_per_constraint_point().map_or("n/a".into(), |runs| format!("{runs:.1}"));
+        let speed_up = first.filter(|_| row.wall_seconds > 0.0).map_or("n/a".into(), |first| format!("{:.2}", first / row.wall_seconds));
+        let _ = writeln!(
+            out,
+            "| {} | {:.1} | {:.1} | {} | {} | {} | {per_point} | {speed_up} |",
+            row.workers,
+            row.wall_seconds / 60.0,
+            row.cpu_seconds / 60.0,
+            row.transients,
+            row.copies,
+            row.kinds.benches_run()
+        );
+    }
+    out
+}
+
+/// The committed report of the whole characterisation: figures per worker count, the budgets
+/// they are held to, and runs and seconds by kind.
+pub fn whole_report(rows: &[WholeFigure], command: &str, date: &str, corner: &str, ngspice: &str) -> String {
+    let mut out = String::new();
+    let _ = writeln!(out, "# {CELL} from an empty cache\n");
+    let _ = writeln!(
+        out,
+        "Generated by `{command}` on {date} (UTC) with {ngspice} at {corner}. Each worker count characterised the cell from an empty cache folder of its own under build/benchmark.\n"
+    );
+    out.push_str(&whole_table(rows));
+
+    let _ = writeln!(out, "\n## Budgets\n");
+    let _ = writeln!(out, "| Budget | Limit | Measured | Met |\n|---|---:|---:|---|");
+    let met = |holds: bool| if holds { "yes" } else { "no" };
+    if let Some(one) = rows.iter().find(|row| row.workers == 1) {
+        let _ = writeln!(out, "| Transients, 1 worker | {BUDGET_TRANSIENTS} | {} | {} |", one.transients, met(one.transients <= BUDGET_TRANSIENTS));
+        let minutes = one.cpu_seconds / 60.0;
+        let _ = writeln!(out, "| CPU minutes, 1 worker | {BUDGET_CPU_MINUTES:.0} | {minutes:.1} | {} |", met(minutes <= BUDGET_CPU_MINUTES));
+        match one.runs_per_constraint_point() {
+            Some(per_point) => {
+                let _ = writeln!(out, "| Runs per constraint point | {BUDGET_RUNS_PER_POINT:.0} | {per_point:.1} | {} |", met(per_point <= BUDGET_RUNS_PER_POINT));
+            }
+            None => {
+                let _ = writeln!(out, "| Runs per constraint point | {BUDGET_RUNS_PER_POINT:.0} | no points | not measured |");
+            }
+        }
+    }
+    let one = rows.iter().find(|row| row.workers == 1);
+    let two = rows.iter().find(|row| row.workers == 2).filter(|row| row.wall_seconds > 0.0);
+    match (one, two) {
+        (Some(one), Some(two)) => {
+            let speed_up = one.wall_seconds / two.wall_seconds;
+            let _ = writeln!(out, "| Speed-up of 2 workers over 1 | {BUDGET_SPEED_UP} | {speed_up:.2} | {} |", met(speed_up >= BUDGET_SPEED_UP));
+        }
+        _ => {
+            let _ = writeln!(out, "| Speed-up of 2 workers over 1 | {BUDGET_SPEED_UP} | not run | not measured |");
+        }
+    }
+
+    for row in rows {
+        let _ = writeln!(out, "\n## Runs by kind on {} worker{}\n", row.workers, if row.workers == 1 { "" } else { "s" });
+        out.push_str(&row.kinds.table());
+    }
+    let _ = writeln!(
+        out,
+        "\nA run's seconds go from its start to its return and are summed over workers. A worker waits while its ngspice thread computes, so with a core for each worker they are CPU-seconds. A replay is an unhalted offset run after its point's search, and a refinement check is one at a check point. Library copies are counted where a worker opened a copy for a bench it did not hold."
+    );
+    out
+}
+
+/// Budgets of dfxtp_2 from an empty cache.
+pub const BUDGET_TRANSIENTS: u64 = 15_000;
+pub const BUDGET_CPU_MINUTES: f64 = 35.0;
+pub const BUDGET_RUNS_PER_POINT: f64 = 16.0;
+pub const BUDGET_SPEED_UP: f64 = 1.8;
 
 #[cfg(test)]
 mod tests {
@@ -366,6 +507,7 @@ mod tests {
                 ConstraintFigure { related_ns: 0.025, constrained_ns: 0.025, estimate_ns: None, transients: 34, search_runs: 30, seconds: 3.0, analysis_seconds: 2.0, value_ns: 0.0523 },
                 ConstraintFigure { related_ns: 0.025, constrained_ns: 0.5, estimate_ns: Some(0.0523), transients: 14, search_runs: 12, seconds: 1.0, analysis_seconds: 1.0, value_ns: 0.1 },
             ],
+            kinds: Summary::default(),
             whole: None,
         }
     }
@@ -381,6 +523,7 @@ mod tests {
         assert!(text.contains("| 0.025, 0.025 | no estimate | 34 | 30 | 3.00 | 52.30 |"), "{text}");
         assert!(text.contains("| 0.025, 0.5 | estimate 52.30 ps | 14 | 12 | 1.00 | 100.00 |"), "{text}");
         assert!(text.contains("Not run (`--whole` adds it)."), "{text}");
+        assert!(text.contains("## Runs by kind\n") && text.contains("| Total | 0 | 0 | 0.0 | n/a |"), "{text}");
     }
 
     #[test]
@@ -394,16 +537,68 @@ mod tests {
         assert!(text.contains("| 51 | 4.580 | 3.470 | 21.8 | 24.2% |"), "{text}");
     }
 
+    fn whole(workers: usize, wall_seconds: f64, cpu_seconds: f64, transients: u64, constraint_points: usize) -> WholeFigure {
+        let tally = progress::Tally::new();
+        for (kind, runs) in [(Kind::EarlyReference, 100), (Kind::HaltedSearch, 1000), (Kind::Replay, 300), (Kind::RefinementCheck, 500)] {
+            for run in 0..runs {
+                tally.record(kind, &format!("bench{}", run % 3), Some(0.1), (run < 2).then_some(6.0));
+            }
+        }
+        WholeFigure { workers, wall_seconds, cpu_seconds, transients, copies: 24, loads: 24, constraint_points, kinds: tally.summary() }
+    }
+
     #[test]
     fn whole_rows_in_minutes() {
         let mut figures = figures();
-        figures.whole = Some(vec![
-            WholeFigure { workers: 1, wall_seconds: 3600.0, transients: 20_000, loads: 40 },
-            WholeFigure { workers: 2, wall_seconds: 1890.0, transients: 20_010, loads: 55 },
-        ]);
+        figures.whole = Some(vec![whole(1, 3600.0, 3540.0, 20_000, 100), whole(2, 1890.0, 3720.0, 20_010, 100)]);
         let text = format(&figures);
-        assert!(text.contains("| 1 | 60.0 | 20000 | 40 |") && text.contains("| 2 | 31.5 | 20010 | 55 |"), "{text}");
-        assert!(!text.contains("Not run"), "{text}");
+        // 1400 references, search runs and replays over 100 points; 3600 s over 1890 s
+        assert!(text.contains("| 1 | 60.0 | 59.0 | 20000 | 24 | 3 | 14.0 | 1.00 |"), "{text}");
+        assert!(text.contains("| 2 | 31.5 | 62.0 | 20010 | 24 | 3 | 14.0 | 1.90 |"), "{text}");
+        assert!(text.contains("reports/benchmark_dfxtp_2.md") && !text.contains("Not run"), "{text}");
+    }
+
+    #[test]
+    fn whole_report_budgets_just_past_each_limit() {
+        let within = [whole(1, 1800.0, 35.0 * 60.0, 15_000, 100), whole(2, 1000.0, 2100.0, 15_000, 100)];
+        let text = whole_report(&within, "anvil-window benchmark --whole", "2026-01-02", "tt_025C_1v80", "ngspice-45");
+        assert!(text.starts_with("# sky130_fd_sc_hd__dfxtp_2 from an empty cache\n"), "{text}");
+        assert!(text.contains("Generated by `anvil-window benchmark --whole` on 2026-01-02 (UTC) with ngspice-45 at tt_025C_1v80."), "{text}");
+        assert!(text.contains("| Transients, 1 worker | 15000 | 15000 | yes |"), "{text}");
+        assert!(text.contains("| CPU minutes, 1 worker | 35 | 35.0 | yes |"), "{text}");
+        assert!(text.contains("| Runs per constraint point | 16 | 14.0 | yes |"), "{text}");
+        assert!(text.contains("| Speed-up of 2 workers over 1 | 1.8 | 1.80 | yes |"), "{text}");
+        assert!(text.contains("## Runs by kind on 1 worker\n") && text.contains("## Runs by kind on 2 workers\n"), "{text}");
+        assert!(text.contains("| Halted search runs | 1000 | 0 | 100.0 |"), "{text}");
+        assert!(text.contains("| Library copies (8 for 3 benches) |"), "{text}");
+
+        let past = [whole(1, 1801.0, 35.0 * 60.0 + 6.1, 15_001, 87), whole(2, 1001.0, 2100.0, 15_001, 87)];
+        let text = whole_report(&past, "anvil-window benchmark --whole", "2026-01-02", "tt_025C_1v80", "ngspice-45");
+        assert!(text.contains("| Transients, 1 worker | 15000 | 15001 | no |"), "{text}");
+        assert!(text.contains("| CPU minutes, 1 worker | 35 | 35.1 | no |"), "{text}");
+        // 1400 runs over 87 points is 16.09
+        assert!(text.contains("| Runs per constraint point | 16 | 16.1 | no |"), "{text}");
+        assert!(text.contains("| Speed-up of 2 workers over 1 | 1.8 | 1.80 | no |"), "{text}");
+    }
+
+    #[test]
+    fn no_constraint_points_gives_no_ratio() {
+        let figure = whole(1, 10.0, 10.0, 1900, 0);
+        assert_eq!(figure.runs_per_constraint_point(), None);
+        let text = whole_report(&[figure], "anvil-window benchmark --whole", "2026-01-02", "tt_025C_1v80", "ngspice-45");
+        assert!(text.contains("| n/a | 1.00 |"), "{text}");
+        assert!(text.contains("| Runs per constraint point | 16 | no points | not measured |"), "{text}");
+        assert!(text.contains("| Speed-up of 2 workers over 1 | 1.8 | not run | not measured |"), "{text}");
+    }
+
+    #[test]
+    fn process_cpu_time_moves() {
+        let before = cpu_seconds().unwrap();
+        let mut sum = 0u64;
+        for i in 0..20_000_000u64 {
+            sum = sum.wrapping_add(i * i);
+        }
+        assert!(sum > 0 && cpu_seconds().unwrap() > before);
     }
 
     #[test]

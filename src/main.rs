@@ -190,7 +190,11 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
     for cell in chosen {
         let started = Instant::now();
         let area = view::lef_area(&lef, &cell.name)?;
-        let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area, &|key| pending::lists(&rows, key)))?;
+        let bar = anvil_window::progress::Bar::start(cell.short(), 0);
+        bar.activate();
+        let result = pool.install(|| characterise::characterise(&ctx, cell, &s.grids, area, &|key| pending::lists(&rows, key)));
+        bar.finish();
+        let result = result?;
         let hash = method::hash(&s.root, &s.kit, &s.corner.process, &s.ngspice, cell, &s.grids.lib, &s.grids.file)?;
         let library = Library {
             name: format!("anvil_{}", s.corner.name),
@@ -231,6 +235,7 @@ fn characterise(corner: &str, cells: &[String], jobs: Option<usize>) -> Result<(
             ctx.hits.load(std::sync::atomic::Ordering::Relaxed),
             started.elapsed().as_secs_f64()
         );
+        print!("{}", anvil_window::progress::TALLY.summary().table());
     }
     if !unlisted.is_empty() {
         bail!("{} arcs missed and are not in signoff/pending: {}", unlisted.len(), unlisted.join(", "));
@@ -303,7 +308,11 @@ fn run_validate(args: ValidateArgs) -> Result<()> {
         bail!("{} holds none of the cells asked for", path.display());
     }
 
-    let outcome = pool(args.jobs)?.install(|| validate::validate(&ctx, &s.catalogue, &library, &s.grids, &rows, &scope, &sources, &options))?;
+    let bar = anvil_window::progress::Bar::start("validate", 0);
+    bar.activate();
+    let outcome = pool(args.jobs)?.install(|| anvil_window::progress::validating(|| validate::validate(&ctx, &s.catalogue, &library, &s.grids, &rows, &scope, &sources, &options)));
+    bar.finish();
+    let outcome = outcome?;
     let command = std::iter::once("anvil-window".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
     let header = validate::Header { corner: &s.corner.name, command: &command, library: &path.display().to_string(), options: &options, hashes: &hashes };
     let text = validate::report(&outcome, &header);

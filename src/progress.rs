@@ -58,10 +58,31 @@ impl Bar {
 
     pub fn finish(&self) {
         self.bar.finish();
+        ACTIVE.lock().unwrap().take();
     }
 
     pub fn is_silent(&self) -> bool {
         self.bar.is_hidden()
+    }
+
+    /// Makes this the bar that work items advance until it finishes.
+    pub fn activate(&self) {
+        *ACTIVE.lock().unwrap() = Some(self.bar.clone());
+    }
+}
+
+static ACTIVE: Mutex<Option<ProgressBar>> = Mutex::new(None);
+
+/// Work items handed to the workers, counted on the active bar, if any.
+pub fn queued(items: u64) {
+    if let Some(bar) = ACTIVE.lock().unwrap().as_ref() {
+        bar.inc_length(items);
+    }
+}
+
+pub fn done(items: u64) {
+    if let Some(bar) = ACTIVE.lock().unwrap().as_ref() {
+        bar.inc(items);
     }
 }
 

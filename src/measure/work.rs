@@ -22,6 +22,7 @@ pub fn grouped<I: Sync, T: Send>(items: &[(String, I)], work: &(dyn Fn(&I) -> Re
     let pending = Mutex::new(units);
     let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..items.len()).map(|_| None).collect());
     let scope = progress::current_scope();
+    progress::queued(items.len() as u64);
     rayon::scope(|s| {
         for _ in 0..tasks {
             s.spawn(|_| loop {
@@ -37,6 +38,7 @@ pub fn grouped<I: Sync, T: Send>(items: &[(String, I)], work: &(dyn Fn(&I) -> Re
                 for index in unit.indices {
                     let result = progress::in_item(scope, || work(&items[index].1));
                     results.lock().unwrap()[index] = Some(result);
+                    progress::done(1);
                 }
                 publish(crate::spice::session::held_benches());
             });

@@ -195,7 +195,7 @@ pub fn classify(what: &str, halting: bool, scope: Scope, halted_before: bool) ->
         DELAY_AND_SLEW => Kind::DelayAndSlew,
         DRIVE_EDGE => Kind::DriveCalibration,
         CAPACITANCE => Kind::PinCapacitance,
-        offset if offset.ends_with(OFFSET_RUN) => match (halting, halted_before) {
+        offset if offset.contains(OFFSET_RUN) => match (halting, halted_before) {
             (true, _) => Kind::HaltedSearch,
             (false, true) => Kind::Replay,
             (false, false) => Kind::RefinementCheck,
@@ -212,7 +212,7 @@ pub fn kind(what: &str, halting: bool) -> Kind {
         let kind = classify(what, halting, item.scope, item.halted);
         if what == EARLY_REFERENCE {
             item.halted = false;
-        } else if halting && what.ends_with(OFFSET_RUN) {
+        } else if halting && what.contains(OFFSET_RUN) {
             item.halted = true;
         }
         cell.set(item);
@@ -399,7 +399,7 @@ mod tests {
         for what in [EARLY_REFERENCE, DELAY_AND_SLEW, DRIVE_EDGE, CAPACITANCE] {
             assert!(sources.contains(&format!("\"{what}\"")), "{what:?} is passed by no simulate call");
         }
-        assert!(sources.contains(&format!("{{:?}}{OFFSET_RUN}\"")), "no offset run ends its what with {OFFSET_RUN:?}");
+        assert!(sources.contains(&format!("{{:?}}{OFFSET_RUN}; {{}}\"")), "no offset run has {OFFSET_RUN:?} in its what");
     }
 
     #[test]

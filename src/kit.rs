@@ -275,6 +275,45 @@ pub fn ports(subckt: &str) -> Result<Vec<String>> {
     Ok(words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect())
 }
 
+/// Nets of a `.subckt` text other than its ports, from the nodes of its devices.
+pub fn internal_nets(subckt: &str) -> Result<Vec<String>> {
+    let ports = ports(subckt)?;
+    let mut cards: Vec<String> = Vec::new();
+    for line in subckt.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match line.strip_prefix('+') {
+            Some(rest) => cards.last_mut().with_context(|| format!("continuation with no card: {line}"))?.push_str(&format!(" {rest}")),
+            None => cards.push(line.to_string()),
+        }
+    }
+
+    let mut nets: Vec<String> = Vec::new();
+    for card in cards.iter().filter(|card| !card.starts_with('.')) {
+        let words: Vec<&str> = card.split_whitespace().take_while(|word| !word.contains('=')).collect();
+        let Some(device) = words.first() else { bail!("no device name: {card}") };
+        // nodes, then the subcircuit or model name where the device needs one
+        let (count, named) = match device.chars().next().map(|c| c.to_ascii_lowercase()) {
+            Some('x') => (words.len().saturating_sub(2), 1),
+            Some('m') => (4, 1),
+            Some('d') => (2, 1),
+            Some('r' | 'c' | 'l') => (2, 0),
+            _ => bail!("device {device} is of no kind read here: {card}"),
+        };
+        if count == 0 || words.len() < 1 + count + named {
+            bail!("device {device} has too few nodes: {card}");
+        }
+        for node in &words[1..=count] {
+            if !ports.iter().any(|port| port == node) && !nets.iter().any(|net| net == node) {
+                nets.push(node.to_string());
+            }
+        }
+    }
+    Ok(nets)
+}
+
 pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
@@ -382,5 +421,28 @@ mod tests {
         let files = kit.model_files("tt").unwrap();
         assert!(files.len() > 5, "{files:?}");
         assert!(kit.model_files("nokit").is_err());
+    }
+
+    #[test]
+    fn internal_nets_leave_out_the_ports() {
+        let subckt = ".subckt cell A Y VGND VPWR\n* a comment\nX0 A n1 VGND VPWR inv\nM1 Y n1 VGND VGND nfet w=1\n+ l=0.15\nR1 n1\n+ n2 r=1k\nC1 n2 VGND 1f\n.ends\n";
+        assert_eq!(internal_nets(subckt).unwrap(), vec!["n1", "n2"]);
+        let error = format!("{:#}", internal_nets(&subckt.replace("C1 n2", "Q1 n2")).unwrap_err());
+        assert!(error.contains("Q1"), "{error}");
+        assert!(internal_nets(&subckt.replace("M1 Y n1 VGND VGND nfet", "M1 Y n1 nfet")).is_err());
+        assert!(internal_nets(&subckt.replace("X0 A n1 VGND VPWR inv", "X0 inv")).is_err());
+        assert!(internal_nets(&subckt.replace("C1 n2 VGND 1f", "c=1f")).is_err());
+        assert!(internal_nets("* no subckt\n").is_err());
+    }
+
+    #[test]
+    fn kit_dfxtp_2_internal_nets() {
+        let kit = Kit::from_env().unwrap();
+        let nets = internal_nets(&kit.subckt("sky130_fd_sc_hd__dfxtp_2").unwrap()).unwrap();
+        for node in ["a_634_159#", "a_466_413#", "a_891_413#", "a_1059_315#", "a_561_413#", "a_975_413#"] {
+            assert!(nets.iter().any(|net| net == node), "{node}: {nets:?}");
+        }
+        assert!(!nets.iter().any(|net| net == "Q" || net == "VPWR"), "{nets:?}");
+        assert_eq!(nets.len(), 11, "{nets:?}");
     }
 }

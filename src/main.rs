@@ -134,6 +134,7 @@ fn setup(corner: &str) -> Result<Setup> {
     let corner = Corner::parse(corner)?;
     let kit = Kit::from_env()?;
     let catalogue = Catalogue::read(&root.join("cells.toml"))?;
+    catalogue.check_kit(&kit)?;
     let file = kit.liberty(&corner);
     let text = std::fs::read_to_string(&file).with_context(|| format!("reading the kit's Liberty {}", file.display()))?;
     let file = file.display().to_string();

@@ -27,29 +27,53 @@ fn files(root: &Path, path: &Path, out: &mut Vec<PathBuf>) -> Result<()> {
     Ok(())
 }
 
-/// SHA-256 of the tree's method files, the cell's netlists as the benches draw them, the
-/// device model files, the ngspice version, and the parts of the corner's shipped Liberty
-/// we read: its header and the timing groups that give the cell's grids and p.
-pub fn hash(root: &Path, kit: &Kit, section: &str, ngspice: &str, cell: &CellSpec, shipped: &Group, file: &str) -> Result<String> {
+/// Each input of the method hash by name, with the SHA-256 of its content: the tree's method
+/// files by path, the cell's netlists as the benches draw them, the device model files, the
+/// ngspice version, and the parts of the corner's shipped Liberty we read (its header and the
+/// timing groups that give the cell's grids and p).
+pub fn inputs(root: &Path, kit: &Kit, section: &str, ngspice: &str, cell: &CellSpec, shipped: &Group, file: &str) -> Result<Vec<(String, String)>> {
     let mut list = Vec::new();
     for item in TREE {
         files(root, Path::new(item), &mut list)?;
     }
-    let mut hasher = Sha256::new();
-    for file in &list {
-        hasher.update(file.to_string_lossy().as_bytes());
-        hasher.update([0]);
-        hasher.update(std::fs::read(root.join(file)).with_context(|| format!("reading {}", file.display()))?);
+    let mut inputs = Vec::new();
+    for path in &list {
+        let content = std::fs::read(root.join(path)).with_context(|| format!("reading {}", path.display()))?;
+        inputs.push((path.to_string_lossy().into_owned(), kit::sha256(&content)));
     }
-    hasher.update(dut_subckt(kit, &cell.name)?.as_bytes());
+    inputs.push((format!("netlist {}", cell.name), kit::sha256(dut_subckt(kit, &cell.name)?.as_bytes())));
     for support in SUPPORT_CELLS {
-        hasher.update(kit.subckt(support)?.as_bytes());
+        inputs.push((format!("netlist {support}"), kit::sha256(kit.subckt(support)?.as_bytes())));
     }
-    hasher.update(kit.model_hash(section)?.as_bytes());
-    hasher.update(ngspice.as_bytes());
-    hasher.update(liberty_header(shipped).as_bytes());
-    hasher.update(shipped_groups(shipped, file, cell)?.as_bytes());
-    Ok(kit::hex(&hasher.finalize()))
+    inputs.push((format!("models {section}"), kit.model_hash(section)?));
+    inputs.push(("ngspice version".to_string(), kit::sha256(ngspice.as_bytes())));
+    inputs.push(("liberty header".to_string(), kit::sha256(liberty_header(shipped).as_bytes())));
+    for (arc, text) in shipped_arcs(shipped, file, cell)? {
+        inputs.push((format!("liberty {arc}"), kit::sha256(text.as_bytes())));
+    }
+    Ok(inputs)
+}
+
+/// The method hash of a list of inputs: SHA-256 over one line per input, in name order, so
+/// that two lists give the same hash exactly when `moved` finds nothing between them.
+pub fn combine(inputs: &[(String, String)]) -> String {
+    let mut sorted: Vec<&(String, String)> = inputs.iter().collect();
+    sorted.sort();
+    let mut hasher = Sha256::new();
+    for (name, hash) in sorted {
+        hasher.update(format!("{hash} {name}\n").as_bytes());
+    }
+    kit::hex(&hasher.finalize())
+}
+
+/// SHA-256 of everything that can change a number of the cell's fragment.
+pub fn hash(root: &Path, kit: &Kit, section: &str, ngspice: &str, cell: &CellSpec, shipped: &Group, file: &str) -> Result<String> {
+    Ok(combine(&inputs(root, kit, section, ngspice, cell, shipped, file)?))
+}
+
+/// A fragment's comment lines for the method hash: the hash, then one line per input.
+pub fn comment(inputs: &[(String, String)]) -> Vec<String> {
+    std::iter::once(format!("method hash {}", combine(inputs))).chain(inputs.iter().map(|(name, hash)| format!("input {hash} {name}"))).collect()
 }
 
 /// The library group without its cells: attributes, templates, operating conditions and the rest.
@@ -68,6 +92,11 @@ pub fn liberty_header(lib: &Group) -> String {
 /// Every shipped timing group the cell's arcs take a grid or p from, once each, in the order
 /// cells.toml names them.
 pub fn shipped_groups(lib: &Group, file: &str, cell: &CellSpec) -> Result<String> {
+    Ok(shipped_arcs(lib, file, cell)?.into_iter().map(|(_, text)| text).collect())
+}
+
+/// The shipped timing groups one by one, each named by pin, related pin and timing type.
+fn shipped_arcs(lib: &Group, file: &str, cell: &CellSpec) -> Result<Vec<(String, String)>> {
     let mut arcs: Vec<(&str, &str, &str)> = Vec::new();
     let delays = cell.delay.iter().map(|d| (d.pin.as_str(), d.related_pin.as_str(), d.timing_type.as_str()));
     let constraints = cell.constraint.iter().flat_map(|c| c.arcs.iter().map(move |arc| (c.pin.as_str(), c.related_pin.as_str(), arc.timing_type.as_str())));
@@ -76,13 +105,15 @@ pub fn shipped_groups(lib: &Group, file: &str, cell: &CellSpec) -> Result<String
             arcs.push(arc);
         }
     }
-    let mut text = String::new();
+    let mut out = Vec::new();
     for (pin, related_pin, timing_type) in arcs {
         let group = timing_group(lib, file, &cell.name, pin, related_pin, timing_type)?;
+        let mut text = String::new();
         let _ = writeln!(text, "cell {:?} pin {pin:?} related_pin {related_pin:?} timing_type {timing_type:?}", cell.name);
         group_text(group, 1, &mut text);
+        out.push((format!("{pin} {timing_type} from {related_pin}"), text));
     }
-    Ok(text)
+    Ok(out)
 }
 
 fn timing_group<'a>(lib: &'a Group, file: &str, cell: &str, pin: &str, related_pin: &str, timing_type: &str) -> Result<&'a Group> {
@@ -146,6 +177,36 @@ fn pieces(value: &str) -> Vec<String> {
 /// The method hash written in a fragment's first comment.
 pub fn written(text: &str) -> Option<String> {
     text.lines().take(20).find_map(|line| line.split("method hash ").nth(1)).map(|rest| rest.trim().trim_end_matches("*/").trim().to_string())
+}
+
+/// The inputs a fragment's first comment lists, by name with their hashes. A fragment written
+/// before the list was kept gives none. A listed input must give a hash and a name.
+pub fn written_inputs(text: &str) -> Result<Vec<(String, String)>> {
+    let mut inputs = Vec::new();
+    for line in crate::liberty::parse::leading_comment(text) {
+        let Some(rest) = line.strip_prefix("input ") else { continue };
+        match rest.split_once(' ') {
+            Some((hash, name)) if hash.len() == 64 && hash.bytes().all(|b| b.is_ascii_hexdigit()) && !name.trim().is_empty() => inputs.push((name.to_string(), hash.to_string())),
+            _ => bail!("comment line '{line}' is not 'input HASH NAME'"),
+        }
+    }
+    Ok(inputs)
+}
+
+/// The inputs whose hash differs between two lists, and those in one list only.
+pub fn moved(committed: &[(String, String)], tree: &[(String, String)]) -> Vec<String> {
+    let mut out = Vec::new();
+    for (name, hash) in tree {
+        match committed.iter().find(|(other, _)| other == name) {
+            Some((_, old)) if old != hash => out.push(format!("{name} changed")),
+            Some(_) => {}
+            None => out.push(format!("{name} added")),
+        }
+    }
+    for (name, _) in committed.iter().filter(|(name, _)| !tree.iter().any(|(other, _)| other == name)) {
+        out.push(format!("{name} removed"));
+    }
+    out
 }
 
 #[cfg(test)]
@@ -257,5 +318,57 @@ mod tests {
         let text = "/* generated by: anvil-window characterise --corner tt_025C_1v80 */\n/* method hash 0123abcd */\nlibrary (x) {\n";
         assert_eq!(written(text).as_deref(), Some("0123abcd"));
         assert_eq!(written("library (x) {\n"), None);
+    }
+
+    fn listed(pairs: &[(&str, char)]) -> Vec<(String, String)> {
+        pairs.iter().map(|(name, digit)| (name.to_string(), digit.to_string().repeat(64))).collect()
+    }
+
+    #[test]
+    fn the_hash_is_the_hash_of_its_inputs() {
+        let inputs = inputs();
+        let list = super::inputs(&inputs.root, &inputs.kit, "tt", "ngspice-test", &inputs.cell, &inputs.lib, &inputs.file).unwrap();
+        assert_eq!(combine(&list), method_hash(&inputs, &inputs.lib));
+        let names: Vec<&str> = list.iter().map(|(name, _)| name.as_str()).collect();
+        for name in ["cells.toml", "Cargo.lock", "src/method.rs", "benches/cell.sp", "netlist sky130_fd_sc_hd__dfxtp_2", "netlist sky130_fd_sc_hd__inv_1", "models tt", "ngspice version", "liberty header", "liberty D setup_rising from CLK", "liberty Q rising_edge from CLK"] {
+            assert!(names.contains(&name), "{name}: {names:?}");
+        }
+        let mut unique = names.clone();
+        unique.sort();
+        unique.dedup();
+        assert_eq!(unique.len(), names.len());
+    }
+
+    #[test]
+    fn listed_inputs_are_read_back() {
+        let list = listed(&[("src/a.rs", 'a'), ("netlist cell x", 'b')]);
+        let mut lines = vec!["generated by: anvil-window characterise".to_string()];
+        lines.extend(comment(&list));
+        let text: String = lines.iter().map(|line| format!("/* {line} */\n")).collect::<String>() + "library (\"x\") {\n}\n";
+        assert_eq!(written(&text), Some(combine(&list)));
+        assert_eq!(written_inputs(&text).unwrap(), list);
+        assert_ne!(combine(&list), combine(&listed(&[("src/a.rs", 'a'), ("netlist cell x", 'c')])));
+        assert_ne!(combine(&list), combine(&listed(&[("src/b.rs", 'a'), ("netlist cell x", 'b')])));
+        assert_eq!(combine(&list), combine(&listed(&[("netlist cell x", 'b'), ("src/a.rs", 'a')])));
+        assert!(written_inputs("/* method hash 0123 */\nlibrary (x) {\n").unwrap().is_empty());
+    }
+
+    #[test]
+    fn garbled_input_lines_fail() {
+        let hash = "a".repeat(64);
+        assert!(written_inputs(&format!("/* input {hash} */\n")).is_err());
+        assert!(written_inputs(&format!("/* input {hash}  */\n")).is_err());
+        assert!(written_inputs(&format!("/* input {} src/a.rs */\n", &hash[1..])).is_err());
+        assert!(written_inputs(&format!("/* input {}g src/a.rs */\n", &hash[1..])).is_err());
+        assert_eq!(written_inputs(&format!("/* input {hash} src/a.rs */\n")).unwrap(), vec![("src/a.rs".to_string(), hash)]);
+    }
+
+    #[test]
+    fn moved_inputs_are_named_both_ways() {
+        let committed = listed(&[("src/a.rs", 'a'), ("src/b.rs", 'b'), ("models tt", 'c')]);
+        let tree = listed(&[("src/a.rs", 'a'), ("src/b.rs", 'e'), ("src/c.rs", 'f'), ("models tt", 'c')]);
+        assert_eq!(moved(&committed, &tree), vec!["src/b.rs changed", "src/c.rs added"]);
+        assert_eq!(moved(&tree, &committed), vec!["src/b.rs changed", "src/c.rs removed"]);
+        assert!(moved(&tree, &tree).is_empty());
     }
 }

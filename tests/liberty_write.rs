@@ -1,8 +1,15 @@
 // Writer, reader and merge: round trips, fragment checks, and OpenSTA and Yosys on the output.
+use anvil_window::bench::deck::Rung;
+use anvil_window::bench::drive::{Calibration, SHAPE_SHARES};
+use anvil_window::cells::Catalogue;
 use anvil_window::liberty::model::*;
 use anvil_window::liberty::parse::leading_comment;
+use anvil_window::liberty::table::index_value;
+use anvil_window::liberty::view::{numbers, TABLE_KINDS};
 use anvil_window::liberty::write::{merge, read_library, write_library};
-use anvil_window::liberty::{header, parse, Header, Table};
+use anvil_window::liberty::{header, parse, Group, Header, Table};
+use anvil_window::measure::characterise::waveforms;
+use anvil_window::spice::Edge;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -253,20 +260,324 @@ fn one_axis_and_scalar_tables_side_states_and_async_pins_read_back() {
 
     let sample = rounded(library(vec![cell]));
     let text = write_library(&kit_header(), &sample);
-    assert!(text.contains("rise_constraint (\"anvil_related_pin_transition_3\")"));
+    assert!(text.contains("rise_constraint (\"anvil_related_pin_transition_3_"));
     assert!(text.contains("cell_fall (\"scalar\")"));
     assert_eq!(read_back(&text, "rich.lib"), sample);
+}
+
+fn index_of(group: &Group, name: &str) -> Vec<f64> {
+    group.complex(name).map(|values| numbers(values).unwrap()).unwrap_or_default()
+}
+
+/// A template name with the index values of a template, or of a table or waveform that names it.
+type Grid = (String, Vec<f64>, Vec<f64>);
+
+/// The templates of a written library, and every table and waveform that names one.
+fn grids(text: &str) -> (Vec<Grid>, Vec<Grid>) {
+    fn grid(group: &Group) -> Grid {
+        (group.args[0].clone(), index_of(group, "index_1"), index_of(group, "index_2"))
+    }
+    fn users(group: &Group, found: &mut Vec<Grid>) {
+        for child in &group.groups {
+            if child.kind == "normalized_driver_waveform" || TABLE_KINDS.contains(&child.kind.as_str()) {
+                if child.args[0] != "scalar" {
+                    found.push(grid(child));
+                }
+            } else {
+                users(child, found);
+            }
+        }
+    }
+    let lib = parse(text, "grids.lib").unwrap();
+    let mut used = Vec::new();
+    users(&lib, &mut used);
+    (lib.children("lu_table_template").map(grid).collect(), used)
 }
 
 #[test]
 fn templates_are_named_by_content() {
     let text = write_library(&kit_header(), &rounded(library(vec![flop()])));
-    assert_eq!(text.matches("lu_table_template (\"anvil_delay_3x4\")").count(), 1);
-    assert_eq!(text.matches("lu_table_template (\"anvil_constraint_3x3\")").count(), 1);
-    assert_eq!(text.matches("lu_table_template (\"driver_waveform_template\")").count(), 1);
-    assert_eq!(text.matches("cell_rise (\"anvil_delay_3x4\")").count(), 1);
-    assert_eq!(text.matches("normalized_driver_waveform (\"driver_waveform_template\")").count(), 2);
+    let (defined, used) = grids(&text);
+    let names: Vec<&str> = defined.iter().map(|(name, _, _)| name.as_str()).collect();
+    // one delay grid, one constraint grid, one waveform grid
+    assert_eq!(names.len(), 3, "{names:?}");
+    assert!(names[0].starts_with("anvil_constraint_3x3_") && names[1].starts_with("anvil_delay_3x4_") && names[2].starts_with("anvil_driver_waveform_2x5_"), "{names:?}");
+    assert_eq!(used.len(), 10);
+    assert!(used.iter().all(|grid| defined.contains(grid)), "{used:?}");
+    assert_eq!(text.matches(&format!("normalized_driver_waveform (\"{}\")", names[2])).count(), 2);
     assert!(text.contains("index_2(\"0.0005, 0.00145455, 0.0123095, 0.303049\");"));
+
+    // a grid keeps its name whatever else the library holds
+    let (together, _) = grids(&write_library(&kit_header(), &rounded(library(vec![buffer(), flop()]))));
+    assert!(defined.iter().all(|grid| together.contains(grid)), "{defined:?} {together:?}");
+}
+
+// Grids as characterise builds them: kit values, the added 0.025 ns and refined midpoints
+
+fn kit_values(text: &str) -> Vec<f64> {
+    text.split(',').map(|value| value.trim().parse().unwrap()).collect()
+}
+
+const KIT_SLEWS: &str = "0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000";
+const KIT_LOADS: &str = "0.0005000000, 0.0014545500, 0.0042314000, 0.0123095000, 0.0358096000, 0.1041730000, 0.3030490000";
+
+fn midpoint(low: f64, high: f64) -> f64 {
+    0.5 * (low + high)
+}
+
+fn sorted(mut axis: Vec<f64>) -> Vec<f64> {
+    axis.sort_by(f64::total_cmp);
+    axis
+}
+
+// Slews after the chain of halvings 0.025 to 0.5: 0.2625, 0.14375000000000002, 0.084375, 0.11406250000000001
+fn halvings() -> [f64; 4] {
+    let first = midpoint(0.025, 0.5);
+    let second = midpoint(0.025, first);
+    let third = midpoint(0.025, second);
+    [first, second, third, midpoint(third, second)]
+}
+
+fn refined_flop() -> Cell {
+    let [first, second, third, fourth] = halvings();
+    let mut slews = kit_values(KIT_SLEWS);
+    slews.extend([0.025, midpoint(0.025, slews[2]), midpoint(slews[5], slews[6])]);
+    let mut loads = kit_values(KIT_LOADS);
+    loads.push(midpoint(loads[0], loads[1]));
+    let (slews, loads) = (sorted(slews), sorted(loads));
+
+    // the four constraint tables share one shape over different grids
+    let setup_related = vec![0.01, 0.025, third, fourth, second, 0.5, 1.5];
+    let setup_constrained = vec![0.01, midpoint(0.01, 0.025), 0.025, 0.5, midpoint(0.5, 1.0), 1.0, 1.5];
+    let hold_related = vec![0.01, 0.025, second, first, 0.5, 1.0, 1.5];
+    let hold_constrained = vec![0.01, midpoint(0.01, 0.025), 0.025, third, 0.5, 1.0, 1.5];
+    let constraint = |timing_type: &str, rise: (&[f64], &[f64]), fall: (&[f64], &[f64]), base: f64| Timing {
+        related_pin: "CLK".to_string(),
+        timing_type: timing_type.to_string(),
+        timing_sense: None,
+        when: None,
+        tables: vec![named("rise_constraint", CONSTRAINT, rise.0, rise.1, base), named("fall_constraint", CONSTRAINT, fall.0, fall.1, base - 0.2)],
+    };
+    let mut cell = flop();
+    cell.pins[1].timings = vec![
+        constraint("setup_rising", (&setup_related, &setup_constrained), (&setup_constrained, &setup_related), 0.0612345),
+        constraint("hold_rising", (&hold_related, &hold_constrained), (&hold_constrained, &hold_related), -0.0345678),
+    ];
+    for named in &mut cell.pins[2].timings[0].tables {
+        named.table = Table { index_1: slews.clone(), index_2: loads.clone(), values: grid(slews.len(), loads.len(), named.table.values[0][0]) };
+    }
+    cell
+}
+
+/// Driver waveforms at slews converted from seconds, as the calibrations record them.
+fn refined_library() -> Library {
+    let mut library = library(vec![refined_flop()]);
+    let [_, second, ..] = halvings();
+    for (waveform, slews) in library.waveforms.iter_mut().zip([vec![0.01, 0.0175, 0.025, 0.75, 1.5], vec![0.01, 0.025, second, 0.5, 1.5]]) {
+        waveform.slews = slews.iter().map(|slew| slew * 1e-9 * 1e9).collect();
+        waveform.times = waveform.slews.iter().map(|slew| waveform.voltages.iter().map(|voltage| slew * (0.1 + voltage) / 0.6).collect()).collect();
+    }
+    rounded(library)
+}
+
+/// Every index of a library, in a fixed order.
+fn indices(library: &Library) -> Vec<f64> {
+    let mut all = Vec::new();
+    for waveform in &library.waveforms {
+        all.extend(&waveform.slews);
+        all.extend(&waveform.voltages);
+    }
+    for timing in library.cells.iter().flat_map(|cell| &cell.pins).flat_map(|pin| &pin.timings) {
+        for named in &timing.tables {
+            all.extend(&named.table.index_1);
+            all.extend(&named.table.index_2);
+        }
+    }
+    all
+}
+
+#[test]
+fn every_index_reads_back_unchanged() {
+    let header = kit_header();
+    let library = refined_library();
+    let [first, second, third, fourth] = halvings();
+    // the sample carries float noise to be rounded away
+    for noisy in [second, fourth, 0.025 * 1e-9 * 1e9, 1.5 * 1e-9 * 1e9, 0.75 * 1e-9 * 1e9] {
+        assert_ne!(index_value(noisy), noisy);
+    }
+    let text = write_library(&header, &library);
+    let read = read_back(&text, "refined.lib");
+
+    // the values we meant, and nothing else moved
+    let written = indices(&library);
+    let back = indices(&read);
+    assert_eq!(back.len(), written.len());
+    for (before, after) in written.iter().zip(&back) {
+        assert_eq!(*after, index_value(*before));
+        assert!((after - before).abs() <= 4.0 * f64::EPSILON * before.abs().max(1.0), "{before} read back as {after}");
+    }
+    for meant in [0.025, 0.0175, 0.75, 1.5, 0.03906645, 1.0753715, 0.000977275, first, 0.14375, third, 0.1140625] {
+        assert!(back.contains(&meant), "{meant} is not read back");
+    }
+    for kit in kit_values(KIT_SLEWS).into_iter().chain(kit_values(KIT_LOADS)) {
+        assert!(back.iter().any(|value| value.to_bits() == kit.to_bits()), "kit value {kit} is not read back bit for bit");
+    }
+    assert_eq!(read.waveforms[0].slews, vec![0.01, 0.0175, 0.025, 0.75, 1.5]);
+    assert!(read.waveforms.iter().flat_map(|waveform| &waveform.slews).all(|slew| *slew <= header.default_max_transition.unwrap()));
+
+    // values and everything else read back as written, and a second round changes nothing
+    let q = &read.cells[0].pins[2].timings[0].tables[0].table;
+    assert_eq!(q.values, library.cells[0].pins[2].timings[0].tables[0].table.values);
+    assert_eq!(read.cells[0].pins[1].timings[1].tables[1].table.values, library.cells[0].pins[1].timings[1].tables[1].table.values);
+    assert_eq!(write_library(&header, &read), text);
+    assert_eq!(read_back(&write_library(&header, &read), "again.lib"), read);
+}
+
+#[test]
+fn every_grid_has_its_own_template() {
+    let text = write_library(&kit_header(), &refined_library());
+    let (defined, used) = grids(&text);
+    let names: Vec<&String> = defined.iter().map(|(name, _, _)| name).collect();
+
+    // four constraint grids of one shape, the delay grid, two waveform grids
+    assert_eq!(defined.len(), 7, "{names:?}");
+    assert_eq!(names.iter().filter(|name| name.starts_with("anvil_constraint_7x7_")).count(), 4, "{names:?}");
+    assert_eq!(names.iter().filter(|name| name.starts_with("anvil_driver_waveform_5x5_")).count(), 2, "{names:?}");
+    for grid in &used {
+        let template = defined.iter().find(|(name, _, _)| *name == grid.0).unwrap_or_else(|| panic!("no template {}", grid.0));
+        assert_eq!(template, grid);
+    }
+    for (position, (name, ..)) in defined.iter().enumerate() {
+        assert!(!names[..position].contains(&name), "{name} is defined twice");
+    }
+}
+
+#[test]
+fn driver_waveform_slews_stay_within_the_library() {
+    let header = kit_header();
+    let catalogue = Catalogue::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap();
+    let cell = catalogue.get("sky130_fd_sc_hd__dfxtp_2").unwrap();
+    let calibration = |pin: &str, edge: Edge, slew: f64| Calibration {
+        pin: pin.to_string(),
+        edge,
+        target: slew * 1e-9,
+        rung: Rung::Inv4,
+        shaping: 0.0,
+        slew: slew * 1e-9,
+        delay: 20e-12,
+        shape: SHAPE_SHARES.iter().map(|share| share * slew * 1.25e-9).collect(),
+        runs: 1,
+    };
+    let mut calibrations = Vec::new();
+    for slew in [1.5, 0.01, 0.025, 0.75, 0.0175] {
+        calibrations.push(calibration("CLK", Edge::Rise, slew));
+        calibrations.push(calibration("D", Edge::Fall, slew));
+        // a clock fall and a data rise make no waveform
+        calibrations.push(calibration("CLK", Edge::Fall, slew * 0.9));
+        calibrations.push(calibration("D", Edge::Rise, slew * 0.9));
+    }
+    let made = waveforms(cell, &calibrations);
+    assert_eq!(made.iter().map(|waveform| waveform.name.as_str()).collect::<Vec<_>>(), ["dfxtp_2_rise", "dfxtp_2_fall"]);
+    let max = header.default_max_transition.unwrap();
+    for waveform in &made {
+        assert_eq!(waveform.slews, vec![0.01, 0.0175, 0.025, 0.75, 1.5]);
+        assert!(waveform.slews.iter().all(|slew| *slew <= max), "{:?} against {max}", waveform.slews);
+    }
+
+    let mut sample = rounded(library(vec![flop()]));
+    sample.waveforms = made.clone();
+    sample.cells[0].driver_waveform_rise = Some("dfxtp_2_rise".to_string());
+    sample.cells[0].driver_waveform_fall = Some("dfxtp_2_fall".to_string());
+    let sample = rounded(sample);
+    assert_eq!(read_back(&write_library(&header, &sample), "waveforms.lib").waveforms, sample.waveforms);
+}
+
+/// `text` with the first `from` after the first `anchor` replaced by `to`.
+fn edited(text: &str, anchor: &str, from: &str, to: &str) -> String {
+    let start = text.find(anchor).unwrap_or_else(|| panic!("no {anchor}"));
+    let at = start + text[start..].find(from).unwrap_or_else(|| panic!("no {from} after {anchor}"));
+    format!("{}{to}{}", &text[..at], &text[at + from.len()..])
+}
+
+fn read_error(text: &str) -> String {
+    format!("{:#}", read_library(&parse(text, "bad.lib").unwrap(), "bad.lib").unwrap_err())
+}
+
+#[test]
+fn reader_refuses_a_table_off_its_template() {
+    let text = write_library(&kit_header(), &refined_library());
+    assert!(read_library(&parse(&text, "good.lib").unwrap(), "good.lib").is_ok());
+
+    // the template moved, then the table
+    let template = edited(&text, "lu_table_template (\"anvil_constraint_7x7_", "index_1(\"0.01, ", "index_1(\"0.011, ");
+    let error = read_error(&template);
+    assert!(error.contains("rise_constraint has index_1") && error.contains("0.011"), "{error}");
+    let table = edited(&text, "rise_constraint (", "index_2(\"0.01, ", "index_2(\"0.011, ");
+    let error = read_error(&table);
+    assert!(error.contains("rise_constraint has index_2 [0.011") && error.contains("its template anvil_constraint_7x7_"), "{error}");
+
+    // a waveform's own grid off its template, either way round
+    let waveform = edited(&text, "normalized_driver_waveform (", "index_1(\"0.01, ", "index_1(\"0.011, ");
+    let error = read_error(&waveform);
+    assert!(error.contains("normalized_driver_waveform has index_1 [0.011") && error.contains("anvil_driver_waveform_5x5_"), "{error}");
+    let template = edited(&text, "lu_table_template (\"anvil_driver_waveform_5x5_", "index_1(\"0.01, ", "index_1(\"0.011, ");
+    let error = read_error(&template);
+    assert!(error.contains("normalized_driver_waveform has index_1 [0.01,") && error.contains("[0.011"), "{error}");
+
+    // a template that is not there
+    let missing = edited(&text, "lu_table_template (\"anvil_delay_", "anvil_delay_", "other_delay_");
+    let error = read_error(&missing);
+    assert!(error.contains("no lu_table_template anvil_delay_"), "{error}");
+}
+
+fn with_slew(last: f64) -> String {
+    let mut sample = refined_library();
+    *sample.waveforms[0].slews.last_mut().unwrap() = last;
+    write_library(&kit_header(), &sample)
+}
+
+#[test]
+fn reader_refuses_a_waveform_slew_past_the_maximum() {
+    // default_max_transition is 1.5: exactly at it, and past it by less than the rounding
+    for inside in [1.5, 1.5 * 1e-9 * 1e9, 1.50000000004] {
+        let read = read_library(&parse(&with_slew(inside), "w.lib").unwrap(), "w.lib").unwrap();
+        assert_eq!(*read.waveforms[0].slews.last().unwrap(), 1.5);
+    }
+    for past in [1.5000000001, 1.50000000006, 1.6] {
+        let error = read_error(&with_slew(past));
+        let shown = if past == 1.6 { "1.6" } else { "1.5000000001" };
+        assert!(error.contains(&format!("waveform anvil_fall has slew {shown} above default_max_transition 1.5")), "{error}");
+    }
+
+    // the lower end, and a garbled limit
+    let mut sample = refined_library();
+    sample.waveforms[1].slews[0] = 0.0;
+    let error = read_error(&write_library(&kit_header(), &sample));
+    assert!(error.contains("waveform anvil_rise has a slew at or below 0"), "{error}");
+    let garbled = with_slew(1.5).replacen("default_max_transition : 1.5;", "default_max_transition : 1.5x;", 1);
+    let error = read_error(&garbled);
+    assert!(error.contains("default_max_transition") && error.contains("'1.5x' is not a number"), "{error}");
+}
+
+#[test]
+fn reader_refuses_index_values_that_rounding_joins() {
+    // ten decimals keep 1e-10 apart, and join anything under half of that
+    let mut sample = refined_library();
+    sample.waveforms[0].slews[1] = 0.0100000001;
+    assert!(read_library(&parse(&write_library(&kit_header(), &sample), "w.lib").unwrap(), "w.lib").is_ok());
+    sample.waveforms[0].slews[1] = 0.01000000004;
+    let error = read_error(&write_library(&kit_header(), &sample));
+    assert!(error.contains("waveform anvil_fall has an index that does not increase"), "{error}");
+
+    let mut sample = refined_library();
+    let table = &mut sample.cells[0].pins[2].timings[0].tables[0].table;
+    table.index_2[0] = table.index_2[1] - 0.4e-10;
+    let error = read_error(&write_library(&kit_header(), &sample));
+    assert!(error.contains("index_2 of cell_rise does not increase"), "{error}");
+    let table = &mut sample.cells[0].pins[2].timings[0].tables[0].table;
+    table.index_2[0] = table.index_2[1] - 1e-10;
+    // the other three Q tables keep the old grid, so this one gets its own template
+    assert!(read_library(&parse(&write_library(&kit_header(), &sample), "w.lib").unwrap(), "w.lib").is_ok());
 }
 
 fn fragments(header: &Header) -> Vec<(String, String)> {
@@ -380,7 +691,7 @@ fn run(command: &mut Command) -> (bool, String) {
 
 fn written_sample(folder: &Path) -> PathBuf {
     let path = folder.join("anvil_sample.lib");
-    std::fs::write(&path, write_library(&kit_header(), &rounded(library(vec![flop()])))).unwrap();
+    std::fs::write(&path, write_library(&kit_header(), &refined_library())).unwrap();
     path
 }
 

@@ -11,6 +11,23 @@ pub struct Table {
     pub values: Vec<Vec<f64>>,
 }
 
+/// Decimals of a written index value, the same as the kit writes its own indices.
+const INDEX_DECIMALS: i32 = 10;
+
+/// An index value as it is written: rounded to ten decimals. A kit value, read from the
+/// kit's ten-decimal text, comes back bit for bit, and an added one (0.025, a refined
+/// midpoint, a slew converted from seconds) loses the float noise of its arithmetic.
+pub fn index_value(value: f64) -> f64 {
+    let scale = 10f64.powi(INDEX_DECIMALS);
+    let rounded = (value * scale).round() / scale;
+    // no negative zero
+    if rounded == 0.0 {
+        0.0
+    } else {
+        rounded
+    }
+}
+
 /// The interval of `axis` that `x` falls in or, outside the axis, the end interval,
 /// with the fraction of the way across it (below 0 or above 1 when extrapolating).
 fn locate(axis: &[f64], x: f64) -> (usize, f64) {
@@ -62,6 +79,36 @@ mod tests {
             index_2: vec![0.001, 0.01, 0.1],
             values: vec![vec![1.0, 2.0, 4.0], vec![3.0, 5.0, 11.0], vec![7.0, 13.0, 29.0]],
         }
+    }
+
+    #[test]
+    fn index_values_lose_float_noise() {
+        assert_eq!(index_value(0.084375 + 0.5 * (0.203125 - 0.084375)), 0.14375);
+        assert_eq!(index_value(0.025e-9 * 1e9), 0.025);
+        assert_eq!(index_value(1.5e-9 * 1e9), 1.5);
+        assert_eq!(index_value(0.5 * (0.025 + 0.0531329)), 0.03906645);
+        assert_eq!(index_value(-1e-12).to_bits(), 0f64.to_bits());
+    }
+
+    #[test]
+    fn kit_index_values_pass_through() {
+        for text in ["0.0100000000", "0.0230506000", "0.0230505800", "0.0531329300", "0.6507428000", "1.5000000000"] {
+            let value: f64 = text.parse().unwrap();
+            assert_eq!(index_value(value).to_bits(), value.to_bits(), "{text}");
+        }
+        for text in ["0.0005000000", "0.0014545500", "0.0013092120", "0.0034280750", "0.1611428000", "0.3030490000"] {
+            let value: f64 = text.parse().unwrap();
+            assert_eq!(index_value(value).to_bits(), value.to_bits(), "{text}");
+        }
+    }
+
+    #[test]
+    fn index_values_round_at_the_tenth_decimal() {
+        // just below and just above half a unit of the last decimal
+        assert_eq!(index_value(0.12345678904), 0.1234567890);
+        assert_eq!(index_value(0.12345678906), 0.1234567891);
+        assert_eq!(index_value(1.00000000004), 1.0);
+        assert_eq!(index_value(1.00000000006), 1.0000000001);
     }
 
     #[test]

@@ -1,13 +1,14 @@
 // Liberty writer, the reader of what it writes, and the merge of per-cell fragments.
 use super::model::{Cell, Direction, DriverWaveform, Ff, Library, NamedTable, PgPin, Pin, Timing};
 use super::parse::{parse, Attribute, Group};
-use super::table::Table;
+use super::table::index_value;
 use super::view::{self, header, number, numbers, Header};
-use anyhow::{anyhow, bail, Context, Result};
+use crate::kit;
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 
 const INDENT: &str = "    ";
-const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
+const WAVEFORM_VARIABLES: [&str; 2] = ["input_net_transition", "normalized_voltage"];
 
 /// Table values, capacitances and areas: ten decimals, with no negative zero.
 fn fixed(value: f64) -> String {
@@ -18,13 +19,18 @@ fn fixed(value: f64) -> String {
     }
 }
 
-/// Index and header values: the shortest text that reads back to the same f64.
+/// Header values: the shortest text that reads back to the same f64.
 fn exact(value: f64) -> String {
     if value == 0.0 {
         "0".to_string()
     } else {
         format!("{value}")
     }
+}
+
+/// Index values: ten decimals at most, in their shortest text.
+fn index(value: f64) -> String {
+    exact(index_value(value))
 }
 
 fn list(values: &[f64], format: fn(f64) -> String) -> String {
@@ -64,7 +70,7 @@ impl Out {
     }
 
     fn index(&mut self, name: &str, values: &[f64]) {
-        self.line(&format!("{name}(\"{}\");", list(values, exact)));
+        self.line(&format!("{name}(\"{}\");", list(values, index)));
     }
 
     /// `values(...)`, one quoted row per line with backslash continuations
@@ -89,19 +95,39 @@ fn quoted_list(names: &[&str]) -> String {
     names.iter().map(|name| format!("\"{name}\"")).collect::<Vec<_>>().join(",")
 }
 
-/// Template name for tables over these axes and of this shape.
-fn template_name(variables: &[String], table: &Table) -> String {
-    if variables.is_empty() {
-        return "scalar".to_string();
+/// Axes and index values of one lookup table template.
+struct Template<'a> {
+    variables: Vec<&'a str>,
+    index_1: &'a [f64],
+    index_2: &'a [f64],
+}
+
+impl<'a> Template<'a> {
+    fn of_table(named: &'a NamedTable) -> Template<'a> {
+        Template { variables: named.variables.iter().map(String::as_str).collect(), index_1: &named.table.index_1, index_2: &named.table.index_2 }
     }
-    let label = match variables.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
-        ["input_net_transition", "total_output_net_capacitance"] => "delay".to_string(),
-        ["related_pin_transition", "constrained_pin_transition"] => "constraint".to_string(),
-        other => other.join("_"),
-    };
-    let shape =
-        if table.index_2.is_empty() { table.index_1.len().to_string() } else { format!("{}x{}", table.index_1.len(), table.index_2.len()) };
-    format!("anvil_{label}_{shape}")
+
+    fn of_waveform(waveform: &'a DriverWaveform) -> Template<'a> {
+        Template { variables: WAVEFORM_VARIABLES.to_vec(), index_1: &waveform.slews, index_2: &waveform.voltages }
+    }
+
+    /// The name holds the axes, the shape and a hash of the written index text. Every
+    /// distinct grid gets its own template, and a grid keeps its name whatever else the
+    /// library holds.
+    fn name(&self) -> String {
+        if self.variables.is_empty() {
+            return "scalar".to_string();
+        }
+        let label = match self.variables.as_slice() {
+            ["input_net_transition", "total_output_net_capacitance"] => "delay".to_string(),
+            ["related_pin_transition", "constrained_pin_transition"] => "constraint".to_string(),
+            ["input_net_transition", "normalized_voltage"] => "driver_waveform".to_string(),
+            other => other.join("_"),
+        };
+        let shape = if self.index_2.is_empty() { self.index_1.len().to_string() } else { format!("{}x{}", self.index_1.len(), self.index_2.len()) };
+        let text = format!("{}\n{}\n{}", self.variables.join(","), list(self.index_1, index), list(self.index_2, index));
+        format!("anvil_{label}_{shape}_{}", &kit::sha256(text.as_bytes())[..8])
+    }
 }
 
 fn tables(library: &Library) -> impl Iterator<Item = &NamedTable> {
@@ -170,34 +196,27 @@ fn write_header(out: &mut Out, header: &Header) {
 
 fn write_templates(out: &mut Out, library: &Library) {
     let mut written: Vec<String> = Vec::new();
-    for named in tables(library) {
-        let name = template_name(&named.variables, &named.table);
+    let templates = tables(library).map(Template::of_table).chain(library.waveforms.iter().map(Template::of_waveform));
+    for template in templates {
+        let name = template.name();
         if name == "scalar" || written.contains(&name) {
             continue;
         }
         out.open("lu_table_template", &format!("\"{name}\""));
-        for (axis, variable) in named.variables.iter().enumerate() {
+        for (axis, variable) in template.variables.iter().enumerate() {
             out.plain(&format!("variable_{}", axis + 1), variable);
         }
-        out.index("index_1", &named.table.index_1);
-        if !named.table.index_2.is_empty() {
-            out.index("index_2", &named.table.index_2);
+        out.index("index_1", template.index_1);
+        if !template.index_2.is_empty() {
+            out.index("index_2", template.index_2);
         }
         out.close();
         written.push(name);
     }
-
-    let Some(first) = library.waveforms.first() else { return };
-    out.open("lu_table_template", &format!("\"{WAVEFORM_TEMPLATE}\""));
-    out.plain("variable_1", "input_net_transition");
-    out.plain("variable_2", "normalized_voltage");
-    out.index("index_1", &first.slews);
-    out.index("index_2", &first.voltages);
-    out.close();
 }
 
 fn write_waveform(out: &mut Out, waveform: &DriverWaveform) {
-    out.open("normalized_driver_waveform", &format!("\"{WAVEFORM_TEMPLATE}\""));
+    out.open("normalized_driver_waveform", &format!("\"{}\"", Template::of_waveform(waveform).name()));
     out.quoted("driver_waveform_name", &waveform.name);
     out.index("index_1", &waveform.slews);
     out.index("index_2", &waveform.voltages);
@@ -208,7 +227,7 @@ fn write_waveform(out: &mut Out, waveform: &DriverWaveform) {
 
 fn write_table(out: &mut Out, named: &NamedTable) {
     let table = &named.table;
-    out.open(&named.kind, &format!("\"{}\"", template_name(&named.variables, table)));
+    out.open(&named.kind, &format!("\"{}\"", Template::of_table(named).name()));
     if !table.index_1.is_empty() {
         out.index("index_1", &table.index_1);
     }
@@ -446,11 +465,41 @@ fn single_argument(group: &Group, file: &str) -> Result<String> {
     }
 }
 
-fn read_waveform(group: &Group, file: &str) -> Result<DriverWaveform> {
+/// A table or waveform must carry exactly the index values of the template it names, so
+/// a reader that falls back to the template gets the same grid.
+fn check_template(lib: &Group, group: &Group, index_1: &[f64], index_2: &[f64], file: &str) -> Result<()> {
+    let name = group.args.first().map(String::as_str).unwrap_or_default();
+    if name == "scalar" {
+        return Ok(());
+    }
+    let template = view::lu_table_template(lib, name, file).with_context(|| format!("{file}:{}: {}", group.line, group.kind))?;
+    for (axis, own) in [("index_1", index_1), ("index_2", index_2)] {
+        let given = match template.complex(axis) {
+            Some(values) => numbers(values).with_context(|| format!("{file}:{}: {axis} of template {name}", template.line))?,
+            None => Vec::new(),
+        };
+        ensure!(given == own, "{file}:{}: {} has {axis} {own:?}, but its template {name} has {given:?}", group.line, group.kind);
+    }
+    Ok(())
+}
+
+fn increasing(axis: &[f64]) -> bool {
+    axis.windows(2).all(|pair| pair[0] < pair[1])
+}
+
+fn read_waveform(lib: &Group, group: &Group, file: &str, max_transition: Option<f64>) -> Result<DriverWaveform> {
     let mut fields = Fields::new(group, file);
     let name = fields.required_text("driver_waveform_name")?;
     let slews = fields.complex("index_1")?;
     let voltages = fields.complex("index_2")?;
+    ensure!(increasing(&slews) && increasing(&voltages), "{file}:{}: waveform {name} has an index that does not increase", group.line);
+    ensure!(slews.iter().all(|slew| *slew > 0.0), "{file}:{}: waveform {name} has a slew at or below 0", group.line);
+    if let Some(max) = max_transition {
+        if let Some(slew) = slews.iter().find(|slew| **slew > max) {
+            bail!("{file}:{}: waveform {name} has slew {slew} above default_max_transition {max}", group.line);
+        }
+    }
+    check_template(lib, group, &slews, &voltages, file)?;
     let rows = match fields.take("values")? {
         Some(Attribute::Complex { values, line, .. }) => {
             let mut rows = Vec::new();
@@ -475,6 +524,7 @@ fn read_table(lib: &Group, group: &Group, file: &str) -> Result<NamedTable> {
     }
     fields.finish()?;
     let (table, variables) = view::table_of(lib, group, file)?;
+    check_template(lib, group, &table.index_1, &table.index_2, file)?;
     Ok(NamedTable { kind: group.kind.clone(), variables, table })
 }
 
@@ -577,18 +627,24 @@ fn read_cell(lib: &Group, group: &Group, file: &str) -> Result<Cell> {
     Ok(cell)
 }
 
-/// The cells and waveforms of a library that `write_library` wrote. The comment is not
-/// part of the tree; `parse::leading_comment` reads it from the text.
+/// The cells and waveforms of a library that `write_library` wrote. Every table and
+/// waveform must carry its template's index values, and every waveform slew must lie
+/// within default_max_transition. The comment is not part of the tree;
+/// `parse::leading_comment` reads it from the text.
 pub fn read_library(group: &Group, file: &str) -> Result<Library> {
     if group.kind != "library" {
         bail!("{file}:{}: expected a library group, found {}", group.line, group.kind);
     }
     let name = single_argument(group, file)?;
+    let max_transition = match group.simple("default_max_transition") {
+        Some(text) => Some(number(text).with_context(|| format!("{file}: default_max_transition"))?),
+        None => None,
+    };
     let mut waveforms = Vec::new();
     let mut cells = Vec::new();
     for child in &group.groups {
         match child.kind.as_str() {
-            "normalized_driver_waveform" => waveforms.push(read_waveform(child, file)?),
+            "normalized_driver_waveform" => waveforms.push(read_waveform(group, child, file, max_transition)?),
             "cell" => cells.push(read_cell(group, child, file)?),
             "operating_conditions" | "lu_table_template" => {}
             other => bail!("{file}:{}: unexpected group {other} in library", child.line),
@@ -667,6 +723,7 @@ pub fn merge(fragments: &[(String, String)], name: &str, comment: &[String]) -> 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::table::Table;
 
     #[test]
     fn number_formats() {
@@ -682,13 +739,44 @@ mod tests {
     }
 
     #[test]
+    fn index_text_is_rounded_and_kit_text_kept() {
+        assert_eq!(index(0.14375000000000002), "0.14375");
+        assert_eq!(index(0.025000000000000005), "0.025");
+        assert_eq!(index(1.5000000000000002), "1.5");
+        assert_eq!(index("0.0230505800".parse().unwrap()), "0.02305058");
+        assert_eq!(index("0.0013092120".parse().unwrap()), "0.001309212");
+        assert_eq!(index(-0.0), "0");
+    }
+
+    fn named(variables: &[&str], index_1: Vec<f64>, index_2: Vec<f64>) -> NamedTable {
+        NamedTable { kind: "rise_constraint".to_string(), variables: variables.iter().map(|v| v.to_string()).collect(), table: Table { index_1, index_2, values: vec![] } }
+    }
+
+    #[test]
     fn template_names() {
-        let table = Table { index_1: vec![0.0; 8], index_2: vec![0.0; 9], values: vec![] };
-        let delay = vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()];
-        assert_eq!(template_name(&delay, &table), "anvil_delay_8x9");
-        let constraint = vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()];
-        assert_eq!(template_name(&constraint, &table), "anvil_constraint_8x9");
-        let one_axis = Table { index_1: vec![0.0; 3], index_2: vec![], values: vec![] };
-        assert_eq!(template_name(&["related_pin_transition".to_string()], &one_axis), "anvil_related_pin_transition_3");
+        let delay = named(&["input_net_transition", "total_output_net_capacitance"], vec![0.01, 0.5], vec![0.0005, 0.01, 0.1]);
+        let name = Template::of_table(&delay).name();
+        assert!(name.starts_with("anvil_delay_2x3_") && name.len() == "anvil_delay_2x3_".len() + 8, "{name}");
+        let constraint = named(&["related_pin_transition", "constrained_pin_transition"], vec![0.01, 0.5], vec![0.01, 0.5]);
+        assert!(Template::of_table(&constraint).name().starts_with("anvil_constraint_2x2_"));
+        let one_axis = named(&["related_pin_transition"], vec![0.01, 0.5, 1.5], vec![]);
+        assert!(Template::of_table(&one_axis).name().starts_with("anvil_related_pin_transition_3_"));
+        assert_eq!(Template::of_table(&named(&[], vec![], vec![])).name(), "scalar");
+        let waveform = DriverWaveform { name: "w".to_string(), slews: vec![0.01, 1.5], voltages: vec![0.0, 0.5, 1.0], times: vec![] };
+        assert!(Template::of_waveform(&waveform).name().starts_with("anvil_driver_waveform_2x3_"));
+    }
+
+    #[test]
+    fn grids_of_one_shape_get_their_own_templates() {
+        let variables = ["related_pin_transition", "constrained_pin_transition"];
+        let first = named(&variables, vec![0.01, 0.5], vec![0.01, 1.5]);
+        let last_differs = named(&variables, vec![0.01, 0.5], vec![0.01, 1.4]);
+        let axes_swapped = named(&variables, vec![0.01, 1.5], vec![0.01, 0.5]);
+        let names = [&first, &last_differs, &axes_swapped].map(|table| Template::of_table(table).name());
+        assert!(names[0] != names[1] && names[0] != names[2] && names[1] != names[2], "{names:?}");
+
+        // float noise alone does not make a new grid
+        let noisy = named(&variables, vec![0.01, 0.5], vec![0.01, 1.5000000000000002]);
+        assert_eq!(Template::of_table(&noisy).name(), names[0]);
     }
 }

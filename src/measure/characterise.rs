@@ -684,7 +684,7 @@ pub fn waveforms(cell: &CellSpec, calibrations: &[Calibration]) -> Vec<liberty::
         }
         out.push(liberty::DriverWaveform {
             name: waveform_name(cell, edge),
-            slews: rows.iter().map(|c| c.target * 1e9).collect(),
+            slews: rows.iter().map(|c| liberty::table::index_value(c.target * 1e9)).collect(),
             voltages: drive::SHAPE_SHARES.to_vec(),
             times: rows.iter().map(|c| c.shape.iter().map(|t| t * 1e9).collect()).collect(),
         });

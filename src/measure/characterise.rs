@@ -2,7 +2,6 @@
 use super::capacitance::{pin_capacitance, PinCapacitance};
 use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined, Whole};
-use super::search::Limits;
 use super::work::grouped;
 use crate::bench::deck::Rung;
 use crate::bench::drive::{self, Calibration, EdgeAtPin};
@@ -539,7 +538,7 @@ pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &
         Some(reference) => reference,
         None => plan.reference(ctx)?,
     };
-    constraint_point(ctx, &plan, &reference, guess, &Limits::STANDARD)
+    constraint_point(ctx, &plan, &reference, guess)
 }
 
 /// Whether an arc's early reference may serve every data slew at one clock slew. The latch's

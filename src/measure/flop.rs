@@ -1,5 +1,5 @@
 // Flop benches: clock-to-output delay and slew, and data setup and hold.
-use super::search::{self, Boundary, Found, Limits, Verdict};
+use super::search::{self, Boundary, Found, Limits, Pushout, Sample, Verdict};
 use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
 use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
@@ -500,7 +500,7 @@ impl ConstraintPlan<'_> {
             data_level: ctx.thresholds.input(self.data_edge()),
             output_level: ctx.thresholds.output(if self.captured() { Edge::Rise } else { Edge::Fall }),
             reference: reference.delay,
-            deadline: (1.0 + self.degrade_pct / 100.0) * reference.delay,
+            deadline: Pushout::from_percent(reference.delay, self.degrade_pct).deadline,
             window,
             requested: offset,
         };
@@ -719,15 +719,17 @@ impl Replay {
 /// Search, then replay the ends of each criterion's bracket without halting. A search run
 /// that went to the window's end is its own replay, and so is a failing end halted only
 /// after the pushout deadline had passed.
-pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, reference: &Reference, estimate: Option<f64>, limits: &Limits) -> Result<ConstraintResult> {
+pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, reference: &Reference, estimate: Option<f64>) -> Result<ConstraintResult> {
     let reference = *reference;
     let searched: Mutex<HashMap<u64, Outcome2>> = Mutex::new(HashMap::new());
     let mut run = |offset: f64| {
         let outcome = plan.run(ctx, &reference, offset, true)?;
         searched.lock().unwrap().insert(offset.to_bits(), outcome);
-        Ok(outcome.verdict)
+        Ok(Sample { verdict: outcome.verdict, delay: outcome.delay })
     };
-    let found: Found = search::search(&mut run, search::start_bracket(estimate), limits)?;
+    let pushout = Pushout::from_percent(reference.delay, plan.degrade_pct);
+    let limits = Limits::standard(search::reach_limit(span(plan.clock.target), span(plan.data.target), reference.window()));
+    let found: Found = search::search(&mut run, search::start_bracket(estimate), pushout, &limits)?;
     let searched = searched.into_inner().unwrap();
     let mut replays = Vec::new();
     let mut runs = found.runs;

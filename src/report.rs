@@ -1,5 +1,5 @@
 // Short reports of what a run measured.
-use crate::measure::characterise::CellRecord;
+use crate::measure::characterise::{CellRecord, LOAD_BUFFER};
 
 /// Both criteria of every constraint point, with their gap.
 pub fn criteria(record: &CellRecord, corner: &str) -> String {
@@ -21,6 +21,7 @@ pub fn criteria(record: &CellRecord, corner: &str) -> String {
             r.runs
         ));
     }
+    out.push_str(&low_loads(record));
     if !record.misses.is_empty() {
         out.push_str("\n## Left out\n\n");
         for m in &record.misses {
@@ -28,4 +29,69 @@ pub fn criteria(record: &CellRecord, corner: &str) -> String {
         }
     }
     out
+}
+
+/// Index loads below the buf_1 input, which a plain capacitor carries alone.
+fn low_loads(record: &CellRecord) -> String {
+    let mut out = format!(
+        "\n## Low-load points\n\nThe {LOAD_BUFFER} input that loads each output measured {:.4} fF. An index load below that is carried by a plain capacitor with no {LOAD_BUFFER}, so every delay and slew at these loads comes from that bench.\n\n",
+        record.buffer_capacitance * 1e15
+    );
+    if record.delays.is_empty() {
+        out.push_str("No delay arc was measured.\n");
+        return out;
+    }
+    out.push_str("| Arc | Loads on a plain capacitor (pF) |\n|---|---|\n");
+    for delay in &record.delays {
+        let loads = if delay.plain_loads.is_empty() { "none".to_string() } else { delay.plain_loads.iter().map(|l| format!("{l}")).collect::<Vec<_>>().join(", ") };
+        out.push_str(&format!("| {}->{} | {loads} |\n", delay.related_pin, delay.pin));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::measure::characterise::DelayRecord;
+
+    fn record(plain_loads: Vec<f64>) -> CellRecord {
+        CellRecord {
+            cell: "sky130_fd_sc_hd__dfxtp_2".into(),
+            buffer_capacitance: 1.7e-15,
+            delays: vec![DelayRecord {
+                related_pin: "CLK".into(),
+                pin: "Q".into(),
+                index_1: vec![0.01, 0.5, 1.5],
+                index_2: vec![0.0005, 0.00145455, 0.0042314, 0.303049],
+                splits: Vec::new(),
+                whole: Vec::new(),
+                worst_check: Vec::new(),
+                limited: false,
+                plain_loads,
+            }],
+            ..CellRecord::default()
+        }
+    }
+
+    #[test]
+    fn low_loads_are_listed() {
+        let text = criteria(&record(vec![0.0005, 0.00145455]), "tt_025C_1v80");
+        assert!(text.contains("## Low-load points"), "{text}");
+        assert!(text.contains("measured 1.7000 fF"), "{text}");
+        assert!(text.contains("| CLK->Q | 0.0005, 0.00145455 |\n"), "{text}");
+        assert!(!text.contains("0.0042314"), "a load above the buf_1 input is listed:\n{text}");
+    }
+
+    #[test]
+    fn no_low_load_says_none() {
+        let text = criteria(&record(Vec::new()), "tt_025C_1v80");
+        assert!(text.contains("| CLK->Q | none |\n"), "{text}");
+    }
+
+    #[test]
+    fn no_delay_arc_says_so() {
+        let text = criteria(&CellRecord { cell: "sky130_fd_sc_hd__dfxtp_2".into(), ..CellRecord::default() }, "tt_025C_1v80");
+        assert!(text.contains("No delay arc was measured."), "{text}");
+        assert!(!text.contains("| Arc | Loads"), "{text}");
+    }
 }

@@ -7,7 +7,7 @@ use anvil_window::bench::timeline::{max_step, span, Wave};
 use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
 use anvil_window::kit;
 use anvil_window::measure::capacitance::pin_capacitance;
-use anvil_window::measure::characterise::{one_constraint, Drives, Grid, LOAD_BUFFER};
+use anvil_window::measure::characterise::{self, one_constraint, Drives, Grid, LOAD_BUFFER};
 use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, Style, BAND};
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
@@ -59,11 +59,11 @@ fn batch_all(folder: &Path, decks: &[String]) -> Vec<String> {
 
 // ---------------------------------------------------------------- waveform copy
 
-/// PWL points of one clock edge copied from the recorded shape, its 50% point at `middle`.
-fn copied_edge(calibration: &Calibration, levels: &[f64], scale: f64, middle: f64, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
+/// PWL points of one edge copied from a recorded shape, its 50% point at `middle`.
+fn copied_edge(shape: &[f64], levels: &[f64], scale: f64, middle: f64, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
     let half = drive::SHAPE_SHARES.iter().position(|s| *s == 0.5).unwrap();
-    let origin = middle - scale * calibration.shape[half];
-    calibration.shape.iter().zip(levels).map(|(t, share)| (origin + scale * t, vdd * if rising { *share } else { 1.0 - *share })).collect()
+    let origin = middle - scale * shape[half];
+    shape.iter().zip(levels).map(|(t, share)| (origin + scale * t, vdd * if rising { *share } else { 1.0 - *share })).collect()
 }
 
 struct CopyFigures {
@@ -86,9 +86,9 @@ fn pwl_deck(setup: &Setup, cell: &CellSpec, calibration: &Calibration, levels: &
     // clock stores 0, falls, D rises, clock captures 1
     let (first, fall, data, second, stop) = (0.5e-9, 1.5e-9, 2.0e-9, 3.0e-9, 4.5e-9);
     let mut clock = vec![(0.0, 0.0)];
-    clock.extend(copied_edge(calibration, levels, scale, first, true, vdd));
-    clock.extend(copied_edge(calibration, levels, scale, fall, false, vdd));
-    clock.extend(copied_edge(calibration, levels, scale, second, true, vdd));
+    clock.extend(copied_edge(&calibration.shape, levels, scale, first, true, vdd));
+    clock.extend(copied_edge(&calibration.shape, levels, scale, fall, false, vdd));
+    clock.extend(copied_edge(&calibration.shape, levels, scale, second, true, vdd));
     assert!(clock.windows(2).all(|pair| pair[1].0 > pair[0].0), "clock copy times do not rise: {clock:?}");
     let data = Wave { start: false, edges: vec![(data, true)] }.pwl(vdd).unwrap();
 
@@ -207,20 +207,33 @@ struct SetupPoint<'a> {
 
 /// D setup_rising, rising data, 0.025 ns on both pins, searched as a table's first point.
 fn setup_point<'a>(setup: &'a Setup, pool: &rayon::ThreadPool) -> SetupPoint<'a> {
+    setup_point_on(setup, pool, DataEdge::Rise)
+}
+
+/// D setup_rising on either data edge, 0.025 ns on both pins, searched as a table's first point.
+fn setup_point_on<'a>(setup: &'a Setup, pool: &rayon::ThreadPool, edge: DataEdge) -> SetupPoint<'a> {
     let ctx = &setup.context;
     let cell = setup.catalogue.get(common::DFXTP).unwrap();
     let constraint = cell.constraint.iter().find(|c| c.pin == "D" && c.related_pin == "CLK").unwrap();
-    let arc = constraint.arcs.iter().find(|a| a.timing_type == "setup_rising" && a.edge == DataEdge::Rise).unwrap();
+    let arc = constraint.arcs.iter().find(|a| a.timing_type == "setup_rising" && a.edge == edge).unwrap();
     let grid = setup.grid(&cell.name, "D", "CLK", "setup_rising", arc.table_kind());
     assert_eq!(grid.degrade_pct, 10.0, "violation_delay_degrade_pct of the shipped group");
     let (related, constrained) = (0.025, 0.025);
+    let data_edge = edge_of(edge);
     let drives = Drives::new(ctx, cell);
     let (clock, data, result) = pool.install(|| {
-        drives.prepare(&[("CLK".to_string(), Edge::Rise, related), ("D".to_string(), Edge::Rise, constrained)]).unwrap_or_else(|error| panic!("{error:#}"));
+        drives.prepare(&[("CLK".to_string(), Edge::Rise, related), ("D".to_string(), data_edge, constrained)]).unwrap_or_else(|error| panic!("{error:#}"));
         let result = one_constraint(ctx, cell, constraint, arc, &grid, &drives, related, constrained, None, Style::SEARCH, None).unwrap_or_else(|error| panic!("{error:#}"));
-        (drives.get("CLK", Edge::Rise, related).unwrap(), drives.get("D", Edge::Rise, constrained).unwrap(), result)
+        (drives.get("CLK", Edge::Rise, related).unwrap(), drives.get("D", data_edge, constrained).unwrap(), result)
     });
     SetupPoint { cell, constraint, arc, grid, clock, data, result }
+}
+
+fn edge_of(edge: DataEdge) -> Edge {
+    match edge {
+        DataEdge::Rise => Edge::Rise,
+        DataEdge::Fall => Edge::Fall,
+    }
 }
 
 /// Verdicts of one sweep deck by hand-written rules on ngspice's own measurements.
@@ -248,7 +261,8 @@ fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
     let second = 2.0e-9;
     assert!(second - offset > fall + span(data.target), "data edge too early for the timeline");
     let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
-    let data_wave = Wave { start: false, edges: vec![(second - offset - data.delay, true)] };
+    let rising = point.arc.edge == DataEdge::Rise;
+    let data_wave = Wave { start: !rising, edges: vec![(second - offset - data.delay, rising)] };
     let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH };
     let spec = plan.spec();
     let mut sources = BTreeMap::new();
@@ -269,17 +283,19 @@ fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
         tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP },
     };
     let deck = ctx.render(&spec, &values).unwrap();
+    let edge = edge_of(point.arc.edge);
     let control = format!(
         ".control\nrun\n\
          meas tran clock_middle when v(clk)={clock_level} rise=2\n\
-         meas tran data_middle when v(d)={data_level} rise=1\n\
-         meas tran output_middle when v(q)={output_level} rise=1 td={after}\n\
+         meas tran data_middle when v(d)={data_level} {direction}=1\n\
+         meas tran output_middle when v(q)={output_level} {direction}=1 td={after}\n\
          let window_end = clock_middle + {window}\n\
          meas tran output_end find v(q) at=$&window_end\n\
          .endc\n",
         clock_level = number(thresholds.input(Edge::Rise)),
-        data_level = number(thresholds.input(Edge::Rise)),
-        output_level = number(thresholds.output(Edge::Rise)),
+        data_level = number(thresholds.input(edge)),
+        output_level = number(thresholds.output(edge)),
+        direction = if rising { "rise" } else { "fall" },
         after = number(second - span(clock.target)),
         window = number(window),
     );
@@ -297,7 +313,7 @@ fn judge(text: &str, requested: f64, point: &SetupPoint, vdd: f64) -> SweepRun {
         offset: clock - data,
         output_end,
         delay,
-        pass_fail: output_end > (1.0 - BAND) * vdd,
+        pass_fail: if point.arc.edge == DataEdge::Rise { output_end > (1.0 - BAND) * vdd } else { output_end < BAND * vdd },
         degradation: delay.is_some_and(|d| d <= (1.0 + point.grid.degrade_pct / 100.0) * reference.delay),
     }
 }
@@ -439,4 +455,114 @@ fn halted_and_full_runs_agree() {
     }
     println!("halted_and_full_runs_agree: {:.1} s", started.elapsed().as_secs_f64());
     assert!(misses.is_empty(), "halted and full runs disagree: {}", misses.join("; "));
+}
+
+// ---------------------------------------------------------------- data edge copy
+
+/// The rendered bench with D's second inverter and shaping capacitor replaced by a PWL
+/// source on the pin. The first inverter stays, so that the saved source node still exists.
+fn with_data_copy(deck: &str, copy: &[(f64, f64)]) -> String {
+    let mut replaced = 0;
+    let mut out = String::new();
+    for line in deck.lines() {
+        if line.starts_with("xsecond_d ") {
+            out.push_str(&format!("vcopy_d d 0 pwl({})\n", pwl_text(copy)));
+            replaced += 1;
+        } else if line.starts_with("cshape_d ") {
+            replaced += 1;
+        } else {
+            out.push_str(line);
+            out.push('\n');
+        }
+    }
+    assert_eq!(replaced, 2, "the bench deck must hold D's second inverter and shaping capacitor once each:\n{deck}");
+    out
+}
+
+/// Time scale that makes a copied shape's 20-80% time the calibrated slew.
+fn shape_scale(calibration: &Calibration, shape: &[f64], setup: &Setup) -> f64 {
+    let thresholds = setup.context.thresholds;
+    let at = |share: f64| drive::SHAPE_SHARES.iter().position(|s| (s - share).abs() < 1e-12).unwrap_or_else(|| panic!("no shape point at {share}"));
+    let (first, second) = match calibration.edge {
+        Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+        Edge::Fall => (1.0 - thresholds.slew_upper_fall, 1.0 - thresholds.slew_lower_fall),
+    };
+    calibration.slew * thresholds.derate / (shape[at(second)] - shape[at(first)])
+}
+
+/// What the D copy check reads from one deck.
+struct DataRun {
+    offset: f64,
+    delay: f64,
+    data_middle: f64,
+}
+
+fn data_run(text: &str) -> DataRun {
+    let clock = common::required(text, "clock_middle");
+    let data = common::required(text, "data_middle");
+    DataRun { offset: clock - data, delay: common::required(text, "output_middle") - clock, data_middle: data }
+}
+
+#[test]
+fn data_edge_copies_match_buffer_driven() {
+    let guard = shared();
+    let started = Instant::now();
+    let Shared { setup, pool } = &*guard;
+    let vdd = setup.context.thresholds.vdd;
+    let cell = setup.catalogue.get(common::DFXTP).unwrap();
+    let points = [setup_point_on(setup, pool, DataEdge::Rise), setup_point_on(setup, pool, DataEdge::Fall)];
+    println!("searches and calibrations: {:.1} s", started.elapsed().as_secs_f64());
+
+    // buffer-driven runs at each searched degradation boundary, where the setup pushes clock-to-Q out
+    let offsets: Vec<f64> = points.iter().map(|p| p.result.degradation).collect();
+    let decks: Vec<String> = points.iter().zip(&offsets).map(|(p, offset)| sweep_deck(setup, p, *offset)).collect();
+    let texts = batch_all(&setup.scratch.join("data-copy-buffer"), &decks);
+    let buffered: Vec<DataRun> = texts.iter().map(|t| data_run(t)).collect();
+
+    // the D edge as recorded, and the waveform the Liberty names for that edge
+    let written = characterise::waveforms(cell, &[points[0].clock.clone(), points[0].data.clone(), points[1].data.clone()]);
+    let mut copies = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let rising = point.arc.edge == DataEdge::Rise;
+        let name = if rising { "dfxtp_2_rise" } else { "dfxtp_2_fall" };
+        let waveform = written.iter().find(|w| w.name == name).unwrap_or_else(|| panic!("no waveform {name}"));
+        let row = waveform.slews.iter().position(|s| (s - point.data.target * 1e9).abs() < 1e-12).unwrap_or_else(|| panic!("{name} has no row at {} ns", point.data.target * 1e9));
+        let liberty_shape: Vec<f64> = waveform.times[row].iter().map(|t| t * 1e-9).collect();
+        let mut shapes = vec![("recorded D edge".to_string(), point.data.shape.clone())];
+        if liberty_shape.len() == point.data.shape.len() && liberty_shape.iter().zip(&point.data.shape).all(|(a, b)| (a - b).abs() < 1e-18) {
+            println!("{name} at {:.3} ns is the recorded D edge", point.data.target * 1e9);
+        } else {
+            shapes.push((format!("Liberty {name}"), liberty_shape));
+        }
+        for (label, shape) in shapes {
+            let scale = shape_scale(&point.data, &shape, setup);
+            let mut wave = vec![(0.0, if rising { 0.0 } else { vdd })];
+            wave.extend(copied_edge(&shape, &drive::SHAPE_SHARES, scale, buffered[index].data_middle, rising, vdd));
+            copies.push((index, label, scale, with_data_copy(&decks[index], &wave)));
+        }
+    }
+    let decks: Vec<String> = copies.iter().map(|c| c.3.clone()).collect();
+    let texts = batch_all(&setup.scratch.join("data-copy-pwl"), &decks);
+
+    let mut misses = Vec::new();
+    for ((index, label, scale, _), text) in copies.iter().zip(&texts) {
+        let point = &points[*index];
+        let (buffer, copy) = (&buffered[*index], data_run(text));
+        let edge = format!("D {:?} {:.3} ns, CLK {:.3} ns", point.arc.edge, point.data.target * 1e9, point.clock.target * 1e9);
+        let error = (copy.delay - buffer.delay) / buffer.delay * 100.0;
+        println!(
+            "{edge}, {label} (time scale {scale:.6}): offset {:.4} ps buffer-driven, {:.4} ps copy; clock-to-Q {:.4} ps against {:.4} ps ({error:+.3}%), {:+.2}% over the early reference",
+            buffer.offset / PICOSECOND,
+            copy.offset / PICOSECOND,
+            copy.delay / PICOSECOND,
+            buffer.delay / PICOSECOND,
+            (buffer.delay / point.result.reference.delay - 1.0) * 100.0
+        );
+        assert!((copy.offset - buffer.offset).abs() <= 0.05 * PICOSECOND, "{edge}, {label}: the copy lands {:.4} ps from the buffer-driven offset", (copy.offset - buffer.offset) / PICOSECOND);
+        if error.abs() > 1.0 {
+            misses.push(format!("{edge}, {label}: {error:+.3}%"));
+        }
+    }
+    println!("data_edge_copies_match_buffer_driven: {:.1} s", started.elapsed().as_secs_f64());
+    assert!(misses.is_empty(), "PWL copy of the D edge against the buffer-driven run, beyond 1%: {}", misses.join("; "));
 }

@@ -12,7 +12,7 @@ Replaces "To check that the waveform stands in for the buffer, one point per arc
 
 > To check that the waveform stands in for the buffer, every input edge that has an arc is run once more with a PWL copy of its recorded edge on the pin, and the two runs must agree within 1%. CLK rising is checked on a delay point. D rising and D falling are checked on a setup point at the searched degradation boundary, where the data edge pushes clock-to-Q out by about 10%. There the copy replaces the bench's second inverter and shaping capacitor, and it is placed at the 50% crossing that the buffer-driven run measured on D, so the two runs share their offset to within 0.05 ps. dfxtp_2 has no arc on CLK falling, so that edge has no check.
 >
-> Note that the Liberty's rising waveform is recorded on CLK and its falling waveform on D. D's rising edge is therefore checked twice, once with its own recorded shape and once with the rising waveform that the cell names, because that is the edge OpenSTA and signoff will draw on D.
+> Note that the Liberty's rising waveform is recorded on CLK and its falling waveform on D. D's rising edge is therefore checked twice, once with its own recorded shape and once with the rising waveform that the cell names, because the cell names that waveform for every rising input, D included.
 
 ## Delay and slew
 

@@ -138,11 +138,27 @@ impl Context {
     }
 
     /// Runs one point of a cell bench, or reads it from the cache. `what` names the measurement made of the trace.
-    pub fn simulate<T: Serialize + DeserializeOwned>(&self, spec: &BenchSpec, values: &Values, rule: &mut dyn Rule, what: &str, measure: impl FnOnce(&Trace) -> Result<T>) -> Result<T> {
-        let deck = self.render(spec, values)?;
-        let changes = alters(spec, values)?;
-        let point = Point { bench: spec.id(), deck, changes, watch: spec.watch(), tran: values.tran };
-        self.simulate_point(&point, rule, what, measure)
+    ///
+    /// A run that stops with "timestep too small" is run once more at a smaller largest step.
+    /// ngspice stopped that way when its time stepping came within a few ULPs of a source
+    /// corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a
+    /// different step sequence passes the corner. A second failure is an error.
+    pub fn simulate<T: Serialize + DeserializeOwned>(&self, spec: &BenchSpec, values: &Values, rule: &mut dyn Rule, what: &str, measure: impl Fn(&Trace) -> Result<T>) -> Result<T> {
+        let once = |values: &Values, rule: &mut dyn Rule| -> Result<T> {
+            let deck = self.render(spec, values)?;
+            let changes = alters(spec, values)?;
+            let point = Point { bench: spec.id(), deck, changes, watch: spec.watch(), tran: values.tran };
+            self.simulate_point(&point, rule, what, &measure)
+        };
+        match once(values, rule) {
+            Err(error) if timestep_too_small(&error) => {
+                rule.reset();
+                let mut smaller = values.clone();
+                smaller.tran.max_step *= RETRY_STEP_SHARE;
+                once(&smaller, rule).with_context(|| format!("run again at a largest step of {:e} s after: {error:#}", smaller.tran.max_step))
+            }
+            other => other,
+        }
     }
 
     /// Runs any bench's point, or reads it from the cache.
@@ -182,6 +198,13 @@ impl Context {
     }
 }
 
+/// Largest step of the one rerun after "timestep too small", as a share of the first.
+pub const RETRY_STEP_SHARE: f64 = 0.9;
+
+fn timestep_too_small(error: &anyhow::Error) -> bool {
+    format!("{error:#}").to_lowercase().contains("timestep too small")
+}
+
 /// A bench's deck at one point, and how a loaded copy of the bench is turned into it.
 pub struct Point {
     pub bench: String,
@@ -189,4 +212,17 @@ pub struct Point {
     pub changes: Vec<(String, AlterValue)>,
     pub watch: Vec<String>,
     pub tran: Tran,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn only_a_timestep_failure_is_run_again() {
+        let stopped = anyhow::anyhow!("doAnalyses: TRAN:  Timestep too small; time = 5.82113e-09, timestep = 2.5e-24").context("simulating a bench");
+        assert!(timestep_too_small(&stopped));
+        assert!(!timestep_too_small(&anyhow::anyhow!("singular matrix: check node q")));
+        assert!(RETRY_STEP_SHARE < 1.0 && RETRY_STEP_SHARE > 0.5);
+    }
 }

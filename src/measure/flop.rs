@@ -675,6 +675,11 @@ impl Rule for CaptureRule {
         pass_fail_decided && degradation_decided
     }
 
+    fn reset(&mut self) {
+        self.clock_time = None;
+        self.last_outside = 0.0;
+    }
+
     fn text(&self) -> String {
         format!("halt when the watched nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided", self.judge.reference, self.judge.deadline)
     }

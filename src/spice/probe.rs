@@ -170,6 +170,8 @@ pub trait Rule: Send {
     fn decided(&mut self, trace: &Trace) -> bool;
     /// The rule as text, part of every cache key.
     fn text(&self) -> String;
+    /// Forgets what an earlier run taught it, before the point is run again.
+    fn reset(&mut self) {}
 }
 
 /// Runs to the end of the analysis.

@@ -98,7 +98,7 @@ enum Command {
         #[arg(long)]
         whole: bool,
     },
-    /// Check the pending list: no row may name an accuracy gate
+    /// Check the pending list: no accuracy gate, and every listed miss within its table bound
     Pending {
         #[arg(long)]
         check: PathBuf,
@@ -254,11 +254,11 @@ fn merge(corner: &str) -> Result<()> {
         let committed = root.join("liberty").join(&corner.name).join(format!("{}.lib", cell.name));
         let path = if fresh.is_file() { fresh } else { committed };
         if !path.is_file() {
-            if pending::lists(&rows, &cell.name) {
-                println!("{}: no fragment; listed in signoff/pending", cell.name);
+            if pending::lists_cell(&rows, &cell.name, &corner) {
+                println!("{}: no fragment; the cell is pending in signoff/pending", cell.name);
                 continue;
             }
-            bail!("{}: no fragment in build/liberty or liberty, and not listed in signoff/pending", cell.name);
+            bail!("{}: no fragment in build/liberty or liberty, and no row of signoff/pending holds the cell itself (plan:cell:CELL or NAME:liberty:CELL/CORNER/present)", cell.name);
         }
         println!("{}: {}", cell.name, path.strip_prefix(&root).unwrap_or(&path).display());
         fragments.push((path.display().to_string(), std::fs::read_to_string(&path)?));
@@ -420,15 +420,15 @@ fn main() {
         }),
         Command::Netlist { cell } => Kit::from_env().and_then(|kit| anvil_window::bench::netlist::dut_subckt(&kit, &cell)).map(|text| print!("{text}")),
         Command::Pending { check } => pending::read(&check).and_then(|rows| {
-            let gates = pending::gate_rows(&rows);
-            for row in &gates {
-                println!("{}:{}: {} names an accuracy gate, which never stands on the pending list", check.display(), row.line, row.key);
+            let refused = pending::refusals(&rows);
+            for refusal in &refused {
+                println!("{}:{}: {} {}", check.display(), refusal.row.line, refusal.row.key, refusal.why);
             }
-            if gates.is_empty() {
-                println!("{}: {} rows, none names an accuracy gate", check.display(), rows.len());
+            if refused.is_empty() {
+                println!("{}: {} rows, no accuracy gate, every listed miss within its table bound", check.display(), rows.len());
                 Ok(())
             } else {
-                bail!("{} rows name an accuracy gate", gates.len())
+                bail!("{} rows may not stand on the pending list", refused.len())
             }
         }),
     };

@@ -7,7 +7,7 @@ use anvil_window::bench::timeline::{max_step, span, Wave};
 use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
 use anvil_window::kit;
 use anvil_window::measure::capacitance::pin_capacitance;
-use anvil_window::measure::characterise::{one_constraint, Drives, Grid, LOAD_BUFFER};
+use anvil_window::measure::characterise::{one_constraint, Drives, Grid, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
 use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, Style, BAND};
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
@@ -364,10 +364,12 @@ fn setup_against_dense_sweep() {
     println!("pass-fail: first passing swept offset {:.4} ps, search {:.4} ps, difference {:+.4} ps", pass_fail / PICOSECOND, result.pass_fail / PICOSECOND, (pass_fail - result.pass_fail) / PICOSECOND);
     println!("degradation: first passing swept offset {:.4} ps, search {:.4} ps, difference {:+.4} ps", degradation / PICOSECOND, result.degradation / PICOSECOND, (degradation - result.degradation) / PICOSECOND);
     println!("setup_against_dense_sweep: {:.1} s", started.elapsed().as_secs_f64());
-    let within = (pass_fail - result.pass_fail).abs() <= 0.3 * PICOSECOND && (degradation - result.degradation).abs() <= 0.3 * PICOSECOND;
+    let error = (pass_fail - result.pass_fail).abs().max((degradation - result.degradation).abs());
     common::listed_miss(
         "plan:miss:setup_against_dense_sweep",
-        within,
+        error,
+        0.3 * PICOSECOND,
+        CONSTRAINT_BOUND_NS * 1e-9,
         &format!(
             "pass-fail: sweep {:.4} ps against search {:.4} ps; degradation: sweep {:.4} ps against search {:.4} ps; limit 0.3 ps",
             pass_fail / PICOSECOND,

@@ -175,12 +175,15 @@ mod tests {
 
     #[test]
     fn key_is_stable() {
-        // SHA-256 of "abc" from FIPS 180-2, appendix B.1
+        // SHA-256 of FIPS 180-2, appendix B.1 (one block) and B.2 (two blocks)
         assert_eq!(
             Cache::key("abc"),
             "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
         );
-        assert_eq!(Cache::key("deck"), Cache::key("deck"));
+        assert_eq!(
+            Cache::key("abcdbcdecdefdefgefghfghighijhijkijkljklmklmnlmnomnopnopq"),
+            "248d6a61d20638b8e5c026930c3e6039a33ce45964ff2167f6ecedd419db06c1"
+        );
         assert_ne!(Cache::key("deck"), Cache::key("deck "));
     }
 

@@ -221,7 +221,7 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
         for (pin, related, timing_type, kind) in arc_keys(spec) {
             let name = format!("{}/{pin}/{timing_type}/{kind}", spec.name);
             let present = written.and_then(|c| table(c, &pin, &related, &timing_type, &kind)).is_some();
-            if !present && !pending::lists(pending_rows, &name) && !pending::lists(pending_rows, &format!("{}/", spec.name)) && !pending::lists(pending_rows, &format!(":{}", spec.name)) {
+            if !present && !pending::lists_arc(pending_rows, &name, &ctx.corner) {
                 outcome.unlisted.push(name);
             }
         }

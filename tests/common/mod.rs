@@ -103,15 +103,14 @@ pub fn before_end(deck: &str, block: &str) -> String {
 }
 
 /// A case past its limit stays in as a listed miss: it passes only while signoff/pending lists
-/// it by key, and a listed case that meets its limit fails, so the row is taken out.
-pub fn listed_miss(key: &str, within: bool, figures: &str) {
+/// it by key and its error stays within the table bound, and a listed case that meets its limit
+/// fails, so the row is taken out.
+pub fn listed_miss(key: &str, error: f64, limit: f64, table_bound: f64, figures: &str) {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff").join("pending");
     let rows = anvil_window::pending::read(&path).unwrap_or_else(|error| panic!("{error:#}"));
-    let listed = anvil_window::pending::lists(&rows, key);
-    match (within, listed) {
-        (true, false) => {}
-        (true, true) => panic!("{key} meets its limit now; take its row out of signoff/pending ({figures})"),
-        (false, true) => println!("listed miss {key}: {figures}"),
-        (false, false) => panic!("{figures}; not listed in signoff/pending as {key}"),
+    match anvil_window::pending::listed_miss(&rows, key, error, limit, table_bound) {
+        Ok(true) => println!("listed miss {key}: {figures}"),
+        Ok(false) => {}
+        Err(error) => panic!("{error:#} ({figures})"),
     }
 }

@@ -24,12 +24,6 @@ fn check(name: &str, text: &str) -> (bool, String) {
 // ---------------------------------------------------------------- pending --check
 
 #[test]
-fn committed_list_passes_the_check() {
-    let (passed, text) = anvil(Path::new(env!("CARGO_MANIFEST_DIR")), &["pending", "--check", "signoff/pending"]);
-    assert!(passed, "{text}");
-}
-
-#[test]
 fn accuracy_key_fails_the_check() {
     let (passed, text) = check("accuracy", "plan:cell:sky130_fd_sc_hd__dlxtn_1  not characterised yet\nanvil:accuracy:sky130_fd_sc_hd__dfxtp_2/D/setup_rising  3.1 ps over the 2 ps bound\n");
     assert!(!passed, "{text}");
@@ -60,6 +54,9 @@ fn listed_miss_past_the_table_bound_fails_the_check() {
     assert!(!passed, "{text}");
 
     let (passed, text) = check("miss-inside", "plan:miss:setup_against_dense_sweep  the worst error 1.96 ps lies past the test's 0.3 ps limit\nplan:miss:sky130_fd_sc_hd__dfxtp_2/Q/rising_edge/cell_rise  error 3.1 ps (4.8%)\n");
+    assert!(passed, "{text}");
+
+    let (passed, text) = anvil(Path::new(env!("CARGO_MANIFEST_DIR")), &["pending", "--check", "signoff/pending"]);
     assert!(passed, "{text}");
 }
 

@@ -315,10 +315,10 @@ fn errors(reason: &str) -> std::result::Result<Vec<(f64, Option<f64>)>, String> 
 fn error_against_bound(reason: &str) -> Option<&str> {
     reason.split(';').flat_map(|part| part.split(". ")).find(|clause| {
         let words = words(clause);
-        let figures: Vec<(usize, usize)> = (0..words.len()).filter_map(|at| figure(&words, at).filter(|(_, unit, _)| ERROR_UNITS.contains(unit)).map(|(_, _, next)| (at, next))).collect();
+        let after_figures: Vec<usize> = (0..words.len()).filter_map(|at| figure(&words, at).filter(|(_, unit, _)| ERROR_UNITS.contains(unit)).map(|(_, _, next)| next)).collect();
         let bounded = words.iter().any(|w| BOUND_WORDS.contains(&w.to_lowercase().as_str()));
-        let past = figures.iter().any(|(_, next)| words.get(*next).is_some_and(|w| PAST_WORDS.contains(&w.to_lowercase().as_str())));
-        !figures.is_empty() && (bounded || past)
+        let past = after_figures.iter().any(|next| words.get(*next).is_some_and(|w| PAST_WORDS.contains(&w.to_lowercase().as_str())));
+        !after_figures.is_empty() && (bounded || past)
     }).map(str::trim)
 }
 

@@ -367,9 +367,9 @@ fn setup_against_dense_sweep() {
     let error = (pass_fail - result.pass_fail).abs().max((degradation - result.degradation).abs());
     common::listed_miss(
         "plan:miss:setup_against_dense_sweep",
-        error,
-        0.3 * PICOSECOND,
-        CONSTRAINT_BOUND_NS * 1e-9,
+        error / PICOSECOND,
+        0.3,
+        CONSTRAINT_BOUND_NS * 1e3,
         &format!(
             "pass-fail: sweep {:.4} ps against search {:.4} ps; degradation: sweep {:.4} ps against search {:.4} ps; limit 0.3 ps",
             pass_fail / PICOSECOND,

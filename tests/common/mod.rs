@@ -104,7 +104,7 @@ pub fn before_end(deck: &str, block: &str) -> String {
 
 /// A case past its limit stays in as a listed miss: it passes only while signoff/pending lists
 /// it by key and its error stays within the table bound, and a listed case that meets its limit
-/// fails, so the row is taken out.
+/// fails, so the row is taken out. All three figures are in ps.
 pub fn listed_miss(key: &str, error: f64, limit: f64, table_bound: f64, figures: &str) {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff").join("pending");
     let rows = anvil_window::pending::read(&path).unwrap_or_else(|error| panic!("{error:#}"));

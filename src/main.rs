@@ -5,7 +5,8 @@ use anvil_window::liberty::{self, parse::Group, view, Library};
 use anvil_window::measure::characterise::{self, Grid, Grids};
 use anvil_window::measure::flop::{Start, Style};
 use anvil_window::measure::history;
-use anvil_window::spice::{session::Session, Cache};
+use anvil_window::spice::session::{RunFolder, Session};
+use anvil_window::spice::Cache;
 use anvil_window::{method, pending, report, validate};
 use anyhow::{bail, Context as _, Result};
 use clap::{Parser, Subcommand};
@@ -124,6 +125,7 @@ struct Setup {
     header: view::Header,
     grids: KitGrids,
     ngspice: String,
+    run: RunFolder,
 }
 
 fn setup(corner: &str) -> Result<Setup> {
@@ -156,15 +158,23 @@ fn setup(corner: &str) -> Result<Setup> {
         }
     }
 
-    let run_root = root.join("build").join("run");
-    let ngspice = Session::open(0, &run_root.join("version"))?.version().to_string();
-    Ok(Setup { root, kit, corner, catalogue, header, grids, ngspice })
+    let run = RunFolder::claim(&root.join("build").join("run"))?;
+    let ngspice = Session::open(0, &run.path().join("version"))?.version().to_string();
+    Ok(Setup { root, kit, corner, catalogue, header, grids, ngspice, run })
 }
 
+/// The nearest folder at or above the working folder that holds `cells.toml`.
+fn project_root() -> Result<PathBuf> {
+    let work = std::env::current_dir().context("cannot read the working folder")?;
+    match work.ancestors().find(|folder| folder.join("cells.toml").is_file()) {
+        Some(root) => Ok(root.to_path_buf()),
+        None => bail!("no cells.toml in {} or any folder above it; run from inside the project", work.display()),
+    }
+}
 
 fn context(s: &Setup) -> Result<Context> {
     let cache = Cache::open(&s.root.join("build").join("cache"))?;
-    Context::new(s.root.clone(), s.kit.clone(), s.corner.clone(), characterise::thresholds(&s.header), cache, s.root.join("build").join("run"), s.catalogue.clone(), s.ngspice.clone())
+    Context::new(s.root.clone(), s.kit.clone(), s.corner.clone(), characterise::thresholds(&s.header), cache, s.run.path().to_path_buf(), s.catalogue.clone(), s.ngspice.clone())
 }
 
 fn pool(jobs: Option<usize>) -> Result<rayon::ThreadPool> {
@@ -400,9 +410,8 @@ fn main() {
         Command::Merge { corner } => merge(&corner),
         Command::Validate { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed } => run_validate(ValidateArgs { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed }),
         Command::History { corner, cells, tables, points, jobs } => history(&corner, &cells, &history::Selection { tables, points }, jobs),
-        Command::Deck { key } => std::env::current_dir()
-            .map_err(anyhow::Error::from)
-            .and_then(|root| Cache::open(&root.join("build").join("cache")))
+        Command::Deck { key } => project_root()
+            .and_then(|root| Cache::open_existing(&root.join("build").join("cache")))
             .and_then(|cache| cache.deck(&key))
             .map(|deck| print!("{deck}")),
         Command::Hash { corner, check } => hash(&corner, check),

@@ -59,6 +59,14 @@ impl Cache {
         })
     }
 
+    /// Opens a folder that must already exist, for commands that only read.
+    pub fn open_existing(dir: &Path) -> Result<Cache> {
+        if !dir.is_dir() {
+            bail!("no cache folder {}", dir.display());
+        }
+        Cache::open(dir)
+    }
+
     pub fn key(text: &str) -> String {
         Sha256::digest(text.as_bytes())
             .iter()

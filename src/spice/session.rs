@@ -7,6 +7,8 @@ use std::collections::HashSet;
 use std::ffi::{CStr, CString};
 use std::fs::{self, File, OpenOptions};
 use std::io::Write;
+use std::os::unix::ffi::OsStrExt;
+use std::os::unix::fs::MetadataExt;
 use std::os::raw::{c_char, c_int, c_void};
 use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
@@ -373,14 +375,43 @@ unsafe extern "C" fn on_background(exited: bool, _id: c_int, user: *mut c_void) 
 
 /// ngSpice_nospiceinit crashes when it is called before ngSpice_Init in the
 /// ngspice 45 library here, and ngSpice_Init then sources `.spiceinit` from the
-/// working folder or the home folder. We refuse to start while either exists,
+/// working folder, or else from the home folder that getpwuid gives for the real
+/// user id. `$HOME` plays no part, so a file in the user database's home is read
+/// even when `HOME` is unset or points elsewhere. These are the two places.
+pub fn spiceinit_places() -> Result<Vec<PathBuf>> {
+    let work = std::env::current_dir().context("cannot read the working folder")?;
+    Ok(vec![work.join(".spiceinit"), user_home()?.join(".spiceinit")])
+}
+
+/// The home folder of the real user id in the user database.
+pub fn user_home() -> Result<PathBuf> {
+    let user = unsafe { libc::getuid() };
+    let mut entry: libc::passwd = unsafe { std::mem::zeroed() };
+    let mut found: *mut libc::passwd = std::ptr::null_mut();
+    let mut buffer: Vec<c_char> = vec![0; 4096];
+    loop {
+        let status = unsafe { libc::getpwuid_r(user, &mut entry, buffer.as_mut_ptr(), buffer.len(), &mut found) };
+        if status == libc::ERANGE && buffer.len() < 1 << 20 {
+            buffer.resize(buffer.len() * 2, 0);
+            continue;
+        }
+        if status != 0 {
+            bail!("cannot read user {user} from the user database: {}", std::io::Error::from_raw_os_error(status));
+        }
+        break;
+    }
+    // ngspice 45 takes pw_dir without a null check, so a missing entry is refused here
+    if found.is_null() || entry.pw_dir.is_null() {
+        bail!("user {user} has no entry in the user database, so the home folder libngspice reads is unknown");
+    }
+    let home = unsafe { CStr::from_ptr(entry.pw_dir) };
+    Ok(PathBuf::from(std::ffi::OsStr::from_bytes(home.to_bytes())))
+}
+
+/// We refuse to start while a `.spiceinit` lies where ngSpice_Init reads one,
 /// so that no stray setting enters a run.
 fn refuse_spiceinit() -> Result<()> {
-    let mut places = vec![PathBuf::from(".spiceinit")];
-    if let Some(home) = std::env::var_os("HOME") {
-        places.push(Path::new(&home).join(".spiceinit"));
-    }
-    for place in places {
+    for place in spiceinit_places()? {
         if place.exists() {
             let shown = place.canonicalize().unwrap_or(place);
             bail!("libngspice would read {} at start; move it away (the kit's settings are sent as commands)", shown.display());
@@ -484,7 +515,7 @@ impl Session {
         }
 
         refuse_spiceinit()?;
-        let api = Api::open(&library)?;
+        let api = Api::open(&library).with_context(|| format!("{} is not a usable libngspice", source.display()))?;
         let user = &*self.shared as *const Shared as *mut c_void;
         unsafe {
             (api.init)(
@@ -813,6 +844,204 @@ impl Drop for Session {
         if let Some(open) = open.as_mut() {
             open.remove(&self.folder);
         }
+    }
+}
+
+// Run folders
+
+/// The lock file that marks a run folder as live.
+const LOCK: &str = "lock";
+/// Tries at taking our own run folder before we give up on it.
+const LOCK_ATTEMPTS: usize = 200;
+const LOCK_PAUSE: Duration = Duration::from_millis(5);
+/// Prefix of a dead run's folder while it is being removed.
+const REMOVING: &str = ".removing-";
+
+/// Run folders this process holds.
+static CLAIMED: Mutex<Option<HashSet<PathBuf>>> = Mutex::new(None);
+
+/// This process's own folder under `build/run/`, named by its process id, for its
+/// library copies and logs. An flock on the folder's lock file marks it as live,
+/// and the kernel drops the lock when the process ends, however it ends. Each
+/// claim removes the folders whose lock nobody holds, so a killed run leaves
+/// nothing that stops the next one, and two runs side by side share only the cache.
+pub struct RunFolder {
+    path: PathBuf,
+    _lock: File,
+}
+
+impl RunFolder {
+    pub fn claim(base: &Path) -> Result<RunFolder> {
+        fs::create_dir_all(base).with_context(|| format!("cannot create {}", base.display()))?;
+        let base = base.canonicalize().with_context(|| format!("cannot resolve {}", base.display()))?;
+        let name = std::process::id().to_string();
+        let path = base.join(&name);
+        {
+            let mut claimed = CLAIMED.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+            if !claimed.get_or_insert_with(HashSet::new).insert(path.clone()) {
+                bail!("this process already holds the run folder {}", path.display());
+            }
+        }
+        let held = RunFolder::hold(&path).and_then(|lock| {
+            clear_except_lock(&path)?;
+            sweep(&base, &name)?;
+            Ok(lock)
+        });
+        match held {
+            Ok(lock) => Ok(RunFolder { path, _lock: lock }),
+            Err(error) => {
+                unclaim(&path);
+                Err(error)
+            }
+        }
+    }
+
+    /// Takes the lock of `path`. A sweep in another process can remove the folder
+    /// between our open and our lock, so the lock counts only while the file we
+    /// locked is still the one at the path.
+    fn hold(path: &Path) -> Result<File> {
+        let lock_path = path.join(LOCK);
+        for _ in 0..LOCK_ATTEMPTS {
+            fs::create_dir_all(path).with_context(|| format!("cannot create {}", path.display()))?;
+            let file = match OpenOptions::new().read(true).write(true).create(true).truncate(false).open(&lock_path) {
+                Ok(file) => file,
+                Err(error) if error.kind() == std::io::ErrorKind::NotFound => continue,
+                Err(error) => return Err(error).with_context(|| format!("cannot open {}", lock_path.display())),
+            };
+            match file.try_lock() {
+                Ok(()) => {}
+                Err(fs::TryLockError::WouldBlock) => {
+                    std::thread::sleep(LOCK_PAUSE);
+                    continue;
+                }
+                Err(fs::TryLockError::Error(error)) => {
+                    return Err(error).with_context(|| format!("cannot lock {}", lock_path.display()))
+                }
+            }
+            if still_at(&file, &lock_path)? {
+                return Ok(file);
+            }
+        }
+        bail!("{} stayed locked by another process over {LOCK_ATTEMPTS} attempts", lock_path.display())
+    }
+
+    pub fn path(&self) -> &Path {
+        &self.path
+    }
+}
+
+impl Drop for RunFolder {
+    fn drop(&mut self) {
+        unclaim(&self.path);
+    }
+}
+
+fn unclaim(path: &Path) {
+    let mut claimed = CLAIMED.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    if let Some(claimed) = claimed.as_mut() {
+        claimed.remove(path);
+    }
+}
+
+/// True while `file` is the file at `path`.
+fn still_at(file: &File, path: &Path) -> Result<bool> {
+    let held = file.metadata().with_context(|| format!("cannot read {}", path.display()))?;
+    match fs::metadata(path) {
+        Ok(now) => Ok(now.dev() == held.dev() && now.ino() == held.ino()),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(false),
+        Err(error) => Err(error).with_context(|| format!("cannot read {}", path.display())),
+    }
+}
+
+/// Empties our own folder but for its lock. A dead process that had our process id
+/// leaves its copies and logs behind.
+fn clear_except_lock(path: &Path) -> Result<()> {
+    let listing = fs::read_dir(path).with_context(|| format!("cannot list {}", path.display()))?;
+    for entry in listing {
+        let entry = entry.with_context(|| format!("cannot list {}", path.display()))?;
+        if entry.file_name() == LOCK {
+            continue;
+        }
+        remove(&entry.path())?;
+    }
+    Ok(())
+}
+
+/// Removes every folder in `base` but `own` whose lock nobody holds.
+fn sweep(base: &Path, own: &str) -> Result<()> {
+    let listing = fs::read_dir(base).with_context(|| format!("cannot list {}", base.display()))?;
+    for entry in listing {
+        let entry = entry.with_context(|| format!("cannot list {}", base.display()))?;
+        let name = entry.file_name().to_string_lossy().into_owned();
+        if name == own || !entry.file_type().with_context(|| format!("cannot read {}", entry.path().display()))?.is_dir() {
+            continue;
+        }
+        if name.starts_with(REMOVING) {
+            sweep_removing(&entry.path())?;
+        } else {
+            sweep_one(base, &entry.path(), &name)?;
+        }
+    }
+    Ok(())
+}
+
+/// Removes one folder if its process is gone. A folder without a lock file (from an
+/// older layout, or half made) gets one, so that exactly one process can own it at a
+/// time. Once we hold the lock, the folder is renamed before it is removed: a process
+/// that takes this name again then starts in a new folder, never in one we are removing.
+fn sweep_one(base: &Path, folder: &Path, name: &str) -> Result<()> {
+    let lock_path = folder.join(LOCK);
+    let file = match OpenOptions::new().read(true).write(true).create(true).truncate(false).open(&lock_path) {
+        Ok(file) => file,
+        // removed by another sweep since the listing
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(()),
+        Err(error) => return Err(error).with_context(|| format!("cannot open {}", lock_path.display())),
+    };
+    match file.try_lock() {
+        Ok(()) => {}
+        Err(fs::TryLockError::WouldBlock) => return Ok(()),
+        Err(fs::TryLockError::Error(error)) => {
+            return Err(error).with_context(|| format!("cannot lock {}", lock_path.display()))
+        }
+    }
+    if !still_at(&file, &lock_path)? {
+        return Ok(());
+    }
+    // a process that had our id may have been killed while removing this same name
+    let doomed = base.join(format!("{REMOVING}{name}-{}", std::process::id()));
+    remove(&doomed)?;
+    fs::rename(folder, &doomed).with_context(|| format!("cannot rename {} to {}", folder.display(), doomed.display()))?;
+    remove(&doomed)
+}
+
+/// A folder left half removed by a sweep that was itself killed.
+fn sweep_removing(folder: &Path) -> Result<()> {
+    let lock_path = folder.join(LOCK);
+    let _file = match OpenOptions::new().read(true).write(true).open(&lock_path) {
+        Ok(file) => match file.try_lock() {
+            Ok(()) => Some(file),
+            Err(fs::TryLockError::WouldBlock) => return Ok(()),
+            Err(fs::TryLockError::Error(error)) => {
+                return Err(error).with_context(|| format!("cannot lock {}", lock_path.display()))
+            }
+        },
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => None,
+        Err(error) => return Err(error).with_context(|| format!("cannot open {}", lock_path.display())),
+    };
+    remove(folder)
+}
+
+/// Removes a file or a folder. Another process's sweep may have removed it first.
+fn remove(path: &Path) -> Result<()> {
+    let removed = match fs::symlink_metadata(path) {
+        Ok(meta) if meta.is_dir() => fs::remove_dir_all(path),
+        Ok(_) => fs::remove_file(path),
+        Err(error) => Err(error),
+    };
+    match removed {
+        Ok(()) => Ok(()),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(error) => Err(error).with_context(|| format!("cannot remove {}", path.display())),
     }
 }
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan in *anvil-window architecture* went through a design review in three parts, each hunting one kind of failure: ordinary operation, limits and errors, and budgets. Each finding came with a worked case from ngspice runs or the kit's own tables, and each changed the plan without easing a requirement. The table gives our own account of each finding and the test or run that exercises its fix. Where that test or run is not built yet, the last column says pending, and the part stands in ``signoff/pending``.
+The plan in *anvil-window architecture* went through a design review in three parts, each hunting one kind of failure: ordinary operation, limits and errors, and budgets. A second review read the plan without simulating, and the plan's revision of 2026-12-20 went to one more reviewer. Each finding came with a worked case from ngspice runs or the kit's own tables, and each changed the plan without easing a requirement. The table gives our own account of each finding and the test or run that exercises its fix. Where that test or run is not built yet, the last column says pending, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -50,14 +50,14 @@ First review
      - Refining on edge midpoints alone does not bound the error inside a table cell.
      - On f = a·x² + b·y² with 0.95 ps misses at every edge midpoint no point is added, yet bilinear interpolation misses the centre by 1.9 ps, and by 2.2 ps on a log-shaped axis, past the 2 ps bound.
      - medium
-     - Refinement checks the centre and the four edge midpoints of every cell and splits where a miss exceeds 60% of the bound, leaving the rest for measurement error.
-     - The refinement tests in ``src/measure/refine.rs``, and ``validate``.
+     - Each axis is refined on one-dimensional cuts (edge midpoints on the first, middle and last lines of the other axis), and one pass then checks the centre of every cell. A missed centre also checks its cell's edge midpoints and splits the axes along which they miss too. A split comes where a miss exceeds 60% of the bound, leaving the rest for measurement error.
+     - ``bowl_is_caught_at_the_centre`` (f = a·x² + b·y²), ``sharp_bend_splits_only_its_axis`` and the other refinement tests in ``src/measure/refine.rs``, and ``validate``.
    * - 7
      - Doubling the length of X18 stops ngspice instead of moving a figure.
      - special_nfet_01v8 has bins only for L from 0.15 to 0.18 µm, so L = 0.30 µm gives "could not find a valid modelname" and nothing runs. signoff counts a fault that crashes as no catch.
      - high
-     - The fault draws X18 as two series devices of L = 0.15 µm with the same gate and W. In the review's runs the pass-fail setup moved from 28–32 ps to 40–44 ps and the 10% pushout point from about 34 ps to 47 ps, far past the 0.5 ps of ``[[rebuilt]]``.
-     - The ``[[fault]]`` entry ``x18_length_doubled``, and ``tests/faults_build.rs``, which checks that each fault's build produces a Liberty.
+     - The fault draws X18 as two series devices of L = 0.15 µm with the same gate and W. In the review's runs the pass-fail setup moved from 28–32 ps to 40–44 ps and the 10% pushout point from about 34 ps to 47 ps, far past ``validate``'s 2 ps bound.
+     - The ``[[fault]]`` entry ``x18_length_doubled``, a ``validate`` command on the patched netlist that must print a miss past the bound (see finding 13), and ``tests/faults_build.rs``, which checks that each fault's build gives what its entry needs.
    * - 8
      - A replay that disagreed dropped the arc silently, so the failing-bracket fault showed in no value.
      - The patched search returns the end 0.1 ps on the failing side, which neither ``validate`` (2 ps) nor ``[[rebuilt]]`` (0.5 ps) can see. Only the replay margin shows it (pushout 10.3% against 10%), but the arc was dropped and signoff only notes a missing setup for kind models.
@@ -95,7 +95,7 @@ A second review read the plan and the specification without simulating. Its thre
    * - 1
      - The cache key left out the measurement code, so after a fix to the probe a warm cache would return the old verdicts, and the fragment would carry the new method hash.
      - fixed
-     - Every cache key holds a hash of the measurement sources and of the session settings sent as commands. ``build.rs`` hashes the sources that turn simulator samples into stored results: ``src/spice/session.rs``, ``probe.rs`` and ``ffi.rs``, ``src/measure/flop.rs`` and ``capacitance.rs``, ``src/bench/drive.rs`` and ``run.rs``.
+     - The key text of every cached point holds, beside its deck, the probe's rule, every number its judge uses (watched nodes, band, reference delay, pushout deadline, window and levels), the supply, the header's thresholds and slew derate, the model files' hash, the ngspice version, the session settings sent as commands, and a hash of the measurement sources. ``build.rs`` hashes the sources that turn simulator samples into stored results: ``src/spice/session.rs``, ``probe.rs`` and ``ffi.rs``, ``src/measure/flop.rs`` and ``capacitance.rs``, ``src/bench/drive.rs`` and ``src/bench/run.rs``, where the key text is put together. ``every_threshold_the_derate_and_the_supply_change_the_key`` (``tests/inputs.rs``) changes each in turn.
    * - 2
      - Clock and data pin energy is counted twice when an output switches, because the output table keeps the energy of the input edges that the pin tables also carry.
      - not built yet
@@ -103,4 +103,52 @@ A second review read the plan and the specification without simulating. Its thre
    * - 3
      - CI ran the unseen-point gate on three cells only, and the method hash ignored the kit netlist and the ngspice version, so a changed kit or simulator could leave an old fragment unchecked.
      - fixed
-     - CI runs ``validate`` with fresh simulations on every cell that the merged library holds. The method hash covers ``benches/``, ``cells.toml``, ``src/``, ``Cargo.lock``, each cell's kit netlist text, the model library's files and the ngspice version.
+     - CI runs ``validate`` with fresh simulations on every cell that the merged library holds. The method hash is taken input by input over the files of ``benches/``, ``cells.toml``, ``src/`` and ``Cargo.lock``, the cell's netlist and those of the six support cells, the model library's files, the ngspice version, the corner Liberty's header and every shipped timing group that gives the cell a grid or p. Each fragment lists its inputs with their hashes, and ``hash --check`` names the inputs that moved (``shipped_liberty_enters_the_hash`` and ``moved_inputs_are_named_both_ways`` in ``src/method.rs``, ``hash_check_names_the_files_that_moved`` in ``tests/statement_inputs.rs``).
+
+Revision of 2026-12-20
+----------------------
+
+The plan was revised after dfxtp_2 was first built and measured, and one reviewer who had no part in it worked the revised plan with the kit's tt and ss Liberty and six short ngspice runs. The plan proposed to start each point from a snapshot of the preamble held by ``.ic``. We simulate the preamble in full in every run instead, because a library copy holds one bench and takes no per-point ``.ic``, and a copy per snapshot would cost a model load of about 4 s per clock slew, data rung and captured value. The rows below describe what was built on that basis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 30 6 26 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - An early reference shared across data slews breaks the latch's setup.
+     - dlxtn_1's setup pushout times D→Q from D's 50% crossing, and the kit's own D→Q ``cell_fall`` grows from 198 ps at a 10 ps D slew to 534 ps at 1.5 ns. A reference taken at 10 ps sets a 218 ps deadline that every slow-slew offset misses, so no search has a passing end. One taken at 1.5 ns lets a fast-slew point push out by 190%.
+     - high
+     - For each table and clock slew, the reference is run at the table's smallest and largest data slew, and the smallest-slew reference serves every data slew only where the two agree within 0.1%. Otherwise each point takes its own reference at its own data slew. An arc whose pushout times D→Q is never shared (``shareable``), and setup and hold keep their own references.
+     - ``references_share_within_a_tenth_of_a_percent`` (0.09% and 0.11% apart, both orders) and ``clock_slews_keep_their_own_references`` (unequal delays at two clock slews, both orders) in ``src/measure/characterise.rs``, and ``shareable`` there. dlxtn_1's setup table comes with issue 4 (pending).
+   * - 12
+     - A preamble that only sets the data pin cannot make D≠Q for edfxtp_1's DE arcs.
+     - DE hold rising with D=1: the preamble settles DE at 1, captures D and leaves Q=D, so both bracket ends pass. For DE setup rising the preamble captures nothing and Q is left to the operating point. The no-edge window was also defined from a reference these arcs do not have.
+     - high
+     - Every delay and constraint run simulates its preamble cycle in full. ``cells.toml`` gives each constraint its ``preamble`` levels at the capture edge and its ``after`` moves, as ``opposite``, ``captured``, 0 or 1. Every run checks that the output and storage nodes hold the preamble's value while its clock is still high, and that the output still holds it before the measured edge. A setup preamble that leaves the data pin at the value under test is refused, and a search needs its two bracket ends to give different verdicts. Outcomes with no output edge are refused until the cells that have them are built.
+     - ``planted_wrong_preamble_fails_the_start_check`` in ``tests/preamble.rs`` and ``preamble_levels_are_checked`` in ``src/cells.rs``. edfxtp_1's DE tables come with issue 3 (pending).
+   * - 13
+     - A 1 ps, full-preamble ``validate`` run twice in CI breaks the CI limit.
+     - In the review's runs a direct run cost 1.15 s at 10 ps slews and 4.98 s at a 1.5 ns clock at a 1 ps step (0.30 s and 0.89 s at 5 ps). About 600 runs for dfxtp_2 come to 11 to 50 CPU-minutes, twice with the X18 fault, and six cells need about 5,400 runs. The 30 CPU-minute budget for dfxtp_2 also did not follow from the measured breakdown (about 38 to 43).
+     - high
+     - ``validate`` always simulates the preamble in full. With the main job it runs at a 1 ps largest step, and its report is committed as ``reports/validate_tt_025C_1v80.md`` with the seed and method hash. CI's ``validate`` runs at 2 ps, with 12 points per table (one more than the intervals left whole where that is larger) on the cells CI characterises and 2 per table on every other committed cell. The X18 fault is a ``validate`` command on the patched netlist with one point per constraint table of the committed fragment, so CI characterises dfxtp_2 from an empty cache only once. Budgets: 15,000 transients and 35 CPU-minutes for dfxtp_2, CI 45 min on 2 cores.
+     - ``validate``'s start, step and point rules (``twelve_and_two_just_past_the_limit``, ``last_interval_of_each_axis``, ``each_whole_interval_holds_a_point`` in ``src/validate/points.rs``, and ``report_gives_the_run_and_every_miss``), the ``x18_length_doubled`` entry in ``signoff/anvil.toml``, and CI timed on a clean clone pinned to two cores (``taskset -c 0,1 bash .ci/run``). The budget stands in ``signoff/pending`` until that run meets it.
+   * - 14
+     - The fixed ±1 ns first bracket cannot straddle at ss.
+     - At ss_100C_1v60 the kit's dfxtp_2 setup fall is 1.97 ns at (0.01, 5.0) ns and sdfrtp_1's reaches 2.39 ns, so both ends of ±1 ns fail and every such first point is an error.
+     - medium
+     - Every bracket, the first included, widens by doubling the distance of its wrong end from its centre, up to a reach limit of twice the sum of the clock span, data span and window, plus 1 ns. A boundary past the limit is an error naming both ends. Each table starts at its smallest slews.
+     - ``boundary_outside_first_bracket`` (2.39 ns bracketed from ±1 ns, and an error past a 2 ns limit), ``widening_reach`` and ``reach_limit_adds_spans_and_window`` in ``src/measure/search.rs``. The ss run comes with release 2 (pending).
+   * - 15
+     - A lock file in ``build/run/`` stops sharding and outlives a killed run.
+     - The plan runs two shards as two processes in one folder, and the second would stop at the lock. After ``kill -9`` a lock file names a dead process and blocks the next run.
+     - medium
+     - One run folder per process or shard (``build/run/P/worker-N/``), held by an OS advisory lock that dies with the process. Shards share only the cache, whose entries are written to a temporary file and renamed, checked against their key on every read, and whose temporary files of a dead writer are removed at the next start.
+     - Being built in ``src/spice/session.rs``, with a ``kill -9`` followed by a clean restart and two runs side by side in one folder (pending). The cache side is covered by ``entry_under_another_key_fails_naming_both``, ``deck_one_byte_off_its_key_fails`` and ``stale_partial_is_removed_on_open`` in ``src/spice/cache.rs``.
+
+Checked and found sound in this review: the new replay shortcuts still catch the failing-bracket fault, every constraint group of the six cells carries p = 10 at tt and ss, and negative hold values keep "the larger is the more pessimistic". The review's point that a cache warm from the old method gives no stale hit holds for the full preamble too, because the preamble's edges are in the deck text.

@@ -1,10 +1,19 @@
 # anvil-window method
 
-We characterise each cell the way the lab "Latch-Property Extraction and Design for 0.18 μm Devices" (Part 1) does by hand. The cell sits in a bench with real kit drivers and loads, data is moved against the clock in fine steps until capture fails, and every figure is timed at the DUT's own pins. All simulation runs in-process on private copies of libngspice, one per worker, and every result is cached under the text of the deck that produced it. The method is being built on sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80 first. The other cells, the energy figures and the slow and fast corners follow the same method and stand in `signoff/pending` until they are built.
+We characterise each cell with the method of the lab "Latch-Property Extraction and Design for 0.18 μm Devices" (Part 1). The cell sits in a bench with real kit drivers and loads, data is moved against the clock in fine steps until capture fails, and every figure is timed at the DUT's own pins. Every delay and constraint run first takes the cell through one whole clock cycle, so the edge we measure finds the cell in the state that a clocked flop is really in. All simulation runs in-process on private copies of libngspice, and every result is cached under the text of the deck that produced it. The method is built on sky130_fd_sc_hd__dfxtp_2 at tt_025C_1v80 first. The other cells, the energy figures and the slow and fast corners follow the same method and stand in `signoff/pending` until they are built.
 
 ## Kit inputs
 
-The shipped Liberty of the corner gives us the supply, temperature, delay and slew thresholds, the slew derate, the units and `switching_power_split_model`, all from the library header. The index grids of every table we replace, and `violation_delay_degrade_pct` (p), come from the shipped timing group of that arc, because the header only declares p with `define`. The cell's `.subckt` is taken as text from the kit's SPICE netlist, and the device models from `libs.tech/combined/sky130.lib.spice`, section `tt`. A missing attribute, group or file stops the run with the file and line. No shipped value ever enters a measurement.
+The shipped Liberty of the corner gives us the supply, temperature, delay and slew thresholds, the slew derate, the units and `switching_power_split_model`, all from the library header. The index grids of every table we replace, and `violation_delay_degrade_pct` (p), come from the shipped timing group of that arc, because the header only declares p with `define`. The cell's `.subckt` is taken as text from the kit's SPICE netlist, and the device models from `libs.tech/combined/sky130.lib.spice`, section `tt`. No shipped value ever enters a measurement.
+
+Inputs are checked before the first run. The library must be in ns and pF, and every grid and p that a cell of `cells.toml` takes is read up front, so a missing group or attribute stops the run before any simulation. `cells.toml` is then held against the kit:
+
+- every clock, input, side pin, `preamble` pin and `after` pin must be a port of the cell's `.subckt` and an input in the kit's LEF,
+- every output must be an output in the LEF, which is also where the outputs that get a load come from,
+- every storage and `initial` node must be an internal net of the `.subckt`,
+- a cell may be given only once.
+
+Each error names the file and the line of `cells.toml`, and all problems are listed together.
 
 ## Drive and load
 
@@ -20,27 +29,120 @@ The shaping capacitor is bracketed and then found by regula falsi (the Illinois 
 
 Static side inputs (SCE, RESET_B, DE) are driven from a DC level through the same kind of driver. The DUT has its own supply source, so its energy will exclude the drivers and loads.
 
-Every output drives the A input of a kit buf_1 plus a capacitor that makes up the rest of the index load. We measure buf_1's input capacitance ourselves (charge over swing). An index load smaller than that capacitance is carried by a plain capacitor, and such points are listed in the report. Constraint benches load the output with one buf_1 input and no extra capacitor.
+Every output drives the A input of a kit buf_1 plus a capacitor that makes up the rest of the index load. We measure buf_1's input capacitance ourselves as charge over swing, with an ideal ramp on A, the other inputs low and the output open. Only a cell of `cells.toml` or one of the six support cells (inv_1, inv_4, inv_16, buf_1, buf_2, nand2_1) is measured this way, and any other name is an error. An index load smaller than the buf_1 input is carried by a plain capacitor with no buf_1. The criteria report lists these loads for each delay arc, together with the buf_1 capacitance they fall under. `characterise` writes it to `build/reports/criteria_dfxtp_2_tt_025C_1v80.md`, and the copy that goes with the committed fragment is `reports/criteria_dfxtp_2_tt_025C_1v80.md`. On dfxtp_2 buf_1's A input measured 1.6453 fF, so the kit's two smallest loads (0.0005 and 0.00145455 pF) are carried by a plain capacitor. Constraint benches load every output with one buf_1 input and no extra capacitor.
 
-The calibrated pin edges are recorded at every index slew, normalised, and written as a `normalized_driver_waveform` that each cell names in `driver_waveform_rise` and `driver_waveform_fall`. OpenSTA and signoff then drive their own runs with the edge we used. To check that the waveform stands in for the buffer, one point per arc class is run again with a PWL copy of the recorded waveform, and the two runs must agree within 1%.
+The calibrated pin edges are recorded at every index slew, normalised, and written as a `normalized_driver_waveform` that each cell names in `driver_waveform_rise` and `driver_waveform_fall`. The rising waveform is recorded on the clock and the falling one on the constrained pins. OpenSTA and signoff then drive their own runs with the edge we used.
+
+To check that the waveform stands in for the buffer, every input edge that has an arc is run once more with a PWL copy of its recorded edge on the pin, and the two runs must agree within 1%. CLK rising is checked on a delay point. D rising and D falling are checked on a setup point at the searched degradation boundary, where the data edge pushes clock-to-Q out by about 10%. There the copy replaces the bench's second inverter and shaping capacitor, and it is placed at the 50% crossing that the buffer-driven run measured on D, so the two runs share their offset to within 0.05 ps. dfxtp_2 has no arc on CLK falling, so that edge has no check. Note that the Liberty's rising waveform comes from CLK and its falling waveform from D. D's rising edge is therefore checked twice, once with its own recorded shape and once with the rising waveform that the cell names, because the cell names that waveform for every rising input, D included.
 
 ## Timeline
 
-A run starts with the output already at the opposite of the value under test. The slave latch's nodes, named per cell under `initial` in `cells.toml`, get a `.nodeset` at the operating point, and the clock starts low, so the measured edge is the run's only clock edge. A preamble clock edge would cost a whole edge span at the slow slews, where a 1.5 ns slew between 20% and 80% takes 2.5 ns from rail to rail. Every run checks that the output sat in its band before the measured edge, and a run where the operating point did not set the state is an error. Every time in the timeline is computed from the point's slews and offsets.
+Every delay and constraint run simulates a preamble clock cycle in full before the edge it measures. The preamble stores the opposite of the value under test, so a pass has an output edge to time, and it leaves the master and slave the way a real clock edge leaves them. Before the preamble, the slave nodes named under `initial` in `cells.toml` get a `.nodeset` at the operating point at that same opposite value. Every time in the timeline is computed from the point's slews and offsets, never fixed. We size each edge by its span, a generous rail-to-rail duration of 2.5 times its slew plus 50 ps (a 1.5 ns slew between 20% and 80% takes about 2.5 ns from rail to rail).
 
 Offsets are measured at the DUT pins, from the clock pin's 50% crossing to the constrained pin's 50% crossing, as the probe sees them. The source timing is only the search variable, so driver delay never enters a constraint.
 
+### Constraint runs
+
+A constraint run places its edges with these constants of `src/measure/flop.rs`:
+
+| Constant | Value | Use |
+|---|---|---|
+| `PREAMBLE_HIGH` | 1.0 ns | The clock stays high this long after its preamble edge has completed, so that Q and the slave settle. |
+| `PREAMBLE_LOW` | 0.5 ns | The measured clock edge starts no earlier than this after the preamble's falling edge has completed. |
+| `HOLD_GUARD` | 0.5 ns | Pins keep their preamble levels this long after the preamble edge has completed. |
+| `REFERENCE_START` | 0.5 ns | For hold, the value to be captured is set up this long plus both spans before the measured edge. It also sets the early reference's first offset. |
+
+The preamble edge has its 50% point 0.1 ns plus the longer of the clock and data spans into the run. At that moment every pin named in the constraint's `preamble` table sits at its level. Half a clock span plus `HOLD_GUARD` later, and half a data span after that, the pins named in `after` move to their levels, and for hold the constrained pin moves to the value to be captured. The clock falls one clock span plus `PREAMBLE_HIGH` after the preamble edge, and the measured edge follows at least a clock span plus `PREAMBLE_LOW` after that. For setup, the data edge lies at the offset before the measured edge, and the measured edge moves later when the data edge would otherwise start inside the hold guard. For hold, the data leaves the captured value at the offset after the measured edge. The run ends 20 ps after the pass-fail window. Before its measured edge a run therefore simulates at least 1.6 ns plus two clock spans and the longer of the two spans, about 1.8 ns at 10 ps slews and 13 ns at 1.5 ns slews.
+
+The preamble's pin levels belong to the arc, not to the data pin alone, so `cells.toml` gives each constraint a `preamble` table (levels at the preamble edge) and an `after` table (levels the pins move to once the preamble has captured). A level is one of these words:
+
+| Word | Level |
+|---|---|
+| `opposite` | the opposite of the value the measured edge must store |
+| `captured` | the value the measured edge must store |
+| `0`, `1` | a fixed level |
+
+dfxtp_2 has `preamble = { D = "opposite" }` and no `after` table. A flop's constraint must give the constrained pin a preamble level, and the clock may appear in neither table. A setup arc whose preamble and moves leave the constrained pin at the value under test has no data edge to move, and it is refused before any run. edfxtp_1's DE arcs will need DE=1 and D at the opposite value at the preamble edge, with D and DE moving afterwards, which is what the `after` table is for.
+
+### Start-state check
+
+Every constraint run, early references included, checks its start before anything is judged. While the preamble clock is still high (20 ps before its falling edge begins), the output and every storage node named in `cells.toml` must sit within 10% of VDD of the rail that the preamble stored. One clock span before the measured edge, the output must still sit there. A run that fails either check is an error that names the node, its voltage and the time, never a verdict. A search also needs both ends of its bracket to give different verdicts before it closes (see Setup and hold).
+
+`planted_wrong_preamble_fails_the_start_check` in `tests/preamble.rs` plants `D = "captured"` on dfxtp_2 at 0.025 ns slews. With the planted preamble the hold_rising rise reference fails the start check, and the setup_rising rise reference is refused for having no data edge. With the right preamble both give a reference.
+
+### Delay runs
+
+The delay bench clocks three edges. The first captures 0, the second captures 1 and gives `cell_rise` and `rise_transition`, and the third captures 0 and gives `cell_fall` and `fall_transition`. Each cycle lasts 1 ns plus two clock spans plus 20 ps per fF of load, so that the output settles at every load. D rises three quarters of a cycle after the first edge and falls three quarters of a cycle after the second, and the output must sit in its band one clock span before each measured edge.
+
+### Why the preamble is simulated in full
+
+We simulate the preamble in every run instead of simulating it once and starting each point from its node voltages held by `.ic`. A library copy holds exactly one bench, and a point changes it only with `alter`, so one copy can take no per-point `.ic`. A copy per snapshot would cost a model load of about 4 s (our benchmark measured 3.94 to 4.74 s per fresh copy) for every clock slew, data rung and captured value. There is therefore no snapshot anywhere in the tool, and no test of a snapshot against the full preamble. Characterisation, `validate` and the history figure all start their clocked runs the same way.
+
+### The history figure
+
+A flop whose clock has been stopped for a long time is in a different state, close to the DC operating point. The middle nodes of the stacked pull-ups in the master and slave feedback (a_561_413# and a_975_413# in dfxtp_2) float while their stacks are off, so their voltages depend on what the flop did last. The Liberty carries the clocked figures. How far a constraint moves between the two starts is a figure of its own, which we call the history figure. It is reported beside the library and never written into it. This is the only use left for a start from the operating point. There the clock starts low, the `initial` nodes get their `.nodeset`, and the measured edge is the run's only clock edge.
+
+`anvil-window history --corner tt_025C_1v80` measures it. For each constraint table of each cell in `cells.toml`, it takes the kit's own grid points with 0.025 ns added to each slew axis, as characterisation does, but no refinement points. Every point is searched twice, once from the clocked start and once from the operating point. Both searches start from the wide bracket with no estimate and take their own early reference, so neither borrows from the other or from a neighbouring point. The value compared is the one the Liberty would carry, the larger of the pass-fail and degradation criteria. The searches are grouped by bench and run in parallel like characterisation's, and `--jobs` sets the worker count.
+
+The figure is the clocked value minus the operating-point value, in ps. A positive figure means the clocked flop needs the larger setup or hold. Each table gets one row in `reports/history_<corner>.md`:
+
+| Column | Meaning |
+|---|---|
+| Points | grid points measured from both starts |
+| Worst | the difference of largest magnitude, with its sign (the first in row order where two are equal) |
+| At | related and constrained pin slews of the worst point (ns) |
+| Clocked there | the clocked value at the worst point |
+| Median | the signed median of the table's differences (the mean of the middle two for an even count) |
+
+The report also gives the command that generated it and each cell's method hash. A run that fails at either start is listed under the table, the point is left out of the figure, and the command ends with an error. A table with no point measured from both starts gets no figure.
+
+For dfxtp_2 the four constraint tables have 4 × 4 points each, so a full run makes 128 searches. For a quick look, `--tables D/hold_rising/fall_constraint` picks tables by pin, timing type and kind, and `--points 2` keeps only the first points of each table in row order. Both options are echoed in the report's command line, so a trial report cannot pass for the full figure. The figures for tt are in `reports/history_tt_025C_1v80.md`.
+
 ## Simulation runs
 
-Each worker thread opens private copies of libngspice, each loaded with the models and exactly one bench. A further circuit loaded into the same copy loads more slowly each time, so a copy never takes a second bench. A worker holds up to 8 copies at once (the benches of one cell differ in their driver rungs, load style and start state) and closes the least recently used one to make room. Work is grouped by bench, and a worker takes the items of a bench it holds first. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`.
+Each worker thread opens private copies of libngspice, each loaded with the models and exactly one bench. A further circuit loaded into the same copy loads more slowly each time, so a copy never takes a second bench. A worker holds up to 8 copies at once (the benches of one cell differ in their driver rungs, load style and start state) and closes the least recently used one to make room. After a copy dies, the worker opens a new one, and it gives up after 3 new copies in a row. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`. libngspice 45 reads a `.spiceinit` at start, so a session refuses to open while one lies in the working folder or in `$HOME`, and the kit's settings are sent as commands instead.
 
-The largest time step is set per run from its fastest edge. Runs that measure a 20–80% slew use an eighth of the fastest slew, from 0.5 ps to 10 ps: a 10 ps step on an 8 ps edge read its 20–80% time 34% long. Constraint runs, which time only 50% crossings and settling, use half the fastest slew, from 2 ps to 10 ps.
+The largest time step of a run is set from its edges:
 
-The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, as `meas` does. A crossing searched from a given time starts at the last point before it, so a fast edge whose crossing lies inside the first interval is still found. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and a test runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points, and a run past that count is an error.
+| Run | Largest time step |
+|---|---|
+| Search, replay and refinement check of a constraint | half the faster of the clock and data slews, from 0.5 ps up to 5 ps while that slew is under 50 ps and up to 10 ps otherwise |
+| Early reference | as above, and at most 2 ps |
+| Delay and slew | an eighth of the faster of the clock slew and the expected output slew (15 ps plus 4.5 ps per fF of load), from 0.5 ps to 10 ps |
+| Drive calibration | an eighth of the expected pin slew, from 0.5 ps to 10 ps |
+| Pin capacitance | 10 ps |
+| `validate` | the step above, and at most 1 ps or 2 ps as asked |
+
+A 10 ps step on an 8 ps edge read its 20–80% time 34% long, which is why slew runs take an eighth of the edge. At the search's former 10 ps step on 25 ps edges, neighbouring constraint values carried about 0.24 ps of noise and a check point landed up to 0.36 ps from its requested offset, so intervals of 1.9 ps were split and every constraint axis of dfxtp_2 filled to 15 points. Early references need the output's 50% crossing to well under 0.25 ps, and at a 10 ps step it moved by 0.5 ps from run to run.
+
+A run that ngspice stops with "timestep too small" is run once more at 0.9 of its largest step, and a second failure is an error. ngspice stopped this way when its time stepping came within a few ULPs of a source corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a different step sequence passes the corner. The rerun's deck differs in its step, so it is cached under its own key.
+
+The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, as `meas` does. A crossing searched from a given time starts at the last point before it, so a fast edge whose crossing lies inside the first interval is still found. A watched node that is missing from the run is an error that names it. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and `halted_and_full_runs_agree` runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points. A run past that count is an error, and so is a run meant to go to its end that stopped early.
+
+### Work, tally and progress
+
+Work items are whole searches, delay points and calibrations. They are grouped by the bench they use, and every bench's items go to one worker as a whole, so its library copy is opened once. A bench is split into runs of consecutive items only while there are fewer benches than workers. A free worker takes the largest remaining group of a bench it already holds, then one of a bench no other worker holds, then any. Results are collected in the items' own order, so the output does not depend on which worker finishes first. CI reruns dfxtp_2 on a warm cache with one worker and requires no new run and a byte-identical fragment.
+
+Every run is counted by what it was made for:
+
+| Kind | Runs |
+|---|---|
+| Early references | the runs of each early-reference test |
+| Halted search runs | constraint runs stopped by their decision rule |
+| Replays | unhalted runs after a point's halted search, in the same work item |
+| Refinement checks | unhalted constraint runs with no halted search before them |
+| Delay and slew | delay bench runs |
+| Drive calibration | calibration runs |
+| Pin capacitance | charge-over-swing runs |
+| Validate | every run made under `validate` |
+
+Each kind gets its runs, cache hits and seconds, and each bench its library copies and the seconds spent opening and loading them. `characterise` prints this table after each cell, and `benchmark --whole` writes it to its report. A bar on standard error shows points done, runs made, the time gone and the time left during `characterise` and `validate`. It draws nothing when standard error is not a terminal, so logs and CI output stay free of escape codes.
 
 ## Delay and slew
 
-Delay runs from the input's 50% crossing to the output's 50% crossing. Slew is the 20–80% time divided by the derate, with the thresholds taken from the header. For a clock arc, `cell_rise` and `cell_fall` come from capturing 1 and 0. Where a side pin can take several values that the arc's `when` allows, each is run and the slowest is written.
+Delay runs from the input's 50% crossing to the output's 50% crossing. Slew is the 20–80% time divided by the derate, with the thresholds taken from the header. For a clock arc, `cell_rise` and `cell_fall` come from capturing 1 and 0.
+
+dfxtp_2 has no side pin, so its CLK→Q arc has a single state and is measured once. A cell whose arc leaves a side pin free in its `when` (SCE on sdfrtp_1) will have each value run and the slower written point by point. That pick comes with sdfrtp_1 and is not built yet. Until then `characterise` measures only the first delay arc that `cells.toml` gives a cell.
 
 The tables keep every index value of the kit's table exactly as written there, and the slew axes gain 0.025 ns. Refinement (below) then adds points where interpolation is not good enough.
 
@@ -53,32 +155,52 @@ For each constrained pin, data edge, constraint type and pair of slews (related 
 | Pass-fail | The output settles within 10% of the right rail before the window ends and stays there. A runt that turns back fails. | The output never leaves the 10% band around its rail. |
 | Degradation | Pushout: the output crosses 50% no later than (1 + p/100) times its delay with data early. | Glitch: the output's excursion toward the wrong rail stays within 10% of VDD. |
 
-The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). A test checks that every constraint has both before any search starts.
+The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). `every_constraint_has_outcome_and_reference` checks that every constraint has both. Outcomes with no output edge are refused at the reference until the cells that need them are built.
 
-The early reference puts the data edge where the timed delay no longer moves. A second run at half that offset must agree within 0.1%. Both reference runs take a time step of at most 2 ps: at 10 ps the output's 50% crossing moved by 0.5 ps (0.2%) from run to run on dfxtp_2, so the 0.1% test could not settle.
+### Early references
 
-The search is a bisection on the data offset. One run gives both criteria's verdicts, so the two bisections share runs while their brackets overlap. A search starts only from a bracket whose ends have both been simulated, one passing and one failing. The first points of a table start from ±1 ns around the clock. Later points start from the value interpolated from points already measured, ±4 ps, and the bracket is doubled until its ends straddle the boundary. The search stops when the bracket is 0.1 ps wide or after 24 halvings, and the passing end is the result.
+The early reference puts the data edge where the timed delay no longer moves. Its first offset is 0.5 ns plus the clock and data spans. A second run at half that offset must agree within 0.1%. Where it does not, the offset doubles, and after four offsets without agreement the point is an error.
 
-Each result is replayed without halting. The passing end must pass and the failing end must fail, and the criterion's margin (pushout in percent, band or glitch in volts) is written beside each. A replay that disagrees leaves the arc out of the Liberty, and the arc is written to the misses list with both ends and their margins. `characterise` exits non-zero unless every miss stands in `signoff/pending` by name.
+A reference is shared across the data slews of a table where a test before the search allows it. For each table (pin, constraint type and data edge) and clock slew, the reference is run at the table's smallest and largest data slew. If the two delays agree within 0.1% of the first, the smallest-slew reference serves every point at that clock slew. Otherwise each point takes its own reference at its own data slew. Setup and hold are separate tables, so they never share. An arc whose pushout times D→Q from the data pin (the latch's setup) never shares across data slews, because its delay starts at the data edge and moves with the data slew. `references_share_within_a_tenth_of_a_percent` tests delays 0.09% and 0.11% apart in both orders, and `clock_slews_keep_their_own_references` tests two clock slews with unequal delays in both orders.
 
-Both criteria go to the report with the gap between them. The Liberty carries the larger, more pessimistic of the two at each point.
+### The search
+
+Larger offsets are easier, so a passing end lies above a failing one. A table's first point (its smallest slews) starts from ±1 ns around the clock. Later points start from an estimate ±4 ps. Each criterion's bracket is widened until its low end fails and its high end passes, by doubling the distance of the wrong end from the bracket's centre. The reach limit is twice the sum of the clock span, the data span and the window, plus 1 ns, which at ordinary slews reaches past 2.39 ns, the kit's ss setup of sdfrtp_1. A boundary past the limit is an error that names both ends and their verdicts. Every run at an offset gives both criteria's verdicts, and runs are kept by offset, so the two criteria share every run they both need.
+
+Pushout is closed first, by a bracketed secant on g = 1/(delay − reference delay) against its value at the deadline. g is close to linear in the offset near the boundary. A step falls back to bisection when an end has no output crossing later than the reference, when the chord lands outside the bracket, or when too few runs remain for a bisection to finish after it. An end left behind twice in a row is scaled down by the Anderson–Björck factor, so the chord does not keep landing beside the end that moves. When two estimates in a row agree within 0.05 ps, the search runs 0.05 ps either side of the estimate, and if those two runs straddle the boundary the bracket is closed.
+
+Pass-fail is closed by bisection, because the settling time diverges at the metastable point. Its bracket first narrows to the runs already made inside it. It closes to 0.1 ps while it lies within 2 ps of the pushout bracket and to 0.5 ps otherwise, because then it cannot be the larger criterion and only reaches the report.
+
+A search stops when its bracket is 0.1 ps wide (0.5 ps for a distant pass-fail) or after 24 runs past the straddle, and the passing end is the result. `setup_against_dense_sweep` holds a searched point (D rising at 0.025 ns and 0.025 ns) to a sweep at a 1 ps step within 0.3 ps.
+
+### Replays
+
+Each result is checked at both ends of both criteria's brackets, without halting. The passing end must pass and the failing end must fail, and the criterion's margin (pushout in percent, band margin in volts) is written beside each. A passing end is always run again unless its search run went to the end of the window. A failing end's search run stands as its replay when it went to the end of the window or was halted only after the pushout deadline had passed, because then its verdict is final. A replay that disagrees stops the table with "replay miss" and all four replays' margins. The table is then left out of the Liberty and written to the misses list as `miss:CELL/PIN/TIMING_TYPE/KIND/CORNER`, and `characterise` exits non-zero unless the miss stands in `signoff/pending`.
+
+Both criteria go to the criteria report with the gap between them. The Liberty carries the larger, more pessimistic of the two at each point.
+
+### Estimates
+
+Refinement hands the points of a table to the search in batches. The table's first point runs alone from the wide bracket. Every other point of a batch starts from an estimate made only from points of earlier batches, by bilinear interpolation on the nearest complete rectangle of measured points, or from the nearest measured point where there is none. The offsets a search visits are thus a function of its inputs alone, never of which worker finished first, and a warm rerun makes no new run.
 
 ## Refinement
 
-Bilinear interpolation can miss a cell's centre by the sum of the two axes' misses, so checking edge midpoints alone is not enough. In every cell of a table we therefore simulate the centre and the midpoints of its four edges and compare each with the interpolated value.
+Bilinear interpolation can miss a cell's centre by the sum of the two axes' misses, so edge midpoints alone are not enough. Refinement adds points where interpolation misses by more than 60% of the bound and leaves the rest for measurement error.
 
 | Figure | Bound | Split when a miss exceeds |
 |---|---|---|
 | Delay, slew | 5% or 2 ps, whichever is larger | 60% of the bound (3% or 1.2 ps) |
 | Setup, hold | 2 ps | 1.2 ps |
 
-An edge midpoint splits its own interval. A centre splits the axes along which the edge midpoints of its cell also miss (by at least a quarter of the centre's miss), and both axes when neither does, so a flat axis is not split for its neighbour's curvature. The rest of the bound is left for measurement error. The pass repeats at most four times, with at most 15 points on an axis.
+Each axis is first refined on one-dimensional cuts, because the constraint surfaces are close to separable. The midpoint of every interval is checked on the first, middle and last lines of the other axis, once, in the pass after the interval appears. An interval splits at its midpoint when a check misses, the worst misses first. There are at most four cut passes. One pass then checks the centre of every cell. Where a centre misses, the edge midpoints of its cell that no cut covered are checked too, and the centre splits the axes along which those edges also miss by at least a quarter of the centre's miss, or both axes when neither does. A flat axis is therefore not split for its neighbour's curvature.
 
-A delay check point costs one run, so it is measured like a grid point. A constraint check point would cost a whole search, so it is verified instead: two runs to the end of the window, at the interpolated value plus and minus 60% of the bound, show whether the larger criterion lies inside that band. The upper run must pass both criteria and the lower run must fail one. A check that fails splits as a measured miss would, and a point that a split makes part of the grid is then searched in full.
+An axis holds at most 15 points. No check is run on an axis that has reached 15 points, and a split it cannot take leaves its interval whole. `characterise` prints every such interval with its axis and ends, and the cell's record in `build/results/CORNER/CELL.json` keeps them under `whole` beside every split and the check that asked for it.
+
+A delay check point costs one run, so it is measured like a grid point. A constraint check point would cost a whole search, so it is only tested against the interpolation. Two runs go to the end of the window at the interpolated value plus and minus 60% of the bound. The upper run must pass both criteria and the lower run must fail one, each judged at the offset the probe measured at the pins. Each run is asked for 0.1 ps inside its end, and once more, corrected by the difference between the measured and requested offsets, when it lands outside. A check run whose data edge was not measured is an error. A check that fails splits as a measured miss would, and a point that a split makes part of the grid is then searched in full.
 
 ## Validation
 
-`anvil-window validate` is our own accuracy gate. For each written arc, a fixed list of points is drawn with a fixed seed in the interiors of intervals, away from every grid point and refinement midpoint, and including the last interval on each axis. Each point is simulated directly and compared with the Liberty's value, interpolated as OpenSTA does.
+`anvil-window validate` is our own accuracy gate. It is a second simulation, not a repeat of the first. Its runs always simulate the preamble in full, at a largest step of 1 ps or 2 ps (`--step-ps`), below the search's 5 to 10 ps. Every constraint point is searched afresh from ±4 ps around the Liberty value, with its own early reference, and every delay point is a direct run. Each value is compared with what the Liberty gives by bilinear interpolation from the four grid points around it.
 
 | Figure | Bound at the worst point |
 |---|---|
@@ -86,7 +208,42 @@ A delay check point costs one run, so it is measured like a grid point. A constr
 | Setup, hold | 2 ps |
 | Energy | the class bound below, once measured |
 
-A cell or arc that misses is left out of the Liberty and stands in `signoff/pending` by name with its measured error. `validate` also fails when an arc of `cells.toml` is neither written nor listed there. CI runs `validate` with fresh simulations on every cell that the merged library holds.
+For each table a fixed list of points is drawn with a fixed seed (0x616e76696c000001) in the interiors of intervals, each 0.15 to 0.35 of the way across its interval from one end, away from every grid point and refinement midpoint.
+
+| Cell | Points per table |
+|---|---|
+| Characterised in this tree (a fresh fragment in `build/liberty/CORNER/`, with its record) | 12, or one more than the intervals left whole where that is larger. The first lies in the last interval of each axis, the next ones in the intervals left whole, and the rest are drawn at random. |
+| Taken from a committed fragment | 2, the first in the last interval of each axis |
+| `--per-table N` | exactly N, the first in the last interval of each axis |
+
+The main job runs `validate --step-ps 1` on the merged library and commits its report as `reports/validate_tt_025C_1v80.md`, with the seed and each cell's method hash. CI runs it at the default 2 ps step on every cell of the merged library. The options are these:
+
+| Option | Effect |
+|---|---|
+| `--cells A,B` | the cells checked (every cell of `cells.toml` when absent) |
+| `--liberty FILE` | the Liberty checked (the merged `build/liberty/anvil_CORNER.lib` when absent) |
+| `--step-ps 1` or `2` | largest time step of every run (2 when absent) |
+| `--per-table N` | exactly N points per table |
+| `--constraints-only` | setup and hold tables only |
+| `--report FILE` | where the report goes (`build/reports/validate_CORNER.md` when absent) |
+| `--seed S` | another seed, which gives a score and not the gate |
+| `--jobs N` | worker count |
+
+A cell or arc that misses must be left out of the Liberty and stand in `signoff/pending` by name with its measured error. `validate` fails when a point misses its bound, when a run fails, when an arc of `cells.toml` is neither written nor listed in `signoff/pending`, and when nothing was checked. The report gives the worst point of each table and lists every miss.
+
+A test holds our interpolation to OpenSTA's own. It reads the committed dfxtp_2 fragment when it runs, picks a point 0.37 of the way across an interval near the middle of the slew axis and 0.61 across one of the load axis, and has OpenSTA time a one-flop netlist with that clock slew and Q load (`report_dcalc` from CLK to Q). Our `cell_rise` and `cell_fall` must agree with OpenSTA's delays within 0.1 ps. The test also checks that every grid value around the point, and the value interpolated along either axis alone, lies more than 0.2 ps away, so a lookup that skips an axis cannot pass.
+
+### The pending list
+
+A row of `signoff/pending` is a key and a reason. A key is `NAME:CHECK` or `NAME:CHECK:ITEM`, and the ITEM splits at `/` into parts. Keys are compared segment by segment and part by part, never as substrings, so `inv_1` never matches `inv_16`, and a `*` matches within one part only.
+
+| Row | What it covers |
+|---|---|
+| `plan:cell:CELL`, or `NAME:liberty:CELL/CORNER/present` | the whole cell, which may then have no fragment |
+| an ITEM `CELL/PIN/TIMING_TYPE`, with or without `/KIND` and the corner | that arc or table alone, never the cell's other arcs |
+| `NAME:miss:CELL/PIN/TIMING_TYPE/KIND/CORNER` | a miss of `characterise`, under any NAME |
+
+`anvil-window pending --check signoff/pending` decides by what a row holds whether it may stand. A key that names an accuracy check (accuracy, arcs, reference, validate, unseen, agreement or the kit median) is refused, and so is a reason that states a measured error against a bound ("3.1 ps over the 2 ps bound"). A listed miss (`NAME:miss:ITEM`) must give its error as `error N ps`, a delay also with its percentage, and that error must stay within the table bound of its kind (2 ps for a constraint, 5% or 2 ps for a delay or slew). A test with a tighter limit than its table, listed as a miss, still fails once the miss grows past the table bound. A row whose reason begins with `tool:` names a fault of the sign-off tool and is not judged.
 
 ## Energy
 
@@ -96,85 +253,40 @@ Each energy arc class (clock pin, data pin, output) will have one absolute bound
 
 ## Cache and method hash
 
-Each point is written out as the deck text it stands for. That text holds the bench with the point's source values, the DUT's `.subckt` text, the model file's path and SHA-256, the ngspice version string, the analysis line and the probe's rule. The cache key is the SHA-256 of that text together with a hash of the measurement sources, which `build.rs` takes over the sources that turn simulator samples into stored results (`src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/flop.rs` and `capacitance.rs`, `src/bench/drive.rs` and `run.rs`), and of the session settings sent as commands. Code that only chooses which points to run, such as the search and the refinement, is left out, because each stored run stands on its own deck text. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, written to a temporary file and renamed. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the deck behind an entry, which runs as it is with `ngspice -b`.
+Each point is written out as the key text it stands for. That text is a runnable deck (the bench with the point's source values, the DUT's `.subckt` text and the analysis line) followed by comment lines that hold everything else that decides the result:
 
-The method hash covers everything that can change a number:
+| Line | Contents |
+|---|---|
+| rule | the probe's halting rule with its numbers |
+| measure | what is made of the trace, and for a constraint run every number its judge uses (watched nodes and their levels, the band, the reference delay, the pushout deadline, the window, the clock, data and output levels, the start and when it is checked) |
+| supply | VDD |
+| thresholds | input, output and slew thresholds of both edges, and the slew derate |
+| models | the model file's path and the SHA-256 of its files |
+| ngspice | the version string |
+| session | the settings sent as commands |
+| measurement sources | a hash that `build.rs` takes over `src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/flop.rs` and `capacitance.rs`, `src/bench/drive.rs` and `run.rs` |
+
+The cache key is the SHA-256 of that text. Code that only chooses which points to run, such as the search and the refinement, is left out of the measurement hash, because each stored run stands on its own text. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, each holding its key text. An entry is written to a temporary file named with the writer's process id and renamed, so a killed run leaves no half entry, and a temporary file whose writer is gone is removed when the cache is next opened. Every read checks that the stored text hashes to the key, and an entry under another key is an error. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the text behind an entry, which runs as it is with `ngspice -b`.
+
+The method hash covers everything that can change a number of a cell's fragment. Each input is hashed on its own:
 
 | Input | Hashed as |
 |---|---|
-| `benches/`, `cells.toml`, `src/`, `Cargo.lock` | file contents |
-| each cell's kit netlist | its `.subckt` text |
-| the model library | its files |
+| `benches/`, `cells.toml`, `src/`, `Cargo.lock` | each file's contents, by path |
+| the cell's netlist | its `.subckt` as the benches draw it |
+| the support cells' netlists (inv_1, inv_4, inv_16, buf_1, buf_2, nand2_1) | their `.subckt` text |
+| the model library | its files, for the corner's section |
 | ngspice | its version string |
+| the corner Liberty's header | the library group without its cells |
+| each shipped timing group that gives the cell a grid or p | that group, named by pin, timing type and related pin |
 
-Each Liberty fragment names the command that generated it and the method hash in its first comment. The fragments are committed in `liberty/tt_025C_1v80/`, and `anvil-window hash --check` fails when a committed fragment's hash differs from the tree's. After a change that leaves the decks and the measurement sources alone (the Liberty writer, for example), a warm cache rewrites every fragment without new simulation.
+The Liberty parts are hashed as canonical text, so layout, comments, quoting and the spelling of numbers drop out. The method hash is the SHA-256 of one line per input, in name order. Each fragment names the command that generated it in its first comment, then the method hash, then every input with its hash. The fragments are committed in `liberty/tt_025C_1v80/`. `anvil-window hash` prints each cell's hash and inputs, and `hash --check` fails when a committed fragment's hash differs from the tree's, naming the inputs that moved (or saying that the fragment lists none). After a change that leaves the decks and the measurement sources alone (the Liberty writer, for example), a warm cache rewrites every fragment without new simulation.
 
-## Measured figures
+## Liberty output
 
-All figures below come from runs on 2026-12-19 on this project's 8-core development machine, with ngspice-45 and sky130A, at tt_025C_1v80, and name the command that made them.
+Each fragment is a whole library with the kit's header values and units, our driver waveforms, and the cell. Table values, capacitances and areas are written with ten decimals. Index values are rounded to ten decimals and written in their shortest form, so an added midpoint reads 0.14375 and not 0.14375000000000002, while the kit's own index values come out exactly as written there. Every distinct grid gets its own `lu_table_template`, named by its axes, its shape and a hash of its index text (`anvil_constraint_4x4_` and eight hex digits), so a table's template always holds the table's own index values. The driver waveform slews are rounded the same way, so the largest is 1.5 and stays within `default_max_transition`.
 
-### Characterisation of dfxtp_2
-
-`anvil-window characterise --corner tt_025C_1v80 --jobs 8`, started with `build/cache` empty:
-
-| Figure | Value |
-|---|---|
-| Wall time | 12 min 27 s (87.8 CPU-minutes) |
-| Transients run | 34,506, and 5,255 more served by the cache within the run |
-| CLK→Q delay and slew grid | 8 × 7, worst refinement check 0.41 of the bound |
-| D setup_rising rise / fall grid | 15 × 15 / 14 × 15, stopped by the 15-point limit |
-| D hold_rising rise / fall grid | 15 × 15 / 15 × 15, stopped by the 15-point limit |
-
-The constraint tables bend strongly at the small slews (setup rises from 34 ps to 41 ps between 10 and 25 ps of data slew, and by a further 18 ps to 84 ps), so the 1.2 ps refinement threshold fills the axes to their limit. Where the limit stopped a split, `validate` below still holds the table to its 2 ps bound at unseen points.
-
-In the CI run on a clean clone the same command took 728 s. Of its runs, 19,697 belonged to the 885 constraint points searched in full, 22.3 runs each on average (17 to 37, counting both criteria's bisections and the four replays; each point's two early-reference runs come on top), and 320 to 114 drive calibrations. Most of the rest verified refinement check points.
-
-### Benchmark
-
-`anvil-window benchmark` (without `--whole`), each part from an empty cache folder:
-
-| Figure | Value |
-|---|---|
-| Model load per fresh library copy | 3.94, 4.45, 4.74 s |
-| Delay point at 0.0042 pF, clock slew 0.01 / 0.025 / 0.5 / 1.5 ns | 0.926 / 0.288 / 0.583 / 1.251 s per run (1,317 / 587 / 1,303 / 3,085 accepted points) |
-| D setup_rising rise at (0.025, 0.025) ns, no estimate | 29 transients |
-| D setup_rising rise at (0.025, 0.5) ns, started from the first point's 36.49 ps | 34 transients (the estimate lies 73 ps from the result, so the bracket widens) |
-| Overhead outside ngspice's own analysis | 5.9 ms per run, 6.5% |
-
-The wall time of dfxtp_2 on 1 and on 2 workers (`--whole`) was not measured: each takes well over half an hour, and the session had no such slot. The delay runs cost far more than the plan's 70 to 210 ms, because a run that measures a 20–80% slew takes a time step of an eighth of its fastest edge.
-
-### Unseen-point gate
-
-`anvil-window validate --corner tt_025C_1v80 --jobs 8` on the fragment above (seed 0x616e76696c000001):
-
-| Table | Points | Worst error | Bound there |
-|---|---|---|---|
-| CLK→Q cell_rise | 8 | 1.562 ps | 17.184 ps |
-| CLK→Q cell_fall | 8 | 2.083 ps | 12.022 ps |
-| CLK→Q rise_transition | 8 | 0.016 ps | 2.000 ps |
-| CLK→Q fall_transition | 8 | 0.647 ps | 5.714 ps |
-| D setup_rising rise_constraint | 4 | 0.422 ps | 2.000 ps |
-| D setup_rising fall_constraint | 4 | 0.592 ps | 2.000 ps |
-| D hold_rising rise_constraint | 4 | 0.827 ps | 2.000 ps |
-| D hold_rising fall_constraint | 4 | 0.367 ps | 2.000 ps |
-
-### Sign-off
-
-`signoff run signoff/anvil.toml` in the CI run of 2026-12-19 on this machine (a clean clone, the characterisation above made afresh): lock, rebuilt, liberty, logic, reference and arcs passed. The reference check put the median error of our delays and slews against the kit's tt tables at 21.7% (the bound for plain netlists is 25%), and reported our constraints 31.7% from the kit's at the median, which it does not judge. The kit's clock-to-Q is far slower than ours at small loads (cell_rise 279 ps against 181 ps at a 10 ps clock and 0.5 fF) and close at the largest (1.323 ns against 1.303 ns at 0.303 pF).
-
-### Second simulations
-
-From `cargo test --release --test bench_drive --test second_simulation -- --nocapture`:
-
-| Check | Figure |
-|---|---|
-| Bare inv_16 → inv_16 slew at dfxtp_2's pins (CLK rise, CLK fall, D rise, D fall) | 7.957, 6.554, 7.865, 6.458 ps, all under the 10 ps index slew |
-| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | cell_rise 233.51 ps against 234.22 ps (+0.30%), rise_transition 31.83 ps against 31.82 ps (−0.03%), inside 1% |
-| Setup search against a dense sweep at a 1 ps step (D rise, 0.025 ns and 0.025 ns) | pass-fail 0.36 ps and degradation 0.64 ps later than the sweep, past the test's 0.3 ps, a listed miss in `signoff/pending` |
-| Halted against full-length runs at three offsets (86.5, −17.6 and 31.8 ps requested) | offsets and delays identical to 0.00001 ps, verdicts equal |
-
-The dense-sweep difference comes from the search runs' 10 ps time step at these slews. It stays well inside the 2 ps table bound, and both the search and `validate` use the same step, so the gate compares like with like.
-
+The reader refuses what the writer must never write: a table whose index values differ from its template, a waveform slew above `default_max_transition`, and index values that rounding would join. `every_index_reads_back_unchanged` writes a refined library and reads every index back. `merge` joins the fragments in any order, and it refuses a cell given twice, two waveforms of one name, and fragments whose headers differ, naming the difference.
 
 ## Faults
 
@@ -182,8 +294,22 @@ Each fault of the specification is a patch in `tests/faults/` that signoff plant
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| `bisection_failing_bracket` | the search returns its failing end | `characterise` stops and prints the replay margins (a command entry that must print "replay miss") |
-| `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `[[rebuilt]]`: the fragment made afresh differs from the committed one |
+| `bisection_failing_bracket` | the search returns its pass-fail failing end | `characterise` stops and prints the replay margins (a command entry that must print "replay miss") |
+| `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `validate` on the patched netlist against the committed fragment, one point per constraint table (`--constraints-only --per-table 1`), a command entry that must print "miss past the bound" |
 | `related_pin_d` | the Liberty writer names D as the related pin of the CLK arcs | `[[rebuilt]]` on the fragment written again from the cache |
 
-The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the fragment again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.
+The X18 fault needs two series devices because special_nfet_01v8 has model bins only for L from 0.15 to 0.18 µm, and a plain L = 0.30 µm stops ngspice. Catching it with `validate` spares CI a second characterisation of dfxtp_2. The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the fragment again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.
+
+## Measured figures
+
+The figures of today's runs of this method are given here, each with the command that made it.
+
+### Second simulations
+
+From `cargo test --release --test second_simulation -- --test-threads 2 --nocapture` and `cargo test --release --test opensta_readback -- --nocapture`, run on 2026-12-20 on the clocked start:
+
+| Check | Figure |
+|---|---|
+| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | `cell_rise` 234.23 ps against 233.86 ps (+0.16%), `rise_transition` 31.83 ps against 31.85 ps (−0.06%), inside 1% |
+| Buffer-driven setup point against a PWL copy of the D edge (CLK and D 0.025 ns, at the searched degradation boundary) | D rising, own shape: clock-to-Q 212.28 ps against 210.94 ps (+0.63%). D rising, the Liberty's rising waveform: 211.77 ps (+0.39%). D falling: 197.53 ps against 196.98 ps (+0.28%). All inside 1% |
+| Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.5089 ps against 241.5090 ps, `cell_fall` 216.4472 ps against 216.4470 ps, inside 0.1 ps |

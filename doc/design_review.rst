@@ -146,9 +146,9 @@ The plan was revised after dfxtp_2 was first built and measured, and one reviewe
      - ``boundary_outside_first_bracket`` (2.39 ns bracketed from ±1 ns, and an error past a 2 ns limit), ``widening_reach`` and ``reach_limit_adds_spans_and_window`` in ``src/measure/search.rs``. The ss run comes with release 2 (pending).
    * - 15
      - A lock file in ``build/run/`` stops sharding and outlives a killed run.
-     - The plan runs two shards as two processes in one folder, and the second would stop at the lock. After ``kill -9`` a lock file names a dead process and blocks the next run.
+     - Two shards run as two processes in one folder, and the second would stop at the first one's lock. After ``kill -9`` the lock file still names a dead process and blocks the next run.
      - medium
-     - One run folder per process or shard (``build/run/P/worker-N/``), held by an OS advisory lock that dies with the process. Shards share only the cache, whose entries are written to a temporary file and renamed, checked against their key on every read, and whose temporary files of a dead writer are removed at the next start.
-     - Being built in ``src/spice/session.rs``, with a ``kill -9`` followed by a clean restart and two runs side by side in one folder (pending). The cache side is covered by ``entry_under_another_key_fails_naming_both``, ``deck_one_byte_off_its_key_fails`` and ``stale_partial_is_removed_on_open`` in ``src/spice/cache.rs``.
+     - Each process works in its own run folder ``build/run/P/``, named by its process id, which holds its library copies (``worker-N-K/``), their logs and the version check's copy. The process holds an flock on ``build/run/P/lock`` for its whole life, and the kernel drops the lock when the process ends, however it ends. At start every run removes the folders whose lock nobody holds, the older ``build/run/worker-N-K/`` layout included, and leaves alone the folders of runs that are still alive. Two runs in one project therefore share only ``build/cache/``, whose entries are written beside and renamed, and whose deck text is hashed against the key on every read.
+     - ``tests/run_folder.rs``. ``killed_run_leaves_nothing_that_stops_a_restart`` kills a process holding a run folder and a libngspice copy with SIGKILL, finds its lock free at once, and sees the next start remove its folder. ``two_runs_side_by_side_keep_their_own_folders`` runs two such processes on one ``build/run/``, and ``the_command_line_runs_in_its_own_folder`` runs ``anvil-window hash`` beside a live one. Two ``--shard`` runs merged byte for byte wait for sharding (pending).
 
 Checked and found sound in this review: the new replay shortcuts still catch the failing-bracket fault, every constraint group of the six cells carries p = 10 at tt and ss, and negative hold values keep "the larger is the more pessimistic". The review's point that a cache warm from the old method gives no stale hit holds for the full preamble too, because the preamble's edges are in the deck text.

@@ -79,14 +79,15 @@ The options of `validate`:
 | `build/results/tt_025C_1v80/CELL.json` | the cell's record, with every split and the intervals left whole that `validate` samples | no |
 | `build/reports/` | the criteria report, the validate report and the benchmark of the last run | no |
 | `build/cache/` | one JSON entry per simulated point, keyed by the SHA-256 of its key text | no |
-| `build/run/worker-N-K/` | worker thread N's library copy in slot K (up to 8, one bench each) and its log | no |
-| `build/run/version/` | the copy that reads the ngspice version at start | no |
+| `build/run/P/` | the run folder of process P, held by a lock on `build/run/P/lock` for the process's life | no |
+| `build/run/P/worker-N-K/` | worker thread N's library copy in slot K (up to 8, one bench each) and its log | no |
+| `build/run/P/version/` | the copy that reads the ngspice version at start | no |
 | `build/benchmark/` | the benchmark's own cache and run folders, emptied at each start | no |
 | `liberty/tt_025C_1v80/` | the fragments that `merge` takes for cells CI does not rebuild | yes |
 | `reports/` | the main job's validate report, the history figure, the whole benchmark of dfxtp_2 and the criteria report of each committed cell | yes |
 | `signoff/` | signoff configuration, the locked limits and the pending list | yes |
 
-The run folders are named by worker and slot only, so two runs started in one project folder at the same time would share them. Run one at a time until each process has its own folder with a lock (review finding 15, still open). Deleting `build/cache/` forces every point to be simulated again.
+Each process works in its own run folder, so two runs in one project share only `build/cache/`, whose entries are written to a temporary file and renamed. A run removes at start the folders whose lock nobody holds, such as the folder of a killed run. The Liberty fragments and reports under `build/` are still written in place, so two runs of the same cell at once overwrite each other's output. Deleting `build/cache/` forces every point to be simulated again.
 
 ## Packages
 

@@ -186,6 +186,15 @@ pub enum DataEdge {
     Fall,
 }
 
+impl From<DataEdge> for crate::spice::Edge {
+    fn from(edge: DataEdge) -> Self {
+        match edge {
+            DataEdge::Rise => crate::spice::Edge::Rise,
+            DataEdge::Fall => crate::spice::Edge::Fall,
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "snake_case")]
 pub enum Outcome {

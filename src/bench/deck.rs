@@ -1,5 +1,6 @@
 // Deck templates filled in for one bench and one point.
 use crate::kit::{self, Kit};
+use crate::measure::characterise::LOAD_BUFFER;
 use crate::spice::{AlterValue, Tran};
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
@@ -163,13 +164,19 @@ impl Netlists {
     pub fn read(kit: &Kit, cell: &str) -> Result<Netlists> {
         let dut = super::netlist::dut_subckt(kit, cell)?;
         let mut support = String::new();
-        for c in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__buf_1"] {
+        for c in bench_support() {
             if c != cell {
                 support.push_str(&kit.subckt(c)?);
             }
         }
         Ok(Netlists { dut, support })
     }
+}
+
+/// The support cells a cell bench instantiates: the driver rungs and the load buffer. The
+/// path chain and mapping cells are left out of the decks, because no bench uses them.
+fn bench_support() -> impl Iterator<Item = &'static str> {
+    kit::SUPPORT_CELLS.into_iter().filter(|c| *c == LOAD_BUFFER || Rung::LADDER.iter().any(|rung| rung.cell() == *c))
 }
 
 pub struct Frame<'a> {
@@ -279,6 +286,17 @@ mod tests {
         assert!(pad(&[]).is_err());
         assert!(pad(&[(1e-9, 0.0), (1e-9, 1.0)]).is_err());
         assert!(pad(&vec![(0.0, 0.0); PWL_POINTS + 1]).is_err());
+    }
+
+    #[test]
+    fn benches_take_their_cells_from_the_support_list() {
+        let cells: Vec<&str> = bench_support().collect();
+        assert_eq!(cells, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__buf_1"]);
+        for rung in Rung::LADDER {
+            assert!(cells.contains(&rung.cell()), "{rung:?}");
+        }
+        let load = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/load_buffered.sp")).unwrap();
+        assert!(load.contains(&format!(" {LOAD_BUFFER}\n")), "{load}");
     }
 
     #[test]

@@ -197,13 +197,6 @@ impl<'a> Drives<'a> {
     }
 }
 
-fn data_edge(edge: DataEdge) -> Edge {
-    match edge {
-        DataEdge::Rise => Edge::Rise,
-        DataEdge::Fall => Edge::Fall,
-    }
-}
-
 /// Delay bounds: 5% or 2 ps, whichever is larger (values in ns).
 pub fn delay_bound(value_ns: f64) -> f64 {
     (0.05 * value_ns.abs()).max(0.002)
@@ -370,7 +363,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     let reference_at = |x: f64, y: f64| -> Result<Reference> {
         let own = |slew: f64| -> Result<Reference> {
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), slew)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), slew)?;
             ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }.reference(ctx)
         };
         if !shareable(arc) {
@@ -385,9 +378,9 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut wanted = Vec::new();
         for (related, constrained) in batch {
             wanted.push((c.related_pin.clone(), Edge::Rise, *related));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), *constrained));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.0));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.1));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), *constrained));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), data_ends.0));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), data_ends.1));
         }
         drives.prepare(&wanted)?;
 
@@ -410,7 +403,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let (x, y) = batch[index];
             let guess = estimate(&known, x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
@@ -434,19 +427,19 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut wanted = Vec::new();
         for claim in claims {
             wanted.push((c.related_pin.clone(), Edge::Rise, claim.x));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), claim.y));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), claim.y));
         }
         drives.prepare(&wanted)?;
         let mut items = Vec::new();
         for claim in claims {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), claim.clone()));
         }
         let answers = grouped(&items, &|claim: &Claim| {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             within(&|offset| plan.run(ctx, &reference_at(claim.x, claim.y)?, offset, false), claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
         });
@@ -532,7 +525,7 @@ pub const VERIFY_INSET: f64 = 0.1e-12;
 /// One constraint point. With no shared reference, the point takes its own early reference.
 pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
-    let data = drives.get(&c.pin, data_edge(arc.edge), constrained_ns)?;
+    let data = drives.get(&c.pin, Edge::from(arc.edge), constrained_ns)?;
     let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
     let reference = match shared {
         Some(reference) => reference,

@@ -52,12 +52,6 @@ pub struct DelayPoint {
     pub fall_transition: f64,
 }
 
-pub struct Drives<'a> {
-    pub clock: &'a Calibration,
-    /// the constrained pin's calibration for the measured data edge, if any
-    pub data: Option<&'a Calibration>,
-}
-
 fn input_pins(cell: &CellSpec) -> Vec<String> {
     cell.inputs()
 }
@@ -296,10 +290,7 @@ impl ConstraintPlan<'_> {
     }
 
     fn data_edge(&self) -> Edge {
-        match self.arc.edge {
-            DataEdge::Rise => Edge::Rise,
-            DataEdge::Fall => Edge::Fall,
-        }
+        self.arc.edge.into()
     }
 
     pub fn spec(&self) -> BenchSpec {

@@ -3,7 +3,7 @@ use super::characterise::{one_constraint, with_extra_slew, Drives, Grid, Grids};
 use super::flop::{ConstraintPlan, Start, Style};
 use super::work::grouped;
 use crate::bench::Context;
-use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
+use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec};
 use crate::spice::Edge;
 use anyhow::{bail, Result};
 
@@ -117,13 +117,6 @@ pub fn grid_points(grid: &Grid, limit: Option<usize>) -> Result<Vec<(f64, f64)>>
     Ok(points)
 }
 
-fn data_edge(edge: DataEdge) -> Edge {
-    match edge {
-        DataEdge::Rise => Edge::Rise,
-        DataEdge::Fall => Edge::Fall,
-    }
-}
-
 /// The constraint arcs of `cells` that `selection` names. A named table that no cell has is an error.
 pub fn chosen<'a>(cells: &[&'a CellSpec], selection: &Selection) -> Result<Vec<(&'a CellSpec, &'a ConstraintSpec, &'a ConstraintArc)>> {
     let mut out = Vec::new();
@@ -167,7 +160,7 @@ pub fn measure(ctx: &Context, cell: &CellSpec, arcs: &[(&ConstraintSpec, &Constr
         let points = grid_points(&grid, selection.points)?;
         for (related, constrained) in &points {
             wanted.push((c.related_pin.clone(), Edge::Rise, *related));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), *constrained));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), *constrained));
         }
         tables.push((*c, *arc, grid, points));
     }
@@ -178,7 +171,7 @@ pub fn measure(ctx: &Context, cell: &CellSpec, arcs: &[(&ConstraintSpec, &Constr
     for (table, (c, arc, grid, points)) in tables.iter().enumerate() {
         for (point, (related, constrained)) in points.iter().enumerate() {
             let clock = drives.get(&c.related_pin, Edge::Rise, *related)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), *constrained)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), *constrained)?;
             for style in [Style::SEARCH, STOPPED] {
                 let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
                 items.push((ctx.bench_key(&plan.spec()), (table, point, style)));

@@ -131,34 +131,6 @@ impl Trace {
         Ok(sum)
     }
 
-    /// Time from which the vector has stayed inside [low, high] up to the end of
-    /// the trace: the interpolated entry after its last excursion, or the first
-    /// point when it never left. None when the last point is outside the band.
-    pub fn settled_since(&self, name: &str, low: f64, high: f64) -> Result<Option<f64>> {
-        let values = self.series(name)?;
-        let inside = |value: f64| (low..=high).contains(&value);
-        let Some(last_outside) = values.iter().rposition(|&value| !inside(value)) else {
-            return Ok(self.time.first().copied());
-        };
-        if last_outside + 1 == values.len() {
-            return Ok(None);
-        }
-
-        let (outside, entered) = (values[last_outside], values[last_outside + 1]);
-        let edge = if outside > high { high } else { low };
-        let (t0, t1) = (self.time[last_outside], self.time[last_outside + 1]);
-        Ok(Some(
-            t0 + (edge - outside) * (t1 - t0) / (entered - outside),
-        ))
-    }
-
-    pub fn last_value(&self, name: &str) -> Result<f64> {
-        match self.series(name)?.last() {
-            Some(&value) => Ok(value),
-            None => bail!("trace of {name} is empty"),
-        }
-    }
-
     pub fn end(&self) -> f64 {
         self.time.last().copied().unwrap_or(0.0)
     }
@@ -316,22 +288,6 @@ mod tests {
         assert!(pulses.integral("v(out)", 2.0, 1.0).is_err());
         assert!(pulses.integral("v(out)", 0.0, 4.5).is_err());
         assert!(pulses.integral("v(out)", f64::NAN, 1.0).is_err());
-    }
-
-    #[test]
-    fn settled_since_band() {
-        let ringing = trace(&[0.0, 1.0, 2.0, 3.0, 4.0], &[0.0, 2.0, 1.6, 1.8, 1.75]);
-        // last excursion above 1.9 at t=1, back inside at 1.5 of the way to 1.6
-        let since = ringing.settled_since("v(out)", 1.5, 1.9).unwrap().unwrap();
-        assert!(close(since, 1.0 + 0.1 / 0.4));
-        // from below: last point outside is t=0 at 0.0, enters 1.5 at t=0.75
-        let since = ringing.settled_since("v(out)", 1.5, 2.1).unwrap().unwrap();
-        assert!(close(since, 0.75));
-        assert_eq!(ringing.settled_since("v(out)", 1.8, 1.9).unwrap(), None);
-        assert_eq!(
-            ringing.settled_since("v(out)", -1.0, 3.0).unwrap(),
-            Some(0.0)
-        );
     }
 
     #[test]

@@ -202,13 +202,6 @@ pub fn arc_keys(cell: &CellSpec) -> Vec<(String, String, String, String)> {
     keys
 }
 
-fn data_edge(edge: DataEdge) -> Edge {
-    match edge {
-        DataEdge::Rise => Edge::Rise,
-        DataEdge::Fall => Edge::Fall,
-    }
-}
-
 /// Checks the cells in `scope` (full names): each arc is written or listed, and each written
 /// table agrees with direct runs. `sources` gives each written cell in scope its source.
 pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: &dyn Grids, pending_rows: &[Row], scope: &[String], sources: &[(String, Source)], options: &Options) -> Result<Outcome> {
@@ -282,13 +275,13 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 let mut wanted = Vec::new();
                 for (x, y) in &points {
                     wanted.push((c.related_pin.clone(), Edge::Rise, *x));
-                    wanted.push((c.pin.clone(), data_edge(arc.edge), *y));
+                    wanted.push((c.pin.clone(), Edge::from(arc.edge), *y));
                 }
                 drives.prepare(&wanted)?;
                 let mut items: Vec<(String, (f64, f64))> = Vec::new();
                 for (x, y) in &points {
                     let clock = drives.get(&c.related_pin, Edge::Rise, *x)?;
-                    let data = drives.get(&c.pin, data_edge(arc.edge), *y)?;
+                    let data = drives.get(&c.pin, Edge::from(arc.edge), *y)?;
                     let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: options.style };
                     items.push((ctx.bench_key(&plan.spec()), (*x, *y)));
                 }

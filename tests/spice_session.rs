@@ -1,4 +1,5 @@
 // Session behaviour on small decks without the kit
+use anvil_window::spice::session::held_benches;
 use anvil_window::spice::{with_bench, Full, Rule, Session, Trace, Tran};
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
@@ -215,4 +216,41 @@ fn panic_in_a_rule_fails_the_run() {
             .len(),
         517
     );
+}
+
+#[test]
+fn a_worker_holds_at_most_eight_copies() {
+    let _serial = serial();
+    let root = scratch("copies");
+    let open = |bench: &str| {
+        let run = |session: &mut Session| -> anyhow::Result<usize> {
+            Ok(session.transient(&TRAN, &out(), &mut Full, 100_000)?.time.len())
+        };
+        assert!(with_bench(&root, bench, &|| RC.to_string(), &mut { run }).unwrap() > 0);
+    };
+    let benches = |names: &[usize]| -> Vec<String> {
+        names.iter().map(|n| format!("rc-{n}")).collect()
+    };
+
+    // eight copies are all held
+    for n in 0..8 {
+        open(&format!("rc-{n}"));
+    }
+    assert_eq!(held_benches(), benches(&[0, 1, 2, 3, 4, 5, 6, 7]));
+
+    // the ninth replaces the least recently used, in its folder
+    open("rc-8");
+    assert_eq!(held_benches(), benches(&[1, 2, 3, 4, 5, 6, 7, 8]));
+    assert!(!root.join("worker-0-8").exists());
+    let log = std::fs::read_to_string(root.join("worker-0-0/ngspice.log")).unwrap();
+    assert_eq!(log.matches("* open ").count(), 2);
+
+    // a bench used again is no longer the least recently used
+    open("rc-1");
+    open("rc-9");
+    assert_eq!(held_benches(), benches(&[3, 4, 5, 6, 7, 8, 1, 9]));
+    let log = std::fs::read_to_string(root.join("worker-0-2/ngspice.log")).unwrap();
+    assert_eq!(log.matches("* open ").count(), 2);
+    let log = std::fs::read_to_string(root.join("worker-0-1/ngspice.log")).unwrap();
+    assert_eq!(log.matches("* open ").count(), 1);
 }

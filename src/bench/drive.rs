@@ -147,21 +147,27 @@ pub fn within_tolerance(slew: f64, target: f64) -> bool {
 }
 
 /// The shaping capacitor on the chosen rung that makes the slew at the pin the target
-/// within SLEW_TOLERANCE: the capacitor is bracketed, then found by regula falsi (Illinois).
+/// within SLEW_TOLERANCE.
 pub fn calibrate(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, target: f64, rung: Rung, bare: &EdgeAtPin) -> Result<Calibration> {
+    calibrate_with(&cell.name, pin, edge, target, rung, bare, &mut |shaping| measure_edge(ctx, cell, pin, edge, rung, shaping, target))
+}
+
+/// The calibration search, with `run` measuring the edge at one shaping capacitor: the
+/// capacitor is bracketed, then found by regula falsi (Illinois).
+fn calibrate_with(cell: &str, pin: &str, edge: Edge, target: f64, rung: Rung, bare: &EdgeAtPin, run: &mut dyn FnMut(f64) -> Result<EdgeAtPin>) -> Result<Calibration> {
     let done = |shaping: f64, at: EdgeAtPin, runs: usize| Calibration { pin: pin.into(), edge, target, rung, shaping, slew: at.slew, delay: at.delay, shape: at.shape, runs };
     if within_tolerance(bare.slew, target) {
         return Ok(done(0.0, bare.clone(), 0));
     }
     if bare.slew > target {
-        bail!("{} pin {pin} {edge:?}: rung {rung:?} gives {:.2} ps with no capacitor, slower than {:.2} ps", cell.name, bare.slew * 1e12, target * 1e12);
+        bail!("{cell} pin {pin} {edge:?}: rung {rung:?} gives {:.2} ps with no capacitor, slower than {:.2} ps", bare.slew * 1e12, target * 1e12);
     }
     let mut runs = 0;
     let (mut low_c, mut low_s) = (0.0, bare.slew);
     let (mut high_c, mut high_s);
     let mut trial = 5e-15;
     loop {
-        let at = measure_edge(ctx, cell, pin, edge, rung, trial, target)?;
+        let at = run(trial)?;
         runs += 1;
         if within_tolerance(at.slew, target) {
             return Ok(done(trial, at, runs));
@@ -175,21 +181,21 @@ pub fn calibrate(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, target: 
         let slope = (at.slew - bare.slew) / trial;
         trial = if slope > 0.0 { (trial + 1.3 * (target - at.slew) / slope).max(trial * 1.5) } else { trial * 4.0 };
         if runs >= MAX_STEPS {
-            bail!("{} pin {pin} {edge:?}: no shaping capacitor up to {trial:e} F gives {:.2} ps", cell.name, target * 1e12);
+            bail!("{cell} pin {pin} {edge:?}: no shaping capacitor up to {trial:e} F gives {:.2} ps", target * 1e12);
         }
     }
     let mut side = 0i8;
     loop {
         let c = high_c - (high_s - target) * (high_c - low_c) / (high_s - low_s);
         let c = if c <= low_c || c >= high_c { 0.5 * (low_c + high_c) } else { c };
-        let at = measure_edge(ctx, cell, pin, edge, rung, c, target)?;
+        let at = run(c)?;
         runs += 1;
         let slew = at.slew;
         if within_tolerance(slew, target) {
             return Ok(done(c, at, runs));
         }
         if runs >= MAX_STEPS {
-            bail!("{} pin {pin} {edge:?}: shaping capacitor for {:.2} ps not found in {MAX_STEPS} runs (last {:.3} ps at {c:e} F)", cell.name, target * 1e12, slew * 1e12);
+            bail!("{cell} pin {pin} {edge:?}: shaping capacitor for {:.2} ps not found in {MAX_STEPS} runs (last {:.3} ps at {c:e} F)", target * 1e12, slew * 1e12);
         }
         if slew > target {
             (high_c, high_s) = (c, slew);
@@ -218,6 +224,93 @@ mod tests {
         assert!(!within_tolerance(100.51e-12, target));
         assert!(within_tolerance(99.51e-12, target));
         assert!(!within_tolerance(99.49e-12, target));
+    }
+
+    const TARGET: f64 = 100e-12;
+    const BARE: f64 = 20e-12;
+
+    fn edge_at(slew: f64) -> EdgeAtPin {
+        EdgeAtPin { slew, delay: 30e-12, shape: vec![0.0; SHAPE_SHARES.len()] }
+    }
+
+    /// Calibrates to 100 ps from a 20 ps bare edge, with `slew` giving the pin's slew at
+    /// a shaping capacitor; returns the calibration and the capacitors asked for.
+    fn calibrated(bare: f64, slew: &dyn Fn(f64) -> f64) -> (Result<Calibration>, Vec<f64>) {
+        let mut asked = Vec::new();
+        let result = calibrate_with("cell", "CLK", Edge::Rise, TARGET, Rung::Inv1, &edge_at(bare), &mut |shaping| {
+            asked.push(shaping);
+            Ok(edge_at(slew(shaping)))
+        });
+        (result, asked)
+    }
+
+    /// A slew that grows linearly from the bare edge and reaches `at_first` at the first trial capacitor.
+    fn linear(at_first: f64) -> impl Fn(f64) -> f64 {
+        move |shaping| BARE + (at_first - BARE) * shaping / 5e-15
+    }
+
+    #[test]
+    fn calibration_stops_just_inside_the_tolerance() {
+        for at_first in [100.49e-12, 99.51e-12] {
+            let (calibration, asked) = calibrated(BARE, &linear(at_first));
+            let calibration = calibration.unwrap();
+            assert_eq!((calibration.runs, calibration.shaping, calibration.slew), (1, 5e-15, at_first));
+            assert_eq!(asked, [5e-15]);
+        }
+    }
+
+    #[test]
+    fn calibration_goes_on_just_past_the_tolerance() {
+        for at_first in [100.51e-12, 99.49e-12] {
+            let slew = linear(at_first);
+            let (calibration, asked) = calibrated(BARE, &slew);
+            let calibration = calibration.unwrap();
+            assert!(calibration.runs > 1 && asked.len() == calibration.runs, "{calibration:?}");
+            assert!(within_tolerance(calibration.slew, TARGET), "{calibration:?}");
+            // the result is the run's own measurement at the capacitor it keeps
+            assert_eq!(calibration.slew, slew(calibration.shaping));
+            assert_eq!(Some(&calibration.shaping), asked.last());
+        }
+    }
+
+    #[test]
+    fn calibration_closes_on_a_curved_slew() {
+        // the slew flattens as the capacitor grows, so the first steps overshoot and undershoot
+        let curved = |shaping: f64| BARE + 150e-12 * (1.0 - (-shaping / 20e-15).exp());
+        let (calibration, asked) = calibrated(BARE, &curved);
+        let calibration = calibration.unwrap();
+        assert!(within_tolerance(calibration.slew, TARGET) && calibration.runs < MAX_STEPS, "{calibration:?}");
+        assert_eq!(asked.len(), calibration.runs);
+    }
+
+    #[test]
+    fn bare_edge_within_the_tolerance_needs_no_run() {
+        let (calibration, asked) = calibrated(100.49e-12, &|_| panic!("ran"));
+        let calibration = calibration.unwrap();
+        assert_eq!((calibration.runs, calibration.shaping, calibration.slew), (0, 0.0, 100.49e-12));
+        assert!(asked.is_empty());
+    }
+
+    #[test]
+    fn calibration_fails_without_a_default() {
+        // a bare edge slower than the target
+        let (calibration, asked) = calibrated(100.51e-12, &|_| panic!("ran"));
+        let error = calibration.unwrap_err().to_string();
+        assert!(error.contains("CLK") && error.contains("100.51 ps") && error.contains("slower than 100.00 ps"), "{error}");
+        assert!(asked.is_empty());
+        // a slew that never reaches the target
+        let (calibration, asked) = calibrated(BARE, &|shaping| BARE + 50e-12 * shaping / (shaping + 1e-15));
+        let error = calibration.unwrap_err().to_string();
+        assert!(error.contains("no shaping capacitor"), "{error}");
+        assert_eq!(asked.len(), MAX_STEPS);
+        // a slew that jumps across the band and never lands in it
+        let (calibration, asked) = calibrated(BARE, &|shaping| if shaping < 7e-15 { 90e-12 } else { 110e-12 });
+        let error = calibration.unwrap_err().to_string();
+        assert!(error.contains(&format!("not found in {MAX_STEPS} runs")), "{error}");
+        assert_eq!(asked.len(), MAX_STEPS);
+        // a failed run
+        let error = calibrate_with("cell", "CLK", Edge::Rise, TARGET, Rung::Inv1, &edge_at(BARE), &mut |_| bail!("no run")).unwrap_err().to_string();
+        assert_eq!(error, "no run");
     }
 
     #[test]

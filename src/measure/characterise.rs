@@ -729,6 +729,104 @@ mod tests {
         assert_eq!(estimate(&m[..1], 0.4, 0.4), Some(1.0));
     }
 
+    use super::super::search::Verdict;
+    use std::cell::RefCell;
+
+    fn ps(time: f64) -> f64 {
+        time * 1e-12
+    }
+
+    /// A run whose pin offset is the request plus `skew` (ps), passing each criterion from its
+    /// own offset (ps) on, and the requests it was given (ps).
+    struct Device {
+        pass_fail_from: f64,
+        degradation_from: f64,
+        skew: f64,
+        measured: bool,
+        asked: RefCell<Vec<f64>>,
+    }
+
+    impl Device {
+        fn new(pass_fail_from: f64, degradation_from: f64) -> Device {
+            Device { pass_fail_from, degradation_from, skew: 0.0, measured: true, asked: RefCell::new(Vec::new()) }
+        }
+
+        fn run(&self, requested: f64) -> Result<Outcome2> {
+            let requested = requested * 1e12;
+            self.asked.borrow_mut().push((requested * 1e3).round() / 1e3);
+            let offset = requested + self.skew;
+            let verdict = Verdict { pass_fail: offset >= self.pass_fail_from, degradation: offset >= self.degradation_from };
+            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+        }
+
+        /// Whether 100 ps ± 2 ps holds the constraint.
+        fn within(&self) -> Result<bool> {
+            within(&|offset| self.run(offset), ps(100.0), ps(2.0))
+        }
+    }
+
+    #[test]
+    fn within_upper_end_just_passing_and_just_failing() {
+        // the upper end is asked for at 101.9 ps, so a boundary just below it passes there;
+        // either criterion may be the larger
+        for (boundary, holds) in [(101.89, true), (101.91, false)] {
+            assert_eq!(Device::new(boundary, 95.0).within().unwrap(), holds, "pass-fail from {boundary} ps");
+            assert_eq!(Device::new(95.0, boundary).within().unwrap(), holds, "degradation from {boundary} ps");
+        }
+        let device = Device::new(100.0, 99.0);
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 98.1]);
+    }
+
+    #[test]
+    fn within_lower_end_just_failing_and_just_passing() {
+        // the lower end is asked for at 98.1 ps and must fail one criterion, either one
+        for (boundary, holds) in [(98.11, true), (98.09, false)] {
+            assert_eq!(Device::new(boundary, 95.0).within().unwrap(), holds, "pass-fail from {boundary} ps");
+            assert_eq!(Device::new(95.0, boundary).within().unwrap(), holds, "degradation from {boundary} ps");
+        }
+    }
+
+    #[test]
+    fn within_corrects_a_pin_offset_past_its_end_once() {
+        // 0.15 ps of skew puts the first upper run at 102.05 ps, past its end; the second asks
+        // 0.15 ps earlier
+        let mut device = Device::new(100.0, 100.0);
+        device.skew = 0.15;
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 101.75, 98.1]);
+        let mut device = Device::new(100.0, 100.0);
+        device.skew = -0.15;
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 98.1, 98.25]);
+    }
+
+    #[test]
+    fn within_pin_offset_just_inside_and_just_past_each_end() {
+        // a pin offset that does not follow the request: it stays where it lands
+        let landing = |upper: f64, lower: f64| {
+            move |requested: f64| -> Result<Outcome2> {
+                let upper_run = requested > ps(100.0);
+                let offset = ps(if upper_run { upper } else { lower });
+                let verdict = Verdict { pass_fail: upper_run, degradation: upper_run };
+                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+            }
+        };
+        assert!(within(&landing(101.99, 98.01), ps(100.0), ps(2.0)).unwrap());
+        assert!(!within(&landing(102.01, 98.01), ps(100.0), ps(2.0)).unwrap());
+        assert!(!within(&landing(101.99, 97.99), ps(100.0), ps(2.0)).unwrap());
+    }
+
+    #[test]
+    fn within_refuses_an_unmeasured_offset() {
+        let mut device = Device::new(100.0, 100.0);
+        device.measured = false;
+        let error = device.within().unwrap_err().to_string();
+        assert!(error.contains("101.900 ps") && error.contains("not measured"), "{error}");
+        let error = within(&|_| bail!("no run"), ps(100.0), ps(2.0)).unwrap_err().to_string();
+        assert_eq!(error, "no run");
+    }
+
     fn reference(delay: f64) -> Reference {
         Reference { offset: 1e-9, delay, output_slew: 30e-12 }
     }

@@ -433,16 +433,8 @@ impl ConstraintPlan<'_> {
         if self.arc.outcome != Outcome::Edge {
             bail!("{} {}: outcomes with no output edge are not built yet", self.cell.name, self.arc.timing_type);
         }
-        let mut offset = REFERENCE_START + span(self.clock.target) + span(self.data.target);
-        for _ in 0..REFERENCE_DOUBLINGS {
-            let far = self.reference_run(ctx, offset)?;
-            let near = self.reference_run(ctx, offset / 2.0)?;
-            if (far.0 - near.0).abs() <= REFERENCE_AGREEMENT * far.0 {
-                return Ok(Reference { offset, delay: far.0, output_slew: far.1 });
-            }
-            offset *= 2.0;
-        }
-        bail!("{} {} {:?}: clock-to-output still moves by more than {}% with data {:.0} ps away", self.cell.name, self.arc.timing_type, self.arc.edge, REFERENCE_AGREEMENT * 100.0, offset * 1e12)
+        let start = REFERENCE_START + span(self.clock.target) + span(self.data.target);
+        early_reference(start, &mut |offset| self.reference_run(ctx, offset)).with_context(|| format!("{} {} {:?}", self.cell.name, self.arc.timing_type, self.arc.edge))
     }
 
     /// (delay, output slew) with the data at `offset`.
@@ -497,7 +489,7 @@ impl ConstraintPlan<'_> {
         };
         let what = format!("{} {:?} run at one offset; {}", self.arc.timing_type, self.arc.edge, judge.describe());
         if halting {
-            let mut rule = CaptureRule { judge: judge.clone(), clock_time: None, last_outside: 0.0 };
+            let mut rule = CaptureRule::new(judge.clone());
             ctx.simulate(&self.spec(), &values, &mut rule, &what, |trace| judge.outcome(trace))
         } else {
             ctx.simulate(&self.spec(), &values, &mut Full, &what, |trace| judge.outcome(trace))
@@ -511,6 +503,21 @@ const REFERENCE_DOUBLINGS: usize = 4;
 const REFERENCE_STEP: f64 = 2e-12;
 /// Early-reference delays at an offset and at half of it must agree within this share.
 pub const REFERENCE_AGREEMENT: f64 = 0.001;
+
+/// Doubles the data offset from `start` until the (delay, output slew) that `run` gives at an
+/// offset and at half of it agree within REFERENCE_AGREEMENT.
+fn early_reference(start: f64, run: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -> Result<Reference> {
+    let mut offset = start;
+    for _ in 0..REFERENCE_DOUBLINGS {
+        let (delay, output_slew) = run(offset)?;
+        let (near, _) = run(offset / 2.0)?;
+        if (delay - near).abs() <= REFERENCE_AGREEMENT * delay {
+            return Ok(Reference { offset, delay, output_slew });
+        }
+        offset *= 2.0;
+    }
+    bail!("clock-to-output still moves by more than {}% with data {:.0} ps away", REFERENCE_AGREEMENT * 100.0, offset * 1e12)
+}
 
 /// The preamble must have stored the opposite of the value under test in every watched node
 /// by `captured_at`, and the output must still hold it before the measured edge at `before`.
@@ -615,23 +622,43 @@ impl Judge {
         // pass-fail: every watched node in its band at the window end, or settled for one reference delay when halted
         let at = end.min(window_end);
         let mut margin = f64::INFINITY;
-        let mut last_outside: f64 = clock_time;
         for (name, level) in &self.watched {
             margin = margin.min(band_margin(trace.value_at(name, at)?, *level, self.vdd));
+        }
+        let last_outside = self.last_outside(trace, clock_time, at, 0, clock_time)?;
+        let pass_fail = margin >= 0.0 && (end >= window_end || self.settled(last_outside, at));
+        let halted = end < window_end;
+        let past_deadline = self.past_deadline(clock_time, end);
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end, halted, past_deadline })
+    }
+
+    /// Time of the last sample from `clock_time` up to `at` at which a watched node lay outside
+    /// its band, or `since` when none is later. Only samples from index `first` on are read, so
+    /// the halting rule can carry the answer forward one sample at a time.
+    fn last_outside(&self, trace: &Trace, clock_time: f64, at: f64, first: usize, since: f64) -> Result<f64> {
+        let mut last = since;
+        for (name, level) in &self.watched {
             let series = trace.series(name)?;
-            for (i, t) in trace.time.iter().enumerate() {
-                if *t > at {
+            for (time, value) in trace.time[first..].iter().zip(&series[first..]) {
+                if *time > at {
                     break;
                 }
-                if *t >= clock_time && !band_holds(series[i], *level, self.vdd) {
-                    last_outside = last_outside.max(*t);
+                if *time >= clock_time && !band_holds(*value, *level, self.vdd) {
+                    last = last.max(*time);
                 }
             }
         }
-        let pass_fail = margin >= 0.0 && (end >= window_end || at - last_outside >= self.reference);
-        let halted = end < window_end;
-        let past_deadline = end > clock_time + self.deadline;
-        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end, halted, past_deadline })
+        Ok(last)
+    }
+
+    /// The settling rule, the same for halting and judging: every watched node has stayed
+    /// in its band for one early-reference delay.
+    fn settled(&self, last_outside: f64, at: f64) -> bool {
+        at - last_outside >= self.reference
+    }
+
+    fn past_deadline(&self, clock_time: f64, at: f64) -> bool {
+        at > clock_time + self.deadline
     }
 }
 
@@ -640,29 +667,30 @@ struct CaptureRule {
     judge: Judge,
     clock_time: Option<f64>,
     last_outside: f64,
+    /// samples already read for `last_outside`
+    read: usize,
+}
+
+impl CaptureRule {
+    fn new(judge: Judge) -> CaptureRule {
+        CaptureRule { judge, clock_time: None, last_outside: 0.0, read: 0 }
+    }
 }
 
 impl Rule for CaptureRule {
     fn decided(&mut self, trace: &Trace) -> bool {
         let Some(&now) = trace.time.last() else { return false };
+        let j = &self.judge;
         if self.clock_time.is_none() {
-            self.clock_time = self.judge.clock_time(trace);
-            self.last_outside = now;
+            self.clock_time = j.clock_time(trace);
+            self.last_outside = self.clock_time.unwrap_or(0.0);
         }
         let Some(clock_time) = self.clock_time else { return false };
-        let j = &self.judge;
-        let mut inside = true;
-        for (name, level) in &j.watched {
-            match trace.series(name).ok().and_then(|s| s.last().copied()) {
-                Some(v) if band_holds(v, *level, j.vdd) => {}
-                _ => inside = false,
-            }
-        }
-        if !inside {
-            self.last_outside = now;
-        }
-        let pass_fail_decided = inside && now - self.last_outside >= j.reference;
-        let degradation_decided = now > clock_time + j.deadline || trace.cross(&j.watched[0].0, j.output_level, j.output_edge(), clock_time, 1).is_some();
+        let Ok(last_outside) = j.last_outside(trace, clock_time, now, self.read, self.last_outside) else { return false };
+        self.last_outside = last_outside;
+        self.read = trace.time.len();
+        let pass_fail_decided = j.settled(last_outside, now);
+        let degradation_decided = j.past_deadline(clock_time, now) || trace.cross(&j.watched[0].0, j.output_level, j.output_edge(), clock_time, 1).is_some();
         pass_fail_decided && degradation_decided
     }
 
@@ -796,6 +824,290 @@ mod tests {
         assert!((window(300e-12, 50e-12) - 1000e-12).abs() < 1e-18);
         // the slow corner's long clock-to-output widens it
         assert!(window(2.05e-9, 0.2e-9) > 6.5e-9);
+    }
+
+    // Synthetic traces on a picosecond scale. The clock crosses 50% at 1000 ps and the data
+    // at 900 ps, so the setup offset is 100 ps. The early reference is 300 ps, so the pushout
+    // deadline lies at 1330 ps and the window ends at 2000 ps.
+    const VDD: f64 = 1.8;
+
+    fn ps(time: f64) -> f64 {
+        time * 1e-12
+    }
+
+    fn judge(watched: &[(&str, bool)]) -> Judge {
+        Judge {
+            clock: "v(clk)".into(),
+            data: "v(d)".into(),
+            data_edge: Edge::Rise,
+            setup: true,
+            start: Start::Clocked,
+            clock_from: ps(950.0),
+            data_from: 0.0,
+            captured_at: Some(ps(500.0)),
+            watched: watched.iter().map(|(name, level)| (name.to_string(), *level)).collect(),
+            vdd: VDD,
+            clock_level: 0.5 * VDD,
+            data_level: 0.5 * VDD,
+            output_level: 0.5 * VDD,
+            reference: ps(300.0),
+            deadline: Pushout::from_percent(ps(300.0), 10.0).deadline,
+            window: window(ps(300.0), ps(50.0)),
+            requested: ps(100.0),
+        }
+    }
+
+    fn captured() -> Judge {
+        judge(&[("v(q)", true), ("xdut.m", true), ("xdut.s", false)])
+    }
+
+    /// Value of a piecewise-linear wave (ps, V) at `time` (ps), held beyond its ends.
+    fn level(wave: &[(f64, f64)], time: f64) -> f64 {
+        let after = wave.partition_point(|(t, _)| *t <= time);
+        if after == 0 {
+            return wave[0].1;
+        }
+        if after == wave.len() {
+            return wave[after - 1].1;
+        }
+        let ((t0, v0), (t1, v1)) = (wave[after - 1], wave[after]);
+        v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    }
+
+    /// Samples every 10 ps up to `end` and at every breakpoint, less those in `skip`, and at `extra`.
+    fn sampled(waves: &[(&str, Vec<(f64, f64)>)], end: f64, extra: &[f64], skip: &[f64]) -> Trace {
+        let mut times: Vec<f64> = (0..).map(|i| 10.0 * i as f64).take_while(|t| *t <= end).collect();
+        times.extend(waves.iter().flat_map(|(_, wave)| wave.iter().map(|(t, _)| *t)).filter(|t| *t <= end));
+        times.retain(|t| !skip.contains(t));
+        times.extend(extra.iter().copied().filter(|t| *t <= end));
+        times.push(end);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let mut trace = Trace::new(&waves.iter().map(|(name, _)| name.to_string()).collect::<Vec<_>>());
+        trace.time = times.iter().map(|t| ps(*t)).collect();
+        trace.values = waves.iter().map(|(_, wave)| times.iter().map(|t| level(wave, *t)).collect()).collect();
+        trace
+    }
+
+    /// A capture of 1: Q crosses 50% `delay` after the clock, the storage nodes settle by
+    /// 1110 ps, and each node ends at its `finals` level from 1200 ps on.
+    fn capture(delay: f64, finals: [f64; 3]) -> Vec<(&'static str, Vec<(f64, f64)>)> {
+        let at = 1000.0 + delay;
+        vec![
+            ("v(clk)", vec![(990.0, 0.0), (1010.0, VDD)]),
+            ("v(d)", vec![(890.0, 0.0), (910.0, VDD)]),
+            ("v(q)", vec![(at - 10.0, 0.0), (at + 10.0, VDD), (at + 200.0, VDD), (at + 300.0, finals[0])]),
+            ("xdut.m", vec![(1050.0, 0.0), (1110.0, VDD), (1200.0, VDD), (1300.0, finals[1])]),
+            ("xdut.s", vec![(1050.0, VDD), (1110.0, 0.0), (1200.0, 0.0), (1300.0, finals[2])]),
+        ]
+    }
+
+    const SETTLED: [f64; 3] = [VDD, VDD, 0.0];
+
+    /// The sample at which the halting rule first decides, feeding the trace one sample at a time.
+    fn halts_at(rule: &mut CaptureRule, full: &Trace) -> Option<f64> {
+        let mut trace = Trace::new(&full.names);
+        for (i, time) in full.time.iter().enumerate() {
+            trace.time.push(*time);
+            for (series, values) in trace.values.iter_mut().zip(&full.values) {
+                series.push(values[i]);
+            }
+            if rule.decided(&trace) {
+                return Some(*time);
+            }
+        }
+        None
+    }
+
+    /// The first `end` seconds of a trace.
+    fn until(full: &Trace, end: f64) -> Trace {
+        let count = full.time.partition_point(|t| *t <= end);
+        Trace { names: full.names.clone(), time: full.time[..count].to_vec(), values: full.values.iter().map(|v| v[..count].to_vec()).collect() }
+    }
+
+    #[test]
+    fn synthetic_capture_reads_as_built() {
+        let outcome = captured().outcome(&sampled(&capture(300.0, SETTLED), 2100.0, &[], &[])).unwrap();
+        assert!((outcome.offset - ps(100.0)).abs() < 1e-18 && outcome.measured, "{outcome:?}");
+        assert!((outcome.delay.unwrap() - ps(300.0)).abs() < 1e-18, "{outcome:?}");
+        assert!(outcome.pushout_pct.unwrap().abs() < 1e-6, "{outcome:?}");
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
+        assert!(!outcome.halted && outcome.past_deadline);
+        assert!((outcome.band_margin - 0.1 * VDD).abs() < 1e-12);
+    }
+
+    #[test]
+    fn pushout_deadline_just_inside_and_just_past() {
+        for (delay, passes) in [(329.99, true), (330.01, false)] {
+            let outcome = captured().outcome(&sampled(&capture(delay, SETTLED), 2100.0, &[], &[])).unwrap();
+            assert!((outcome.delay.unwrap() - ps(delay)).abs() < 1e-18, "{outcome:?}");
+            assert_eq!(outcome.verdict.degradation, passes, "delay {delay} ps");
+            // the output settles all the same
+            assert!(outcome.verdict.pass_fail, "delay {delay} ps");
+        }
+    }
+
+    #[test]
+    fn crossing_after_the_window_is_no_crossing() {
+        let outcome = captured().outcome(&sampled(&capture(999.0, SETTLED), 2200.0, &[], &[])).unwrap();
+        assert!(outcome.delay.is_some());
+        let outcome = captured().outcome(&sampled(&capture(1001.0, SETTLED), 2200.0, &[], &[])).unwrap();
+        assert_eq!((outcome.delay, outcome.verdict.degradation), (None, false), "{outcome:?}");
+    }
+
+    #[test]
+    fn band_at_the_window_end_just_inside_and_just_past() {
+        // each node in turn ends 1 mV inside or outside its band: 90% of VDD for Q and the
+        // master, 10% for the inverted slave node
+        let edge = [0.9 * VDD, 0.9 * VDD, 0.1 * VDD];
+        let toward = [-1.0, -1.0, 1.0];
+        for node in 0..3 {
+            for (step, passes) in [(-0.001, true), (0.001, false)] {
+                let mut finals = SETTLED;
+                finals[node] = edge[node] + toward[node] * step;
+                let outcome = captured().outcome(&sampled(&capture(300.0, finals), 2100.0, &[], &[])).unwrap();
+                assert_eq!(outcome.verdict.pass_fail, passes, "node {node} at {:.4} V", finals[node]);
+                assert!((outcome.band_margin + step).abs() < 1e-9, "node {node}: {outcome:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn band_margin_over_two_nodes_in_both_orders() {
+        // the worse of the two storage nodes sets the margin, whichever it is and wherever it is listed
+        let cases = [([VDD, 0.9 * VDD - 0.001, 0.05], -0.001), ([VDD, 1.75, 0.1 * VDD + 0.001], -0.001), ([VDD, 1.70, 0.15], 0.03)];
+        for (finals, margin) in cases {
+            for order in [[("v(q)", true), ("xdut.m", true), ("xdut.s", false)], [("v(q)", true), ("xdut.s", false), ("xdut.m", true)]] {
+                let outcome = judge(&order).outcome(&sampled(&capture(300.0, finals), 2100.0, &[], &[])).unwrap();
+                assert!((outcome.band_margin - margin).abs() < 1e-9, "{finals:?} {order:?}: {outcome:?}");
+                assert_eq!(outcome.verdict.pass_fail, margin >= 0.0, "{finals:?} {order:?}");
+            }
+        }
+    }
+
+    // Q's last sample outside its band is at 1300 ps, so every node has been settled for one
+    // reference delay at 1600 ps. The grid sample there is replaced by two 0.01 ps either side.
+    const SETTLED_FOR: [f64; 2] = [1599.99, 1600.01];
+
+    #[test]
+    fn halted_run_settled_for_one_reference_just_past_and_just_short() {
+        let full = sampled(&capture(300.0, SETTLED), 2100.0, &SETTLED_FOR, &[1600.0]);
+        for (end, passes) in [(1599.99, false), (1600.01, true)] {
+            let outcome = captured().outcome(&until(&full, ps(end))).unwrap();
+            assert!(outcome.halted, "{outcome:?}");
+            assert_eq!(outcome.verdict.pass_fail, passes, "run halted at {end} ps");
+            assert!(outcome.band_margin > 0.0 && outcome.verdict.degradation);
+        }
+    }
+
+    #[test]
+    fn rule_halts_once_settled_for_one_reference() {
+        let full = sampled(&capture(300.0, SETTLED), 2100.0, &SETTLED_FOR, &[1600.0]);
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &full), Some(ps(1600.01)));
+        // a storage node last outside its band at 1345 ps holds the run on to the next sample after 1645 ps
+        let mut waves = capture(300.0, SETTLED);
+        waves[3].1 = vec![(1300.0, 0.0), (1345.0, 1.0), (1350.0, VDD)];
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &sampled(&waves, 2100.0, &[], &[])), Some(ps(1650.0)));
+    }
+
+    #[test]
+    fn rule_waits_for_the_pushout_deadline_without_a_crossing() {
+        // every node already in its band before the clock, so no crossing decides degradation
+        // and only the deadline at 1330 ps does
+        let mut waves = capture(300.0, SETTLED);
+        for (wave, level) in waves[2..].iter_mut().zip(SETTLED) {
+            wave.1 = vec![(0.0, level)];
+        }
+        let full = sampled(&waves, 2100.0, &[1329.99, 1330.01], &[1330.0]);
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &full), Some(ps(1330.01)));
+        let judge = captured();
+        for (end, past) in [(1329.99, false), (1330.01, true)] {
+            assert_eq!(judge.past_deadline(ps(1000.0), ps(end)), past);
+        }
+    }
+
+    #[test]
+    fn rule_never_halts_before_the_clock_or_while_unsettled() {
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &sampled(&capture(300.0, SETTLED), 990.0, &[], &[])), None);
+        let runt = sampled(&capture(300.0, [0.0, VDD, 0.0]), 2100.0, &[], &[]);
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &runt), None);
+        assert!(!captured().outcome(&runt).unwrap().verdict.pass_fail);
+        let mut rule = CaptureRule::new(captured());
+        assert!(!rule.decided(&Trace::new(&["v(clk)".to_string()])));
+    }
+
+    #[test]
+    fn halting_keeps_every_verdict() {
+        // the verdicts of the run halted where the rule decides are those of the full run
+        let runt = [VDD, 0.9 * VDD - 0.001, 0.0];
+        for (delay, finals) in [(300.0, SETTLED), (329.99, SETTLED), (330.01, SETTLED), (420.0, SETTLED), (300.0, runt), (330.01, runt)] {
+            let full = sampled(&capture(delay, finals), 2100.0, &[], &[]);
+            let whole = captured().outcome(&full).unwrap();
+            let mut rule = CaptureRule::new(captured());
+            let halted = match halts_at(&mut rule, &full) {
+                Some(end) => captured().outcome(&until(&full, end)).unwrap(),
+                None => whole,
+            };
+            assert_eq!(halted.verdict, whole.verdict, "delay {delay} ps, {finals:?}");
+            assert_eq!((halted.offset, halted.delay), (whole.offset, whole.delay), "delay {delay} ps, {finals:?}");
+        }
+    }
+
+    #[test]
+    fn judging_fails_on_a_missing_node_or_clock() {
+        let full = sampled(&capture(300.0, SETTLED), 2100.0, &[], &[]);
+        let error = format!("{:#}", judge(&[("v(q)", true), ("xdut.nowhere", true)]).outcome(&full).unwrap_err());
+        assert!(error.contains("xdut.nowhere"), "{error}");
+        let early = sampled(&capture(300.0, SETTLED), 990.0, &[], &[]);
+        let error = format!("{:#}", captured().outcome(&early).unwrap_err());
+        assert!(error.contains("clock edge missing"), "{error}");
+    }
+
+    fn agreeing(delays: &[f64]) -> (Result<Reference>, Vec<f64>) {
+        let mut asked = Vec::new();
+        let result = early_reference(ps(1000.0), &mut |offset| {
+            asked.push((offset * 1e12).round());
+            let delay = *delays.get(asked.len() - 1).context("no more runs")?;
+            Ok((ps(delay), ps(40.0)))
+        });
+        (result, asked)
+    }
+
+    #[test]
+    fn early_reference_agreement_just_inside_and_just_past() {
+        // 0.1% of 300 ps is 0.3 ps, with the near run slower or faster
+        for near in [300.29, 299.71] {
+            let (reference, asked) = agreeing(&[300.0, near]);
+            let reference = reference.unwrap();
+            assert_eq!((reference.delay, reference.offset, reference.output_slew), (ps(300.0), ps(1000.0), ps(40.0)));
+            assert_eq!(asked, [1000.0, 500.0]);
+        }
+        for near in [300.31, 299.69] {
+            let (reference, asked) = agreeing(&[300.0, near, 300.0, 300.0]);
+            assert_eq!(reference.unwrap().offset, ps(2000.0), "near {near} ps");
+            assert_eq!(asked, [1000.0, 500.0, 2000.0, 1000.0]);
+        }
+    }
+
+    #[test]
+    fn early_reference_gives_up_after_four_doublings() {
+        let (reference, asked) = agreeing(&[300.0, 301.0, 300.0, 301.0, 300.0, 301.0, 300.0, 301.0, 300.0, 300.0]);
+        let error = reference.unwrap_err().to_string();
+        assert!(error.contains("still moves by more than 0.1%") && error.contains("16000 ps"), "{error}");
+        assert_eq!(asked.len(), 8);
+        let (reference, _) = agreeing(&[300.0]);
+        assert!(reference.unwrap_err().to_string().contains("no more runs"));
+    }
+
+    #[test]
+    fn data_edge_converts_to_its_own_edge() {
+        assert_eq!(Edge::from(DataEdge::Rise), Edge::Rise);
+        assert_eq!(Edge::from(DataEdge::Fall), Edge::Fall);
     }
 
     #[test]

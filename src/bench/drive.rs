@@ -279,7 +279,7 @@ mod tests {
         let curved = |shaping: f64| BARE + 150e-12 * (1.0 - (-shaping / 20e-15).exp());
         let (calibration, asked) = calibrated(BARE, &curved);
         let calibration = calibration.unwrap();
-        assert!(within_tolerance(calibration.slew, TARGET) && calibration.runs < MAX_STEPS, "{calibration:?}");
+        assert!(within_tolerance(calibration.slew, TARGET) && calibration.runs < 40, "{calibration:?}");
         assert_eq!(asked.len(), calibration.runs);
     }
 
@@ -302,12 +302,12 @@ mod tests {
         let (calibration, asked) = calibrated(BARE, &|shaping| BARE + 50e-12 * shaping / (shaping + 1e-15));
         let error = calibration.unwrap_err().to_string();
         assert!(error.contains("no shaping capacitor"), "{error}");
-        assert_eq!(asked.len(), MAX_STEPS);
+        assert_eq!(asked.len(), 40);
         // a slew that jumps across the band and never lands in it
         let (calibration, asked) = calibrated(BARE, &|shaping| if shaping < 7e-15 { 90e-12 } else { 110e-12 });
         let error = calibration.unwrap_err().to_string();
-        assert!(error.contains(&format!("not found in {MAX_STEPS} runs")), "{error}");
-        assert_eq!(asked.len(), MAX_STEPS);
+        assert!(error.contains("not found in 40 runs"), "{error}");
+        assert_eq!(asked.len(), 40);
         // a failed run
         let error = calibrate_with("cell", "CLK", Edge::Rise, TARGET, Rung::Inv1, &edge_at(BARE), &mut |_| bail!("no run")).unwrap_err().to_string();
         assert_eq!(error, "no run");

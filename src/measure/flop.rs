@@ -504,8 +504,8 @@ const REFERENCE_STEP: f64 = 2e-12;
 /// Early-reference delays at an offset and at half of it must agree within this share.
 pub const REFERENCE_AGREEMENT: f64 = 0.001;
 
-/// Doubles the data offset from `start` until the (delay, output slew) that `run` gives at an
-/// offset and at half of it agree within REFERENCE_AGREEMENT.
+/// Doubles the data offset from `start` until the delay that `run` gives there agrees with the
+/// delay at half the offset within REFERENCE_AGREEMENT. `run` gives (delay, output slew).
 fn early_reference(start: f64, run: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -> Result<Reference> {
     let mut offset = start;
     for _ in 0..REFERENCE_DOUBLINGS {

@@ -197,13 +197,6 @@ impl<'a> Drives<'a> {
     }
 }
 
-fn data_edge(edge: DataEdge) -> Edge {
-    match edge {
-        DataEdge::Rise => Edge::Rise,
-        DataEdge::Fall => Edge::Fall,
-    }
-}
-
 /// Delay bounds: 5% or 2 ps, whichever is larger (values in ns).
 pub fn delay_bound(value_ns: f64) -> f64 {
     (0.05 * value_ns.abs()).max(0.002)
@@ -370,7 +363,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     let reference_at = |x: f64, y: f64| -> Result<Reference> {
         let own = |slew: f64| -> Result<Reference> {
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), slew)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), slew)?;
             ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }.reference(ctx)
         };
         if !shareable(arc) {
@@ -385,9 +378,9 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut wanted = Vec::new();
         for (related, constrained) in batch {
             wanted.push((c.related_pin.clone(), Edge::Rise, *related));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), *constrained));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.0));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), data_ends.1));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), *constrained));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), data_ends.0));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), data_ends.1));
         }
         drives.prepare(&wanted)?;
 
@@ -410,7 +403,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let (x, y) = batch[index];
             let guess = estimate(&known, x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
@@ -434,19 +427,19 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut wanted = Vec::new();
         for claim in claims {
             wanted.push((c.related_pin.clone(), Edge::Rise, claim.x));
-            wanted.push((c.pin.clone(), data_edge(arc.edge), claim.y));
+            wanted.push((c.pin.clone(), Edge::from(arc.edge), claim.y));
         }
         drives.prepare(&wanted)?;
         let mut items = Vec::new();
         for claim in claims {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), claim.clone()));
         }
         let answers = grouped(&items, &|claim: &Claim| {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
-            let data = drives.get(&c.pin, data_edge(arc.edge), claim.y)?;
+            let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             within(&|offset| plan.run(ctx, &reference_at(claim.x, claim.y)?, offset, false), claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
         });
@@ -532,7 +525,7 @@ pub const VERIFY_INSET: f64 = 0.1e-12;
 /// One constraint point. With no shared reference, the point takes its own early reference.
 pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
-    let data = drives.get(&c.pin, data_edge(arc.edge), constrained_ns)?;
+    let data = drives.get(&c.pin, Edge::from(arc.edge), constrained_ns)?;
     let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
     let reference = match shared {
         Some(reference) => reference,
@@ -734,6 +727,104 @@ mod tests {
         assert_eq!(estimate(&[], 0.0, 0.0), None);
         // one point
         assert_eq!(estimate(&m[..1], 0.4, 0.4), Some(1.0));
+    }
+
+    use super::super::search::Verdict;
+    use std::cell::RefCell;
+
+    fn ps(time: f64) -> f64 {
+        time * 1e-12
+    }
+
+    /// A run whose pin offset is the request plus `skew` (ps), passing each criterion from its
+    /// own offset (ps) on, and the requests it was given (ps).
+    struct Device {
+        pass_fail_from: f64,
+        degradation_from: f64,
+        skew: f64,
+        measured: bool,
+        asked: RefCell<Vec<f64>>,
+    }
+
+    impl Device {
+        fn new(pass_fail_from: f64, degradation_from: f64) -> Device {
+            Device { pass_fail_from, degradation_from, skew: 0.0, measured: true, asked: RefCell::new(Vec::new()) }
+        }
+
+        fn run(&self, requested: f64) -> Result<Outcome2> {
+            let requested = requested * 1e12;
+            self.asked.borrow_mut().push((requested * 1e3).round() / 1e3);
+            let offset = requested + self.skew;
+            let verdict = Verdict { pass_fail: offset >= self.pass_fail_from, degradation: offset >= self.degradation_from };
+            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+        }
+
+        /// Whether 100 ps ± 2 ps holds the constraint.
+        fn within(&self) -> Result<bool> {
+            within(&|offset| self.run(offset), ps(100.0), ps(2.0))
+        }
+    }
+
+    #[test]
+    fn within_upper_end_just_passing_and_just_failing() {
+        // the upper end is asked for at 101.9 ps, so a boundary just below it passes there;
+        // either criterion may be the larger
+        for (boundary, holds) in [(101.89, true), (101.91, false)] {
+            assert_eq!(Device::new(boundary, 95.0).within().unwrap(), holds, "pass-fail from {boundary} ps");
+            assert_eq!(Device::new(95.0, boundary).within().unwrap(), holds, "degradation from {boundary} ps");
+        }
+        let device = Device::new(100.0, 99.0);
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 98.1]);
+    }
+
+    #[test]
+    fn within_lower_end_just_failing_and_just_passing() {
+        // the lower end is asked for at 98.1 ps and must fail one criterion, either one
+        for (boundary, holds) in [(98.11, true), (98.09, false)] {
+            assert_eq!(Device::new(boundary, 95.0).within().unwrap(), holds, "pass-fail from {boundary} ps");
+            assert_eq!(Device::new(95.0, boundary).within().unwrap(), holds, "degradation from {boundary} ps");
+        }
+    }
+
+    #[test]
+    fn within_corrects_a_pin_offset_past_its_end_once() {
+        // 0.15 ps of skew puts the first upper run at 102.05 ps, past its end; the second asks
+        // 0.15 ps earlier
+        let mut device = Device::new(100.0, 100.0);
+        device.skew = 0.15;
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 101.75, 98.1]);
+        let mut device = Device::new(100.0, 100.0);
+        device.skew = -0.15;
+        assert!(device.within().unwrap());
+        assert_eq!(*device.asked.borrow(), [101.9, 98.1, 98.25]);
+    }
+
+    #[test]
+    fn within_pin_offset_just_inside_and_just_past_each_end() {
+        // a pin offset that does not follow the request: it stays where it lands
+        let landing = |upper: f64, lower: f64| {
+            move |requested: f64| -> Result<Outcome2> {
+                let upper_run = requested > ps(100.0);
+                let offset = ps(if upper_run { upper } else { lower });
+                let verdict = Verdict { pass_fail: upper_run, degradation: upper_run };
+                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+            }
+        };
+        assert!(within(&landing(101.99, 98.01), ps(100.0), ps(2.0)).unwrap());
+        assert!(!within(&landing(102.01, 98.01), ps(100.0), ps(2.0)).unwrap());
+        assert!(!within(&landing(101.99, 97.99), ps(100.0), ps(2.0)).unwrap());
+    }
+
+    #[test]
+    fn within_refuses_an_unmeasured_offset() {
+        let mut device = Device::new(100.0, 100.0);
+        device.measured = false;
+        let error = device.within().unwrap_err().to_string();
+        assert!(error.contains("101.900 ps") && error.contains("not measured"), "{error}");
+        let error = within(&|_| bail!("no run"), ps(100.0), ps(2.0)).unwrap_err().to_string();
+        assert_eq!(error, "no run");
     }
 
     fn reference(delay: f64) -> Reference {

@@ -264,13 +264,15 @@ struct Timeline {
     stop: f64,
 }
 
-/// Time the clock stays high after the preamble's capture edge has completed, so that Q and
-/// the slave settle at tt with margin; the start check catches a corner where they do not.
-const PREAMBLE_HIGH: f64 = 1.0e-9;
-/// Time after the preamble's falling edge has completed before the measured edge starts.
-const PREAMBLE_LOW: f64 = 0.5e-9;
+/// Time the clock stays high after the preamble's capture edge has completed, twice dfxtp_2's
+/// slowest clock-to-Q at tt, so that Q and the slave settle; the start check catches a corner
+/// where they do not. Every run pays for the preamble's quiet time at its largest step.
+const PREAMBLE_HIGH: f64 = 0.6e-9;
+/// Time after the preamble's falling edge has completed before the measured edge starts. The
+/// master then holds the preamble's value with the data pin at that value, so little is needed.
+const PREAMBLE_LOW: f64 = 0.25e-9;
 /// Pins keep their preamble levels this long after the capture edge has completed.
-const HOLD_GUARD: f64 = 0.5e-9;
+const HOLD_GUARD: f64 = 0.3e-9;
 /// An early data edge lies this far plus both edges' spans from the clock.
 const REFERENCE_START: f64 = 0.5e-9;
 

@@ -15,13 +15,14 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-/// Run by the tests below as a child process of this test binary: claims a run folder
-/// in `$ANVIL_TEST_HOLD_IN`, opens a libngspice copy there, prints the folder and holds
-/// both until its standard input closes.
+/// The child process of the tests below, started as this test binary with
+/// `$ANVIL_TEST_HOLD_IN` set: claims a run folder there, opens a libngspice copy, prints the
+/// folder and holds both until its standard input closes. In the suite itself, where the
+/// variable is unset, it returns at once.
 #[test]
-#[ignore = "child process of the run folder tests"]
 fn holder() {
-    let base = PathBuf::from(std::env::var_os(HOLD_IN).expect("ANVIL_TEST_HOLD_IN names the base folder"));
+    let Some(base) = std::env::var_os(HOLD_IN) else { return };
+    let base = PathBuf::from(base);
     let run = RunFolder::claim(&base).unwrap();
     let session = Session::open(0, run.path()).unwrap();
     println!("held {}", run.path().display());
@@ -40,7 +41,7 @@ struct Holder {
 impl Holder {
     fn start(base: &Path) -> Holder {
         let mut child = Command::new(std::env::current_exe().unwrap())
-            .args(["holder", "--exact", "--ignored", "--nocapture", "--test-threads", "1"])
+            .args(["holder", "--exact", "--nocapture", "--test-threads", "1"])
             .env(HOLD_IN, base)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())

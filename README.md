@@ -29,7 +29,7 @@ cargo run --release -- merge --corner tt_025C_1v80
 cargo run --release -- validate --corner tt_025C_1v80 --step-ps 1 --report reports/validate_tt_025C_1v80.md
 ```
 
-Today that is sky130_fd_sc_hd__dfxtp_2 alone. The other cells of the specification stand in `signoff/pending`. After the main job, the new fragment is copied to `liberty/tt_025C_1v80/` and the criteria report to `reports/`, and both are committed with the validate report.
+Today that is sky130_fd_sc_hd__dfxtp_2 alone. The other cells of the specification stand in `signoff/pending`. After the main job, the new fragment is copied to `liberty/tt_025C_1v80/` and committed with the main job's validate report and the history figure. The criteria report of every searched point stays in `build/reports/`.
 
 The tests, as CI runs them:
 
@@ -84,7 +84,7 @@ The options of `validate`:
 | `build/run/P/version/` | the copy that reads the ngspice version at start | no |
 | `build/benchmark/` | the benchmark's own cache and run folders, emptied at each start | no |
 | `liberty/tt_025C_1v80/` | the fragments that `merge` takes for cells CI does not rebuild | yes |
-| `reports/` | the main job's validate report, the history figure, the whole benchmark of dfxtp_2 and the criteria report of each committed cell | yes |
+| `reports/` | the main job's validate report and the history figure (the whole benchmark of dfxtp_2 goes here once it is run) | yes |
 | `signoff/` | signoff configuration, the locked limits and the pending list | yes |
 
 Each process works in its own run folder, so two runs in one project share only `build/cache/`, whose entries are written to a temporary file and renamed. A run removes at start the folders whose lock nobody holds, such as the folder of a killed run. The Liberty fragments and reports under `build/` are still written in place, so two runs of the same cell at once overwrite each other's output. Deleting `build/cache/` forces every point to be simulated again.

@@ -29,7 +29,7 @@ The shaping capacitor is bracketed and then found by regula falsi (the Illinois 
 
 Static side inputs (SCE, RESET_B, DE) are driven from a DC level through the same kind of driver. The DUT has its own supply source, so its energy will exclude the drivers and loads.
 
-Every output drives the A input of a kit buf_1 plus a capacitor that makes up the rest of the index load. We measure buf_1's input capacitance ourselves as charge over swing, with an ideal ramp on A, the other inputs low and the output open. Only a cell of `cells.toml` or one of the six support cells (inv_1, inv_4, inv_16, buf_1, buf_2, nand2_1) is measured this way, and any other name is an error. An index load smaller than the buf_1 input is carried by a plain capacitor with no buf_1. The criteria report lists these loads for each delay arc, together with the buf_1 capacitance they fall under. `characterise` writes it to `build/reports/criteria_dfxtp_2_tt_025C_1v80.md`, and the copy that goes with the committed fragment is `reports/criteria_dfxtp_2_tt_025C_1v80.md`. On dfxtp_2 buf_1's A input measured 1.6453 fF, so the kit's two smallest loads (0.0005 and 0.00145455 pF) are carried by a plain capacitor. Constraint benches load every output with one buf_1 input and no extra capacitor.
+Every output drives the A input of a kit buf_1 plus a capacitor that makes up the rest of the index load. We measure buf_1's input capacitance ourselves as charge over swing, with an ideal ramp on A, the other inputs low and the output open. Only a cell of `cells.toml` or one of the six support cells (inv_1, inv_4, inv_16, buf_1, buf_2, nand2_1) is measured this way, and any other name is an error. An index load smaller than the buf_1 input is carried by a plain capacitor with no buf_1. The criteria report lists these loads for each delay arc, together with the buf_1 capacitance they fall under. `characterise` writes it to `build/reports/criteria_dfxtp_2_tt_025C_1v80.md`. It is not committed, because it holds every searched point (840 lines for dfxtp_2). On dfxtp_2 buf_1's A input measured 1.6453 fF, so the kit's two smallest loads (0.0005 and 0.00145455 pF) are carried by a plain capacitor. Constraint benches load every output with one buf_1 input and no extra capacitor.
 
 The calibrated pin edges are recorded at every index slew, normalised, and written as a `normalized_driver_waveform` that each cell names in `driver_waveform_rise` and `driver_waveform_fall`. The rising waveform is recorded on the clock and the falling one on the constrained pins. OpenSTA and signoff then drive their own runs with the edge we used.
 

@@ -302,14 +302,76 @@ The X18 fault needs two series devices because special_nfet_01v8 has model bins 
 
 ## Measured figures
 
-The figures of today's runs of this method are given here, each with the command that made it.
+All figures below come from runs on 2026-12-20 on the 8-core development machine, with ngspice-45 and sky130A at tt_025C_1v80, and name the command that made them. The method hash of the committed fragment is 2f0c5b9524222d2b853886c1bf0e8f726ca0c014106c158566dfa932a3c66149.
+
+### Characterisation of dfxtp_2
+
+`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2 --jobs 8`, started with `build/cache` empty. For its first six minutes a second copy of the same command ran beside it on the same cache, so 741 points came from that copy's entries and the CPU time is higher than the run alone would take.
+
+| Figure | Value |
+|---|---|
+| Wall time | 20 min 32 s, 118.6 CPU-minutes |
+| Transients run | 15,530, and 741 more served by the cache |
+| CLK→Q delay and slew grid | 8 × 7 |
+| D setup_rising rise / fall grid | 14 × 14 / 14 × 15 |
+| D hold_rising rise / fall grid | 13 × 15 / 15 × 15, with 28 intervals of the hold fall table left whole at the 15-point limit |
+| Constraint points searched | 826, at 15.7 search and replay runs each (9 to 29), and 436 early references for the whole cell |
+| Library copies | 99 for 20 benches |
+
+Runs and seconds by kind, from the run's own tally (seconds of the worker threads, so they add up to more than the wall time):
+
+| Kind | Runs | Seconds | Share |
+|---|---:|---:|---:|
+| Early references | 436 | 703 | 8.0% |
+| Halted search runs | 11,088 | 4,289 | 49.0% |
+| Refinement checks | 2,232 | 874 | 10.0% |
+| Replays | 1,494 | 556 | 6.3% |
+| Delay and slew | 77 | 382 | 4.4% |
+| Drive calibration | 206 | 41 | 0.5% |
+| Library copies | | 1,911 | 21.8% |
+
+A halted search run now costs about 0.39 s, against about 0.15 s before the preamble, because every run simulates the preamble's two clock edges and its quiet time at the run's largest step. At a 1.5 ns clock slew the preamble adds about 8.5 ns to a run. The budget of 15,000 transients and 35 CPU-minutes is therefore not met, and stands in `signoff/pending`.
+
+### Warm reruns
+
+Two reruns of the command above with `--jobs 1` on the warm cache made 1,057 and then 19 new runs, and the second rerun's fragment differs from the committed one in one number, by 1e-10 ns. The estimates no longer depend on which worker finishes first (they use only earlier batches), so another dependence remains. A plausible cause, not traced, is that a library copy carries the solution of its last run into the next operating point, so the same deck gives slightly different delays depending on which runs a copy made before it, and the secant turns such differences into other offsets. The miss stands in `signoff/pending`.
+
+### Unseen-point gate
+
+`anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 5 --report reports/validate_tt_025C_1v80.md` on the fragment above (seed 0x616e76696c000001), every point with its own preamble simulated in full at a largest step of 1 ps:
+
+| Table | Points | Worst error | Bound there |
+|---|---:|---:|---:|
+| cell_rise | 12 | −3.344 ps | 15.435 ps |
+| cell_fall | 12 | −3.917 ps | 14.057 ps |
+| rise_transition | 12 | +0.438 ps | 2.000 ps |
+| fall_transition | 12 | +0.720 ps | 2.681 ps |
+| setup_rising rise | 12 | +0.363 ps | 2 ps |
+| setup_rising fall | 12 | +0.667 ps | 2 ps |
+| hold_rising rise | 12 | +0.455 ps | 2 ps |
+| hold_rising fall | 29 | −1.477 ps | 2 ps |
+
+The error is the Liberty value less the run. The hold fall table has one point in each of its 28 intervals left whole at the 15-point limit, and its worst point lies in one of them.
+
+### History figure
+
+`anvil-window history --corner tt_025C_1v80 --jobs 3`, at the kit's grid points with 0.025 ns added to each slew axis (16 per table). The figure is the clocked value less the operating-point value:
+
+| Table | Worst | At (related, constrained ns) | Median |
+|---|---:|---|---:|
+| setup_rising rise | +1.035 ps | (0.01, 1.5) | +0.314 ps |
+| setup_rising fall | +2.522 ps | (0.01, 1.5) | +1.790 ps |
+| hold_rising rise | +2.414 ps | (0.01, 1.5) | +1.190 ps |
+| hold_rising fall | +5.573 ps | (1.5, 1.5) | +3.090 ps |
+
+A flop whose clock has just run needs the larger setup and hold at every table, so a table measured from the operating point would be optimistic by up to 5.6 ps.
 
 ### Second simulations
 
-From `cargo test --release --test second_simulation -- --test-threads 2 --nocapture` and `cargo test --release --test opensta_readback -- --nocapture`, run on 2026-12-20 on the clocked start:
+From `cargo test --release --test second_simulation -- --test-threads 2 --nocapture` and `cargo test --release --test opensta_readback -- --nocapture`, run on 2026-12-20 on the clocked start. The waveform copies ran on a tree with the bisection search and the longer preamble of earlier that day, and the OpenSTA read-back on the committed fragment above:
 
 | Check | Figure |
 |---|---|
 | Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | `cell_rise` 234.23 ps against 233.86 ps (+0.16%), `rise_transition` 31.83 ps against 31.85 ps (−0.06%), inside 1% |
 | Buffer-driven setup point against a PWL copy of the D edge (CLK and D 0.025 ns, at the searched degradation boundary) | D rising, own shape: clock-to-Q 212.28 ps against 210.94 ps (+0.63%). D rising, the Liberty's rising waveform: 211.77 ps (+0.39%). D falling: 197.53 ps against 196.98 ps (+0.28%). All inside 1% |
-| Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.5089 ps against 241.5090 ps, `cell_fall` 216.4472 ps against 216.4470 ps, inside 0.1 ps |
+| Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.8773 ps against 241.8770 ps, `cell_fall` 216.4508 ps against 216.4510 ps, inside 0.1 ps |

@@ -374,4 +374,5 @@ From `cargo test --release --test second_simulation -- --test-threads 2 --nocapt
 |---|---|
 | Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | `cell_rise` 234.23 ps against 233.86 ps (+0.16%), `rise_transition` 31.83 ps against 31.85 ps (−0.06%), inside 1% |
 | Buffer-driven setup point against a PWL copy of the D edge (CLK and D 0.025 ns, at the searched degradation boundary) | D rising, own shape: clock-to-Q 212.28 ps against 210.94 ps (+0.63%). D rising, the Liberty's rising waveform: 211.77 ps (+0.39%). D falling: 197.53 ps against 196.98 ps (+0.28%). All inside 1% |
+| D setup_rising rise at (0.025, 0.025) ns against a sweep of plain decks at a 1 ps step (`setup_against_dense_sweep`, on the committed method) | pass-fail 32.155 ps against 32.048 ps (−0.107 ps), degradation 35.984 ps against 35.847 ps (−0.137 ps), inside the test's 0.3 ps; the search took 18 runs |
 | Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.8773 ps against 241.8770 ps, `cell_fall` 216.4508 ps against 216.4510 ps, inside 0.1 ps |

@@ -223,7 +223,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         for workers in WHOLE_WORKERS {
             let ctx = context(inputs, &folder.join(format!("whole-{workers}")))?;
             let figure = measure_whole(workers, || {
-                let result = characterise::characterise(&ctx, cell, inputs.grids, area, &|key| pending::lists(&rows, key))?;
+                let result = characterise::characterise(&ctx, cell, inputs.grids, area, &characterise::Constraints::All, &|key| pending::lists(&rows, key))?;
                 Ok(result.record.constraint_points.len())
             })
             .with_context(|| format!("characterising {CELL} on {workers} workers"))?;

@@ -246,7 +246,21 @@ fn estimate(measured: &[((f64, f64), f64)], x: f64, y: f64) -> Option<f64> {
     measured.iter().min_by(|a, b| distance(a.0).total_cmp(&distance(b.0))).map(|(_, v)| *v)
 }
 
-pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64, listed: &dyn Fn(&str) -> bool) -> Result<Characterised> {
+/// Which constraint tables a run measures beside the delay tables.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Constraints {
+    All,
+    /// tables as pin/timing_type/kind, such as D/setup_rising/rise_constraint
+    Only(Vec<String>),
+    None,
+}
+
+/// Measures a cell: its delay tables and the constraint tables `constraints` names.
+pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64, constraints: &Constraints, listed: &dyn Fn(&str) -> bool) -> Result<Characterised> {
+    let tables: &[String] = match constraints {
+        Constraints::Only(tables) => tables,
+        _ => &[],
+    };
     if cell.kind != Kind::Flop {
         bail!("{}: only flops are built yet", cell.name);
     }
@@ -258,10 +272,22 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     let delay_spec = cell.delay.first().context("a flop needs its clock-to-output arc")?;
     let delay_grid = grids.grid(&cell.name, &delay_spec.pin, &delay_spec.related_pin, &delay_spec.timing_type, "cell_rise")?;
     let mut arcs: Vec<(&ConstraintSpec, &ConstraintArc, Grid)> = Vec::new();
+    let mut used = vec![false; tables.len()];
     for c in &cell.constraint {
         for arc in &c.arcs {
-            arcs.push((c, arc, grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?));
+            let name = format!("{}/{}/{}", c.pin, arc.timing_type, arc.table_kind());
+            let wanted = tables.iter().position(|t| *t == name);
+            if let Some(at) = wanted {
+                used[at] = true;
+            }
+            if *constraints == Constraints::All || wanted.is_some() {
+                arcs.push((c, arc, grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?));
+            }
         }
+    }
+    let unknown: Vec<&str> = tables.iter().zip(&used).filter(|(_, u)| !**u).map(|(t, _)| t.as_str()).collect();
+    if !unknown.is_empty() {
+        bail!("{}: no constraint table {} in cells.toml", cell.name, unknown.join(", "));
     }
 
     // pre-check: the smallest index slew on every pin, both edges

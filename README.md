@@ -37,7 +37,7 @@ The tests, as CI runs them:
 bash .ci/run
 ```
 
-It installs the Debian packages it uses, builds with `--locked`, runs `cargo test`, checks the method hash of the committed fragments, characterises dfxtp_2 from an empty cache, characterises it again on one worker from the warm cache (no new run and a byte-identical fragment are required), merges, runs `validate` at its default 2 ps step, runs `signoff`, and checks the pending list. Each step prints its wall time. For the 45 minute budget, CI is timed pinned to two cores with `taskset -c 0,1 bash .ci/run`.
+It installs the Debian packages it uses, builds with `--locked`, runs `cargo test`, checks the method hash of the committed fragments, characterises the CI sample from an empty cache (dfxtp_2's delay tables, `characterise --delay-only`, written under `build/sample/`; signoff's `[[rebuilt]]` holds it to `liberty/tt_025C_1v80/sample/`), merges the committed fragments, runs `validate` at its default 2 ps step (2 points per table of a committed fragment, so every constraint table is searched again from an empty cache), runs `signoff`, and checks the pending list. Each step prints its wall time. For the 45 minute budget, CI is timed pinned to two cores with `taskset -c 0,1 bash .ci/run`.
 
 ## Subcommands
 

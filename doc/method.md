@@ -302,7 +302,7 @@ The X18 fault needs two series devices because special_nfet_01v8 has model bins 
 
 ## Measured figures
 
-All figures below come from runs on 2026-12-20 on the 8-core development machine, with ngspice-45 and sky130A at tt_025C_1v80, and name the command that made them. The method hash of the committed fragment is 2f0c5b9524222d2b853886c1bf0e8f726ca0c014106c158566dfa932a3c66149.
+All figures below come from runs on 2026-12-20 on the 8-core development machine, with ngspice-45 and sky130A at tt_025C_1v80, and name the command that made them. The method hash of the committed fragment is d23482c4c7ce50ddec55f9639d8bfd6521ee52b16149f1115b4ef8eb3a317245. The characterisation and the validate run below were made under the hash 2f0c5b95…66149, from the same measurement sources, and warm reruns under the present hash wrote the committed fragment (the first made 19 new runs and moved one number by 1e-10 ns, the second made none).
 
 ### Characterisation of dfxtp_2
 

@@ -121,7 +121,7 @@ The probe watches a few nodes as SendData streams them and finds threshold cross
 
 ### Work, tally and progress
 
-Work items are whole searches, delay points and calibrations. They are grouped by the bench they use, and every bench's items go to one worker as a whole, so its library copy is opened once. A bench is split into runs of consecutive items only while there are fewer benches than workers. A free worker takes the largest remaining group of a bench it already holds, then one of a bench no other worker holds, then any. Results are collected in the items' own order, so the output does not depend on which worker finishes first. CI reruns dfxtp_2 on a warm cache with one worker and requires no new run and a byte-identical fragment.
+Work items are whole searches, delay points and calibrations. They are grouped by the bench they use, and every bench's items go to one worker as a whole, so its library copy is opened once. A bench is split into runs of consecutive items only while there are fewer benches than workers. A free worker takes the largest remaining group of a bench it already holds, then one of a bench no other worker holds, then any. Results are collected in the items' own order, so the output does not depend on which worker finishes first. A warm rerun still makes a few new runs (see Measured figures), so CI does not require a byte-identical rerun yet.
 
 Every run is counted by what it was made for:
 
@@ -216,7 +216,7 @@ For each table a fixed list of points is drawn with a fixed seed (0x616e76696c00
 | Taken from a committed fragment | 2, the first in the last interval of each axis |
 | `--per-table N` | exactly N, the first in the last interval of each axis |
 
-The main job runs `validate --step-ps 1` on the merged library and commits its report as `reports/validate_tt_025C_1v80.md`, with the seed and each cell's method hash. CI runs it at the default 2 ps step on every cell of the merged library. The options are these:
+The main job runs `validate --step-ps 1` on the merged library and commits its report as `reports/validate_tt_025C_1v80.md`, with the seed and each cell's method hash. CI runs it at the default 2 ps step on every cell of the merged library. CI characterises only a sample from an empty cache, dfxtp_2's delay tables (`characterise --delay-only`, written under `build/sample/` and held by signoff's `[[rebuilt]]` to `liberty/tt_025C_1v80/sample/`), because the whole cell takes about two hours on two cores with the preamble simulated in full. Every committed fragment, dfxtp_2's included, is then validated at 2 points per table, so each constraint table is searched again from an empty cache in every CI run, and the method hash holds the whole fragment to the tree. The options are these:
 
 | Option | Effect |
 |---|---|
@@ -298,7 +298,7 @@ Each fault of the specification is a patch in `tests/faults/` that signoff plant
 | `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `validate` on the patched netlist against the committed fragment, one point per constraint table (`--constraints-only --per-table 1`), a command entry that must print "miss past the bound" |
 | `related_pin_d` | the Liberty writer names D as the related pin of the CLK arcs | `[[rebuilt]]` on the fragment written again from the cache |
 
-The X18 fault needs two series devices because special_nfet_01v8 has model bins only for L from 0.15 to 0.18 µm, and a plain L = 0.30 µm stops ngspice. Catching it with `validate` spares CI a second characterisation of dfxtp_2. The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the fragment again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.
+The X18 fault needs two series devices because special_nfet_01v8 has model bins only for L from 0.15 to 0.18 µm, and a plain L = 0.30 µm stops ngspice. Catching it with `validate` spares CI a characterisation of dfxtp_2. The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the CI sample again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.
 
 ## Measured figures
 

@@ -294,7 +294,7 @@ Each fault of the specification is a patch in `tests/faults/` that signoff plant
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| `bisection_failing_bracket` | the search returns its pass-fail failing end | `characterise` stops and prints the replay margins (a command entry that must print "replay miss") |
+| `bisection_failing_bracket` | the search returns its pass-fail failing end | `validate` with one point per constraint table of the committed fragment, whose searches print "replay miss" with both ends' margins (a command entry). The clean copy passes the same command in about 4 minutes on two workers, where a characterisation would take half an hour |
 | `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `validate` on the patched netlist against the committed fragment, one point per constraint table (`--constraints-only --per-table 1`), a command entry that must print "miss past the bound" |
 | `related_pin_d` | the Liberty writer names D as the related pin of the CLK arcs | `[[rebuilt]]` on the fragment written again from the cache |
 

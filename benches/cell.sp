@@ -1,7 +1,6 @@
 * anvil-window bench: {cell} at {corner}, every input through its own kit driver, every output loaded
 * Filled in by anvil-window (src/bench/deck.rs); the blocks come from driver.sp and the load files.
-.lib {models} {section}
-{subckts}
+{models}{subckts}
 .temp {temperature}
 .option {options}
 

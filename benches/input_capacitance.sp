@@ -1,6 +1,5 @@
 * anvil-window bench: input capacitance of {cell} pin {pin}, charge over swing from an ideal ramp
-.lib {models} {section}
-{subckts}
+{models}{subckts}
 .temp {temperature}
 .option {options}
 vsupply vpwr 0 {vdd}

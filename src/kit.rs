@@ -108,8 +108,22 @@ impl Kit {
     /// Every file that the model library's section reads, the library itself first.
     pub fn model_files(&self, section: &str) -> Result<Vec<PathBuf>> {
         let mut files = vec![self.models()];
-        section_files(&self.models(), section, &mut files, 0)?;
+        let mut text = String::new();
+        expand_section(&self.models(), section, &mut files, &mut text, 0)?;
         Ok(files)
+    }
+
+    /// The lines of one section of the model library, with absolute paths, to stand in a deck
+    /// in place of `.lib FILE SECTION`.
+    ///
+    /// ngspice reads every section of a `.lib` file before it picks one, so the kit's library
+    /// (one 2 MB FET model file included by each of its corners) took 5 s to load against 0.25 s
+    /// for the same section's lines given in place.
+    pub fn model_section(&self, section: &str) -> Result<String> {
+        let mut files = vec![self.models()];
+        let mut text = format!("* section {section} of {}, given line by line\n", self.models().display());
+        expand_section(&self.models(), section, &mut files, &mut text, 0)?;
+        Ok(text)
     }
 
     /// SHA-256 over the model files of a section, in order.
@@ -205,7 +219,7 @@ pub fn shipped_grid(lib: &Group, file: &str, cell: &str, pin: &str, related_pin:
     Ok(Grid { index_1: table.index_1, index_2: table.index_2, variables: table.variables, degrade_pct })
 }
 
-fn section_files(library: &Path, section: &str, files: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
+fn expand_section(library: &Path, section: &str, files: &mut Vec<PathBuf>, out: &mut String, depth: usize) -> Result<()> {
     if depth > 8 {
         bail!("{}: sections nest too deep", library.display());
     }
@@ -213,27 +227,36 @@ fn section_files(library: &Path, section: &str, files: &mut Vec<PathBuf>, depth:
     let folder = library.parent().unwrap_or(Path::new("."));
     let mut inside = false;
     let mut found = false;
-    for line in text.lines() {
+    for (number, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().map(|w| w.trim_matches(|c| c == '"' || c == '\'')).collect();
-        match words.as_slice() {
-            [".lib", name] | [".LIB", name] if *name == section => {
+        let keyword = words.first().map(|w| w.to_ascii_lowercase()).unwrap_or_default();
+        if !inside {
+            if keyword == ".lib" && words.len() == 2 && words[1] == section {
                 inside = true;
                 found = true;
             }
-            [".endl", ..] | [".ENDL", ..] if inside => break,
-            [".include", file] | [".INCLUDE", file] if inside => {
+            continue;
+        }
+        match (keyword.as_str(), words.as_slice()) {
+            (".endl", _) => break,
+            (".include" | ".inc", [_, file]) => {
                 let path = folder.join(file);
                 if !path.is_file() {
                     bail!("{}: section {section} includes {}, which is missing", library.display(), path.display());
                 }
+                out.push_str(&format!(".include {}\n", path.display()));
                 files.push(path);
             }
-            [".lib", file, name] | [".LIB", file, name] if inside => {
+            (".lib", [_, file, name]) => {
                 let path = folder.join(file);
                 files.push(path.clone());
-                section_files(&path, name, files, depth + 1)?;
+                expand_section(&path, name, files, out, depth + 1)?;
             }
-            _ => {}
+            (".include" | ".inc" | ".lib", _) => bail!("{}:{}: cannot read {line:?} inside section {section}", library.display(), number + 1),
+            _ => {
+                out.push_str(line);
+                out.push('\n');
+            }
         }
     }
     if !found {
@@ -421,6 +444,26 @@ mod tests {
         let files = kit.model_files("tt").unwrap();
         assert!(files.len() > 5, "{files:?}");
         assert!(kit.model_files("nokit").is_err());
+    }
+
+    #[test]
+    fn model_section_in_place_of_lib() {
+        let folder = std::env::temp_dir().join(format!("anvil-section-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("corners")).unwrap();
+        std::fs::write(folder.join("corners/typical.spice"), "* models\n").unwrap();
+        std::fs::write(folder.join("inner.lib"), ".lib inner\n.param inner=1\n.endl inner\n").unwrap();
+        let library = folder.join("top.lib");
+        std::fs::write(&library, ".lib other\n.include corners/missing.spice\n.endl other\n.lib typical\n.param a=1\n* a comment\n.include corners/typical.spice\n.lib inner.lib inner\n.endl typical\n").unwrap();
+        let (mut files, mut text) = (Vec::new(), String::new());
+        expand_section(&library, "typical", &mut files, &mut text, 0).unwrap();
+        assert_eq!(text, format!(".param a=1\n* a comment\n.include {}\n.param inner=1\n", folder.join("corners/typical.spice").display()));
+        assert_eq!(files, vec![folder.join("corners/typical.spice"), folder.join("inner.lib")]);
+        assert!(expand_section(&library, "other", &mut files, &mut text, 0).is_err());
+        assert!(expand_section(&library, "nokit", &mut files, &mut text, 0).is_err());
+        std::fs::write(&library, ".lib typical\n.include\n.endl typical\n").unwrap();
+        let error = format!("{:#}", expand_section(&library, "typical", &mut files, &mut text, 0).unwrap_err());
+        assert!(error.contains("top.lib:2"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

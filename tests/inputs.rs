@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
 const RC: &str = "* rc low-pass\nvin in 0 pwl 0 0 1n 0 1.1n 1.8\nr1 in out 1k\nc1 out 0 1p\n.end\n";
-const TRAN: Tran = Tran { step: 1e-12, stop: 5e-9, max_step: 1e-11 };
+const TRAN: Tran = Tran { step: 1e-12, stop: 5e-9, max_step: 1e-11, coarse: None };
 
 const THRESHOLDS: Thresholds = Thresholds {
     vdd: 1.8,

@@ -280,7 +280,7 @@ fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
         sources,
         shaping,
         loads: spec.loads.keys().map(|o| (o.clone(), 0.0)).collect(),
-        tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP },
+        tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP, coarse: None },
     };
     let deck = ctx.render(&spec, &values).unwrap();
     let edge = edge_of(point.arc.edge);

@@ -10,6 +10,7 @@ const TRAN: Tran = Tran {
     step: 1e-12,
     stop: 2e-9,
     max_step: 1e-11,
+    coarse: None,
 };
 const INPUT: &[(f64, f64)] = &[
     (0.0, 0.0),

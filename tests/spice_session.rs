@@ -9,6 +9,7 @@ const TRAN: Tran = Tran {
     step: 1e-12,
     stop: 5e-9,
     max_step: 1e-11,
+    coarse: None,
 };
 
 fn scratch(name: &str) -> PathBuf {

@@ -116,15 +116,19 @@ impl Templates {
 
 /// Replaces every {name}; a placeholder left unfilled is an error.
 pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String> {
-    let mut text = template.to_string();
-    for (name, value) in values {
-        text = text.replace(&format!("{{{name}}}"), value);
+    // one pass over the template, so braces inside a filled value (a model section) stay as they are
+    let mut text = String::with_capacity(template.len());
+    let mut rest = template;
+    while let Some(start) = rest.find('{') {
+        text.push_str(&rest[..start]);
+        let after = &rest[start + 1..];
+        let end = after.find('}').with_context(|| format!("bench template has an unclosed placeholder at {:?}", &rest[start..rest.len().min(start + 20)]))?;
+        let name = &after[..end];
+        let (_, value) = values.iter().find(|(known, _)| *known == name).with_context(|| format!("bench template leaves {{{name}}} unfilled"))?;
+        text.push_str(value);
+        rest = &after[end + 1..];
     }
-    if let Some(start) = text.find('{') {
-        let rest = &text[start..];
-        let end = rest.find('}').map(|e| e + 1).unwrap_or(rest.len().min(20));
-        bail!("bench template leaves {} unfilled", &rest[..end]);
-    }
+    text.push_str(rest);
     Ok(text)
 }
 
@@ -182,8 +186,8 @@ fn bench_support() -> impl Iterator<Item = &'static str> {
 pub struct Frame<'a> {
     pub templates: &'a Templates,
     pub netlists: &'a Netlists,
+    /// the model section in place of `.lib`, as Kit::model_section gives it
     pub models: String,
-    pub section: String,
     pub corner: String,
     pub temperature: f64,
     pub vdd: f64,
@@ -236,7 +240,6 @@ impl Frame<'_> {
                 ("cell", spec.cell.clone()),
                 ("corner", self.corner.clone()),
                 ("models", self.models.clone()),
-                ("section", self.section.clone()),
                 ("subckts", format!("{}{}", self.netlists.dut, self.netlists.support)),
                 ("temperature", format!("{}", self.temperature)),
                 ("options", "noinit".into()),
@@ -245,7 +248,7 @@ impl Frame<'_> {
                 ("dut_ports", dut_ports(&self.netlists.dut)?),
                 ("loads", loads),
                 ("saves", saves),
-                ("analysis", format!(".{}", values.tran.line())),
+                ("analysis", format!("{}.{}", values.tran.schedule(), values.tran.line())),
             ],
         )
     }
@@ -275,6 +278,8 @@ mod tests {
         assert_eq!(fill("a {x} b", &[("x", "1".into())]).unwrap(), "a 1 b");
         let error = fill("a {x} {y}", &[("x", "1".into())]).unwrap_err().to_string();
         assert!(error.contains("{y}"), "{error}");
+        assert_eq!(fill("{x} {y}", &[("x", "{y}".into()), ("y", "2".into())]).unwrap(), "{y} 2");
+        assert!(fill("a {x", &[("x", "1".into())]).is_err());
     }
 
     #[test]

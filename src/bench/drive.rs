@@ -103,7 +103,7 @@ fn measure_edge(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Run
         sources,
         shaping: shapings,
         loads: cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
-        tran: Tran { step: 1e-12, stop, max_step: super::timeline::max_step(guess.max(1e-12)) },
+        tran: Tran { step: 1e-12, stop, max_step: super::timeline::max_step(guess.max(1e-12)), coarse: None },
     };
     let node = super::deck::node(pin);
     let rising = edge == Edge::Rise;

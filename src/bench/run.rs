@@ -64,6 +64,8 @@ pub struct Context {
     pub templates: Templates,
     pub catalogue: Catalogue,
     pub model_hash: String,
+    /// the corner's model section, given in place in every deck
+    pub model_section: String,
     pub ngspice: String,
     /// accepted time points one run may take
     pub max_points: usize,
@@ -77,6 +79,7 @@ impl Context {
     pub fn new(root: PathBuf, kit: Kit, corner: Corner, thresholds: Thresholds, cache: Cache, run_root: PathBuf, catalogue: Catalogue, ngspice: String) -> Result<Context> {
         let templates = Templates::read(&root.join("benches"))?;
         let model_hash = kit.model_hash(&corner.process)?;
+        let model_section = kit.model_section(&corner.process)?;
         Ok(Context {
             root,
             kit,
@@ -87,6 +90,7 @@ impl Context {
             templates,
             catalogue,
             model_hash,
+            model_section,
             ngspice,
             max_points: 200_000,
             runs: AtomicUsize::new(0),
@@ -110,8 +114,7 @@ impl Context {
         let frame = Frame {
             templates: &self.templates,
             netlists: &netlists,
-            models: self.kit.models().display().to_string(),
-            section: self.corner.process.clone(),
+            models: self.model_section.clone(),
             corner: self.corner.name.clone(),
             temperature: self.corner.temperature,
             vdd: self.thresholds.vdd,
@@ -144,21 +147,29 @@ impl Context {
     /// corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a
     /// different step sequence passes the corner. A second failure is an error.
     pub fn simulate<T: Serialize + DeserializeOwned>(&self, spec: &BenchSpec, values: &Values, rule: &mut dyn Rule, what: &str, measure: impl Fn(&Trace) -> Result<T>) -> Result<T> {
-        let once = |values: &Values, rule: &mut dyn Rule| -> Result<T> {
+        let point = |values: &Values| -> Result<Point> {
             let deck = self.render(spec, values)?;
             let changes = alters(spec, values)?;
-            let point = Point { bench: spec.id(), deck, changes, watch: spec.watch(), tran: values.tran };
-            self.simulate_point(&point, rule, what, &measure)
+            Ok(Point { bench: spec.id(), deck, changes, watch: spec.watch(), tran: values.tran })
         };
-        match once(values, rule) {
-            Err(error) if timestep_too_small(&error) => {
-                rule.reset();
+        let first = point(values)?;
+
+        // the failure is kept in the cache too, so that a warm rerun goes straight to the rerun
+        let failed_text = format!("{}* outcome: {FAILED_STEP}\n", self.key_text(&first.deck, &rule.text(), what));
+        let failed_key = Cache::key(&failed_text);
+        let known = self.cache.get::<String>(&failed_key)?;
+        let rule = std::cell::RefCell::new(rule);
+        with_retry(
+            known,
+            || self.simulate_point(&first, *rule.borrow_mut(), what, &measure),
+            |error| self.cache.put(&failed_key, &failed_text, &error.to_string()),
+            |error| {
+                rule.borrow_mut().reset();
                 let mut smaller = values.clone();
                 smaller.tran.max_step *= RETRY_STEP_SHARE;
-                once(&smaller, rule).with_context(|| format!("run again at a largest step of {:e} s after: {error:#}", smaller.tran.max_step))
-            }
-            other => other,
-        }
+                self.simulate_point(&point(&smaller)?, *rule.borrow_mut(), what, &measure).with_context(|| format!("run again at a largest step of {:e} s after: {error}", smaller.tran.max_step))
+            },
+        )
     }
 
     /// Runs any bench's point, or reads it from the cache.
@@ -194,15 +205,34 @@ impl Context {
         self.runs.fetch_add(1, Ordering::Relaxed);
         let result = measure(&trace).with_context(|| format!("measuring {what} on {}; deck key {key}", point.bench))?;
         self.cache.put(&key, &key_text, &result)?;
-        Ok(result)
+        // the stored form goes on, so that a warm rerun reads the very values a cold run used
+        self.cache.get::<T>(&key)?.with_context(|| format!("cache entry {key} missing after it was written"))
     }
 }
 
 /// Largest step of the one rerun after "timestep too small", as a share of the first.
 pub const RETRY_STEP_SHARE: f64 = 0.9;
 
+const FAILED_STEP: &str = "timestep too small";
+
+/// The first run, or the rerun alone where the first is known to stop on its time step.
+fn with_retry<T>(known: Option<String>, first: impl FnOnce() -> Result<T>, record: impl FnOnce(&str) -> Result<()>, again: impl FnOnce(&str) -> Result<T>) -> Result<T> {
+    let error = match known {
+        Some(error) => error,
+        None => match first() {
+            Err(error) if timestep_too_small(&error) => {
+                let error = format!("{error:#}");
+                record(&error)?;
+                error
+            }
+            other => return other,
+        },
+    };
+    again(&error)
+}
+
 fn timestep_too_small(error: &anyhow::Error) -> bool {
-    format!("{error:#}").to_lowercase().contains("timestep too small")
+    format!("{error:#}").to_lowercase().contains(FAILED_STEP)
 }
 
 /// A bench's deck at one point, and how a loaded copy of the bench is turned into it.
@@ -224,5 +254,23 @@ mod tests {
         assert!(timestep_too_small(&stopped));
         assert!(!timestep_too_small(&anyhow::anyhow!("singular matrix: check node q")));
         assert!(RETRY_STEP_SHARE < 1.0 && RETRY_STEP_SHARE > 0.5);
+    }
+
+    #[test]
+    fn a_known_step_failure_goes_straight_to_the_rerun() {
+        use std::cell::Cell;
+        let stopped = || Err::<f64, _>(anyhow::anyhow!("TRAN:  Timestep too small; time = 5.8e-09"));
+        let (recorded, reran) = (Cell::new(false), Cell::new(false));
+        let value = with_retry(None, stopped, |_| Ok(recorded.set(true)), |_| Ok(reran.set(true)).map(|()| 2.0)).unwrap();
+        assert!(recorded.get() && reran.get() && value == 2.0);
+
+        let first = Cell::new(false);
+        let value = with_retry(Some("timestep too small".into()), || Ok(first.set(true)).map(|()| 1.0), |_| panic!("recorded twice"), |error| Ok(if error.contains("timestep") { 2.0 } else { 0.0 })).unwrap();
+        assert!(!first.get() && value == 2.0);
+
+        assert_eq!(with_retry(None, || Ok(1.0), |_| panic!("no failure"), |_| panic!("no rerun")).unwrap(), 1.0);
+        let other = with_retry(None, || Err::<f64, _>(anyhow::anyhow!("singular matrix")), |_| panic!("not a step failure"), |_| panic!("no rerun"));
+        assert!(format!("{:#}", other.unwrap_err()).contains("singular"));
+        assert!(with_retry(None, stopped, |_| Err(anyhow::anyhow!("disk full")), |_| panic!("no rerun")).is_err());
     }
 }

@@ -79,15 +79,14 @@ pub fn bench(ctx: &Context, cell: &str, pin: &str) -> Result<Point> {
     let wave = Wave { start: false, edges: vec![(RAMP_START, true), (fall_at, false)] };
     let source = pad(&wave.pwl(vdd)?)?;
     let source_name = format!("vsource_{}", node(pin));
-    let tran = Tran { step: 1e-12, stop: fall_at + SETTLE, max_step: 10e-12 };
+    let tran = Tran { step: 1e-12, stop: fall_at + SETTLE, max_step: 10e-12, coarse: None };
     let saves = format!("i({source_name}) v({})", node(pin));
     let deck = fill(
         &ctx.templates.input_capacitance,
         &[
             ("cell", cell.to_string()),
             ("pin", node(pin)),
-            ("models", ctx.kit.models().display().to_string()),
-            ("section", ctx.corner.process.clone()),
+            ("models", ctx.model_section.clone()),
             ("subckts", subckts(&netlists)),
             ("temperature", format!("{}", ctx.corner.temperature)),
             ("options", "noinit".into()),

@@ -13,7 +13,7 @@ use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
 use rayon::prelude::*;
-use std::sync::Mutex;
+use std::sync::{Arc, Mutex};
 
 /// Measurement thresholds from a library header, as fractions of the supply.
 pub fn thresholds(header: &crate::liberty::view::Header) -> crate::bench::run::Thresholds {
@@ -574,19 +574,22 @@ pub fn share(smallest: &Reference, largest: &Reference) -> bool {
 /// One early reference per clock slew of a table, where the pre-search test allows it.
 #[derive(Default)]
 pub struct SharedReferences {
-    by_clock_slew: Mutex<HashMap<u64, Option<Reference>>>,
+    by_clock_slew: Mutex<HashMap<u64, Arc<Mutex<Option<Option<Reference>>>>>>,
 }
 
 impl SharedReferences {
     /// The shared reference at `clock_slew`, or None when the references at the table's two
-    /// data-slew ends (given by `ends`) disagree.
+    /// data-slew ends (given by `ends`) disagree. Workers asking for the same clock slew wait
+    /// for the first, so the ends are run once.
     pub fn get(&self, clock_slew: f64, ends: impl FnOnce() -> Result<(Reference, Reference)>) -> Result<Option<Reference>> {
-        if let Some(known) = self.by_clock_slew.lock().unwrap().get(&clock_slew.to_bits()) {
-            return Ok(*known);
+        let slot = self.by_clock_slew.lock().unwrap().entry(clock_slew.to_bits()).or_default().clone();
+        let mut slot = slot.lock().unwrap();
+        if let Some(known) = *slot {
+            return Ok(known);
         }
         let (smallest, largest) = ends()?;
         let shared = share(&smallest, &largest).then_some(smallest);
-        self.by_clock_slew.lock().unwrap().insert(clock_slew.to_bits(), shared);
+        *slot = Some(shared);
         Ok(shared)
     }
 }

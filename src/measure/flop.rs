@@ -5,7 +5,7 @@ use crate::bench::drive::Calibration;
 use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
 use crate::bench::Context;
 use crate::cells::{preamble_level, CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
-use crate::spice::{probe::Full, Edge, Rule, Trace, Tran};
+use crate::spice::{probe::Full, session::Coarse, Edge, Rule, Trace, Tran};
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
@@ -136,7 +136,7 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     // the output edge is about 15 ps at the smallest load and slows with it
     let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
     let step = style.cap(max_step(slew.min(output_slew)));
-    let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[1] + cycle, max_step: step } };
+    let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[1] + cycle, max_step: step, coarse: None } };
 
     let clock_node = node(&clock_pin);
     let out = node(&output);
@@ -280,6 +280,12 @@ const REFERENCE_START: f64 = 0.5e-9;
 /// actual clock crossing lies inside the run.
 const WINDOW_GUARD: f64 = 20e-12;
 
+/// Largest step before a search run's measured edges, where the preamble only sets the state
+/// that the start-state check reads.
+pub const PREAMBLE_STEP: f64 = 20e-12;
+/// How far ahead of the measured source edges, less their spans, the fine step starts.
+const FINE_LEAD: f64 = 100e-12;
+
 impl ConstraintPlan<'_> {
     /// Level the measured clock edge must store.
     fn captured(&self) -> bool {
@@ -416,8 +422,20 @@ impl ConstraintPlan<'_> {
             sources,
             shaping,
             loads: self.cell.outputs.iter().map(|o| (o.clone(), 0.0)).collect(),
-            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: self.style.cap(step) },
+            tran: Tran { step: 1e-12, stop: timeline.stop, max_step: self.style.cap(step), coarse: self.coarse(timeline) },
         })
+    }
+
+    /// The preamble's step schedule: coarse up to the measured edges, in search runs only.
+    /// Second simulations keep one step for the whole run, so they check this schedule.
+    fn coarse(&self, timeline: &Timeline) -> Option<Coarse> {
+        if self.style != Style::SEARCH {
+            return None;
+        }
+        let last = |wave: &Wave| wave.edges.last().map(|(time, _)| *time);
+        let first_measured = [last(&timeline.clock), timeline.pins.get(&self.constraint.pin).and_then(last)].into_iter().flatten().fold(f64::INFINITY, f64::min);
+        let until = first_measured - span(self.clock.target).max(span(self.data.target)) - FINE_LEAD;
+        (until > 0.0).then_some(Coarse { until, max_step: PREAMBLE_STEP })
     }
 
     /// Output and storage nodes with the level each must settle to.
@@ -699,6 +717,7 @@ impl Rule for CaptureRule {
     fn reset(&mut self) {
         self.clock_time = None;
         self.last_outside = 0.0;
+        self.read = 0;
     }
 
     fn text(&self) -> String {
@@ -1017,6 +1036,18 @@ mod tests {
         waves[3].1 = vec![(1300.0, 0.0), (1345.0, 1.0), (1350.0, VDD)];
         let mut rule = CaptureRule::new(captured());
         assert_eq!(halts_at(&mut rule, &sampled(&waves, 2100.0, &[], &[])), Some(ps(1650.0)));
+    }
+
+    #[test]
+    fn reset_rule_reads_the_rerun_from_its_start() {
+        // a first run stopped at 1500 ps (timestep too small), then the rerun from time zero
+        let mut waves = capture(300.0, SETTLED);
+        waves[3].1 = vec![(1300.0, 0.0), (1345.0, 1.0), (1350.0, VDD)];
+        let full = sampled(&waves, 2100.0, &[], &[]);
+        let mut rule = CaptureRule::new(captured());
+        assert_eq!(halts_at(&mut rule, &until(&full, ps(1500.0))), None);
+        rule.reset();
+        assert_eq!(halts_at(&mut rule, &full), Some(ps(1650.0)));
     }
 
     #[test]

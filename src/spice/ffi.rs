@@ -74,6 +74,9 @@ pub type SendInitData = unsafe extern "C" fn(*mut VecInfoAll, c_int, *mut c_void
 /// The header calls the flag "true if the thread is running", but sharedspice.c
 /// passes its fl_exited flag: false when the background thread starts, true when it ends.
 pub type BackgroundThreadRunning = unsafe extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+/// (time, next step, last step, redo, copy id, place in dctran.c, user)
+pub type GetSyncData = unsafe extern "C" fn(f64, *mut f64, f64, c_int, c_int, c_int, *mut c_void) -> c_int;
+pub type GetSourceData = unsafe extern "C" fn(*mut f64, f64, *mut c_char, c_int, *mut c_void) -> c_int;
 
 // Entry points
 
@@ -86,6 +89,7 @@ pub type Init = unsafe extern "C" fn(
     Option<BackgroundThreadRunning>,
     *mut c_void,
 ) -> c_int;
+pub type InitSync = unsafe extern "C" fn(Option<GetSourceData>, Option<GetSourceData>, Option<GetSyncData>, *mut c_int, *mut c_void) -> c_int;
 pub type Command = unsafe extern "C" fn(*mut c_char) -> c_int;
 pub type Circ = unsafe extern "C" fn(*mut *mut c_char) -> c_int;
 pub type Running = unsafe extern "C" fn() -> bool;
@@ -96,6 +100,7 @@ pub type GetVecInfo = unsafe extern "C" fn(*mut c_char) -> *mut VectorInfo;
 /// One opened copy of the library and its entry points.
 pub struct Api {
     pub init: Init,
+    pub init_sync: InitSync,
     pub command: Command,
     pub circ: Circ,
     pub running: Running,
@@ -112,6 +117,7 @@ impl Api {
         unsafe {
             Ok(Api {
                 init: symbol(&library, b"ngSpice_Init\0")?,
+                init_sync: symbol(&library, b"ngSpice_Init_Sync\0")?,
                 command: symbol(&library, b"ngSpice_Command\0")?,
                 circ: symbol(&library, b"ngSpice_Circ\0")?,
                 running: symbol(&library, b"ngSpice_running\0")?,

@@ -32,12 +32,46 @@ pub enum AlterValue {
 pub struct Tran {
     pub step: f64,
     pub stop: f64,
+    /// largest step, from `coarse.until` on where a coarse schedule is given
+    pub max_step: f64,
+    pub coarse: Option<Coarse>,
+}
+
+/// A larger largest step before `until`, held by the step callback: ngspice's own `tmax`
+/// is one value for the whole run.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Coarse {
+    pub until: f64,
     pub max_step: f64,
 }
 
 impl Tran {
     pub fn line(&self) -> String {
-        format!("tran {:e} {:e} 0 {:e}", self.step, self.stop, self.max_step)
+        let largest = self.coarse.map_or(self.max_step, |coarse| coarse.max_step.max(self.max_step));
+        format!("tran {:e} {:e} 0 {:e}", self.step, self.simulated_stop(), largest)
+    }
+
+    /// With the step callback in place, ngspice cuts the last step short of its end time by a
+    /// hair and then fails with "timestep too small" one step later, so every run is given
+    /// four more steps and halted once it passes `stop`.
+    fn simulated_stop(&self) -> f64 {
+        self.stop + 4.0 * self.max_step
+    }
+
+    /// The step schedule as a deck comment, so that a cache key tells the two schedules apart.
+    pub fn schedule(&self) -> String {
+        match self.coarse {
+            Some(coarse) => format!("* largest step {:e} s until {:e} s, then {:e} s (step callback)\n", coarse.max_step, coarse.until, self.max_step),
+            None => String::new(),
+        }
+    }
+
+    /// The step the callback allows from `time`, given the step ngspice proposes.
+    pub fn limit(&self, time: f64, proposed: f64) -> f64 {
+        match self.coarse {
+            Some(coarse) if time + proposed > coarse.until => proposed.min((coarse.until - time).max(self.max_step)),
+            _ => proposed,
+        }
     }
 }
 
@@ -74,6 +108,7 @@ enum Outcome {
 }
 
 struct Probe {
+    tran: Tran,
     keys: Vec<String>,
     columns: Vec<usize>,
     scale: usize,
@@ -302,11 +337,26 @@ unsafe extern "C" fn on_data(
 
         if probe.trace.time.len() > probe.max_points {
             probe.outcome = Outcome::Overrun;
+        } else if time >= probe.tran.stop {
+            probe.outcome = Outcome::Decided;
         } else if unsafe { (*probe.rule.0).decided(&probe.trace) } {
             probe.outcome = Outcome::Decided;
         }
         if probe.outcome != Outcome::Running {
             shared.changed.notify_all();
+        }
+    })
+}
+
+/// Holds the fine step from the schedule's switch time on; ngspice proposes the step in `delta`.
+unsafe extern "C" fn on_sync(time: f64, delta: *mut f64, _last: f64, _redo: c_int, _id: c_int, _place: c_int, user: *mut c_void) -> c_int {
+    guarded(user, "GetSyncData", |shared| {
+        let state = shared.lock();
+        let Some(probe) = state.probe.as_ref() else {
+            return;
+        };
+        if !delta.is_null() {
+            unsafe { *delta = probe.tran.limit(time, *delta) };
         }
     })
 }
@@ -528,6 +578,10 @@ impl Session {
                 user,
             );
         }
+        let mut id: c_int = 0;
+        unsafe {
+            (api.init_sync)(None, None, Some(on_sync), &mut id, user);
+        }
         self.api = Some(api);
         self.check("ngSpice_Init")?;
 
@@ -695,6 +749,7 @@ impl Session {
             state.failures.clear();
             state.log_line(&format!("* run {}: {command}", self.runs));
             state.probe = Some(Probe {
+                tran: *tran,
                 keys: watch.iter().map(|name| vector_key(name)).collect(),
                 columns: Vec::new(),
                 scale: 0,
@@ -1267,6 +1322,24 @@ mod tests {
         assert!(!reached(2.001e-9, stop));
         assert!(!reached(0.0, stop));
         assert!(!reached(f64::NAN, stop));
+    }
+
+    #[test]
+    fn step_limit_before_at_and_after_the_switch() {
+        let tran = Tran { step: 1e-12, stop: 2e-9, max_step: 5e-12, coarse: Some(Coarse { until: 1e-9, max_step: 20e-12 }) };
+        // ngspice's own tmax is the coarse step, and the run ends four fine steps late
+        assert_eq!(tran.line(), "tran 1e-12 2.02e-9 0 2e-11");
+        assert_eq!(tran.limit(0.5e-9, 20e-12), 20e-12);
+        assert_eq!(tran.limit(0.98e-9, 20e-12), 20e-12);
+        // a step that would pass the switch stops at it, or takes one fine step from just before it
+        assert!((tran.limit(0.99e-9, 20e-12) - 10e-12).abs() < 1e-24);
+        assert_eq!(tran.limit(0.999e-9, 20e-12), 5e-12);
+        assert_eq!(tran.limit(1e-9, 20e-12), 5e-12);
+        assert_eq!(tran.limit(1.5e-9, 3e-12), 3e-12);
+        let plain = Tran { coarse: None, ..tran };
+        assert_eq!(plain.limit(1.5e-9, 20e-12), 20e-12);
+        assert_eq!(plain.schedule(), "");
+        assert!(tran.schedule().contains("until 1e-9 s"));
     }
 
     #[test]

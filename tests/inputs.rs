@@ -114,6 +114,11 @@ fn unknown_cell_and_output_pin_fail() {
     assert!(capacitance::bench(&ctx, "sky130_fd_sc_hd__nand2_1", "B").is_ok());
 }
 
+/// A run is simulated up to four steps past its end time and halted at the first point past it.
+fn reached_its_end(end: f64) -> bool {
+    end >= TRAN.stop && end <= TRAN.stop + 4.0 * TRAN.max_step
+}
+
 #[test]
 fn watched_name_not_in_the_run_fails_with_the_name() {
     let _serial = serial();
@@ -123,7 +128,7 @@ fn watched_name_not_in_the_run_fails_with_the_name() {
     let error = format!("{:#}", session.transient(&TRAN, &watch, &mut Full, 100_000).unwrap_err());
     assert!(error.contains("v(nowhere)"), "{error}");
     let trace = session.transient(&TRAN, &["v(out)".to_string()], &mut Full, 100_000).unwrap();
-    assert_eq!(trace.end(), TRAN.stop);
+    assert!(reached_its_end(trace.end()), "{}", trace.end());
 }
 
 #[test]
@@ -137,5 +142,6 @@ fn full_run_stopped_early_fails() {
     let error = format!("{:#}", session.transient(&TRAN, &out, &mut Full, 100_000).unwrap_err());
     assert!(error.contains("before its end time"), "{error}");
     session.command("delete all").unwrap();
-    assert_eq!(session.transient(&TRAN, &out, &mut Full, 100_000).unwrap().end(), TRAN.stop);
+    let end = session.transient(&TRAN, &out, &mut Full, 100_000).unwrap().end();
+    assert!(reached_its_end(end), "{end}");
 }

@@ -254,6 +254,14 @@ unsafe extern "C" fn on_char(line: *mut c_char, _id: c_int, user: *mut c_void) -
             if content.to_ascii_lowercase().contains("cannot recover") {
                 state.dead = true;
             }
+            // The background thread runs on for a few steps after a run is decided, until
+            // bg_halt reaches it, and may meet the end-time failure of the step callback
+            // there. The trace stopped growing at the decision, so such a line is logged only.
+            let decided = state.probe.as_ref().is_some_and(|probe| probe.outcome == Outcome::Decided);
+            if decided && !state.dead {
+                state.log_line("* the line above came after the run was decided and is not counted");
+                return;
+            }
             state.failures.push(content.to_string());
             shared.changed.notify_all();
         }

@@ -76,7 +76,9 @@ The delay bench clocks three edges. The first captures 0, the second captures 1 
 
 ### Why the preamble is simulated in full
 
-We simulate the preamble in every run instead of simulating it once and starting each point from its node voltages held by `.ic`. A library copy holds exactly one bench, and a point changes it only with `alter`, so one copy can take no per-point `.ic`. A copy per snapshot would cost a model load of about 4 s (our benchmark measured 3.94 to 4.74 s per fresh copy) for every clock slew, data rung and captured value. There is therefore no snapshot anywhere in the tool, and no test of a snapshot against the full preamble. Characterisation, `validate` and the history figure all start their clocked runs the same way.
+We simulate the preamble in every run instead of simulating it once and starting each point from its node voltages held by `.ic`. A library copy holds exactly one bench, and a point changes it only with `alter`, so one copy can take no per-point `.ic`. When this was decided a copy per snapshot cost a model load of about 4 s (3.94 to 4.74 s per fresh copy) for every clock slew, data rung and captured value. There is therefore no snapshot anywhere in the tool, and no test of a snapshot against the full preamble. Characterisation, `validate` and the history figure all start their clocked runs the same way.
+
+Search runs take the preamble at a coarse step instead (see Simulation runs), which cuts their time points by about a third. A load now costs about 0.3 s, because the model section is given in place (see Simulation runs), so a snapshot per copy would be cheap too, but it has not been built.
 
 ### The history figure
 
@@ -100,7 +102,9 @@ For dfxtp_2 the four constraint tables have 4 × 4 points each, so a full run ma
 
 ## Simulation runs
 
-Each worker thread opens private copies of libngspice, each loaded with the models and exactly one bench. A further circuit loaded into the same copy loads more slowly each time, so a copy never takes a second bench. A worker holds up to 8 copies at once (the benches of one cell differ in their driver rungs, load style and start state) and closes the least recently used one to make room. After a copy dies, the worker opens a new one, and it gives up after 3 new copies in a row. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`. libngspice 45 reads a `.spiceinit` at start, so a session refuses to open while one lies in the working folder or in `$HOME`, and the kit's settings are sent as commands instead.
+Each worker thread opens private copies of libngspice, each loaded with the models and exactly one bench. A further circuit loaded into the same copy loads more slowly each time, so a copy never takes a second bench. A worker holds up to 8 copies at once (the benches of one cell differ in their driver rungs, load style and start state) and closes the least recently used one to make room. After a copy dies, the worker opens a new one, and it gives up after 3 new copies in a row. A point changes only source and element values with `alter`, runs `tran` in ngspice's background thread, and ends with `destroy all`.
+
+A deck does not name the kit's model library with `.lib FILE tt`. ngspice reads every section of a `.lib` file before it picks one, and each of the kit's corners includes the same 2 MB FET model file, so a load took about 5 s. The lines of section `tt` stand in the deck instead, with absolute paths, and the load takes about 0.3 s. `section_in_place_matches_lib_line` runs one flop bench both ways, and the two traces agree bit for bit. libngspice 45 reads a `.spiceinit` at start, so a session refuses to open while one lies in the working folder or in `$HOME`, and the kit's settings are sent as commands instead.
 
 The largest time step of a run is set from its edges:
 
@@ -111,17 +115,23 @@ The largest time step of a run is set from its edges:
 | Delay and slew | an eighth of the faster of the clock slew and the expected output slew (15 ps plus 4.5 ps per fF of load), from 0.5 ps to 10 ps |
 | Drive calibration | an eighth of the expected pin slew, from 0.5 ps to 10 ps |
 | Pin capacitance | 10 ps |
-| `validate` | the step above, and at most 1 ps or 2 ps as asked |
+| `validate` | the step above, and at most 1 ps or 2 ps as asked, from time zero |
 
 A 10 ps step on an 8 ps edge read its 20–80% time 34% long, which is why slew runs take an eighth of the edge. At the search's former 10 ps step on 25 ps edges, neighbouring constraint values carried about 0.24 ps of noise and a check point landed up to 0.36 ps from its requested offset, so intervals of 1.9 ps were split and every constraint axis of dfxtp_2 filled to 15 points. Early references need the output's 50% crossing to well under 0.25 ps, and at a 10 ps step it moved by 0.5 ps from run to run.
 
-A run that ngspice stops with "timestep too small" is run once more at 0.9 of its largest step, and a second failure is an error. ngspice stopped this way when its time stepping came within a few ULPs of a source corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a different step sequence passes the corner. The rerun's deck differs in its step, so it is cached under its own key.
+Search, replay, refinement and early-reference runs step at up to 20 ps through the preamble, and at the step in the table above from 100 ps before their measured clock and data source edges, less the longer of the two edge spans. ngspice's own `tmax` is one value for the whole run, so the coarse part is the `tmax` of the `tran` line and the fine step is held by the step callback that `ngSpice_Init_Sync` registers, which shortens any step that would pass the switch time. The schedule is written into the deck as a comment, so it is part of the cache key. `coarse_preamble_finds_the_same_constraints` holds the schedule to one fine step for the whole run at D setup rising and hold falling (0.025 ns slews): the references agree within 0.003 ps and both criteria within 0.05 ps, while a run takes 295 time points instead of 436. `validate` runs at one step from time zero, so it checks the schedule too.
+
+With the step callback in place, ngspice cuts the last step of a run short of the end time by a hair and then stops one step later with "timestep too small". Every run is therefore given four more steps past its end and halted once it passes its end time.
+
+A run that ngspice stops with "timestep too small" is run once more at 0.9 of its largest step, and a second failure is an error. ngspice stopped this way when its time stepping came within a few ULPs of a source corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a different step sequence passes the corner. The rerun's deck differs in its step, so it is cached under its own key, and the failure is cached under the first deck's key, so a warm rerun goes straight to the rerun.
 
 The probe watches a few nodes as SendData streams them and finds threshold crossings by linear interpolation between accepted points, as `meas` does. A crossing searched from a given time starts at the last point before it, so a fast edge whose crossing lies inside the first interval is still found. A watched node that is missing from the run is an error that names it. Each measurement gives the probe a decision rule, and the run is halted with `bg_halt` once the outcome can no longer change. A pass is decided only after the output and the storage nodes named in `cells.toml` have stayed in their settled band for one early-reference delay, because an output at the rail does not prove that the master has resolved. Halting never changes a figure, and `halted_and_full_runs_agree` runs the same points halted and to the end and holds them to 0.01 ps of each other. A run is limited by a count of accepted time points. A run past that count is an error, and so is a run meant to go to its end that stopped early.
 
 ### Work, tally and progress
 
-Work items are whole searches, delay points and calibrations. They are grouped by the bench they use, and every bench's items go to one worker as a whole, so its library copy is opened once. A bench is split into runs of consecutive items only while there are fewer benches than workers. A free worker takes the largest remaining group of a bench it already holds, then one of a bench no other worker holds, then any. Results are collected in the items' own order, so the output does not depend on which worker finishes first. A warm rerun still makes a few new runs (see Measured figures), so CI does not require a byte-identical rerun yet.
+Work items are whole searches, delay points and calibrations. They are grouped by the bench they use, and every bench's items go to one worker as a whole, so its library copy is opened once. A bench is split into runs of consecutive items only while there are fewer benches than workers. A free worker takes the largest remaining group of a bench it already holds, then one of a bench no other worker holds, then any. Results are collected in the items' own order, so the output does not depend on which worker finishes first.
+
+A run's result goes on as the cache stores it. A value computed in memory and the same value read back from JSON had differed in the last bit (serde_json's fast float parser), so a warm rerun built a window end one ULP away from the cold run's, asked for other decks and made new runs. JSON is now read with exact round trips, and every fresh result is read back from its cache entry before it is used. Workers that ask for the same clock slew's shared reference wait for the first, so the two references are run once. `one_and_two_workers_agree_and_a_warm_rerun_runs_nothing` characterises a 2 × 2 setup table and the delay tables of dfxtp_2 on one and on two workers, each from an empty cache, and then warm on the first cache: the two records are byte-identical and the warm rerun makes no run.
 
 Every run is counted by what it was made for:
 

@@ -121,7 +121,7 @@ A 10 ps step on an 8 ps edge read its 20–80% time 34% long, which is why slew 
 
 Search, replay, refinement and early-reference runs step at up to 20 ps through the preamble, and at the step in the table above from 100 ps before their measured clock and data source edges, less the longer of the two edge spans. ngspice's own `tmax` is one value for the whole run, so the coarse part is the `tmax` of the `tran` line and the fine step is held by the step callback that `ngSpice_Init_Sync` registers, which shortens any step that would pass the switch time. The schedule is written into the deck as a comment, so it is part of the cache key. `coarse_preamble_finds_the_same_constraints` holds the schedule to one fine step for the whole run at D setup rising and hold falling (0.025 ns slews): the references agree within 0.003 ps and both criteria within 0.05 ps, while a run takes 295 time points instead of 436. `validate` runs at one step from time zero, so it checks the schedule too.
 
-With the step callback in place, ngspice cuts the last step of a run short of the end time by a hair and then stops one step later with "timestep too small". Every run is therefore given four more steps past its end and halted once it passes its end time.
+With the step callback in place, ngspice cuts the last step of a run short of the end time by a hair and then stops one step later with "timestep too small". Every run is therefore given four more steps past its end and halted at the first point past its end time. ngspice's background thread runs on for a few steps after a run is decided, until `bg_halt` reaches it, and can meet that failure there, so a failure line printed after a run is decided is logged and not counted. The trace stopped growing at the decision, so the result does not depend on how far the thread ran.
 
 A run that ngspice stops with "timestep too small" is run once more at 0.9 of its largest step, and a second failure is an error. ngspice stopped this way when its time stepping came within a few ULPs of a source corner after an `alter` of a PWL source (a preamble falling edge at 5.82 ns), and a different step sequence passes the corner. The rerun's deck differs in its step, so it is cached under its own key, and the failure is cached under the first deck's key, so a warm rerun goes straight to the rerun.
 

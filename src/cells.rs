@@ -50,6 +50,7 @@ struct Marks {
 struct CellMarks {
     name: Spanned<String>,
     clock: Option<Spanned<String>>,
+    ff: Option<FfMarks>,
     #[serde(default)]
     outputs: Vec<Spanned<String>>,
     #[serde(default)]
@@ -64,6 +65,13 @@ struct CellMarks {
     delay: Vec<DelayMarks>,
     #[serde(default)]
     constraint: Vec<ConstraintMarks>,
+}
+
+#[derive(Deserialize)]
+struct FfMarks {
+    next_state: Option<Spanned<String>>,
+    clear: Option<Spanned<String>>,
+    preset: Option<Spanned<String>>,
 }
 
 #[derive(Deserialize)]
@@ -249,6 +257,32 @@ pub fn preamble_level(word: &str, captured: bool) -> Result<bool> {
     }
 }
 
+impl DelaySpec {
+    pub fn is_clear(&self) -> bool {
+        self.timing_type == "clear"
+    }
+
+    /// Liberty tables the arc writes, in the order its measurements give them. A clear arc
+    /// only ever drives its output low.
+    pub fn kinds(&self) -> &'static [&'static str] {
+        if self.is_clear() {
+            &["cell_fall", "fall_transition"]
+        } else {
+            &["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+        }
+    }
+
+    /// The related pin's edge that starts the arc: a positive-unate clear starts from its pin
+    /// falling, since it takes the output low.
+    pub fn related_edge(&self) -> crate::spice::Edge {
+        use crate::spice::Edge;
+        match (self.timing_type.as_str(), self.timing_sense.as_str()) {
+            ("clear", "positive_unate") => Edge::Fall,
+            _ => Edge::Rise,
+        }
+    }
+}
+
 impl ConstraintArc {
     pub fn is_setup(&self) -> bool {
         self.timing_type.starts_with("setup")
@@ -283,7 +317,12 @@ impl Catalogue {
         }
 
         for (cell, marks) in catalogue.cell.iter().zip(&marks.cell) {
-            cell.check().with_context(|| format!("{file}:{}: cell {}", line_of(text, marks.name.span().start), cell.name))?;
+            let line = line_of(text, marks.name.span().start);
+            cell.check().with_context(|| format!("{file}:{line}: cell {}", cell.name))?;
+            if let Err(problem) = cell.check_function() {
+                let line = problem.place.line(marks, text).unwrap_or(line);
+                bail!("{file}:{line}: cell {}: {}", cell.name, problem.message);
+            }
         }
         catalogue.mentions = marks.cell.iter().flat_map(|cell| cell.mentions(text)).collect();
         catalogue.file = file.to_string();
@@ -377,11 +416,6 @@ impl CellSpec {
             if self.clock.as_deref() != Some(ff.clocked_on.as_str()) {
                 bail!("ff clocked_on {} is not the clock {:?}", ff.clocked_on, self.clock);
             }
-            for word in ff.next_state.split(|c: char| !c.is_alphanumeric() && c != '_').filter(|w| !w.is_empty()) {
-                if !inputs.iter().any(|p| p == word) {
-                    bail!("ff next_state names {word}, which is no input of the cell");
-                }
-            }
         }
         for (node, value) in self.storage.iter().chain(self.initial.iter()) {
             if value != "Q" && value != "!Q" {
@@ -427,6 +461,325 @@ impl CellSpec {
             }
         }
         Ok(())
+    }
+}
+
+// The ff's function against the arcs
+
+/// Where in cells.toml a function problem lies.
+#[derive(Clone, Debug, PartialEq)]
+enum Place {
+    Ff(&'static str),
+    /// a side state, of the constraint where it is given there, else of the cell
+    Side { constraint: Option<usize>, pin: String },
+    ConstraintPin(usize),
+    DelayPin(usize),
+}
+
+impl Place {
+    fn line(&self, marks: &CellMarks, text: &str) -> Option<usize> {
+        let key = |keys: &Keys, pin: &str| keys.keys().find(|k| k.get_ref() == pin).map(|k| line_of(text, k.span().start));
+        let ff = marks.ff.as_ref();
+        match self {
+            Place::Ff("next_state") => ff?.next_state.as_ref().map(|m| line_of(text, m.span().start)),
+            Place::Ff("clear") => ff?.clear.as_ref().map(|m| line_of(text, m.span().start)),
+            Place::Ff(_) => ff?.preset.as_ref().map(|m| line_of(text, m.span().start)),
+            Place::Side { constraint: Some(index), pin } => key(&marks.constraint.get(*index)?.side, pin),
+            Place::Side { constraint: None, pin } => key(&marks.side, pin),
+            Place::ConstraintPin(index) => marks.constraint.get(*index).map(|c| line_of(text, c.pin.span().start)),
+            Place::DelayPin(index) => marks.delay.get(*index).map(|d| line_of(text, d.related_pin.span().start)),
+        }
+    }
+}
+
+#[derive(Debug)]
+struct Problem {
+    place: Place,
+    message: String,
+}
+
+fn problem(place: Place, message: String) -> Problem {
+    Problem { place, message }
+}
+
+/// Pin names of a Liberty function, in order of appearance.
+fn function_pins(expression: &str) -> Vec<&str> {
+    let mut pins: Vec<&str> = Vec::new();
+    for word in expression.split(|c: char| !c.is_alphanumeric() && c != '_').filter(|w| !w.is_empty() && *w != "0" && *w != "1") {
+        if !pins.contains(&word) {
+            pins.push(word);
+        }
+    }
+    pins
+}
+
+impl CellSpec {
+    /// The ff's functions against the arcs: every pin they name is an input, each clear arc
+    /// starts from the ff's clear, and no arc's held levels assert the clear or preset.
+    fn check_function(&self) -> std::result::Result<(), Problem> {
+        let Some(ff) = &self.ff else { return Ok(()) };
+        let inputs = self.inputs();
+        let functions: Vec<(&'static str, &str)> = [("next_state", Some(&ff.next_state)), ("clear", ff.clear.as_ref()), ("preset", ff.preset.as_ref())]
+            .into_iter()
+            .filter_map(|(name, text)| text.map(|t| (name, t.as_str())))
+            .collect();
+        for (name, text) in &functions {
+            let unknown = |message: String| problem(Place::Ff(name), message);
+            if let Some(word) = function_pins(text).into_iter().find(|w| !inputs.iter().any(|p| p == w)) {
+                return Err(unknown(format!("ff {name} names {word}, which is no input of the cell")));
+            }
+            let levels: BTreeMap<String, Option<bool>> = inputs.iter().map(|p| (p.clone(), None)).collect();
+            logic::evaluate(text, &levels).map_err(|error| unknown(format!("ff {name} {text:?}: {error}")))?;
+        }
+
+        // clear arcs
+        for (index, d) in self.delay.iter().enumerate().filter(|(_, d)| d.is_clear()) {
+            let at = || Place::DelayPin(index);
+            let Some(clear) = &ff.clear else {
+                return Err(problem(at(), format!("clear arc from {} but the ff has no clear", d.related_pin)));
+            };
+            let sense = match clear.replace(' ', "") {
+                text if text == format!("!{}", d.related_pin) => "positive_unate",
+                text if text == d.related_pin => "negative_unate",
+                _ => return Err(problem(at(), format!("clear arc from {}, but the ff's clear is {clear:?}", d.related_pin))),
+            };
+            if d.timing_sense != sense {
+                return Err(problem(at(), format!("clear arc from {} is {}, but a clear of {clear:?} makes it {sense}", d.related_pin, d.timing_sense)));
+            }
+        }
+
+        // held levels of every other arc
+        let asynchronous: Vec<(&'static str, &str)> = functions.iter().copied().filter(|(name, _)| *name != "next_state").collect();
+        let next_pins = function_pins(&ff.next_state);
+        let mut arcs: Vec<(String, Option<usize>, Place, Vec<&str>)> = Vec::new();
+        for (index, c) in self.constraint.iter().enumerate() {
+            let mut moving = vec![c.pin.as_str(), c.related_pin.as_str()];
+            moving.extend(c.preamble.keys().chain(c.after.keys()).map(String::as_str));
+            arcs.push((format!("the constraint on {}", c.pin), Some(index), Place::ConstraintPin(index), moving));
+        }
+        for (index, d) in self.delay.iter().enumerate().filter(|(_, d)| !d.is_clear()) {
+            let mut moving = vec![d.related_pin.as_str()];
+            moving.extend(&next_pins);
+            arcs.push((format!("the delay arc {}->{}", d.related_pin, d.pin), None, Place::DelayPin(index), moving));
+        }
+        for (arc, constraint, place, moving) in arcs {
+            let own = constraint.map(|index| &self.constraint[index].side);
+            let side = |pin: &str| -> Option<(Option<usize>, u8)> {
+                match own.and_then(|side| side.get(pin)) {
+                    Some(level) => Some((constraint, *level)),
+                    None => self.side.get(pin).map(|level| (None, *level)),
+                }
+            };
+            let levels: BTreeMap<String, Option<bool>> = inputs
+                .iter()
+                .map(|p| (p.clone(), if moving.contains(&p.as_str()) { None } else { Some(side(p).is_some_and(|(_, level)| level == 1)) }))
+                .collect();
+            for (name, text) in &asynchronous {
+                let value = logic::evaluate(text, &levels).map_err(|error| problem(Place::Ff(name), format!("ff {name} {text:?}: {error}")))?;
+                let pins = function_pins(text);
+                match value {
+                    Some(false) => {}
+                    Some(true) => {
+                        return Err(match pins.iter().find_map(|p| side(p).map(|(at, level)| (p, at, level))) {
+                            Some((pin, at, level)) => problem(
+                                Place::Side { constraint: at, pin: pin.to_string() },
+                                format!("side state {pin}={level} contradicts the function: it asserts the ff's {name} ({text}) throughout {arc}"),
+                            ),
+                            None => problem(place, format!("{} held low asserts the ff's {name} ({text}) throughout {arc}; give it a side state", pins.join(", "))),
+                        });
+                    }
+                    None => {
+                        let moved: Vec<&str> = pins.iter().copied().filter(|p| moving.contains(p)).collect();
+                        return Err(problem(place, format!("the ff's {name} ({text}) depends on {}, which {arc} moves", moved.join(", "))));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Liberty function expressions in three-valued logic, where None is a level not fixed.
+mod logic {
+    use anyhow::{bail, Result};
+    use std::collections::BTreeMap;
+
+    #[derive(Clone, Debug, PartialEq)]
+    enum Token {
+        Name(String),
+        Constant(bool),
+        Not,
+        Prime,
+        And,
+        Or,
+        Xor,
+        Open,
+        Close,
+    }
+
+    fn tokens(text: &str) -> Result<Vec<Token>> {
+        let mut out = Vec::new();
+        let mut chars = text.chars().peekable();
+        while let Some(&c) = chars.peek() {
+            match c {
+                ' ' | '\t' => {
+                    chars.next();
+                }
+                '!' => out.push(Token::Not),
+                '\'' => out.push(Token::Prime),
+                '&' | '*' => out.push(Token::And),
+                '|' | '+' => out.push(Token::Or),
+                '^' => out.push(Token::Xor),
+                '(' => out.push(Token::Open),
+                ')' => out.push(Token::Close),
+                c if c.is_alphanumeric() || c == '_' => {
+                    let mut word = String::new();
+                    while let Some(&c) = chars.peek().filter(|c| c.is_alphanumeric() || **c == '_') {
+                        word.push(c);
+                        chars.next();
+                    }
+                    out.push(match word.as_str() {
+                        "0" => Token::Constant(false),
+                        "1" => Token::Constant(true),
+                        _ => Token::Name(word),
+                    });
+                    continue;
+                }
+                other => bail!("unexpected {other:?}"),
+            }
+            chars.next();
+        }
+        Ok(out)
+    }
+
+    struct Reader<'a> {
+        tokens: Vec<Token>,
+        at: usize,
+        levels: &'a BTreeMap<String, Option<bool>>,
+    }
+
+    fn and(a: Option<bool>, b: Option<bool>) -> Option<bool> {
+        match (a, b) {
+            (Some(false), _) | (_, Some(false)) => Some(false),
+            (Some(true), Some(true)) => Some(true),
+            _ => None,
+        }
+    }
+
+    fn or(a: Option<bool>, b: Option<bool>) -> Option<bool> {
+        and(a.map(|v| !v), b.map(|v| !v)).map(|v| !v)
+    }
+
+    impl Reader<'_> {
+        fn peek(&self) -> Option<&Token> {
+            self.tokens.get(self.at)
+        }
+
+        fn or(&mut self) -> Result<Option<bool>> {
+            let mut value = self.xor()?;
+            while self.peek() == Some(&Token::Or) {
+                self.at += 1;
+                value = or(value, self.xor()?);
+            }
+            Ok(value)
+        }
+
+        fn xor(&mut self) -> Result<Option<bool>> {
+            let mut value = self.and()?;
+            while self.peek() == Some(&Token::Xor) {
+                self.at += 1;
+                let other = self.and()?;
+                value = value.zip(other).map(|(a, b)| a ^ b);
+            }
+            Ok(value)
+        }
+
+        /// `&`, `*`, or two factors side by side
+        fn and(&mut self) -> Result<Option<bool>> {
+            let mut value = self.factor()?;
+            loop {
+                match self.peek() {
+                    Some(Token::And) => self.at += 1,
+                    Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open) => {}
+                    _ => return Ok(value),
+                }
+                value = and(value, self.factor()?);
+            }
+        }
+
+        fn factor(&mut self) -> Result<Option<bool>> {
+            let token = self.peek().cloned();
+            self.at += 1;
+            let mut value = match token {
+                Some(Token::Not) => self.factor()?.map(|v| !v),
+                Some(Token::Open) => {
+                    let value = self.or()?;
+                    if self.peek() != Some(&Token::Close) {
+                        bail!("unclosed (");
+                    }
+                    self.at += 1;
+                    value
+                }
+                Some(Token::Constant(level)) => Some(level),
+                Some(Token::Name(name)) => match self.levels.get(&name) {
+                    Some(level) => *level,
+                    None => bail!("{name} is no input of the cell"),
+                },
+                Some(other) => bail!("unexpected {other:?}"),
+                None => bail!("ends early"),
+            };
+            while self.peek() == Some(&Token::Prime) {
+                self.at += 1;
+                value = value.map(|v| !v);
+            }
+            Ok(value)
+        }
+    }
+
+    /// The value of `text` at these input levels.
+    pub fn evaluate(text: &str, levels: &BTreeMap<String, Option<bool>>) -> Result<Option<bool>> {
+        let mut reader = Reader { tokens: tokens(text)?, at: 0, levels };
+        let value = reader.or()?;
+        if let Some(token) = reader.peek() {
+            bail!("unexpected {token:?}");
+        }
+        Ok(value)
+    }
+
+    #[cfg(test)]
+    mod tests {
+        use super::*;
+
+        fn at(levels: &[(&str, Option<bool>)]) -> BTreeMap<String, Option<bool>> {
+            levels.iter().map(|(p, l)| (p.to_string(), *l)).collect()
+        }
+
+        #[test]
+        fn operators_and_precedence() {
+            let levels = at(&[("A", Some(true)), ("B", Some(false)), ("C", Some(true))]);
+            for (text, value) in [("!A", false), ("A'", false), ("A&B", false), ("A*C", true), ("A C", true), ("A|B", true), ("B+B", false), ("A^C", false), ("B|A&C", true), ("!(A&C)", false), ("(B|C)'", false), ("!!A", true), ("0|1", true)] {
+                assert_eq!(evaluate(text, &levels).unwrap(), Some(value), "{text}");
+            }
+        }
+
+        #[test]
+        fn an_unfixed_level_decides_only_where_it_matters() {
+            let levels = at(&[("A", None), ("B", Some(false)), ("C", Some(true))]);
+            assert_eq!(evaluate("A&B", &levels).unwrap(), Some(false));
+            assert_eq!(evaluate("B&A", &levels).unwrap(), Some(false));
+            assert_eq!(evaluate("A|C", &levels).unwrap(), Some(true));
+            assert_eq!(evaluate("A&C", &levels).unwrap(), None);
+            assert_eq!(evaluate("!A", &levels).unwrap(), None);
+            assert_eq!(evaluate("A^B", &levels).unwrap(), None);
+        }
+
+        #[test]
+        fn garbled_functions_fail() {
+            let levels = at(&[("A", Some(true))]);
+            for text in ["", "A&", "(A", "A)", "A#", "&A", "X"] {
+                assert!(evaluate(text, &levels).is_err(), "{text:?}");
+            }
+        }
     }
 }
 
@@ -616,22 +969,22 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn pins_the_cell_lacks_fail_with_their_lines() {
-        let text = tree_text().replace("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }");
+        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: side pin SCE is not a port", line_holding(&text, "SCE"))), "{error}");
 
-        let text = tree_text().replace("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "SCE"))) && error.contains("side pin SCE"), "{error}");
 
-        let text = tree_text().replace("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }");
+        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: preamble pin SCE", line_holding(&text, "SCE = \"1\""))), "{error}");
     }
 
     #[test]
     fn an_output_or_supply_as_an_input_fails() {
-        let text = tree_text().replace("outputs = [\"Q\"]", "side = { Q = 1, VPWR = 1 }\noutputs = [\"Q\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { Q = 1, VPWR = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         let line = line_holding(&text, "VPWR = 1");
         assert!(error.contains(&format!("cells.toml:{line}: cell sky130_fd_sc_hd__dfxtp_2: side pin Q is not an input")), "{error}");
@@ -640,11 +993,11 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn an_extra_output_fails_with_its_line() {
-        let text = tree_text().replace("outputs = [\"Q\"]", "outputs = [\"Q\", \"Q_N\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "outputs = [\"Q\", \"Q_N\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: output Q_N is not an output of the cell (the LEF gives Q)", line_holding(&text, "\"Q_N\""))), "{error}");
 
-        let text = tree_text().replace("functions = { Q = \"IQ\" }", "functions = { Q = \"IQ\", D = \"IQ\" }");
+        let text = tree_text().replacen("functions = { Q = \"IQ\" }", "functions = { Q = \"IQ\", D = \"IQ\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "D = \"IQ\""))) && error.contains("function output D is not an output"), "{error}");
     }
@@ -661,6 +1014,93 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
         let text = tree_text().replace("initial = { \"a_891_413#\" = \"Q\"", "initial = { \"Q\" = \"Q\"");
         assert!(kit_error(&text).contains("initial node Q is a port of the .subckt"));
+    }
+
+    // dfrtp_4's clear against its side states and arcs
+
+    const DFRTP: &str = "sky130_fd_sc_hd__dfrtp_4";
+
+    fn parse_error(text: &str) -> String {
+        format!("{:#}", Catalogue::parse(text, "cells.toml").unwrap_err())
+    }
+
+    #[test]
+    fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
+        let text = tree_text();
+        assert!(text.contains("side = { RESET_B = 1 }"));
+        Catalogue::parse(&text, "cells.toml").unwrap();
+
+        let held = text.replace("side = { RESET_B = 1 }", "side = { RESET_B = 0 }");
+        let error = parse_error(&held);
+        let line = line_holding(&held, "RESET_B = 0");
+        assert!(error.contains(&format!("cells.toml:{line}: cell {DFRTP}: side state RESET_B=0 contradicts the function: it asserts the ff's clear (!RESET_B) throughout the constraint on D")), "{error}");
+
+        // the constraint's own side state over the cell's
+        let dfrtp = text.find(DFRTP).unwrap();
+        let own = format!("{}{}", &text[..dfrtp], text[dfrtp..].replacen("preamble = { D = \"opposite\" }", "side = { RESET_B = 0 }\npreamble = { D = \"opposite\" }", 1));
+        let error = parse_error(&own);
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: side state RESET_B=0", line_holding(&own, "RESET_B = 0"))), "{error}");
+        let own_high = own.replace("side = { RESET_B = 0 }", "side = { RESET_B = 1 }");
+        Catalogue::parse(&own_high, "cells.toml").unwrap();
+
+        // no side state leaves RESET_B low in the bench
+        let missing = text.replace("side = { RESET_B = 1 }\n", "");
+        let error = parse_error(&missing);
+        let pin = missing[missing.find(DFRTP).unwrap()..].find("pin = \"D\"").unwrap() + missing.find(DFRTP).unwrap();
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: RESET_B held low asserts the ff's clear (!RESET_B) throughout the constraint on D; give it a side state", line_of(&missing, pin))), "{error}");
+    }
+
+    #[test]
+    fn a_clear_that_names_an_unknown_pin_fails_with_its_line() {
+        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!RESET\"");
+        let error = parse_error(&text);
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: ff clear names RESET, which is no input of the cell", line_holding(&text, "!RESET\""))), "{error}");
+
+        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B\"");
+        assert!(parse_error(&text).contains("unclosed"), "{text}");
+
+        // a pin the statement knows and the kit does not
+        let text = tree_text().replace("related_pin = \"RESET_B\"", "related_pin = \"RESET\"").replace("clear = \"!RESET_B\"", "clear = \"!RESET\"").replace("side = { RESET_B = 1 }", "side = { RESET = 1 }");
+        let error = kit_error(&text);
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: delay related pin RESET is not a port", line_holding(&text, "related_pin = \"RESET\""))), "{error}");
+    }
+
+    #[test]
+    fn a_clear_arc_must_follow_the_ff() {
+        let text = tree_text();
+        let at = |text: &str| line_holding(text, "related_pin = \"RESET_B\"");
+
+        let swapped = text.replace("timing_sense = \"positive_unate\"", "timing_sense = \"negative_unate\"");
+        let error = parse_error(&swapped);
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: clear arc from RESET_B is negative_unate, but a clear of \"!RESET_B\" makes it positive_unate", at(&swapped))), "{error}");
+
+        let high = text.replace("clear = \"!RESET_B\"", "clear = \"RESET_B\"").replace("side = { RESET_B = 1 }", "side = { RESET_B = 0 }");
+        let error = parse_error(&high);
+        assert!(error.contains("clear arc from RESET_B is positive_unate, but a clear of \"RESET_B\" makes it negative_unate"), "{error}");
+        let high = high.replace("timing_sense = \"positive_unate\"", "timing_sense = \"negative_unate\"");
+        let catalogue = Catalogue::parse(&high, "cells.toml").unwrap();
+        assert_eq!(catalogue.get(DFRTP).unwrap().delay[1].related_edge(), crate::spice::Edge::Rise);
+
+        let none = text.replace(", clear = \"!RESET_B\"", "");
+        let error = parse_error(&none);
+        assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: clear arc from RESET_B but the ff has no clear", at(&none))), "{error}");
+
+        let on_data = FLOP.replace("next_state = \"D\" }", "next_state = \"D\", clear = \"!D\" }");
+        let error = parse_error(&on_data);
+        assert!(error.contains("the ff's clear (!D) depends on D, which the constraint on D moves"), "{error}");
+    }
+
+    #[test]
+    fn clear_arc_tables_and_edge() {
+        let catalogue = Catalogue::parse(&tree_text(), "cells.toml").unwrap();
+        let cell = catalogue.get(DFRTP).unwrap();
+        let [clock, clear] = cell.delay.as_slice() else { panic!("{:?}", cell.delay) };
+        assert!(!clock.is_clear() && clear.is_clear());
+        assert_eq!(clock.kinds(), ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]);
+        assert_eq!(clear.kinds(), ["cell_fall", "fall_transition"]);
+        assert_eq!(clock.related_edge(), crate::spice::Edge::Rise);
+        assert_eq!(clear.related_edge(), crate::spice::Edge::Fall);
+        assert_eq!(cell.inputs(), ["CLK", "RESET_B", "D"]);
     }
 
     #[test]

@@ -157,7 +157,7 @@ fn setup(corner: &str) -> Result<Setup> {
     // every grid and p a cell takes, before any run
     for cell in &catalogue.cell {
         for d in &cell.delay {
-            grids.grid(&cell.name, &d.pin, &d.related_pin, &d.timing_type, "cell_rise")?;
+            grids.grid(&cell.name, &d.pin, &d.related_pin, &d.timing_type, d.kinds()[0])?;
         }
         for c in &cell.constraint {
             for arc in &c.arcs {

@@ -134,6 +134,7 @@ impl Kind {
 const EARLY_REFERENCE: &str = "early-reference clock-to-output";
 const OFFSET_RUN: &str = " run at one offset";
 const DELAY_AND_SLEW: &str = "flop clock-to-output delay and slew";
+const CLEAR_DELAY_AND_SLEW: &str = "flop clear delay and slew";
 const DRIVE_EDGE: &str = "drive edge at pin";
 const CAPACITANCE: &str = "input capacitance, charge over swing";
 
@@ -193,6 +194,7 @@ pub fn classify(what: &str, halting: bool, scope: Scope, halted_before: bool) ->
     match what {
         EARLY_REFERENCE => Kind::EarlyReference,
         DELAY_AND_SLEW => Kind::DelayAndSlew,
+        clear if clear.starts_with(CLEAR_DELAY_AND_SLEW) => Kind::DelayAndSlew,
         DRIVE_EDGE => Kind::DriveCalibration,
         CAPACITANCE => Kind::PinCapacitance,
         offset if offset.contains(OFFSET_RUN) => match (halting, halted_before) {
@@ -379,6 +381,7 @@ mod tests {
         let plain = Scope::default();
         assert_eq!(classify(EARLY_REFERENCE, true, plain, false), Kind::EarlyReference);
         assert_eq!(classify(DELAY_AND_SLEW, false, plain, false), Kind::DelayAndSlew);
+        assert_eq!(classify("flop clear delay and slew; start v(q)=1 in band", false, plain, false), Kind::DelayAndSlew);
         assert_eq!(classify(DRIVE_EDGE, true, plain, false), Kind::DriveCalibration);
         assert_eq!(classify(CAPACITANCE, false, plain, false), Kind::PinCapacitance);
         assert_eq!(classify(OFFSET, true, plain, false), Kind::HaltedSearch);
@@ -396,7 +399,7 @@ mod tests {
     fn every_listed_what_is_in_the_source() {
         // a `what` changed at its call would otherwise fall silently into Other
         let sources = [include_str!("measure/flop.rs"), include_str!("bench/drive.rs"), include_str!("measure/capacitance.rs")].concat();
-        for what in [EARLY_REFERENCE, DELAY_AND_SLEW, DRIVE_EDGE, CAPACITANCE] {
+        for what in [EARLY_REFERENCE, DELAY_AND_SLEW, CLEAR_DELAY_AND_SLEW, DRIVE_EDGE, CAPACITANCE] {
             assert!(sources.contains(&format!("\"{what}\"")), "{what:?} is passed by no simulate call");
         }
         assert!(sources.contains(&format!("{{:?}}{OFFSET_RUN}; {{}}\"")), "no offset run has {OFFSET_RUN:?} in its what");

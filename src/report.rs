@@ -61,6 +61,7 @@ mod tests {
             delays: vec![DelayRecord {
                 related_pin: "CLK".into(),
                 pin: "Q".into(),
+                timing_type: "rising_edge".into(),
                 index_1: vec![0.01, 0.5, 1.5],
                 index_2: vec![0.0005, 0.00145455, 0.0042314, 0.303049],
                 splits: Vec::new(),

@@ -139,3 +139,31 @@ fn full_run_stopped_early_fails() {
     session.command("delete all").unwrap();
     assert_eq!(session.transient(&TRAN, &out, &mut Full, 100_000).unwrap().end(), TRAN.stop);
 }
+
+#[test]
+fn clear_point_refuses_another_arc_or_edge() {
+    use anvil_window::bench::drive::Calibration;
+    use anvil_window::bench::Rung;
+    use anvil_window::measure::flop::{clear_bench, clear_point, Style};
+    use anvil_window::spice::Edge;
+
+    let ctx = context("clear");
+    let cell = ctx.catalogue.get("sky130_fd_sc_hd__dfrtp_4").unwrap();
+    let clock_arc = cell.delay.iter().find(|d| d.timing_type == "rising_edge").unwrap();
+    let clear_arc = cell.delay.iter().find(|d| d.timing_type == "clear").unwrap();
+    let calibration = |pin: &str, edge: Edge| Calibration { pin: pin.into(), edge, target: 0.1e-9, rung: Rung::Inv1, shaping: 10e-15, slew: 0.1e-9, delay: 50e-12, shape: vec![0.0; 11], runs: 1 };
+
+    let error = refused(clear_point(&ctx, cell, clock_arc, &calibration("CLK", Edge::Rise), 5e-15, 1.6e-15, Style::SEARCH));
+    assert!(error.contains("CLK->Q is a rising_edge arc, not a clear"), "{error}");
+    let error = refused(clear_point(&ctx, cell, clear_arc, &calibration("RESET_B", Edge::Rise), 5e-15, 1.6e-15, Style::SEARCH));
+    assert!(error.contains("needs RESET_B Fall, and the calibration is of RESET_B Rise"), "{error}");
+    let error = refused(clear_point(&ctx, cell, clear_arc, &calibration("D", Edge::Fall), 5e-15, 1.6e-15, Style::SEARCH));
+    assert!(error.contains("calibration is of D Fall"), "{error}");
+
+    // RESET_B on its rung, every other input on the strongest, a plain load below the buf_1 input
+    let bench = clear_bench(cell, clear_arc, Rung::Inv1, 1e-15, 1.6e-15).unwrap();
+    let rungs: Vec<(&str, Rung)> = bench.rungs.iter().map(|(p, r)| (p.as_str(), *r)).collect();
+    assert_eq!(rungs, [("CLK", Rung::Inv16), ("D", Rung::Inv16), ("RESET_B", Rung::Inv1)]);
+    assert_eq!(bench.loads.values().copied().collect::<Vec<_>>(), [anvil_window::bench::deck::LoadStyle::Plain]);
+    assert_eq!(bench.storage.len(), 4);
+}

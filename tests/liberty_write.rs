@@ -716,6 +716,46 @@ fn opensta_reads_written_library() {
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
+/// dfrtp_4 as we write it: the flop with an ff clear, a RESET_B pin and its clear arc,
+/// which has a falling output alone.
+fn clear_flop() -> Cell {
+    let mut cell = flop();
+    cell.name = "sky130_fd_sc_hd__dfrtp_4".to_string();
+    if let Some(ff) = cell.ff.as_mut() {
+        ff.clear = Some("!RESET_B".to_string());
+    }
+    cell.pins.insert(1, input("RESET_B", false, 0.0035, vec![]));
+    let mut clear = delay_timing("RESET_B", "clear", "positive_unate", 0.3012);
+    clear.tables.retain(|t| t.kind == "cell_fall" || t.kind == "fall_transition");
+    cell.pins[3].timings.push(clear);
+    cell
+}
+
+#[test]
+fn clear_arc_reads_back_and_opensta_reads_it() {
+    let sample = rounded(library(vec![clear_flop()]));
+    let text = write_library(&kit_header(), &sample);
+    assert!(text.contains("clear : \"!RESET_B\";"), "{text}");
+    assert!(text.contains("timing_type : \"clear\";\n                timing_sense : \"positive_unate\";"), "{text}");
+    assert_eq!(read_back(&text, "clear.lib"), sample);
+
+    let folder = scratch("opensta-clear");
+    let lib = folder.join("anvil_clear.lib");
+    std::fs::write(&lib, &text).unwrap();
+    let script = folder.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {{{}}}\nreport_lib_cell anvil_tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4\n", lib.display())).unwrap();
+    let (success, report) = run(Command::new("sta").arg("-no_init").arg("-exit").arg(&script));
+    assert!(success, "sta failed:\n{report}");
+    let complaints: Vec<&str> = report.lines().filter(|line| line.contains("Warning") || line.contains("Error")).collect();
+    assert!(complaints.is_empty(), "sta:\n{report}");
+    // RESET_B falling takes Q low, and only that edge is timed
+    for arc in [" CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v\n", " RESET_B -> Q\n  Reg Set/Clr\n  v -> v\n"] {
+        assert!(report.contains(arc), "sta lacks {arc:?}:\n{report}");
+    }
+    assert!(!report.contains(" RESET_B -> Q\n  Reg Set/Clr\n  v -> v\n  ^"), "sta:\n{report}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
 #[test]
 fn yosys_reads_written_library() {
     let folder = scratch("yosys");

@@ -69,13 +69,15 @@ fn garbled_key_fails_the_check_with_its_line() {
 
 // ---------------------------------------------------------------- merge
 
-/// A project folder with dfxtp_2's committed fragment and a second cell that has none.
+/// A project folder with dfxtp_2 alone, its committed fragment, and a second cell that has none.
 fn project(name: &str, pending: &str) -> PathBuf {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let folder = common::scratch(&format!("merge-{name}"));
     let cells = std::fs::read_to_string(root.join("cells.toml")).unwrap();
-    let block = &cells[cells.find("[[cell]]").unwrap()..];
-    std::fs::write(folder.join("cells.toml"), format!("{cells}\n{}", block.replace(common::DFXTP, SECOND))).unwrap();
+    let first = cells.find("[[cell]]").unwrap();
+    let end = cells[first + 1..].find("\n[[cell]]").map_or(cells.len(), |at| first + 1 + at);
+    let block = &cells[first..end];
+    std::fs::write(folder.join("cells.toml"), format!("{}\n{}", &cells[..end], block.replace(common::DFXTP, SECOND))).unwrap();
     let fragments = folder.join("liberty").join(common::CORNER);
     std::fs::create_dir_all(&fragments).unwrap();
     let fragment = format!("{}.lib", common::DFXTP);

@@ -1,12 +1,12 @@
 // One cell at one corner: calibration, tables, refinement, and the Liberty cell.
 use super::capacitance::{pin_capacitance, PinCapacitance};
-use super::flop::{constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, DelayPoint, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
+use super::flop::{clear_bench, clear_point, constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined, Whole};
 use super::work::grouped;
-use crate::bench::deck::Rung;
+use crate::bench::deck::{BenchSpec, Rung};
 use crate::bench::drive::{self, Calibration, EdgeAtPin};
 use crate::bench::Context;
-use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Kind};
+use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, DelaySpec, Kind};
 use crate::liberty::{self, Direction, NamedTable, Table};
 use crate::spice::Edge;
 use anyhow::{bail, Context as _, Result};
@@ -80,6 +80,7 @@ pub struct ConstraintRecord {
 pub struct DelayRecord {
     pub related_pin: String,
     pub pin: String,
+    pub timing_type: String,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub splits: Vec<String>,
@@ -264,13 +265,12 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     if cell.kind != Kind::Flop {
         bail!("{}: only flops are built yet", cell.name);
     }
-    let clock = cell.clock.clone().context("a flop needs a clock")?;
     let drives = Drives::new(ctx, cell);
     let mut record = CellRecord { cell: cell.name.clone(), ..Default::default() };
 
     // grids of every replaced table
-    let delay_spec = cell.delay.first().context("a flop needs its clock-to-output arc")?;
-    let delay_grid = grids.grid(&cell.name, &delay_spec.pin, &delay_spec.related_pin, &delay_spec.timing_type, "cell_rise")?;
+    let delay_arcs = measured_delays(cell)?;
+    let delay_grids: Vec<Grid> = delay_arcs.iter().map(|d| grids.grid(&cell.name, &d.pin, &d.related_pin, &d.timing_type, d.kinds()[0])).collect::<Result<_>>()?;
     let mut arcs: Vec<(&ConstraintSpec, &ConstraintArc, Grid)> = Vec::new();
     let mut used = vec![false; tables.len()];
     for c in &cell.constraint {
@@ -290,17 +290,16 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
         bail!("{}: no constraint table {} in cells.toml", cell.name, unknown.join(", "));
     }
 
-    // pre-check: the smallest index slew on every pin, both edges
+    // pre-check: the smallest index slew on every pin, both edges, and on a side pin the
+    // edges its own arcs start from
     let mut smallest = f64::INFINITY;
-    for axis in std::iter::once(&delay_grid.index_1).chain(arcs.iter().flat_map(|(_, _, g)| [&g.index_1, &g.index_2])) {
+    for axis in delay_grids.iter().map(|g| &g.index_1).chain(arcs.iter().flat_map(|(_, _, g)| [&g.index_1, &g.index_2])) {
         smallest = axis.iter().copied().fold(smallest, f64::min);
     }
     let mut check = Vec::new();
     for pin in cell.inputs() {
-        if cell.side.contains_key(&pin) {
-            continue;
-        }
-        for edge in [Edge::Rise, Edge::Fall] {
+        let edges: Vec<Edge> = if cell.side.contains_key(&pin) { delay_arcs.iter().filter(|d| d.related_pin == pin).map(|d| d.related_edge()).collect() } else { vec![Edge::Rise, Edge::Fall] };
+        for edge in edges {
             check.push((pin.clone(), edge, smallest));
         }
     }
@@ -314,28 +313,25 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     }
 
     // setup and hold tables and the delay tables run side by side, so that every worker has work
-    let delay_axis_1 = with_extra_slew(&delay_grid.index_1);
-    let delay_measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
-        let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (clock.clone(), Edge::Rise, *s)).collect();
-        drives.prepare(&wanted)?;
-        let mut items = Vec::new();
-        for (slew, load) in points {
-            let calibration = drives.get(&clock, Edge::Rise, *slew)?;
-            let bench = delay_bench(cell, calibration.rung, load * 1e-12, buffer)?;
-            items.push((ctx.bench_key(&bench), (calibration, *load)));
-        }
-        let results = grouped(&items, &|(calibration, load)| delay_point(ctx, cell, calibration, load * 1e-12, buffer, Style::SEARCH));
-        results
-            .into_iter()
-            .map(|r| r.map(|d: DelayPoint| vec![d.cell_rise * 1e9, d.cell_fall * 1e9, d.rise_transition * 1e9, d.fall_transition * 1e9]))
-            .collect()
+    let delay_table = |arc: &DelaySpec, grid: &Grid| -> Result<Refined> {
+        let edge = arc.related_edge();
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+            let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (arc.related_pin.clone(), edge, *s)).collect();
+            drives.prepare(&wanted)?;
+            let mut items = Vec::new();
+            for (slew, load) in points {
+                let calibration = drives.get(&arc.related_pin, edge, *slew)?;
+                let bench = delay_arc_bench(cell, arc, calibration.rung, load * 1e-12, buffer)?;
+                items.push((ctx.bench_key(&bench), (calibration, *load)));
+            }
+            let results = grouped(&items, &|(calibration, load)| delay_figures(ctx, cell, arc, calibration, load * 1e-12, buffer, Style::SEARCH));
+            results.into_iter().map(|r| r.map(|figures| figures.iter().map(|f| f * 1e9).collect())).collect()
+        };
+        refine(&with_extra_slew(&grid.index_1), &grid.index_2, arc.kinds().len(), &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
     };
     let (tables, delays) = rayon::join(
         || arcs.par_iter().map(|(c, arc, grid)| constraint_table(ctx, cell, c, arc, grid, &drives)).collect::<Vec<_>>(),
-        || {
-            let mut measure = delay_measure;
-            refine(&delay_axis_1, &delay_grid.index_2, 4, &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
-        },
+        || delay_arcs.par_iter().zip(delay_grids.par_iter()).map(|(arc, grid)| delay_table(arc, grid)).collect::<Vec<_>>(),
     );
     let mut constraint_tables: Vec<(String, String, Refined)> = Vec::new();
     for ((c, arc, _), table) in arcs.iter().zip(tables) {
@@ -356,23 +352,54 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
             }
         }
     }
-    let delays = delays.with_context(|| format!("{} {}->{} delay tables", cell.name, delay_spec.related_pin, delay_spec.pin))?;
-    record.delays.push(DelayRecord {
-        related_pin: delay_spec.related_pin.clone(),
-        pin: delay_spec.pin.clone(),
-        index_1: delays.index_1.clone(),
-        index_2: delays.index_2.clone(),
-        splits: delays.splits.clone(),
-        whole: delays.whole.clone(),
-        worst_check: delays.worst_check.clone(),
-        limited: delays.limited,
-        plain_loads: delays.index_2.iter().copied().filter(|l| l * 1e-12 < buffer).collect(),
-    });
+    let mut delay_tables: Vec<(&DelaySpec, Refined)> = Vec::new();
+    for (arc, refined) in delay_arcs.iter().zip(delays) {
+        let refined = refined.with_context(|| format!("{} {}->{} {} delay tables", cell.name, arc.related_pin, arc.pin, arc.timing_type))?;
+        record.delays.push(DelayRecord {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            index_1: refined.index_1.clone(),
+            index_2: refined.index_2.clone(),
+            splits: refined.splits.clone(),
+            whole: refined.whole.clone(),
+            worst_check: refined.worst_check.clone(),
+            limited: refined.limited,
+            plain_loads: refined.index_2.iter().copied().filter(|l| l * 1e-12 < buffer).collect(),
+        });
+        delay_tables.push((arc, refined));
+    }
 
     record.calibrations = drives.all();
 
-    let cell_model = liberty_cell(cell, area, &record, &delays, &constraint_tables)?;
+    let cell_model = liberty_cell(cell, area, &record, &delay_tables, &constraint_tables)?;
     Ok(Characterised { cell: cell_model, record })
+}
+
+/// The delay arcs characterise measures: the cell's first clock arc and every clear arc.
+pub fn measured_delays(cell: &CellSpec) -> Result<Vec<&DelaySpec>> {
+    let clock = cell.delay.iter().find(|d| !d.is_clear()).with_context(|| format!("{}: a flop needs its clock-to-output arc", cell.name))?;
+    Ok(std::iter::once(clock).chain(cell.delay.iter().filter(|d| d.is_clear())).collect())
+}
+
+/// The bench of a delay arc's point, by which its work is grouped.
+pub fn delay_arc_bench(cell: &CellSpec, arc: &DelaySpec, rung: Rung, load: f64, buffer_capacitance: f64) -> Result<BenchSpec> {
+    if arc.is_clear() {
+        clear_bench(cell, arc, rung, load, buffer_capacitance)
+    } else {
+        delay_bench(cell, rung, load, buffer_capacitance)
+    }
+}
+
+/// One point of a delay arc, its figures in the order of `DelaySpec::kinds` (s).
+pub fn delay_figures(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, calibration: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<Vec<f64>> {
+    if arc.is_clear() {
+        let point = clear_point(ctx, cell, arc, calibration, load, buffer_capacitance, style)?;
+        Ok(vec![point.cell_fall, point.fall_transition])
+    } else {
+        let point = delay_point(ctx, cell, calibration, load, buffer_capacitance, style)?;
+        Ok(vec![point.cell_rise, point.cell_fall, point.rise_transition, point.fall_transition])
+    }
 }
 
 type TableResult = (Refined, ConstraintRecord, Vec<(String, f64, f64, ConstraintResult)>);
@@ -603,8 +630,7 @@ fn pick(refined: &Refined, which: usize) -> Table {
 }
 
 /// The Liberty cell: functions and groups from cells.toml, tables from our runs.
-fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refined, constraints: &[(String, String, Refined)]) -> Result<liberty::Cell> {
-    let delay_spec = &cell.delay[0];
+fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &[(&DelaySpec, Refined)], constraints: &[(String, String, Refined)]) -> Result<liberty::Cell> {
     let delay_variables = vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()];
     let constraint_variables = vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()];
     let named = |kind: &str, variables: &Vec<String>, t: Table| NamedTable { kind: kind.into(), variables: variables.clone(), table: t };
@@ -644,18 +670,13 @@ fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refine
     }
     for output in &cell.outputs {
         let mut timings = Vec::new();
-        if output == &delay_spec.pin {
+        for (arc, refined) in delays.iter().filter(|(arc, _)| &arc.pin == output) {
             timings.push(liberty::Timing {
-                related_pin: delay_spec.related_pin.clone(),
-                timing_type: delay_spec.timing_type.clone(),
-                timing_sense: Some(delay_spec.timing_sense.clone()),
-                when: delay_spec.when.clone(),
-                tables: vec![
-                    named("cell_rise", &delay_variables, pick(delays, 0)),
-                    named("cell_fall", &delay_variables, pick(delays, 1)),
-                    named("rise_transition", &delay_variables, pick(delays, 2)),
-                    named("fall_transition", &delay_variables, pick(delays, 3)),
-                ],
+                related_pin: arc.related_pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                timing_sense: Some(arc.timing_sense.clone()),
+                when: arc.when.clone(),
+                tables: arc.kinds().iter().enumerate().map(|(which, kind)| named(kind, &delay_variables, pick(refined, which))).collect(),
             });
         }
         pins.push(liberty::Pin {

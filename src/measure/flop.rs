@@ -1,10 +1,10 @@
-// Flop benches: clock-to-output delay and slew, and data setup and hold.
+// Flop benches: clock-to-output delay and slew, the clear arc, and data setup and hold.
 use super::search::{self, Boundary, Found, Limits, Pushout, Sample, Verdict};
 use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
 use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
 use crate::bench::Context;
-use crate::cells::{preamble_level, CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
+use crate::cells::{preamble_level, CellSpec, ConstraintArc, ConstraintSpec, DataEdge, DelaySpec, Outcome};
 use crate::spice::{probe::Full, session::Coarse, Edge, Rule, Trace, Tran};
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
@@ -159,6 +159,119 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
         let (fall_transition, _) = thresholds.slew(trace, &out, Edge::Fall, clock_fall_edge)?;
         Ok(DelayPoint { cell_rise: out_rise - clock_rise, cell_fall: out_fall - clock_fall_edge, rise_transition, fall_transition })
     })
+}
+
+/// Delay and slew of a clear arc at one point.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ClearPoint {
+    pub cell_fall: f64,
+    pub fall_transition: f64,
+}
+
+/// The clear bench: the clear pin at its rung, the other inputs on the strongest, and the
+/// output loaded as in the delay bench.
+pub fn clear_bench(cell: &CellSpec, arc: &DelaySpec, rung: Rung, load: f64, buffer_capacitance: f64) -> Result<BenchSpec> {
+    let style = if load >= buffer_capacitance { LoadStyle::Buffered } else { LoadStyle::Plain };
+    let mut rungs: BTreeMap<String, Rung> = input_pins(cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
+    rungs.insert(arc.related_pin.clone(), rung);
+    Ok(BenchSpec { cell: cell.name.clone(), rungs, loads: [(arc.pin.clone(), style)].into(), storage: cell.storage.keys().cloned().collect(), initial: cell.initial_levels(false) })
+}
+
+/// Clear bench: a preamble clock edge captures 1 with D held high, the clock falls, and the
+/// clear pin's calibrated edge takes the output low half a cycle later (cell_fall and
+/// fall_transition). The clock is on the strongest rung and its edges are placed at the
+/// source, because nothing is timed from it.
+pub fn clear_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clear: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<ClearPoint> {
+    if !arc.is_clear() {
+        bail!("{}: {}->{} is a {} arc, not a clear", cell.name, arc.related_pin, arc.pin, arc.timing_type);
+    }
+    let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
+    let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
+    let edge = arc.related_edge();
+    if clear.pin != arc.related_pin || clear.edge != edge {
+        bail!("{}: the clear arc needs {} {edge:?}, and the calibration is of {} {:?}", cell.name, arc.related_pin, clear.pin, clear.edge);
+    }
+    let vdd = ctx.thresholds.vdd;
+    let slew = clear.target;
+
+    let spec = clear_bench(cell, arc, clear.rung, load, buffer_capacitance)?;
+    let capacitor = if load >= buffer_capacitance { load - buffer_capacitance } else { load };
+
+    // one cycle of the delay bench at this slew and load
+    let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
+    let capture = LEAD + span(0.0);
+    let measured = capture + cycle;
+    let inactive = edge == Edge::Fall;
+    let mut sources = BTreeMap::new();
+    let mut shaping = BTreeMap::new();
+    for (p, level) in held(cell, &BTreeMap::new()) {
+        let wave = if p == clock_pin {
+            Wave { start: false, edges: vec![(capture, true), (capture + cycle / 2.0, false)] }
+        } else if p == data_pin {
+            Wave::constant(true)
+        } else if p == arc.related_pin {
+            Wave { start: inactive, edges: vec![(measured - clear.delay, !inactive)] }
+        } else {
+            Wave::constant(level)
+        };
+        sources.insert(p.clone(), wave.pwl(vdd)?);
+        shaping.insert(p.clone(), if p == arc.related_pin { clear.shaping } else { 0.0 });
+    }
+    let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
+    let step = style.cap(max_step(slew.min(output_slew)));
+    let values = Values { sources, shaping, loads: [(arc.pin.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: measured + cycle, max_step: step, coarse: None } };
+
+    let out = node(&arc.pin);
+    let judge = ClearJudge {
+        input: node(&arc.related_pin),
+        edge,
+        watched: std::iter::once((out.clone(), true)).chain(cell.storage.iter().map(|(n, sense)| (format!("xdut.{}", n.to_lowercase()), sense == "Q"))).collect(),
+        start: measured - span(slew),
+        thresholds: ctx.thresholds,
+    };
+    let mut rule = SettledAfter { node: out, after: measured, level: false, vdd };
+    let what = format!("{CLEAR_RUN}; {}", judge.describe());
+    ctx.simulate(&spec, &values, &mut rule, &what, |trace| judge.figures(trace))
+}
+
+/// What a clear run is, ahead of the numbers its judge uses.
+const CLEAR_RUN: &str = "flop clear delay and slew";
+
+/// How a clear run's trace is read.
+#[derive(Clone, Debug)]
+struct ClearJudge {
+    input: String,
+    edge: Edge,
+    /// the output first, then the storage nodes, each with the level that holds 1
+    watched: Vec<(String, bool)>,
+    /// where the clear pin's edge starts
+    start: f64,
+    thresholds: crate::bench::run::Thresholds,
+}
+
+impl ClearJudge {
+    /// Every number the reading uses, for the cache key.
+    fn describe(&self) -> String {
+        let watched: Vec<String> = self.watched.iter().map(|(n, l)| format!("{n}={}", u8::from(*l))).collect();
+        format!("start {} in band ({BAND} of the supply) at {:.6e} s; {} {:?} from there", watched.join(" "), self.start, self.input, self.edge)
+    }
+
+    fn figures(&self, trace: &Trace) -> Result<ClearPoint> {
+        let thresholds = self.thresholds;
+        let (start, vdd) = (self.start, thresholds.vdd);
+        for (name, level) in &self.watched {
+            let v = trace.value_at(name, start)?;
+            if !band_holds(v, *level, vdd) {
+                bail!("{name} is {v:.3} V at {start:.4e} s, before the {} edge, not in its {} band; the preamble did not store 1", self.input, if *level { "high" } else { "low" });
+            }
+        }
+        let out = &self.watched[0].0;
+        let input = trace.cross(&self.input, thresholds.input(self.edge), self.edge, start, 1).with_context(|| format!("{} edge missing", self.input))?;
+        // a slow clear edge can move the output before its own 50% crossing
+        let output = trace.cross(out, thresholds.output(Edge::Fall), Edge::Fall, start, 1).with_context(|| format!("{out} never falls"))?;
+        let (fall_transition, _) = thresholds.slew(trace, out, Edge::Fall, start)?;
+        Ok(ClearPoint { cell_fall: output - input, fall_transition })
+    }
 }
 
 /// Halts once `node` is in its band around `level` after `after`.
@@ -1140,6 +1253,89 @@ mod tests {
         assert_eq!(asked.len(), 8);
         let (reference, _) = agreeing(&[300.0]);
         assert!(reference.unwrap_err().to_string().contains("no more runs"));
+    }
+
+    // A clear on the same picosecond scale: RESET_B falls through 50% at 1000 ps and Q falls
+    // from 1290 ps to 1310 ps, so cell_fall is 300 ps and the 80% to 20% time is 12 ps.
+
+    fn clear_judge(watched: &[(&str, bool)]) -> ClearJudge {
+        let thresholds = crate::bench::run::Thresholds {
+            vdd: VDD,
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            derate: 1.0,
+        };
+        ClearJudge { input: "v(reset_b)".into(), edge: Edge::Fall, watched: watched.iter().map(|(n, l)| (n.to_string(), *l)).collect(), start: ps(900.0), thresholds }
+    }
+
+    fn cleared() -> ClearJudge {
+        clear_judge(&[("v(q)", true), ("xdut.m", true), ("xdut.s", false)])
+    }
+
+    /// The clear pin falling over `reset` (ps), Q falling from `q_at` for 20 ps, and the
+    /// storage nodes at `before` until 1000 ps.
+    fn clearing(reset: (f64, f64), q_at: f64, before: [f64; 2]) -> Vec<(&'static str, Vec<(f64, f64)>)> {
+        vec![
+            ("v(reset_b)", vec![(reset.0, VDD), (reset.1, 0.0)]),
+            ("v(q)", vec![(q_at, VDD), (q_at + 20.0, 0.0)]),
+            ("xdut.m", vec![(1000.0, before[0]), (1200.0, VDD)]),
+            ("xdut.s", vec![(1000.0, before[1]), (1300.0, VDD)]),
+        ]
+    }
+
+    #[test]
+    fn clear_reads_as_built() {
+        let point = cleared().figures(&sampled(&clearing((990.0, 1010.0), 1290.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap();
+        assert!((point.cell_fall - ps(300.0)).abs() < 1e-18, "{point:?}");
+        assert!((point.fall_transition - ps(12.0)).abs() < 1e-18, "{point:?}");
+        let described = cleared().describe();
+        assert!(described.contains("v(q)=1 xdut.m=1 xdut.s=0") && described.contains("9.000000e-10 s"), "{described}");
+    }
+
+    #[test]
+    fn clear_output_ahead_of_a_slow_edge_gives_a_negative_delay() {
+        // RESET_B falls over 1 ns from 500 ps, and Q is low before RESET_B reaches 50%
+        let slow = ClearJudge { start: ps(400.0), ..cleared() };
+        let point = slow.figures(&sampled(&clearing((500.0, 1500.0), 890.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap();
+        assert!((point.cell_fall + ps(100.0)).abs() < 1e-18, "{point:?}");
+    }
+
+    #[test]
+    fn clear_start_band_just_inside_and_just_past() {
+        // the master node 1 mV either side of 90% of VDD, the slave node either side of 10%
+        for (before, passes) in [([0.9 * VDD + 0.001, 0.0], true), ([0.9 * VDD - 0.001, 0.0], false), ([VDD, 0.1 * VDD - 0.001], true), ([VDD, 0.1 * VDD + 0.001], false)] {
+            let result = cleared().figures(&sampled(&clearing((990.0, 1010.0), 1290.0, before), 2000.0, &[], &[]));
+            assert_eq!(result.is_ok(), passes, "{before:?}: {result:?}");
+            if let Err(error) = result {
+                let error = error.to_string();
+                assert!(error.contains("before the v(reset_b) edge") && error.contains(if before[0] < VDD { "xdut.m" } else { "xdut.s" }), "{error}");
+            }
+        }
+        // an output already low when the edge starts
+        let error = cleared().figures(&sampled(&clearing((990.0, 1010.0), 800.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap_err().to_string();
+        assert!(error.contains("v(q) is 0.000 V"), "{error}");
+    }
+
+    #[test]
+    fn clear_without_its_edges_fails() {
+        // Q rising in place of falling, as a swapped edge would read it
+        let mut waves = clearing((990.0, 1010.0), 1290.0, [VDD, 0.0]);
+        waves[1].1 = vec![(950.0, 0.0), (960.0, VDD), (1290.0, VDD), (1310.0, 2.0 * VDD)];
+        let judge = clear_judge(&[("v(q)", false)]);
+        assert!(judge.figures(&sampled(&waves, 2000.0, &[], &[])).is_err());
+        let error = cleared().figures(&sampled(&clearing((990.0, 1010.0), 2100.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap_err().to_string();
+        assert!(error.contains("v(q) never falls"), "{error}");
+        let error = format!("{:#}", clear_judge(&[("v(q)", true), ("xdut.nowhere", true)]).figures(&sampled(&clearing((990.0, 1010.0), 1290.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap_err());
+        assert!(error.contains("xdut.nowhere"), "{error}");
+        let rising = ClearJudge { edge: Edge::Rise, ..cleared() };
+        let error = rising.figures(&sampled(&clearing((990.0, 1010.0), 1290.0, [VDD, 0.0]), 2000.0, &[], &[])).unwrap_err().to_string();
+        assert!(error.contains("v(reset_b) edge missing"), "{error}");
     }
 
     #[test]

@@ -5,8 +5,8 @@ use crate::bench::Context;
 use crate::cells::{Catalogue, CellSpec, DataEdge};
 use crate::liberty::{Cell, Library, Table};
 use crate::measure::capacitance::pin_capacitance;
-use crate::measure::characterise::{delay_bound, one_constraint, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
-use crate::measure::flop::{delay_bench, delay_point, ConstraintPlan, Start, Style};
+use crate::measure::characterise::{delay_arc_bench, delay_bound, delay_figures, one_constraint, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
+use crate::measure::flop::{ConstraintPlan, Start, Style};
 use crate::measure::work::grouped;
 use crate::pending::{self, Row};
 use crate::spice::Edge;
@@ -190,7 +190,7 @@ fn table<'a>(cell: &'a Cell, pin: &str, related: &str, timing_type: &str, kind: 
 pub fn arc_keys(cell: &CellSpec) -> Vec<(String, String, String, String)> {
     let mut keys = Vec::new();
     for d in &cell.delay {
-        for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        for kind in d.kinds() {
             keys.push((d.pin.clone(), d.related_pin.clone(), d.timing_type.clone(), kind.to_string()));
         }
     }
@@ -228,38 +228,34 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
         let drives = Drives::new(ctx, spec);
         let buffer = if options.constraints_only || spec.delay.is_empty() { 0.0 } else { pin_capacitance(ctx, LOAD_BUFFER, "A")?.mean() };
         for d in spec.delay.iter().filter(|_| !options.constraints_only) {
-            let tables: Vec<(&str, &Table)> = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().filter_map(|k| table(cell, &d.pin, &d.related_pin, &d.timing_type, k).map(|t| (*k, t))).collect();
-            let Some((_, first)) = tables.first() else { continue };
+            let tables: Vec<(usize, &str, &Table)> = d.kinds().iter().enumerate().filter_map(|(which, k)| table(cell, &d.pin, &d.related_pin, &d.timing_type, k).map(|t| (which, *k, t))).collect();
+            let Some((_, _, first)) = tables.first() else { continue };
+            let edge = d.related_edge();
             let draw = draw_of(options, source, |r| r.delay(&d.related_pin, &d.pin))?;
             if let Draw::Dense(list) = &draw {
                 whole += list.len();
             }
             let points = points::draw(&first.index_1, &first.index_2, &draw, options.seed).with_context(|| format!("{} {}->{}", cell.name, d.related_pin, d.pin))?;
-            let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (d.related_pin.clone(), Edge::Rise, *s)).collect();
+            let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (d.related_pin.clone(), edge, *s)).collect();
             drives.prepare(&wanted)?;
             let mut items: Vec<(String, (f64, f64))> = Vec::new();
             for (slew, load) in &points {
-                let calibration = drives.get(&d.related_pin, Edge::Rise, *slew)?;
-                items.push((ctx.bench_key(&delay_bench(spec, calibration.rung, load * 1e-12, buffer)?), (*slew, *load)));
+                let calibration = drives.get(&d.related_pin, edge, *slew)?;
+                items.push((ctx.bench_key(&delay_arc_bench(spec, d, calibration.rung, load * 1e-12, buffer)?), (*slew, *load)));
             }
             let results = grouped(&items, &|(slew, load)| {
-                let calibration = drives.get(&d.related_pin, Edge::Rise, *slew)?;
-                delay_point(ctx, spec, &calibration, load * 1e-12, buffer, options.style)
+                let calibration = drives.get(&d.related_pin, edge, *slew)?;
+                delay_figures(ctx, spec, d, &calibration, load * 1e-12, buffer, options.style)
             });
             for ((_, (x, y)), result) in items.iter().zip(results) {
                 match result {
-                    Ok(point) => {
-                        for (kind, t) in &tables {
-                            let simulated = match *kind {
-                                "cell_rise" => point.cell_rise,
-                                "cell_fall" => point.cell_fall,
-                                "rise_transition" => point.rise_transition,
-                                _ => point.fall_transition,
-                            } * 1e9;
+                    Ok(figures) => {
+                        for (which, kind, t) in &tables {
+                            let simulated = figures[*which] * 1e9;
                             outcome.checks.push(Check { cell: cell.name.clone(), arc: format!("{}->{}", d.related_pin, d.pin), table: kind.to_string(), x: *x, y: *y, liberty_ns: t.at(*x, *y), simulated_ns: simulated, bound_ns: delay_bound(simulated) });
                         }
                     }
-                    Err(error) => outcome.failures.push(format!("{} delay at ({x}, {y}): {error:#}", cell.name)),
+                    Err(error) => outcome.failures.push(format!("{} {}->{} {} at ({x}, {y}): {error:#}", cell.name, d.related_pin, d.pin, d.timing_type)),
                 }
             }
         }

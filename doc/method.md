@@ -142,9 +142,11 @@ Each kind gets its runs, cache hits and seconds, and each bench its library copi
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Slew is the 20–80% time divided by the derate, with the thresholds taken from the header. For a clock arc, `cell_rise` and `cell_fall` come from capturing 1 and 0.
 
-dfxtp_2 has no side pin, so its CLK→Q arc has a single state and is measured once. A cell whose arc leaves a side pin free in its `when` (SCE on sdfrtp_1) will have each value run and the slower written point by point. That pick comes with sdfrtp_1 and is not built yet. Until then `characterise` measures only the first delay arc that `cells.toml` gives a cell.
+dfxtp_2 has no side pin, so its CLK→Q arc has a single state and is measured once. A cell whose arc leaves a side pin free in its `when` (SCE on sdfrtp_1) will have each value run and the slower written point by point. That pick comes with sdfrtp_1 and is not built yet. Until then `characterise` measures only the first clock arc that `cells.toml` gives a cell, and every clear arc.
 
 The tables keep every index value of the kit's table exactly as written there, and the slew axes gain 0.025 ns. Refinement (below) then adds points where interpolation is not good enough.
+
+dfrtp_4's clear arc (RESET_B→Q, positive unate) has a bench of its own. D is held high, one clock edge captures 1, and the clock falls again. Half a cycle later RESET_B falls through the buffer calibrated for its falling edge, while CLK and D stay on the strongest rung and Q carries the load of the delay bench. When the RESET_B edge starts, Q and every storage node must hold 1 within 10% of VDD, or the run is an error. Both crossings are searched from the start of that edge, so a slow RESET_B that moves Q before its own midpoint gives a negative `cell_fall`. Only `cell_fall` and `fall_transition` are written. The clock is low during the clear because that is the slower state, since with the clock high the master is cleared too and helps pull the slave low. At a RESET_B slew of 0.2 ns and 0.03 pF, `clear_arc_against_a_plain_deck` measured 399.7 ps and 81.4 ps on the bench, 399.9 ps and 80.9 ps on a plain deck at a 1 ps step with its own timeline, and 385.0 ps and 61.4 ps on that deck with the clock held high. RESET_B's recorded falling edges join the cell's falling waveform at the slews that D does not have. In place of the buffer at that point, the written waveform gave a `cell_fall` 1.06% long (`recorded_reset_edge_matches_buffer_driven`), past the 1% that the other pins meet, because its 11 points draw the last tenth of the swing as one straight segment. That miss stands in `signoff/pending`.
 
 ## Setup and hold
 

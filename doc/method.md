@@ -314,56 +314,56 @@ The X18 fault needs two series devices because special_nfet_01v8 has model bins 
 
 ## Measured figures
 
-All figures below come from runs on 2026-12-20 on the 8-core development machine, with ngspice-45 and sky130A at tt_025C_1v80, and name the command that made them. The method hash of the committed fragment is d23482c4c7ce50ddec55f9639d8bfd6521ee52b16149f1115b4ef8eb3a317245. The characterisation and the validate run below were made under the hash 2f0c5b95…66149, from the same measurement sources, and warm reruns under the present hash wrote the committed fragment (the first made 19 new runs and moved one number by 1e-10 ns, the second made none).
+All figures below come from runs on 2026-12-20 on the 8-core development machine, with ngspice-45 and sky130A at tt_025C_1v80, and name the command that made them. The characterisation, warm rerun and validate figures of dfxtp_2 were made under the method hash 524a589d…e626, on a machine that ran other simulations beside them (up to 8 busy cores in all).
 
 ### Characterisation of dfxtp_2
 
-`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2 --jobs 8`, started with `build/cache` empty. For its first six minutes a second copy of the same command ran beside it on the same cache, so 741 points came from that copy's entries and the CPU time is higher than the run alone would take.
+`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2 --jobs 4`, started with `build/cache` empty:
 
 | Figure | Value |
 |---|---|
-| Wall time | 20 min 32 s, 118.6 CPU-minutes |
-| Transients run | 15,530, and 741 more served by the cache |
+| Wall time | 21 min 57 s, 63.2 CPU-minutes (user and system time of the process) |
+| Transients run | 15,953 |
 | CLK→Q delay and slew grid | 8 × 7 |
 | D setup_rising rise / fall grid | 14 × 14 / 14 × 15 |
-| D hold_rising rise / fall grid | 13 × 15 / 15 × 15, with 28 intervals of the hold fall table left whole at the 15-point limit |
-| Constraint points searched | 826, at 15.7 search and replay runs each (9 to 29), and 436 early references for the whole cell |
-| Library copies | 99 for 20 benches |
+| D hold_rising rise / fall grid | 13 × 14 / 15 × 15, with 28 intervals of the hold fall table left whole at the 15-point limit |
+| Constraint points searched | 813, at 15.8 search and replay runs each, and 376 early references for the whole cell |
+| Library copies | 58 for 21 benches |
 
 Runs and seconds by kind, from the run's own tally (seconds of the worker threads, so they add up to more than the wall time):
 
 | Kind | Runs | Seconds | Share |
 |---|---:|---:|---:|
-| Early references | 436 | 703 | 8.0% |
-| Halted search runs | 11,088 | 4,289 | 49.0% |
-| Refinement checks | 2,232 | 874 | 10.0% |
-| Replays | 1,494 | 556 | 6.3% |
-| Delay and slew | 77 | 382 | 4.4% |
-| Drive calibration | 206 | 41 | 0.5% |
-| Library copies | | 1,911 | 21.8% |
+| Early references | 376 | 275 | 6.5% |
+| Halted search runs | 11,346 | 2,705 | 64.3% |
+| Refinement checks | 2,302 | 560 | 13.3% |
+| Replays | 1,506 | 342 | 8.1% |
+| Delay and slew | 137 | 253 | 6.0% |
+| Drive calibration | 283 | 44 | 1.0% |
+| Library copies | | 29 | 0.7% |
 
-A halted search run now costs about 0.39 s, against about 0.15 s before the preamble, because every run simulates the preamble's two clock edges and its quiet time at the run's largest step. At a 1.5 ns clock slew the preamble adds about 8.5 ns to a run. The budget of 15,000 transients and 35 CPU-minutes is therefore not met, and stands in `signoff/pending`.
+A halted search run costs about 0.24 s. The model section given in place took the library copies from 21.8% of the time to 0.7%, and the coarse preamble step cut a search run's time points by about a third. The budget of 15,000 transients and 35 CPU-minutes is still not met, and stands in `signoff/pending`.
 
 ### Warm reruns
 
-Two reruns of the command above with `--jobs 1` on the warm cache made 1,057 and then 19 new runs, and the second rerun's fragment differs from the committed one in one number, by 1e-10 ns. The estimates no longer depend on which worker finishes first (they use only earlier batches), so another dependence remains. A plausible cause, not traced, is that a library copy carries the solution of its last run into the next operating point, so the same deck gives slightly different delays depending on which runs a copy made before it, and the secant turns such differences into other offsets. The miss stands in `signoff/pending`.
+The same command with `--jobs 8` on the warm cache made no run, and wrote a fragment and a record byte-identical to the cold run's. `benchmark --whole` compares the records of cold runs on 1 and on 2 workers (see its report).
 
 ### Unseen-point gate
 
-`anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 5 --report reports/validate_tt_025C_1v80.md` on the fragment above (seed 0x616e76696c000001), every point with its own preamble simulated in full at a largest step of 1 ps:
+`anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 3` on the fragment above (seed 0x616e76696c000001), every point with its own preamble simulated in full at a largest step of 1 ps, in 14 min 19 s and 30 CPU-minutes:
 
 | Table | Points | Worst error | Bound there |
 |---|---:|---:|---:|
 | cell_rise | 12 | −3.344 ps | 15.435 ps |
-| cell_fall | 12 | −3.917 ps | 14.057 ps |
-| rise_transition | 12 | +0.438 ps | 2.000 ps |
+| cell_fall | 12 | −3.918 ps | 14.057 ps |
+| rise_transition | 12 | +0.443 ps | 2.000 ps |
 | fall_transition | 12 | +0.720 ps | 2.681 ps |
-| setup_rising rise | 12 | +0.363 ps | 2 ps |
-| setup_rising fall | 12 | +0.667 ps | 2 ps |
-| hold_rising rise | 12 | +0.455 ps | 2 ps |
-| hold_rising fall | 29 | −1.477 ps | 2 ps |
+| setup_rising rise | 12 | +0.364 ps | 2 ps |
+| setup_rising fall | 12 | +0.675 ps | 2 ps |
+| hold_rising rise | 12 | −0.425 ps | 2 ps |
+| hold_rising fall | 29 | −1.476 ps | 2 ps |
 
-The error is the Liberty value less the run. The hold fall table has one point in each of its 28 intervals left whole at the 15-point limit, and its worst point lies in one of them.
+The error is the Liberty value less the run. The hold fall table has one point in each of its 28 intervals left whole at the 15-point limit, and its worst point lies in one of them. Before the model section and the coarse preamble step, the same command gave −3.344, −3.917, +0.438, +0.720, +0.363, +0.667, +0.455 and −1.477 ps in the same order.
 
 ### History figure
 

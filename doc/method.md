@@ -344,6 +344,19 @@ Runs and seconds by kind, from the run's own tally (seconds of the worker thread
 
 A halted search run costs about 0.24 s. The model section given in place took the library copies from 21.8% of the time to 0.7%, and the coarse preamble step cut a search run's time points by about a third. The budget of 15,000 transients and 35 CPU-minutes is still not met, and stands in `signoff/pending`.
 
+### The committed fragments
+
+`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 5` wrote both committed fragments under their present method hash, in 52 min 58 s and 216.5 CPU-minutes for the two cells. The cache held the decks of one dfrtp_4 setup table sample run before it, which served 3,159 points. dfxtp_2's numbers came out identical to those of the run above, made on 4 workers under the hash 524a589d…, and only the fragment's header changed.
+
+| Table of dfrtp_4 | Grid |
+|---|---|
+| CLK→Q delay and slew | 8 × 7 |
+| RESET_B→Q clear (`cell_fall`, `fall_transition`) | 8 × 8 |
+| D setup_rising rise / fall | 14 × 15 / 14 × 15 |
+| D hold_rising rise / fall | 11 × 14 / 15 × 15, with 29 intervals of the hold fall table left whole at the 15-point limit |
+
+dfrtp_4 took 12,932 new runs. Its delay tables alone (`--delay-only`) took 6 min 54 s on 2 workers of the development machine, longer than CI's dfxtp_2 sample step (5 min 32 s on two cores in the CI run timed before this change), so dfrtp_4 does not join the CI sample. CI validates its committed fragment at 2 points per table, and the method hash holds the fragment to the tree.
+
 ### Warm reruns
 
 The same command with `--jobs 8` on the warm cache made no run, and wrote a fragment and a record byte-identical to the cold run's. `benchmark --whole` compares the records of cold runs on 1 and on 2 workers (see its report).

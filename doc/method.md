@@ -359,7 +359,7 @@ dfrtp_4 took 12,932 new runs. Its delay tables alone (`--delay-only`) took 6 min
 
 ### Warm reruns
 
-The same command with `--jobs 8` on the warm cache made no run, and wrote a fragment and a record byte-identical to the cold run's. `benchmark --whole` compares the records of cold runs on 1 and on 2 workers (see its report).
+The same command with `--jobs 8` on the warm cache made no run, and wrote a fragment and a record byte-identical to the cold run's. `anvil-window benchmark --whole`, run on the same commit (4a9ae10), characterised the cell from empty caches on 1 and on 2 workers. Both records are byte-identical to each other and to the 4-worker record above. Its report, `reports/benchmark_dfxtp_2.md`, gives 15,950 transients and 71.0 CPU-minutes on 1 worker, 16.3 runs per constraint point counted with the early references, and a speed-up of 1.66 on 2 workers, all measured while other simulations shared the machine. None of the four budgets is met, and they stand in `signoff/pending`.
 
 ### Unseen-point gate
 
@@ -378,26 +378,48 @@ The same command with `--jobs 8` on the warm cache made no run, and wrote a frag
 
 The error is the Liberty value less the run. The hold fall table has one point in each of its 28 intervals left whole at the 15-point limit, and its worst point lies in one of them. Before the model section and the coarse preamble step, the same command gave −3.344, −3.917, +0.438, +0.720, +0.363, +0.667, +0.455 and −1.477 ps in the same order.
 
+The committed report, `reports/validate_tt_025C_1v80.md`, comes from `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 6 --report reports/validate_tt_025C_1v80.md` on the two committed fragments (38 min 9 s, 130 CPU-minutes). dfxtp_2's rows are the same as above. dfrtp_4's:
+
+| Table | Points | Worst error | Bound there |
+|---|---:|---:|---:|
+| CLK→Q cell_rise | 12 | −4.577 ps | 17.867 ps |
+| CLK→Q cell_fall | 12 | −6.063 ps | 21.694 ps |
+| CLK→Q rise_transition | 12 | +0.569 ps | 5.089 ps |
+| CLK→Q fall_transition | 12 | −0.599 ps | 2.728 ps |
+| RESET_B→Q cell_fall | 12 | −10.200 ps | 25.089 ps |
+| RESET_B→Q fall_transition | 12 | −1.465 ps | 3.745 ps |
+| setup_rising rise | 12 | +0.498 ps | 2 ps |
+| setup_rising fall | 12 | −0.746 ps | 2 ps |
+| hold_rising rise | 12 | −0.961 ps | 2 ps |
+| hold_rising fall | 29 | −1.901 ps | 2 ps |
+
+No point of the 250 lies past its bound. dfrtp_4's hold fall comes within 0.1 ps of its bound, at a point inside one of the 29 intervals left whole at the 15-point limit.
+
 ### History figure
 
-`anvil-window history --corner tt_025C_1v80 --jobs 3`, at the kit's grid points with 0.025 ns added to each slew axis (16 per table). The figure is the clocked value less the operating-point value:
+`anvil-window history --corner tt_025C_1v80 --jobs 6` on the two committed fragments' method, at the kit's grid points with 0.025 ns added to each slew axis (16 per table), in 13 min 7 s. The figure is the clocked value less the operating-point value, and `reports/history_tt_025C_1v80.md` holds it:
 
-| Table | Worst | At (related, constrained ns) | Median |
-|---|---:|---|---:|
-| setup_rising rise | +1.035 ps | (0.01, 1.5) | +0.314 ps |
-| setup_rising fall | +2.522 ps | (0.01, 1.5) | +1.790 ps |
-| hold_rising rise | +2.414 ps | (0.01, 1.5) | +1.190 ps |
-| hold_rising fall | +5.573 ps | (1.5, 1.5) | +3.090 ps |
+| Cell | Table | Worst | At (related, constrained ns) | Median |
+|---|---|---:|---|---:|
+| dfxtp_2 | setup_rising rise | +1.035 ps | (0.01, 1.5) | +0.315 ps |
+| dfxtp_2 | setup_rising fall | +2.522 ps | (0.01, 1.5) | +1.790 ps |
+| dfxtp_2 | hold_rising rise | +2.391 ps | (0.01, 1.5) | +1.110 ps |
+| dfxtp_2 | hold_rising fall | +5.553 ps | (1.5, 1.5) | +3.106 ps |
+| dfrtp_4 | setup_rising rise | +1.068 ps | (0.01, 1.5) | +0.422 ps |
+| dfrtp_4 | setup_rising fall | +4.973 ps | (1.5, 1.5) | +3.759 ps |
+| dfrtp_4 | hold_rising rise | +2.138 ps | (0.01, 0.01) | +1.154 ps |
+| dfrtp_4 | hold_rising fall | +7.800 ps | (1.5, 1.5) | +4.281 ps |
 
-A flop whose clock has just run needs the larger setup and hold at every table, so a table measured from the operating point would be optimistic by up to 5.6 ps.
+A flop whose clock has just run needs the larger setup and hold at every table of both cells, so a table measured from the operating point would be optimistic by up to 7.8 ps.
 
 ### Second simulations
 
-From `cargo test --release --test second_simulation -- --test-threads 2 --nocapture` and `cargo test --release --test opensta_readback -- --nocapture`, run on 2026-12-20 on the clocked start. The waveform copies ran on a tree with the bisection search and the longer preamble of earlier that day, and the OpenSTA read-back on the committed fragment above:
+From `cargo test --release --test second_simulation -- --test-threads 2 --nocapture`, `cargo test --release --test second_clear -- --test-threads 2 --nocapture` and `cargo test --release --test opensta_readback -- --nocapture`, run on 2026-12-20 on the tree of the committed fragments (the read-back on the committed dfxtp_2 fragment):
 
 | Check | Figure |
 |---|---|
-| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | `cell_rise` 234.23 ps against 233.86 ps (+0.16%), `rise_transition` 31.83 ps against 31.85 ps (−0.06%), inside 1% |
-| Buffer-driven setup point against a PWL copy of the D edge (CLK and D 0.025 ns, at the searched degradation boundary) | D rising, own shape: clock-to-Q 212.28 ps against 210.94 ps (+0.63%). D rising, the Liberty's rising waveform: 211.77 ps (+0.39%). D falling: 197.53 ps against 196.98 ps (+0.28%). All inside 1% |
-| D setup_rising rise at (0.025, 0.025) ns against a sweep of plain decks at a 1 ps step (`setup_against_dense_sweep`, on the committed method) | pass-fail 32.155 ps against 32.048 ps (−0.107 ps), degradation 35.984 ps against 35.847 ps (−0.137 ps), inside the test's 0.3 ps; the search took 18 runs |
-| Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.8773 ps against 241.8770 ps, `cell_fall` 216.4508 ps against 216.4510 ps, inside 0.1 ps |
+| Buffer-driven delay point against a PWL copy of the recorded waveform (CLK 0.1224 ns, 4.2 fF) | `cell_rise` 234.22 ps against 233.86 ps (+0.155%), `rise_transition` 31.82 ps against 31.84 ps (−0.065%), inside 1% |
+| Buffer-driven setup point against a PWL copy of the D edge (CLK and D 0.025 ns, at the searched degradation boundary) | D rising, own shape: clock-to-Q 212.41 ps against 211.05 ps (+0.644%). D rising, the Liberty's rising waveform: 211.90 ps (+0.403%). D falling: 197.65 ps against 197.09 ps (+0.282%). All inside 1% |
+| D setup_rising rise at (0.025, 0.025) ns against a sweep of plain decks at a 1 ps step (`setup_against_dense_sweep`) | pass-fail 32.155 ps against 32.048 ps (−0.107 ps), degradation 35.984 ps against 35.847 ps (−0.137 ps), inside the test's 0.3 ps; the search took 18 runs |
+| Our interpolation against OpenSTA 3.1.0's `report_dcalc` on the committed fragment (0.07879 ns, 0.009159 pF) | `cell_rise` 241.8707 ps against 241.8710 ps, `cell_fall` 216.4468 ps against 216.4470 ps, inside 0.1 ps |
+| dfrtp_4's clear arc against a plain deck (RESET_B 0.2 ns, 0.03 pF, `clear_arc_against_a_plain_deck`) | `cell_fall` 399.74 ps against 399.85 ps at a 1 ps step, `fall_transition` 81.38 ps against 80.85 ps |

@@ -1,6 +1,7 @@
 // cells.toml: our statement of each cell.
 use crate::bench::netlist::dut_subckt;
 use crate::kit::{self, Direction, Kit};
+use crate::logic;
 use anyhow::{bail, Context, Result};
 use serde::de::IgnoredAny;
 use serde::Deserialize;
@@ -70,6 +71,8 @@ struct CellMarks {
 struct DelayMarks {
     pin: Spanned<String>,
     related_pin: Spanned<String>,
+    #[serde(default)]
+    side: Keys,
 }
 
 #[derive(Deserialize)]
@@ -82,6 +85,18 @@ struct ConstraintMarks {
     preamble: Keys,
     #[serde(default)]
     after: Keys,
+    #[serde(default)]
+    arcs: Vec<ArcMarks>,
+}
+
+#[derive(Deserialize)]
+struct ArcMarks {
+    #[serde(default)]
+    preamble: Keys,
+    #[serde(default)]
+    after: Keys,
+    #[serde(default)]
+    mirror: Vec<Spanned<String>>,
 }
 
 /// Line number of a byte offset, from 1.
@@ -116,6 +131,9 @@ impl CellMarks {
         for d in &self.delay {
             add("delay pin", Role::Output, &d.pin);
             add("delay related pin", Role::Input, &d.related_pin);
+            for pin in d.side.keys() {
+                add("side pin", Role::Input, pin);
+            }
         }
         for c in &self.constraint {
             add("constrained pin", Role::Input, &c.pin);
@@ -128,6 +146,17 @@ impl CellMarks {
             }
             for pin in c.after.keys() {
                 add("after pin", Role::Input, pin);
+            }
+            for arc in &c.arcs {
+                for pin in arc.preamble.keys() {
+                    add("preamble pin", Role::Input, pin);
+                }
+                for pin in arc.after.keys() {
+                    add("after pin", Role::Input, pin);
+                }
+                for pin in &arc.mirror {
+                    add("mirrored pin", Role::Input, pin);
+                }
             }
         }
         out
@@ -177,6 +206,9 @@ pub struct DelaySpec {
     pub timing_type: String,
     pub timing_sense: String,
     pub when: Option<String>,
+    /// levels the other inputs hold in the delay bench
+    #[serde(default)]
+    pub side: BTreeMap<String, u8>,
 }
 
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq, Hash, PartialOrd, Ord, serde::Serialize)]
@@ -219,6 +251,14 @@ pub struct ConstraintArc {
     pub edge: DataEdge,
     pub outcome: Outcome,
     pub reference: Reference,
+    /// this arc's own levels, over the constraint's
+    #[serde(default)]
+    pub preamble: BTreeMap<String, String>,
+    #[serde(default)]
+    pub after: BTreeMap<String, String>,
+    /// pins whose levels are inverted in a second measurement of the arc, the larger value being written
+    #[serde(default)]
+    pub mirror: Vec<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -235,7 +275,36 @@ pub struct ConstraintSpec {
     /// levels the pins move to once the preamble has captured, before the measured edge
     #[serde(default)]
     pub after: BTreeMap<String, String>,
+    /// the condition written on the timing groups, which the side state must meet
+    pub when: Option<String>,
     pub arcs: Vec<ConstraintArc>,
+}
+
+/// Logic levels of one constraint arc, from its statement and the cell's next state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcLevels {
+    /// the constrained pin's level at the measured clock edge when the arc is met
+    pub value: bool,
+    /// levels at the preamble's capture edge, of the pins the statement names
+    pub preamble: BTreeMap<String, bool>,
+    /// levels the pins move to once the preamble has captured
+    pub after: BTreeMap<String, bool>,
+    /// the state the preamble stores
+    pub start: bool,
+    /// the state the measured edge must store
+    pub stored: bool,
+}
+
+/// The word of the other level.
+fn inverted(word: &str) -> String {
+    match word {
+        "opposite" => "captured",
+        "captured" => "opposite",
+        "0" => "1",
+        "1" => "0",
+        other => other,
+    }
+    .to_string()
 }
 
 /// A level of cells.toml's preamble and after tables, for an arc that must store `captured`.
@@ -252,6 +321,11 @@ pub fn preamble_level(word: &str, captured: bool) -> Result<bool> {
 impl ConstraintArc {
     pub fn is_setup(&self) -> bool {
         self.timing_type.starts_with("setup")
+    }
+    /// Level of the constrained pin at the measured clock edge when the arc is met: the new
+    /// level for setup, the old one for hold.
+    pub fn pin_level(&self) -> bool {
+        (self.edge == DataEdge::Rise) == self.is_setup()
     }
     /// Liberty table kind: rise_constraint or fall_constraint
     pub fn table_kind(&self) -> &'static str {
@@ -284,6 +358,12 @@ impl Catalogue {
 
         for (cell, marks) in catalogue.cell.iter().zip(&marks.cell) {
             cell.check().with_context(|| format!("{file}:{}: cell {}", line_of(text, marks.name.span().start), cell.name))?;
+            for (d, at) in cell.delay.iter().zip(&marks.delay) {
+                cell.check_delay(d).with_context(|| format!("{file}:{}: cell {}: delay arc {}->{}", line_of(text, at.pin.span().start), cell.name, d.related_pin, d.pin))?;
+            }
+            for (c, at) in cell.constraint.iter().zip(&marks.constraint) {
+                cell.check_constraint(c).with_context(|| format!("{file}:{}: cell {}: constraint on {}", line_of(text, at.pin.span().start), cell.name, c.pin))?;
+            }
         }
         catalogue.mentions = marks.cell.iter().flat_map(|cell| cell.mentions(text)).collect();
         catalogue.file = file.to_string();
@@ -336,6 +416,115 @@ impl CellSpec {
         self.initial.iter().map(|(node, sense)| (node.clone(), if sense == "Q" { q } else { !q })).collect()
     }
 
+    /// Every input low except the side states of the cell and of one arc.
+    pub fn held_levels(&self, side: &BTreeMap<String, u8>) -> BTreeMap<String, bool> {
+        let mut levels: BTreeMap<String, bool> = self.inputs().into_iter().map(|p| (p, false)).collect();
+        for (p, l) in self.side.iter().chain(side.iter()) {
+            levels.insert(p.clone(), *l == 1);
+        }
+        levels
+    }
+
+    fn next_state(&self) -> Result<(&crate::liberty::Ff, logic::Expr)> {
+        let ff = self.ff.as_ref().context("a flop needs an ff group")?;
+        let next = logic::parse(&ff.next_state).context("ff next_state")?;
+        Ok((ff, next))
+    }
+
+    /// The input that the delay bench toggles: the one that alone sets the next state while the
+    /// other inputs hold the delay arc's side levels.
+    pub fn delay_data_pin(&self, delay: &DelaySpec) -> Result<String> {
+        let (ff, next) = self.next_state()?;
+        let levels = self.held_levels(&delay.side);
+        let mut found = Vec::new();
+        for pin in levels.keys() {
+            if Some(pin) == self.clock.as_ref() || self.side.contains_key(pin) || delay.side.contains_key(pin) {
+                continue;
+            }
+            let follows = [false, true].iter().all(|&level| {
+                let mut at = levels.clone();
+                at.insert(pin.clone(), level);
+                next.value(&at) == Some(level)
+            });
+            if follows {
+                found.push(pin.clone());
+            }
+        }
+        match found.as_slice() {
+            [pin] => Ok(pin.clone()),
+            [] => bail!("with {} no input alone sets next_state {}, so the delay bench has no data pin", shown(&levels), ff.next_state),
+            many => bail!("with {} each of {} sets next_state {} alone; side levels must leave one", shown(&levels), many.join(" "), ff.next_state),
+        }
+    }
+
+    /// The levels of one constraint arc. Both ends of its search must store different values,
+    /// and the preamble must set the state whatever the flop held before.
+    pub fn arc_levels(&self, c: &ConstraintSpec, arc: &ConstraintArc) -> Result<ArcLevels> {
+        let value = arc.pin_level();
+        let words = |common: &BTreeMap<String, String>, own: &BTreeMap<String, String>| -> Result<BTreeMap<String, bool>> {
+            common.iter().chain(own.iter()).map(|(pin, word)| Ok((pin.clone(), preamble_level(word, value).with_context(|| format!("pin {pin}"))?))).collect()
+        };
+        let preamble = words(&c.preamble, &arc.preamble)?;
+        let after = words(&c.after, &arc.after)?;
+        let (ff, next) = self.next_state()?;
+
+        // measured edge, with the constrained pin as it is when the arc is met and when it is not
+        let mut levels = self.held_levels(&c.side);
+        levels.extend(preamble.clone());
+        levels.extend(after.clone());
+        if arc.is_setup() && levels.get(&c.pin) == Some(&value) {
+            bail!("{} {:?}: the preamble leaves {} at the value under test, so setup has no data edge", arc.timing_type, arc.edge, c.pin);
+        }
+        levels.remove(&c.pin);
+        let held = shown(&levels);
+        let stores = |state: bool, level: bool| -> Result<bool> {
+            let mut at = levels.clone();
+            at.insert(ff.state.clone(), state);
+            at.insert(ff.state_inverted.clone(), !state);
+            at.insert(c.pin.clone(), level);
+            next.value(&at).with_context(|| format!("next_state {} is not decided by {}", ff.next_state, shown(&at)))
+        };
+        let mut reaches = false;
+        for state in [false, true] {
+            reaches |= stores(state, value)? != stores(state, !value)?;
+        }
+        if !reaches {
+            bail!("{} {:?}: with {held} held, next_state {} does not depend on {}, so both ends of the search give one verdict", arc.timing_type, arc.edge, ff.next_state, c.pin);
+        }
+
+        // preamble edge
+        let mut at_capture = self.held_levels(&c.side);
+        at_capture.extend(preamble.clone());
+        let start = next.value(&at_capture).with_context(|| format!("{} {:?}: the preamble leaves the state to the flop's history: next_state {} with {} depends on {}", arc.timing_type, arc.edge, ff.next_state, shown(&at_capture), ff.state))?;
+        let (stored, missed) = (stores(start, value)?, stores(start, !value)?);
+        if stored == missed {
+            bail!(
+                "{} {:?}: with {held} held over a stored {}, next_state {} stores {} whether {} is 0 or 1, so both ends of the search give one verdict",
+                arc.timing_type,
+                arc.edge,
+                u8::from(start),
+                ff.next_state,
+                u8::from(stored),
+                c.pin
+            );
+        }
+        Ok(ArcLevels { value, preamble, after, start, stored })
+    }
+
+    /// The statements an arc is measured under: its own, and with `mirror` the same with the
+    /// mirrored pins' levels inverted.
+    pub fn variants(&self, c: &ConstraintSpec, arc: &ConstraintArc) -> Vec<(ConstraintSpec, ConstraintArc)> {
+        let mut out = vec![(c.clone(), arc.clone())];
+        if arc.mirror.is_empty() {
+            return out;
+        }
+        let flip = |words: &BTreeMap<String, String>| -> BTreeMap<String, String> { words.iter().map(|(pin, word)| (pin.clone(), if arc.mirror.contains(pin) { inverted(word) } else { word.clone() })).collect() };
+        let mirrored = ConstraintSpec { preamble: flip(&c.preamble), after: flip(&c.after), ..c.clone() };
+        let own = ConstraintArc { preamble: flip(&arc.preamble), after: flip(&arc.after), mirror: Vec::new(), ..arc.clone() };
+        out.push((mirrored, own));
+        out
+    }
+
     /// Inputs named anywhere in the statement.
     pub fn inputs(&self) -> Vec<String> {
         let mut pins: Vec<String> = Vec::new();
@@ -349,6 +538,9 @@ impl CellSpec {
         }
         for d in &self.delay {
             add(&d.related_pin);
+            for p in d.side.keys() {
+                add(p);
+            }
         }
         for c in &self.constraint {
             add(&c.pin);
@@ -363,24 +555,23 @@ impl CellSpec {
         pins
     }
 
-    /// Checks that need no kit: every constraint has its outcome and reference, pins are known,
-    /// and side states do not contradict the function.
+    /// Checks of the cell as a whole that need no kit.
     pub fn check(&self) -> Result<()> {
         let inputs = self.inputs();
-        for d in &self.delay {
-            if !self.outputs.contains(&d.pin) {
-                bail!("delay arc to {} names no output of the cell", d.pin);
-            }
-        }
         if self.kind == Kind::Flop {
-            let ff = self.ff.as_ref().context("a flop needs an ff group")?;
+            let (ff, next) = self.next_state()?;
             if self.clock.as_deref() != Some(ff.clocked_on.as_str()) {
                 bail!("ff clocked_on {} is not the clock {:?}", ff.clocked_on, self.clock);
             }
-            for word in ff.next_state.split(|c: char| !c.is_alphanumeric() && c != '_').filter(|w| !w.is_empty()) {
-                if !inputs.iter().any(|p| p == word) {
+            for word in next.names() {
+                if !inputs.contains(&word) && word != ff.state && word != ff.state_inverted {
                     bail!("ff next_state names {word}, which is no input of the cell");
                 }
+            }
+        }
+        for (side, level) in &self.side {
+            if *level > 1 {
+                bail!("side state {side}={level} is not a logic level");
             }
         }
         for (node, value) in self.storage.iter().chain(self.initial.iter()) {
@@ -388,46 +579,105 @@ impl CellSpec {
                 bail!("storage node {node} holds {value}; it must be Q or !Q");
             }
         }
-        for c in &self.constraint {
-            if c.pin == c.related_pin {
-                bail!("constraint on {} is related to itself", c.pin);
+        Ok(())
+    }
+
+    /// A delay arc's output and side levels, and for a flop the pin its bench toggles.
+    pub fn check_delay(&self, d: &DelaySpec) -> Result<()> {
+        if !self.outputs.contains(&d.pin) {
+            bail!("delay arc to {} names no output of the cell", d.pin);
+        }
+        for (side, level) in &d.side {
+            if *level > 1 {
+                bail!("side state {side}={level} is not a logic level");
             }
-            if c.arcs.is_empty() {
-                bail!("constraint on {} has no arcs", c.pin);
+            if side == &d.related_pin || Some(side) == self.clock.as_ref() {
+                bail!("side state {side} is the clock, which the delay bench cycles");
             }
-            for (side, level) in c.side.iter().chain(self.side.iter()) {
-                if *level > 1 {
-                    bail!("side state {side}={level} is not a logic level");
-                }
-                if side == &c.pin || side == &c.related_pin {
-                    bail!("side state {side} contradicts the constraint, which moves that pin");
+        }
+        if self.kind == Kind::Flop {
+            self.delay_data_pin(d)?;
+        }
+        Ok(())
+    }
+
+    /// A constraint's pins, levels and arcs: every arc has its outcome and reference, and for a
+    /// flop the levels must agree with the next state, so that a side state that contradicts
+    /// the function fails here.
+    pub fn check_constraint(&self, c: &ConstraintSpec) -> Result<()> {
+        let inputs = self.inputs();
+        if c.pin == c.related_pin {
+            bail!("constraint on {} is related to itself", c.pin);
+        }
+        if c.arcs.is_empty() {
+            bail!("constraint on {} has no arcs", c.pin);
+        }
+        for (side, level) in c.side.iter().chain(self.side.iter()) {
+            if *level > 1 {
+                bail!("side state {side}={level} is not a logic level");
+            }
+            if side == &c.pin || side == &c.related_pin {
+                bail!("side state {side} contradicts the constraint, which moves that pin");
+            }
+        }
+        let tables = std::iter::once((&c.preamble, &c.after)).chain(c.arcs.iter().map(|arc| (&arc.preamble, &arc.after)));
+        for (pin, word) in tables.flat_map(|(preamble, after)| preamble.iter().chain(after.iter())) {
+            if !inputs.contains(pin) {
+                bail!("the preamble names {pin}, which is no input of the cell");
+            }
+            if Some(pin) == self.clock.as_ref() || pin == &c.related_pin {
+                bail!("the preamble sets the clock {pin}, which it must cycle");
+            }
+            preamble_level(word, false).with_context(|| format!("preamble pin {pin}"))?;
+        }
+        if let Some(when) = &c.when {
+            let condition = logic::parse(when).context("when")?;
+            if condition.value(&self.held_levels(&c.side)) != Some(true) {
+                let side: BTreeMap<String, bool> = c.side.iter().map(|(p, l)| (p.clone(), *l == 1)).collect();
+                bail!("when \"{when}\" does not hold with the side state {}", shown(&side));
+            }
+        }
+        for arc in &c.arcs {
+            if !arc.timing_type.starts_with("setup") && !arc.timing_type.starts_with("hold") {
+                bail!("unknown timing type {}", arc.timing_type);
+            }
+            match (arc.outcome, arc.reference) {
+                (Outcome::Edge, Reference::None) => bail!("{} {:?}: an edge outcome needs a delay reference", arc.timing_type, arc.edge),
+                (Outcome::NoEdge, r) if r != Reference::None => bail!("{} {:?}: an outcome with no edge times no delay", arc.timing_type, arc.edge),
+                _ => {}
+            }
+            let own = c.preamble.contains_key(&c.pin) || arc.preamble.contains_key(&c.pin);
+            if self.kind == Kind::Flop && !own {
+                bail!("{} {:?}: the preamble gives no level for the constrained pin", arc.timing_type, arc.edge);
+            }
+            for pin in &arc.mirror {
+                let named = [&c.preamble, &c.after, &arc.preamble, &arc.after].iter().any(|words| words.contains_key(pin));
+                if !named {
+                    bail!("{} {:?}: mirror names {pin}, to which the arc's preamble and after tables give no level", arc.timing_type, arc.edge);
                 }
             }
-            for (pin, word) in c.preamble.iter().chain(c.after.iter()) {
-                if !inputs.contains(pin) {
-                    bail!("constraint on {}: preamble names {pin}, which is no input of the cell", c.pin);
-                }
-                if Some(pin) == self.clock.as_ref() || pin == &c.related_pin {
-                    bail!("constraint on {}: the preamble sets the clock {pin}, which it must cycle", c.pin);
-                }
-                preamble_level(word, false).with_context(|| format!("constraint on {}, preamble pin {pin}", c.pin))?;
+            if self.kind != Kind::Flop {
+                continue;
             }
-            if self.kind == Kind::Flop && !c.preamble.contains_key(&c.pin) {
-                bail!("constraint on {}: the preamble gives no level for the constrained pin", c.pin);
-            }
-            for arc in &c.arcs {
-                if !arc.timing_type.starts_with("setup") && !arc.timing_type.starts_with("hold") {
-                    bail!("constraint on {}: unknown timing type {}", c.pin, arc.timing_type);
-                }
-                match (arc.outcome, arc.reference) {
-                    (Outcome::Edge, Reference::None) => bail!("constraint {} {:?} on {}: an edge outcome needs a delay reference", arc.timing_type, arc.edge, c.pin),
-                    (Outcome::NoEdge, r) if r != Reference::None => bail!("constraint {} {:?} on {}: an outcome with no edge times no delay", arc.timing_type, arc.edge, c.pin),
+            for (index, (c, own)) in self.variants(c, arc).into_iter().enumerate() {
+                let mirrored = if index == 0 { String::new() } else { format!(" with {} mirrored", arc.mirror.join(" ")) };
+                let levels = self.arc_levels(&c, &own);
+                let levels = if index == 0 { levels? } else { levels.with_context(|| mirrored.trim().to_string())? };
+                let changes = levels.stored != levels.start;
+                match (arc.outcome, changes) {
+                    (Outcome::Edge, false) => bail!("{} {:?}{mirrored}: an edge outcome, but the preamble already stores {}, the value the measured edge must store", arc.timing_type, arc.edge, u8::from(levels.stored)),
+                    (Outcome::NoEdge, true) => bail!("{} {:?}{mirrored}: an outcome with no edge, but the measured edge must store {} over the preamble's {}", arc.timing_type, arc.edge, u8::from(levels.stored), u8::from(levels.start)),
                     _ => {}
                 }
             }
         }
         Ok(())
     }
+}
+
+/// Levels as "A=1 B=0".
+fn shown(levels: &BTreeMap<String, bool>) -> String {
+    levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
 #[cfg(test)]
@@ -576,9 +826,17 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn a_failed_check_names_the_cell_line() {
-        let text = format!("{FLOP}{}", FLOP.replace("sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__dfxtp_1").replace("pin = \"Q\"", "pin = \"QN\""));
+        // a fault of the cell as a whole names the cell's line, one of an arc the arc's own line
+        let second = FLOP.replace("sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__dfxtp_1");
+        let text = format!("{FLOP}{}", second.replace("clocked_on = \"CLK\"", "clocked_on = \"D\""));
         let error = format!("{:#}", Catalogue::parse(&text, "flop").unwrap_err());
-        assert!(error.contains("flop:20: cell sky130_fd_sc_hd__dfxtp_1") && error.contains("QN"), "{error}");
+        assert!(error.contains("flop:20: cell sky130_fd_sc_hd__dfxtp_1") && error.contains("clocked_on D"), "{error}");
+        let text = format!("{FLOP}{}", second.replace("pin = \"Q\"", "pin = \"QN\""));
+        let error = format!("{:#}", Catalogue::parse(&text, "flop").unwrap_err());
+        assert!(error.contains("flop:27: cell sky130_fd_sc_hd__dfxtp_1: delay arc CLK->QN") && error.contains("names no output"), "{error}");
+        let text = format!("{FLOP}{}", second.replace("preamble = { D = \"opposite\" }", "preamble = { D = \"later\" }"));
+        let error = format!("{:#}", Catalogue::parse(&text, "flop").unwrap_err());
+        assert!(error.contains("flop:31: cell sky130_fd_sc_hd__dfxtp_1: constraint on D") && error.contains("later"), "{error}");
     }
 
     #[test]
@@ -616,22 +874,22 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn pins_the_cell_lacks_fail_with_their_lines() {
-        let text = tree_text().replace("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }");
+        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: side pin SCE is not a port", line_holding(&text, "SCE"))), "{error}");
 
-        let text = tree_text().replace("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "SCE"))) && error.contains("side pin SCE"), "{error}");
 
-        let text = tree_text().replace("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }");
+        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: preamble pin SCE", line_holding(&text, "SCE = \"1\""))), "{error}");
     }
 
     #[test]
     fn an_output_or_supply_as_an_input_fails() {
-        let text = tree_text().replace("outputs = [\"Q\"]", "side = { Q = 1, VPWR = 1 }\noutputs = [\"Q\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { Q = 1, VPWR = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         let line = line_holding(&text, "VPWR = 1");
         assert!(error.contains(&format!("cells.toml:{line}: cell sky130_fd_sc_hd__dfxtp_2: side pin Q is not an input")), "{error}");
@@ -640,11 +898,11 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn an_extra_output_fails_with_its_line() {
-        let text = tree_text().replace("outputs = [\"Q\"]", "outputs = [\"Q\", \"Q_N\"]");
+        let text = tree_text().replacen("outputs = [\"Q\"]", "outputs = [\"Q\", \"Q_N\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: output Q_N is not an output of the cell (the LEF gives Q)", line_holding(&text, "\"Q_N\""))), "{error}");
 
-        let text = tree_text().replace("functions = { Q = \"IQ\" }", "functions = { Q = \"IQ\", D = \"IQ\" }");
+        let text = tree_text().replacen("functions = { Q = \"IQ\" }", "functions = { Q = \"IQ\", D = \"IQ\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "D = \"IQ\""))) && error.contains("function output D is not an output"), "{error}");
     }
@@ -661,6 +919,66 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
         let text = tree_text().replace("initial = { \"a_891_413#\" = \"Q\"", "initial = { \"Q\" = \"Q\"");
         assert!(kit_error(&text).contains("initial node Q is a port of the .subckt"));
+    }
+
+    /// A garbled statement of edfxtp_1 from tests/cases/cells, refused with its file, the line
+    /// that holds `needle` and the cause.
+    fn refused_case(name: &str, needle: &str, cause: &str) {
+        let path = format!("{}/tests/cases/cells/{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
+        let file = format!("tests/cases/cells/{name}.toml");
+        let error = format!("{:#}", Catalogue::parse(&text, &file).unwrap_err());
+        let at = format!("{file}:{}: cell sky130_fd_sc_hd__edfxtp_1", line_holding(&text, needle));
+        assert!(error.contains(&at) && error.contains(cause), "{name}: expected {at:?} and {cause:?} in\n{error}");
+    }
+
+    #[test]
+    fn garbled_enable_flop_statements_fail_with_their_lines() {
+        refused_case("side_contradicts_function", "pin = \"D\"", "with CLK=0 DE=0 held, next_state (D&DE) | (IQ&!DE) does not depend on D");
+        refused_case("when_contradicts_side", "pin = \"D\"", "when \"!DE\" does not hold with the side state DE=1");
+        refused_case("unknown_preamble_pin", "pin = \"DE\"", "the preamble names DX, which is no input of the cell");
+        refused_case("no_edge_that_switches", "pin = \"DE\"", "setup_rising Rise: an outcome with no edge, but the measured edge must store 1 over the preamble's 0");
+        refused_case("preamble_leaves_history", "pin = \"DE\"", "leaves the state to the flop's history");
+        refused_case("delay_without_side", "pin = \"Q\"", "delay arc CLK->Q: with CLK=0 D=0 DE=0 no input alone sets next_state");
+        refused_case("garbled_next_state", "name = ", "ff next_state");
+        refused_case("mirror_without_level", "pin = \"DE\"", "hold_rising Fall: mirror names CLK, to which the arc's preamble and after tables give no level");
+        // the same statement as the tree's, ungarbled, reads
+        let text = tree_text();
+        let block = &text[text.find("[[cell]]\nname = \"sky130_fd_sc_hd__edfxtp_1\"").unwrap()..];
+        Catalogue::parse(block, "edfxtp").unwrap();
+    }
+
+    #[test]
+    fn enable_flop_arc_levels() {
+        let catalogue = Catalogue::parse(&tree_text(), "cells.toml").unwrap();
+        let cell = catalogue.get("edfxtp_1").unwrap();
+        let enable = cell.constraint.iter().find(|c| c.pin == "DE").unwrap();
+        // (timing type, edge): DE at the clock, the preamble's state, the state to store
+        let expected = [(("setup_rising", DataEdge::Rise), (true, false, true)), (("setup_rising", DataEdge::Fall), (false, false, false)), (("hold_rising", DataEdge::Rise), (false, false, false)), (("hold_rising", DataEdge::Fall), (true, false, true))];
+        for ((timing_type, edge), (value, start, stored)) in expected {
+            let arc = enable.arcs.iter().find(|a| a.timing_type == timing_type && a.edge == edge).unwrap();
+            let levels = cell.arc_levels(enable, arc).unwrap();
+            assert_eq!((levels.value, levels.start, levels.stored), (value, start, stored), "{timing_type} {edge:?}");
+            // D differs from the preamble's state once it has moved
+            assert_eq!(levels.after.get("D"), Some(&!start), "{timing_type} {edge:?}");
+        }
+        let data = cell.constraint.iter().find(|c| c.pin == "D").unwrap();
+        for arc in &data.arcs {
+            let levels = cell.arc_levels(data, arc).unwrap();
+            assert_eq!((levels.stored, levels.start), (levels.value, !levels.value), "D {} {:?}", arc.timing_type, arc.edge);
+        }
+        // the mirrored statements store 0 over a preamble's 1
+        for arc in enable.arcs.iter().filter(|a| !a.mirror.is_empty()) {
+            let variants = cell.variants(enable, arc);
+            assert_eq!(variants.len(), 2, "{} {:?}", arc.timing_type, arc.edge);
+            let (c, own) = &variants[1];
+            assert!(own.mirror.is_empty() && own.after.get("DE") == arc.after.get("DE"));
+            let levels = cell.arc_levels(c, own).unwrap();
+            assert_eq!((levels.start, levels.stored, levels.after.get("D")), (true, false, Some(&false)), "{} {:?}", arc.timing_type, arc.edge);
+        }
+        assert_eq!(cell.delay_data_pin(&cell.delay[0]).unwrap(), "D");
+        let dfxtp = catalogue.get("dfxtp_2").unwrap();
+        assert_eq!(dfxtp.delay_data_pin(&dfxtp.delay[0]).unwrap(), "D");
     }
 
     #[test]

@@ -3,6 +3,7 @@ pub mod benchmark;
 pub mod cells;
 pub mod kit;
 pub mod liberty;
+pub mod logic;
 pub mod measure;
 pub mod method;
 pub mod pending;

@@ -401,6 +401,7 @@ fn history(corner: &str, cells: &[String], selection: &history::Selection, jobs:
 fn hash(corner: &str, check: bool) -> Result<()> {
     let s = setup(corner)?;
     let folder = s.root.join("liberty").join(&s.corner.name);
+    let rows = if check { pending::read(&s.root.join("signoff").join("pending"))? } else { Vec::new() };
     let mut bad = Vec::new();
     for cell in &s.catalogue.cell {
         let inputs = method::inputs(&s.root, &s.kit, &s.corner.process, &s.ngspice, cell, &s.grids.lib, &s.grids.file)?;
@@ -413,6 +414,10 @@ fn hash(corner: &str, check: bool) -> Result<()> {
             continue;
         }
         let path = folder.join(format!("{}.lib", cell.name));
+        if !path.is_file() && pending::lists_cell(&rows, &cell.name, &s.corner) {
+            println!("{}: no committed fragment; the cell is pending in signoff/pending", cell.name);
+            continue;
+        }
         let text = std::fs::read_to_string(&path).with_context(|| format!("{}: no committed fragment {}", cell.name, path.display()))?;
         let listed = method::written_inputs(&text).with_context(|| path.display().to_string())?;
         let Some(committed) = method::written(&text) else {

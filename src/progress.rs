@@ -132,6 +132,8 @@ impl Kind {
 
 // `what` of each simulate call, as the measurement code writes it
 const EARLY_REFERENCE: &str = "early-reference clock-to-output";
+/// The reference of an arc with no output edge, counted with the early references.
+const PREAMBLE_REFERENCE: &str = "preamble clock-to-output";
 const OFFSET_RUN: &str = " run at one offset";
 const DELAY_AND_SLEW: &str = "flop clock-to-output delay and slew";
 const DRIVE_EDGE: &str = "drive edge at pin";
@@ -191,7 +193,7 @@ pub fn classify(what: &str, halting: bool, scope: Scope, halted_before: bool) ->
         return Kind::Validate;
     }
     match what {
-        EARLY_REFERENCE => Kind::EarlyReference,
+        EARLY_REFERENCE | PREAMBLE_REFERENCE => Kind::EarlyReference,
         DELAY_AND_SLEW => Kind::DelayAndSlew,
         DRIVE_EDGE => Kind::DriveCalibration,
         CAPACITANCE => Kind::PinCapacitance,
@@ -210,7 +212,7 @@ pub fn kind(what: &str, halting: bool) -> Kind {
     ITEM.with(|cell| {
         let mut item = cell.get();
         let kind = classify(what, halting, item.scope, item.halted);
-        if what == EARLY_REFERENCE {
+        if what == EARLY_REFERENCE || what == PREAMBLE_REFERENCE {
             item.halted = false;
         } else if halting && what.contains(OFFSET_RUN) {
             item.halted = true;
@@ -378,6 +380,7 @@ mod tests {
     fn kinds_from_what() {
         let plain = Scope::default();
         assert_eq!(classify(EARLY_REFERENCE, true, plain, false), Kind::EarlyReference);
+        assert_eq!(classify(PREAMBLE_REFERENCE, false, plain, true), Kind::EarlyReference);
         assert_eq!(classify(DELAY_AND_SLEW, false, plain, false), Kind::DelayAndSlew);
         assert_eq!(classify(DRIVE_EDGE, true, plain, false), Kind::DriveCalibration);
         assert_eq!(classify(CAPACITANCE, false, plain, false), Kind::PinCapacitance);
@@ -396,7 +399,7 @@ mod tests {
     fn every_listed_what_is_in_the_source() {
         // a `what` changed at its call would otherwise fall silently into Other
         let sources = [include_str!("measure/flop.rs"), include_str!("bench/drive.rs"), include_str!("measure/capacitance.rs")].concat();
-        for what in [EARLY_REFERENCE, DELAY_AND_SLEW, DRIVE_EDGE, CAPACITANCE] {
+        for what in [EARLY_REFERENCE, PREAMBLE_REFERENCE, DELAY_AND_SLEW, DRIVE_EDGE, CAPACITANCE] {
             assert!(sources.contains(&format!("\"{what}\"")), "{what:?} is passed by no simulate call");
         }
         assert!(sources.contains(&format!("{{:?}}{OFFSET_RUN}; {{}}\"")), "no offset run has {OFFSET_RUN:?} in its what");

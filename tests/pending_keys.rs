@@ -74,8 +74,10 @@ fn project(name: &str, pending: &str) -> PathBuf {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let folder = common::scratch(&format!("merge-{name}"));
     let cells = std::fs::read_to_string(root.join("cells.toml")).unwrap();
-    let block = &cells[cells.find("[[cell]]").unwrap()..];
-    std::fs::write(folder.join("cells.toml"), format!("{cells}\n{}", block.replace(common::DFXTP, SECOND))).unwrap();
+    let start = cells.find(&format!("[[cell]]\nname = \"{}\"", common::DFXTP)).unwrap();
+    let end = cells[start + 1..].find("\n[[cell]]\n").map_or(cells.len(), |at| start + 1 + at);
+    let block = &cells[start..end];
+    std::fs::write(folder.join("cells.toml"), format!("{block}\n{}", block.replace(common::DFXTP, SECOND))).unwrap();
     let fragments = folder.join("liberty").join(common::CORNER);
     std::fs::create_dir_all(&fragments).unwrap();
     let fragment = format!("{}.lib", common::DFXTP);

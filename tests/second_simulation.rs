@@ -1,14 +1,14 @@
-// Second simulations of dfxtp_2: plain ngspice decks against the buffer-driven benches and the constraint search
+// Second simulations: plain ngspice decks against the buffer-driven benches, the constraint search and the glitch bound
 mod common;
 
 use anvil_window::bench::deck::{fill, number, pwl_text, LoadStyle, Values};
 use anvil_window::bench::drive::{self, Calibration};
 use anvil_window::bench::timeline::{max_step, span, Wave};
-use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge};
+use anvil_window::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
 use anvil_window::kit;
 use anvil_window::measure::capacitance::pin_capacitance;
 use anvil_window::measure::characterise::{self, one_constraint, Drives, Grid, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
-use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, Style, BAND};
+use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult, Start, Style, BAND};
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
 use std::collections::BTreeMap;
@@ -567,4 +567,132 @@ fn data_edge_copies_match_buffer_driven() {
     }
     println!("data_edge_copies_match_buffer_driven: {:.1} s", started.elapsed().as_secs_f64());
     assert!(misses.is_empty(), "PWL copy of the D edge against the buffer-driven run, beyond 1%: {}", misses.join("; "));
+}
+
+// ---------------------------------------------------------------- glitch bound
+
+/// A plain deck of edfxtp_1's DE setup_rising fall bench with DE falling `offset` (pin times)
+/// before the measured clock edge, which reads with `meas` the largest excursion of every
+/// watched node from the clock's 50% crossing to the window end. The clock, D and DE waves
+/// are written here: the preamble stores 0 with DE high, D rises while the clock is still
+/// high, and DE falls once the open master has held D for 0.5 ns.
+fn glitch_deck(setup: &Setup, plan: &ConstraintPlan, watched: &[(String, bool)], window: f64, offset: f64) -> String {
+    let ctx = &setup.context;
+    let thresholds = ctx.thresholds;
+    let vdd = thresholds.vdd;
+    let (clock, data) = (plan.clock, plan.data);
+
+    let first = 0.1e-9 + span(clock.target);
+    let fall = first + 0.6e-9 + span(clock.target);
+    let moved = first + 0.5 * span(clock.target) + 0.3e-9;
+    let de_middle = fall + 0.5 * span(clock.target) + 0.5e-9 + 0.5 * span(data.target);
+    let second = de_middle + offset;
+    let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
+    let d_wave = Wave { start: false, edges: vec![(moved, true)] };
+    let de_wave = Wave { start: true, edges: vec![(de_middle - data.delay, false)] };
+    let spec = plan.spec();
+    let mut sources = BTreeMap::new();
+    let mut shaping = BTreeMap::new();
+    for pin in spec.rungs.keys() {
+        let (wave, capacitor) = match pin.as_str() {
+            "CLK" => (clock_wave.clone(), clock.shaping),
+            "D" => (d_wave.clone(), 0.0),
+            "DE" => (de_wave.clone(), data.shaping),
+            other => panic!("edfxtp_1 has no input {other}"),
+        };
+        sources.insert(pin.clone(), wave.pwl(vdd).unwrap());
+        shaping.insert(pin.clone(), capacitor);
+    }
+    let values = Values {
+        sources,
+        shaping,
+        loads: spec.loads.keys().map(|o| (o.clone(), 0.0)).collect(),
+        tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP, coarse: None },
+    };
+    let deck = ctx.render(&spec, &values).unwrap();
+    let mut control = format!(
+        ".control\nrun\n\
+         meas tran clock_middle when v(clk)={} rise=2\n\
+         meas tran data_middle when v(de)={} fall=1\n\
+         let window_end = clock_middle + {}\n",
+        number(thresholds.input(Edge::Rise)),
+        number(thresholds.input(Edge::Fall)),
+        number(window),
+    );
+    for (index, (node, high)) in watched.iter().enumerate() {
+        control.push_str(&format!("meas tran node_{index} {} v({node}) from=$&clock_middle to=$&window_end\n", if *high { "min" } else { "max" }));
+    }
+    control.push_str(".endc\n");
+    common::before_end(&deck, &control)
+}
+
+/// The glitch margin that the judge computes for DE setup_rising fall at (0.025, 0.025) ns,
+/// at an offset between the two criteria, against a plain deck read by `meas`. There a master
+/// node lies past the bound at the clock while Q holds, so the margin comes from the storage nodes.
+#[test]
+fn glitch_margin_against_plain_deck() {
+    const OFFSET: f64 = 300e-12;
+    const TOLERANCE: f64 = 0.01;
+    let guard = shared();
+    let started = Instant::now();
+    let Shared { setup, pool } = &*guard;
+    let ctx = &setup.context;
+    let vdd = ctx.thresholds.vdd;
+    let cell = setup.catalogue.get(common::EDFXTP).unwrap();
+    let constraint = cell.constraint.iter().find(|c| c.pin == "DE").unwrap();
+    let arc = constraint.arcs.iter().find(|a| a.timing_type == "setup_rising" && a.edge == DataEdge::Fall).unwrap();
+    assert_eq!(arc.outcome, Outcome::NoEdge);
+    let grid = setup.grid(&cell.name, "DE", "CLK", "setup_rising", arc.table_kind());
+    let slew = 0.025;
+    let drives = Drives::new(ctx, cell);
+    pool.install(|| drives.prepare(&[("CLK".to_string(), Edge::Rise, slew), ("DE".to_string(), Edge::Fall, slew)])).unwrap_or_else(|error| panic!("{error:#}"));
+    let (clock, data) = (drives.get("CLK", Edge::Rise, slew).unwrap(), drives.get("DE", Edge::Fall, slew).unwrap());
+
+    // both at the sweep's step, so the two differ only in how they are placed and read
+    let style = Style { start: Start::Clocked, max_step: Some(SWEEP_STEP) };
+    let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
+    let (reference, judged) = pool.install(|| {
+        let reference = plan.reference(ctx).unwrap_or_else(|error| panic!("{error:#}"));
+        let judged = plan.run(ctx, &reference, OFFSET, false).unwrap_or_else(|error| panic!("{error:#}"));
+        (reference, judged)
+    });
+    let glitch = judged.glitch_margin.expect("a run with no output edge gives a glitch margin");
+    assert!(judged.verdict.pass_fail && !judged.verdict.degradation, "{:.1} ps must lie between the criteria: {judged:?}", OFFSET / PICOSECOND);
+
+    // Q and the storage nodes hold 0: nodes that hold Q low, nodes that hold !Q high
+    let mut watched = vec![("q".to_string(), false)];
+    for (node, sense) in &cell.storage {
+        watched.push((format!("xdut.{}", node.to_lowercase()), sense == "!Q"));
+    }
+    let text = common::batch(&setup.scratch.join("glitch"), &glitch_deck(setup, &plan, &watched, reference.window(), judged.offset));
+    let margins: Vec<f64> = watched
+        .iter()
+        .enumerate()
+        .map(|(index, (_, high))| {
+            let extreme = common::required(&text, &format!("node_{index}"));
+            if *high {
+                extreme - (1.0 - BAND) * vdd
+            } else {
+                BAND * vdd - extreme
+            }
+        })
+        .collect();
+    let deck_offset = common::required(&text, "clock_middle") - common::required(&text, "data_middle");
+    let (worst, deck_glitch) = margins.iter().enumerate().fold((0, f64::INFINITY), |best, (index, margin)| if *margin < best.1 { (index, *margin) } else { best });
+    println!(
+        "DE setup_rising fall at {:.3} ps (deck {:.3} ps): glitch margin {:+.4} V against {:+.4} V at {}, output margin {:+.4} V against {:+.4} V; window {:.1} ps; {:.1} s",
+        judged.offset / PICOSECOND,
+        deck_offset / PICOSECOND,
+        glitch,
+        deck_glitch,
+        watched[worst].0,
+        judged.band_margin,
+        margins[0],
+        reference.window() / PICOSECOND,
+        started.elapsed().as_secs_f64()
+    );
+    assert!((deck_offset - judged.offset).abs() < 0.5 * PICOSECOND, "the deck's DE edge lies {:.3} ps from the judged one", (deck_offset - judged.offset) / PICOSECOND);
+    assert!(watched[worst].0 != "q", "the deck's worst node is the output, so the storage nodes are not tested here");
+    assert!((glitch - deck_glitch).abs() <= TOLERANCE, "glitch margin {glitch:+.4} V against the deck's {deck_glitch:+.4} V");
+    assert!((judged.band_margin - margins[0]).abs() <= TOLERANCE, "output margin {:+.4} V against the deck's {:+.4} V", judged.band_margin, margins[0]);
 }

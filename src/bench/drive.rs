@@ -78,13 +78,11 @@ pub fn calibration_bench(cell: &CellSpec, pin: &str, rung: Rung) -> BenchSpec {
     }
 }
 
-/// Levels the other inputs hold during a calibration: side states where the cell states them, else low.
-fn held_levels(cell: &CellSpec) -> BTreeMap<String, bool> {
-    let mut levels: BTreeMap<String, bool> = cell.inputs().into_iter().map(|p| (p, false)).collect();
-    for (p, l) in &cell.side {
-        levels.insert(p.clone(), *l == 1);
-    }
-    levels
+/// Levels the other inputs hold during a calibration of `pin`: the side states of the cell and
+/// of the first constraint on the pin, else low.
+fn held_levels(cell: &CellSpec, pin: &str) -> BTreeMap<String, bool> {
+    let side = cell.constraint.iter().find(|c| c.pin == pin).map(|c| c.side.clone()).unwrap_or_default();
+    cell.held_levels(&side)
 }
 
 fn measure_edge(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Rung, shaping: f64, guess: f64) -> Result<EdgeAtPin> {
@@ -94,7 +92,7 @@ fn measure_edge(ctx: &Context, cell: &CellSpec, pin: &str, edge: Edge, rung: Run
     let stop = start + 4.0 * span(guess.max(10e-12)) + 2e-9;
     let mut sources = BTreeMap::new();
     let mut shapings = BTreeMap::new();
-    for (p, level) in held_levels(cell) {
+    for (p, level) in held_levels(cell, pin) {
         let wave = if p == pin { Wave { start: edge == Edge::Fall, edges: vec![(start, edge == Edge::Rise)] } } else { Wave::constant(level) };
         sources.insert(p.clone(), wave.pwl(vdd)?);
         shapings.insert(p.clone(), if p == pin { shaping } else { 0.0 });

@@ -337,14 +337,14 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
             refine(&delay_axis_1, &delay_grid.index_2, 4, &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
         },
     );
-    let mut constraint_tables: Vec<(String, String, Refined)> = Vec::new();
+    let mut constraint_tables: Vec<(String, String, String, Refined)> = Vec::new();
     for ((c, arc, _), table) in arcs.iter().zip(tables) {
         let key = format!("{}/{}/{}/{}", cell.name, c.pin, arc.timing_type, arc.table_kind());
         match table {
             Ok((refined, table_record, points)) => {
                 record.constraints.push(table_record);
                 record.constraint_points.extend(points);
-                constraint_tables.push((arc.timing_type.clone(), arc.table_kind().to_string(), refined));
+                constraint_tables.push((c.pin.clone(), arc.timing_type.clone(), arc.table_kind().to_string(), refined));
             }
             Err(error) => {
                 let miss = Miss { key: format!("miss:{key}/{}", ctx.corner.name), error: format!("{error:#}") };
@@ -386,18 +386,22 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     let references = SharedReferences::default();
     let data_ends = (axis_2[0], axis_2[axis_2.len() - 1]);
     // the reference a point at this clock slew uses: shared across data slews where the two ends agree
-    let reference_at = |x: f64, y: f64| -> Result<Reference> {
+    // a mirrored arc takes one reference per statement inside the point, so none is given here
+    let reference_at = |x: f64, y: f64| -> Result<Option<Reference>> {
         let own = |slew: f64| -> Result<Reference> {
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), slew)?;
             ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }.reference(ctx)
         };
+        if !arc.mirror.is_empty() {
+            return Ok(None);
+        }
         if !shareable(arc) {
-            return own(y);
+            return own(y).map(Some);
         }
         match references.get(x, || Ok((own(data_ends.0)?, own(data_ends.1)?)))? {
-            Some(shared) => Ok(shared),
-            None => own(y),
+            Some(shared) => Ok(Some(shared)),
+            None => own(y).map(Some),
         }
     };
     let mut measure = |batch: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
@@ -418,7 +422,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let mut results: Vec<Option<ConstraintResult>> = vec![None; batch.len()];
         if first {
             let (x, y) = batch[0];
-            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH, Some(reference_at(x, y)?))?;
+            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH, reference_at(x, y)?)?;
             measured.lock().unwrap().push(((x, y), result.liberty * 1e9));
             results[0] = Some(result);
             order.remove(0);
@@ -433,7 +437,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
-        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH, Some(reference_at(*x, *y)?)));
+        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH, reference_at(*x, *y)?));
         for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
             let result = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
             measured.lock().unwrap().push(((*x, *y), result.liberty * 1e9));
@@ -466,8 +470,19 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let answers = grouped(&items, &|claim: &Claim| {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
-            within(&|offset| plan.run(ctx, &reference_at(claim.x, claim.y)?, offset, false), claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9)
+            let (predicted, allowed) = (claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9);
+            let variants = cell.variants(c, arc);
+            let plans: Vec<ConstraintPlan> = variants.iter().map(|(c, arc)| ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }).collect();
+            let mut references = Vec::new();
+            for plan in &plans {
+                references.push(match reference_at(claim.x, claim.y)? {
+                    Some(shared) => shared,
+                    None => plan.reference(ctx)?,
+                });
+            }
+            let runs: Vec<Box<dyn Fn(f64) -> Result<Outcome2> + '_>> = plans.iter().zip(&references).map(|(plan, reference)| Box::new(move |offset| plan.run(ctx, reference, offset, false)) as Box<dyn Fn(f64) -> Result<Outcome2>>).collect();
+            let runs: Vec<&dyn Fn(f64) -> Result<Outcome2>> = runs.iter().map(|run| run.as_ref()).collect();
+            within_all(&runs, predicted, allowed)
         });
         answers.into_iter().zip(claims).map(|(a, claim)| a.map(|holds| vec![holds]).with_context(|| format!("{label} check at ({}, {})", claim.x, claim.y))).collect()
     };
@@ -519,6 +534,19 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
 /// from the requested one by a fraction of a picosecond, so each end is requested once more,
 /// corrected by that difference, when the first run lands on the wrong side of its end.
 pub fn within(run: &dyn Fn(f64) -> Result<Outcome2>, predicted: f64, allowed: f64) -> Result<bool> {
+    let (upper, lower) = within_ends(run, predicted, allowed)?;
+    Ok(upper && lower)
+}
+
+/// `within` for an arc measured under several statements, whose constraint is the largest of
+/// theirs: every statement passes at the upper end, and one fails at the lower end.
+pub fn within_all(runs: &[&dyn Fn(f64) -> Result<Outcome2>], predicted: f64, allowed: f64) -> Result<bool> {
+    let ends = runs.iter().map(|run| within_ends(*run, predicted, allowed)).collect::<Result<Vec<_>>>()?;
+    Ok(!ends.is_empty() && ends.iter().all(|(upper, _)| *upper) && ends.iter().any(|(_, lower)| *lower))
+}
+
+/// Whether the run at the upper end holds the constraint, and whether the run at the lower end misses it.
+fn within_ends(run: &dyn Fn(f64) -> Result<Outcome2>, predicted: f64, allowed: f64) -> Result<(bool, bool)> {
     let (upper_end, lower_end) = (predicted + allowed, predicted - allowed);
     let measured = |outcome: Outcome2| -> Result<Outcome2> {
         if !outcome.measured {
@@ -541,7 +569,7 @@ pub fn within(run: &dyn Fn(f64) -> Result<Outcome2>, predicted: f64, allowed: f6
     let lower = at(lower_end, false)?;
     let upper_holds = upper.verdict.pass_fail && upper.verdict.degradation && upper.offset <= upper_end;
     let lower_holds = !(lower.verdict.pass_fail && lower.verdict.degradation) && lower.offset >= lower_end;
-    Ok(upper_holds && lower_holds)
+    Ok((upper_holds, lower_holds))
 }
 
 /// How far inside its end a verification run is asked for (s).
@@ -552,18 +580,37 @@ pub const VERIFY_INSET: f64 = 0.1e-12;
 pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
     let data = drives.get(&c.pin, Edge::from(arc.edge), constrained_ns)?;
-    let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
-    let reference = match shared {
-        Some(reference) => reference,
-        None => plan.reference(ctx)?,
-    };
-    constraint_point(ctx, &plan, &reference, guess)
+    let variants = cell.variants(c, arc);
+    let mut larger: Option<ConstraintResult> = None;
+    let mut runs = 0;
+    for (index, (c, arc)) in variants.iter().enumerate() {
+        let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
+        // a mirrored statement stores the other value, so it takes its own reference
+        let reference = match shared {
+            Some(reference) if variants.len() == 1 => reference,
+            _ => plan.reference(ctx)?,
+        };
+        let result = constraint_point(ctx, &plan, &reference, guess).with_context(|| if index == 0 { String::from("as stated") } else { format!("with {} mirrored", variants[0].1.mirror.join(" ")) })?;
+        runs += result.runs;
+        larger = Some(keep_larger(larger, result));
+    }
+    let mut result = larger.context("an arc with no statement to measure")?;
+    result.runs = runs;
+    Ok(result)
+}
+
+/// The result with the larger Liberty value, the one already kept where they are equal.
+fn keep_larger(kept: Option<ConstraintResult>, result: ConstraintResult) -> ConstraintResult {
+    match kept {
+        Some(kept) if kept.liberty >= result.liberty => kept,
+        _ => result,
+    }
 }
 
 /// Whether an arc's early reference may serve every data slew at one clock slew. The latch's
 /// setup times D to Q from D's own edge, so its reference moves with the data slew.
 fn shareable(arc: &ConstraintArc) -> bool {
-    arc.reference == crate::cells::Reference::ClockToOutput
+    arc.reference == crate::cells::Reference::ClockToOutput && arc.mirror.is_empty()
 }
 
 /// Early references at the table's smallest and largest data slew agree within 0.1%.
@@ -603,7 +650,7 @@ fn pick(refined: &Refined, which: usize) -> Table {
 }
 
 /// The Liberty cell: functions and groups from cells.toml, tables from our runs.
-fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refined, constraints: &[(String, String, Refined)]) -> Result<liberty::Cell> {
+fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refined, constraints: &[(String, String, String, Refined)]) -> Result<liberty::Cell> {
     let delay_spec = &cell.delay[0];
     let delay_variables = vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()];
     let constraint_variables = vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()];
@@ -619,11 +666,11 @@ fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &Refine
             for timing_type in types {
                 let tables: Vec<NamedTable> = constraints
                     .iter()
-                    .filter(|(t, _, _)| t == timing_type)
-                    .map(|(_, kind, refined)| named(kind, &constraint_variables, pick(refined, 0)))
+                    .filter(|(p, t, _, _)| *p == pin && t == timing_type)
+                    .map(|(_, _, kind, refined)| named(kind, &constraint_variables, pick(refined, 0)))
                     .collect();
                 if !tables.is_empty() {
-                    timings.push(liberty::Timing { related_pin: c.related_pin.clone(), timing_type: timing_type.into(), timing_sense: None, when: None, tables });
+                    timings.push(liberty::Timing { related_pin: c.related_pin.clone(), timing_type: timing_type.into(), timing_sense: None, when: c.when.clone(), tables });
                 }
             }
         }
@@ -785,7 +832,7 @@ mod tests {
             self.asked.borrow_mut().push((requested * 1e3).round() / 1e3);
             let offset = requested + self.skew;
             let verdict = Verdict { pass_fail: offset >= self.pass_fail_from, degradation: offset >= self.degradation_from };
-            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, end: 0.0, halted: false, past_deadline: true })
         }
 
         /// Whether 100 ps ± 2 ps holds the constraint.
@@ -838,7 +885,7 @@ mod tests {
                 let upper_run = requested > ps(100.0);
                 let offset = ps(if upper_run { upper } else { lower });
                 let verdict = Verdict { pass_fail: upper_run, degradation: upper_run };
-                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, end: 0.0, halted: false, past_deadline: true })
+                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, end: 0.0, halted: false, past_deadline: true })
             }
         };
         assert!(within(&landing(101.99, 98.01), ps(100.0), ps(2.0)).unwrap());
@@ -854,6 +901,41 @@ mod tests {
         assert!(error.contains("101.900 ps") && error.contains("not measured"), "{error}");
         let error = within(&|_| bail!("no run"), ps(100.0), ps(2.0)).unwrap_err().to_string();
         assert_eq!(error, "no run");
+    }
+
+    #[test]
+    fn within_all_takes_the_largest_statement() {
+        // two statements whose boundaries lie 1.5 ps apart, listed in both orders: 100 ps ± 2 ps
+        // holds only when the later one lies inside
+        for (later, holds) in [(101.89, true), (101.91, false)] {
+            let (first, second) = (Device::new(99.0, 100.39), Device::new(later, 99.5));
+            for order in [[&first, &second], [&second, &first]] {
+                let runs: Vec<Box<dyn Fn(f64) -> Result<Outcome2> + '_>> = order.iter().map(|device| Box::new(move |offset| device.run(offset)) as Box<dyn Fn(f64) -> Result<Outcome2>>).collect();
+                let runs: Vec<&dyn Fn(f64) -> Result<Outcome2>> = runs.iter().map(|run| run.as_ref()).collect();
+                assert_eq!(within_all(&runs, ps(100.0), ps(2.0)).unwrap(), holds, "later boundary {later} ps");
+            }
+        }
+        // both statements below the lower end: no statement fails there
+        let (first, second) = (Device::new(97.0, 97.5), Device::new(97.9, 96.0));
+        let runs: [&dyn Fn(f64) -> Result<Outcome2>; 2] = [&|offset| first.run(offset), &|offset| second.run(offset)];
+        assert!(!within_all(&runs, ps(100.0), ps(2.0)).unwrap());
+        assert!(!within_all(&[], ps(100.0), ps(2.0)).unwrap());
+    }
+
+    fn result(liberty: f64) -> ConstraintResult {
+        ConstraintResult { pass_fail: liberty, degradation: liberty, liberty, runs: 1, reference: reference(300e-12), replays: Vec::new() }
+    }
+
+    #[test]
+    fn the_larger_statement_is_kept_in_both_orders() {
+        for (first, second) in [(-130e-12, -101e-12), (-101e-12, -130e-12)] {
+            let kept = keep_larger(Some(result(first)), result(second));
+            assert_eq!(kept.liberty, -101e-12, "{first} then {second}");
+        }
+        assert_eq!(keep_larger(None, result(72e-12)).liberty, 72e-12);
+        let mut equal = result(72e-12);
+        equal.runs = 9;
+        assert_eq!(keep_larger(Some(equal), result(72e-12)).runs, 9);
     }
 
     fn reference(delay: f64) -> Reference {

@@ -4,7 +4,7 @@ use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
 use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
 use crate::bench::Context;
-use crate::cells::{preamble_level, CellSpec, ConstraintArc, ConstraintSpec, DataEdge, Outcome};
+use crate::cells::{ArcLevels, CellSpec, ConstraintArc, ConstraintSpec, Outcome};
 use crate::spice::{probe::Full, session::Coarse, Edge, Rule, Trace, Tran};
 use anyhow::{bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
@@ -58,11 +58,11 @@ fn input_pins(cell: &CellSpec) -> Vec<String> {
 
 /// Static levels of every input except the ones that move.
 fn held(cell: &CellSpec, side: &BTreeMap<String, u8>) -> BTreeMap<String, bool> {
-    let mut levels: BTreeMap<String, bool> = input_pins(cell).into_iter().map(|p| (p, false)).collect();
-    for (p, l) in cell.side.iter().chain(side.iter()) {
-        levels.insert(p.clone(), *l == 1);
-    }
-    levels
+    cell.held_levels(side)
+}
+
+fn delay_side(cell: &CellSpec) -> BTreeMap<String, u8> {
+    cell.delay.first().map(|d| d.side.clone()).unwrap_or_default()
 }
 
 fn band_holds(value: f64, level: bool, vdd: f64) -> bool {
@@ -99,7 +99,7 @@ pub fn delay_bench(cell: &CellSpec, clock_rung: Rung, load: f64, buffer_capacita
 /// captures 0 (cell_fall), so both measured edges start from a clocked state.
 pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<DelayPoint> {
     let clock_pin = cell.clock.clone().context("a flop needs a clock")?;
-    let data_pin = cell.ff.as_ref().map(|f| f.next_state.clone()).context("a flop needs next_state")?;
+    let data_pin = cell.delay_data_pin(cell.delay.first().context("a flop needs its clock-to-output arc")?)?;
     let output = cell.outputs.first().context("no output")?.clone();
     let vdd = ctx.thresholds.vdd;
     let slew = clock.target;
@@ -122,7 +122,7 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, clock: &Calibration, load: f6
     let data_wave = Wave { start: false, edges: vec![(preamble + 0.75 * cycle, true), (edges[0] + 0.75 * cycle, false)] };
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
-    for (p, level) in held(cell, &BTreeMap::new()) {
+    for (p, level) in held(cell, &delay_side(cell)) {
         let wave = if p == clock_pin {
             clock_wave.clone()
         } else if p == data_pin {
@@ -233,12 +233,18 @@ pub struct Outcome2 {
     pub delay: Option<f64>,
     /// pushout against the reference (%)
     pub pushout_pct: Option<f64>,
-    /// worst distance inside the settled band at the end (V)
+    /// worst distance inside the settled band at the end (V), or with no output edge the
+    /// output's worst distance inside its band from the clock on
     pub band_margin: f64,
+    /// with no output edge, the worst distance of any watched node inside its band from the
+    /// clock on (V), which the glitch bound judges
+    #[serde(default)]
+    pub glitch_margin: Option<f64>,
     pub end: f64,
     /// the run stopped before the window's end
     pub halted: bool,
-    /// the run went past the pushout deadline
+    /// the run went past the pushout deadline, or with no output edge the degradation verdict
+    /// is final because a node has left its band or the window has ended
     pub past_deadline: bool,
 }
 
@@ -273,6 +279,11 @@ const PREAMBLE_HIGH: f64 = 0.6e-9;
 const PREAMBLE_LOW: f64 = 0.25e-9;
 /// Pins keep their preamble levels this long after the capture edge has completed.
 const HOLD_GUARD: f64 = 0.3e-9;
+/// Where the `after` table moves pins, the open master holds the moved levels this long after
+/// the preamble's falling edge has completed before an edge under test. The glitch figure of
+/// edfxtp_1's DE setup reads the master node's tail, which after 0.25 ns still lay 5 mV from
+/// where 2 ns leaves it, and after 0.5 ns 1.7 mV (1 ps of offset is about 2 mV there).
+const MOVED_SETTLE: f64 = 0.5e-9;
 /// An early data edge lies this far plus both edges' spans from the clock.
 const REFERENCE_START: f64 = 0.5e-9;
 
@@ -287,14 +298,19 @@ pub const PREAMBLE_STEP: f64 = 20e-12;
 const FINE_LEAD: f64 = 100e-12;
 
 impl ConstraintPlan<'_> {
-    /// Level the measured clock edge must store.
-    fn captured(&self) -> bool {
-        let new_level = self.arc.edge == DataEdge::Rise;
-        if self.arc.is_setup() {
-            new_level
-        } else {
-            !new_level
-        }
+    /// Levels of the arc's pins, and the states the preamble and the measured edge store.
+    pub fn levels(&self) -> Result<ArcLevels> {
+        self.cell.arc_levels(self.constraint, self.arc).with_context(|| format!("{} constraint on {}", self.cell.name, self.constraint.pin))
+    }
+
+    /// Level the measured clock edge must store. A statement the function refuses falls back
+    /// to the constrained pin's own level here, and every run then fails on the levels.
+    fn stored(&self) -> bool {
+        self.levels().map(|levels| levels.stored).unwrap_or_else(|_| self.arc.pin_level())
+    }
+
+    fn edge_outcome(&self) -> bool {
+        self.arc.outcome == Outcome::Edge
     }
 
     fn data_edge(&self) -> Edge {
@@ -305,28 +321,35 @@ impl ConstraintPlan<'_> {
         let mut rungs: BTreeMap<String, Rung> = input_pins(self.cell).into_iter().map(|p| (p, Rung::Inv16)).collect();
         rungs.insert(self.constraint.related_pin.clone(), self.clock.rung);
         rungs.insert(self.constraint.pin.clone(), self.data.rung);
+        // An arc with no output edge starts the slave at the other value, so that its preamble
+        // edge switches the output and gives the clock-to-output that sizes its window.
+        let stored = self.stored();
+        let start = if self.edge_outcome() || self.style.start == Start::Clocked { !stored } else { stored };
         BenchSpec {
             cell: self.cell.name.clone(),
             rungs,
             loads: self.cell.outputs.iter().map(|o| (o.clone(), LoadStyle::Buffered)).collect(),
             storage: self.cell.storage.keys().cloned().collect(),
-            initial: self.cell.initial_levels(!self.captured()),
+            initial: self.cell.initial_levels(start),
         }
     }
 
     /// Pin times of the run at `offset`, with `window` after the measured clock edge.
     ///
     /// Clocked start: at the preamble's capture edge every pin sits at its cells.toml preamble
-    /// level, so the edge stores the opposite of the value under test. The `after` moves and,
-    /// for hold, the constrained pin's move to the captured value follow once the capture edge
-    /// has completed. The measured edge comes after the preamble's falling edge has settled.
-    /// Operating-point start: the measured edge is the run's only clock edge.
+    /// level, so the edge stores the arc's start state. The `after` moves and, for hold, the
+    /// constrained pin's move to its level at the clock follow once the capture edge has
+    /// completed. The measured edge comes after the preamble's falling edge has settled.
+    /// Operating-point start: the pins sit where the moves leave them, and the measured edge is
+    /// the run's only clock edge.
     fn timeline(&self, offset: f64, window: f64) -> Result<Timeline> {
-        let v = self.captured();
+        let levels = self.levels()?;
+        let v = levels.value;
         let clock_span = span(self.clock.target);
         let data_span = span(self.data.target);
         let data_at = |t: f64| t - self.data.delay;
         let pin = &self.constraint.pin;
+        let moves = &levels.after;
 
         if self.style.start == Start::OperatingPoint {
             let (measured, data) = if self.arc.is_setup() {
@@ -338,7 +361,7 @@ impl ConstraintPlan<'_> {
                 let measured = (LEAD + clock_span).max(LEAD + data_span - offset);
                 (measured, Wave { start: v, edges: vec![(data_at(measured + offset), !v)] })
             };
-            let mut pins = BTreeMap::new();
+            let mut pins: BTreeMap<String, Wave> = levels.preamble.iter().chain(moves.iter()).map(|(p, level)| (p.clone(), Wave::constant(*level))).collect();
             pins.insert(pin.clone(), data);
             let clock = Wave { start: false, edges: vec![(measured - self.clock.delay, true)] };
             return Ok(Timeline { clock, clock_edge: measured, pins, data_from: 0.0, captured_at: None, stop: measured + window + WINDOW_GUARD });
@@ -348,12 +371,8 @@ impl ConstraintPlan<'_> {
         let capture = LEAD + clock_span.max(data_span);
         let release = capture + clock_span + PREAMBLE_HIGH;
         let free = capture + 0.5 * clock_span + HOLD_GUARD;
-        let ready = release + clock_span + PREAMBLE_LOW;
-        let levels = |words: &BTreeMap<String, String>| -> Result<BTreeMap<String, bool>> {
-            words.iter().map(|(p, w)| Ok((p.clone(), preamble_level(w, v)?))).collect()
-        };
-        let at_capture = levels(&self.constraint.preamble)?;
-        let moves = levels(&self.constraint.after)?;
+        let ready = release + clock_span + if moves.is_empty() { PREAMBLE_LOW } else { MOVED_SETTLE };
+        let at_capture = &levels.preamble;
         let data_start = *at_capture.get(pin).with_context(|| format!("{}: the preamble gives no level for {pin}", self.cell.name))?;
         let mut data = Wave { start: data_start, edges: Vec::new() };
         let mut level = data_start;
@@ -368,8 +387,11 @@ impl ConstraintPlan<'_> {
             if level == v {
                 bail!("{} {}: the preamble leaves {pin} at the value under test, so setup has no data edge", self.cell.name, self.arc.timing_type);
             }
-            // the data edge must not start before the preamble's hold time has passed
-            let measured = ready.max(free + 0.5 * data_span + offset);
+            // The data edge must not start before the preamble's hold time has passed. After a
+            // move it starts only once the moved pins have settled and the open master has held
+            // them, so the edge under test finds the moved state.
+            let earliest = if moves.is_empty() { moved } else { ready.max(moved + 0.5 * data_span + PREAMBLE_LOW) + 0.5 * data_span };
+            let measured = ready.max(earliest + offset);
             data.edges.push((data_at(measured - offset), v));
             (measured, 0.0)
         } else {
@@ -386,10 +408,12 @@ impl ConstraintPlan<'_> {
         let clock_at = |t: f64| t - self.clock.delay;
         let clock = Wave { start: false, edges: vec![(clock_at(capture), true), (clock_at(release), false), (clock_at(measured), true)] };
         let mut pins = BTreeMap::new();
-        for (p, &start) in &at_capture {
-            if p == pin {
+        let idle = held(self.cell, &self.constraint.side);
+        for p in at_capture.keys().chain(moves.keys()) {
+            if p == pin || pins.contains_key(p) {
                 continue;
             }
+            let start = at_capture.get(p).or(idle.get(p)).copied().unwrap_or(false);
             let mut wave = Wave { start, edges: Vec::new() };
             if let Some(&next) = moves.get(p) {
                 if next != start {
@@ -438,9 +462,9 @@ impl ConstraintPlan<'_> {
         (until > 0.0).then_some(Coarse { until, max_step: PREAMBLE_STEP })
     }
 
-    /// Output and storage nodes with the level each must settle to.
+    /// Output and storage nodes with the level each must hold at the end of the window.
     fn watched(&self) -> Vec<(String, bool)> {
-        let v = self.captured();
+        let v = self.stored();
         let mut nodes: Vec<(String, bool)> = self.cell.outputs.iter().map(|o| (node(o), v)).collect();
         for (n, sense) in &self.cell.storage {
             nodes.push((format!("xdut.{}", n.to_lowercase()), if sense == "Q" { v } else { !v }));
@@ -448,13 +472,16 @@ impl ConstraintPlan<'_> {
         nodes
     }
 
-    /// The early reference: data far from the clock, where the timed delay no longer moves.
+    /// The early reference: data far from the clock, where the timed delay no longer moves. An
+    /// arc with no output edge has no such delay, so its reference is the clock-to-output of
+    /// its own preamble edge.
     pub fn reference(&self, ctx: &Context) -> Result<Reference> {
-        if self.arc.outcome != Outcome::Edge {
-            bail!("{} {}: outcomes with no output edge are not built yet", self.cell.name, self.arc.timing_type);
-        }
         let start = REFERENCE_START + span(self.clock.target) + span(self.data.target);
-        early_reference(start, &mut |offset| self.reference_run(ctx, offset)).with_context(|| format!("{} {} {:?}", self.cell.name, self.arc.timing_type, self.arc.edge))
+        let what = || format!("{} {} {:?}", self.cell.name, self.arc.timing_type, self.arc.edge);
+        if !self.edge_outcome() {
+            return self.preamble_reference(ctx, start).with_context(what);
+        }
+        early_reference(start, &mut |offset| self.reference_run(ctx, offset)).with_context(what)
     }
 
     /// (delay, output slew) with the data at `offset`.
@@ -468,13 +495,13 @@ impl ConstraintPlan<'_> {
         let vdd = ctx.thresholds.vdd;
         let out = node(&self.cell.outputs[0]);
         let clock = node(&self.constraint.related_pin);
-        let v = self.captured();
+        let v = self.stored();
         let search_from = timeline.clock_edge - span(self.clock.target);
         let mut rule = SettledAfter { node: out.clone(), after: timeline.clock_edge + 0.2e-9, level: v, vdd: ctx.thresholds.vdd };
         let thresholds = ctx.thresholds;
         let edge = if v { Edge::Rise } else { Edge::Fall };
         ctx.simulate(&self.spec(), &values, &mut rule, "early-reference clock-to-output", |trace| {
-            start_state(trace, &watched, captured_at, search_from, vdd)?;
+            start_state(trace, &watched, true, captured_at, search_from, vdd)?;
             let clock_time = trace.cross(&clock, thresholds.input(Edge::Rise), Edge::Rise, search_from, 1).context("measured clock edge missing")?;
             let out_time = trace.cross(&out, thresholds.output(edge), edge, clock_time, 1).context("output never switches with early data")?;
             let (slew, _) = thresholds.slew(trace, &out, edge, clock_time)?;
@@ -482,18 +509,57 @@ impl ConstraintPlan<'_> {
         })
     }
 
+    /// Clock-to-output and output slew of the preamble edge, in a clocked run with the data
+    /// `offset` from the measured edge. The whole run takes the reference's step, so the
+    /// preamble edge is timed as finely as an early reference. A start from the operating point
+    /// has no preamble edge, so it takes the clocked run's figures.
+    fn preamble_reference(&self, ctx: &Context, offset: f64) -> Result<Reference> {
+        let clocked = ConstraintPlan { style: Style { start: Start::Clocked, ..self.style }, ..self.clone() };
+        let guess = 2e-9 + 2.0 * span(self.clock.target);
+        let timeline = clocked.timeline(offset, guess)?;
+        let mut values = clocked.values(ctx.thresholds.vdd, &timeline)?;
+        values.tran.max_step = values.tran.max_step.min(REFERENCE_STEP);
+        values.tran.coarse = None;
+        let watched = clocked.watched();
+        let captured_at = timeline.captured_at;
+        let vdd = ctx.thresholds.vdd;
+        let out = node(&self.cell.outputs[0]);
+        let clock = node(&self.constraint.related_pin);
+        let v = clocked.stored();
+        let search_from = timeline.clock_edge - span(self.clock.target);
+        let mut rule = SettledAfter { node: out.clone(), after: timeline.clock_edge + 0.2e-9, level: v, vdd };
+        let thresholds = ctx.thresholds;
+        let edge = if v { Edge::Rise } else { Edge::Fall };
+        let (delay, output_slew) = ctx.simulate(&clocked.spec(), &values, &mut rule, "preamble clock-to-output", |trace| {
+            start_state(trace, &watched, false, captured_at, search_from, vdd)?;
+            let clock_time = trace.cross(&clock, thresholds.input(Edge::Rise), Edge::Rise, 0.0, 1).context("preamble clock edge missing")?;
+            let out_time = trace.cross(&out, thresholds.output(edge), edge, clock_time, 1).context("output never switches at the preamble edge")?;
+            let (slew, _) = thresholds.slew(trace, &out, edge, clock_time)?;
+            Ok((out_time - clock_time, slew))
+        })?;
+        Ok(Reference { offset, delay, output_slew })
+    }
+
     /// One run at `offset`, halted once both criteria are decided, or to the end of the window.
+    /// A run with no output edge steps at most as finely as an early reference, because its
+    /// glitch figure reads a node's settling tail: at a 5 ps step it lay 2 mV from the 0.5 ps
+    /// value, about 1 ps of offset, and at 2 ps within 0.3 mV.
     pub fn run(&self, ctx: &Context, reference: &Reference, offset: f64, halting: bool) -> Result<Outcome2> {
         let window = reference.window();
         let timeline = self.timeline(offset, window)?;
-        let values = self.values(ctx.thresholds.vdd, &timeline)?;
+        let mut values = self.values(ctx.thresholds.vdd, &timeline)?;
+        if !self.edge_outcome() {
+            values.tran.max_step = values.tran.max_step.min(REFERENCE_STEP);
+        }
         let clock_from = timeline.clock_edge - span(self.clock.target);
+        let deadline = if self.edge_outcome() { Pushout::from_percent(reference.delay, self.degrade_pct).deadline } else { window };
         let judge = Judge {
             clock: node(&self.constraint.related_pin),
             data: node(&self.constraint.pin),
             data_edge: self.data_edge(),
             setup: self.arc.is_setup(),
             start: self.style.start,
+            outcome: self.arc.outcome,
             clock_from,
             data_from: timeline.data_from,
             captured_at: timeline.captured_at,
@@ -501,9 +567,9 @@ impl ConstraintPlan<'_> {
             vdd: ctx.thresholds.vdd,
             clock_level: ctx.thresholds.input(Edge::Rise),
             data_level: ctx.thresholds.input(self.data_edge()),
-            output_level: ctx.thresholds.output(if self.captured() { Edge::Rise } else { Edge::Fall }),
+            output_level: ctx.thresholds.output(if self.stored() { Edge::Rise } else { Edge::Fall }),
             reference: reference.delay,
-            deadline: Pushout::from_percent(reference.delay, self.degrade_pct).deadline,
+            deadline,
             window,
             requested: offset,
         };
@@ -539,22 +605,24 @@ fn early_reference(start: f64, run: &mut dyn FnMut(f64) -> Result<(f64, f64)>) -
     bail!("clock-to-output still moves by more than {}% with data {:.0} ps away", REFERENCE_AGREEMENT * 100.0, offset * 1e12)
 }
 
-/// The preamble must have stored the opposite of the value under test in every watched node
-/// by `captured_at`, and the output must still hold it before the measured edge at `before`.
-/// A start from the operating point sets only the output.
-fn start_state(trace: &Trace, watched: &[(String, bool)], captured_at: Option<f64>, before: f64, vdd: f64) -> Result<()> {
+/// The preamble must have stored the arc's start state in every watched node by
+/// `captured_at`, and the output must still hold it before the measured edge at `before`. The
+/// start state is the opposite of each node's final level where the arc has an output edge
+/// (`flipped`), and that level itself where it has none. A start from the operating point sets
+/// only the output.
+fn start_state(trace: &Trace, watched: &[(String, bool)], flipped: bool, captured_at: Option<f64>, before: f64, vdd: f64) -> Result<()> {
     let mut checks: Vec<(&str, bool, f64)> = Vec::new();
     if let Some(at) = captured_at {
-        checks.extend(watched.iter().map(|(name, level)| (name.as_str(), *level, at)));
+        checks.extend(watched.iter().map(|(name, level)| (name.as_str(), *level != flipped, at)));
     }
     let (output, level) = &watched[0];
-    checks.push((output, *level, before));
-    for (name, level, at) in checks {
+    checks.push((output, *level != flipped, before));
+    for (name, start, at) in checks {
         let value = trace.value_at(name, at)?;
-        if !band_holds(value, !level, vdd) {
+        if !band_holds(value, start, vdd) {
             bail!(
                 "{name} is {value:.3} V at {at:.4e} s, not in its {} band; the {} did not leave the start state",
-                if level { "low" } else { "high" },
+                if start { "high" } else { "low" },
                 if captured_at.is_some() { "preamble" } else { "operating point" }
             );
         }
@@ -570,6 +638,7 @@ struct Judge {
     data_edge: Edge,
     setup: bool,
     start: Start,
+    outcome: Outcome,
     clock_from: f64,
     data_from: f64,
     captured_at: Option<f64>,
@@ -606,7 +675,7 @@ impl Judge {
             self.output_level,
             self.start,
             self.captured_at,
-        )
+        ) + if self.outcome == Outcome::NoEdge { "; no output edge: pass-fail holds the output and the glitch bound every watched node in band from the clock" } else { "" }
     }
 
     fn output_edge(&self) -> Edge {
@@ -622,7 +691,8 @@ impl Judge {
     }
 
     fn outcome(&self, trace: &Trace) -> Result<Outcome2> {
-        start_state(trace, &self.watched, self.captured_at, self.clock_from, self.vdd)?;
+        let edge = self.outcome == Outcome::Edge;
+        start_state(trace, &self.watched, edge, self.captured_at, self.clock_from, self.vdd)?;
         let clock_time = self.clock_time(trace).context("measured clock edge missing")?;
         let end = trace.end();
         let window_end = clock_time + self.window;
@@ -632,6 +702,9 @@ impl Judge {
             Some(t) => (t - clock_time, true),
             None => (self.requested, false),
         };
+        if !edge {
+            return self.quiet_outcome(trace, clock_time, offset, measured);
+        }
 
         // degradation: the output's 50% crossing against the pushout deadline
         let crossing = trace.cross(&self.watched[0].0, self.output_level, self.output_edge(), clock_time, 1).filter(|t| *t <= window_end);
@@ -649,7 +722,41 @@ impl Judge {
         let pass_fail = margin >= 0.0 && (end >= window_end || self.settled(last_outside, at));
         let halted = end < window_end;
         let past_deadline = self.past_deadline(clock_time, end);
-        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, end, halted, past_deadline })
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, glitch_margin: None, end, halted, past_deadline })
+    }
+
+    /// An arc with no output edge. Pass-fail holds the output in its band from the clock's 50%
+    /// crossing to the window end, and the glitch bound holds every watched node there. A
+    /// halted run is judged up to its end, once every node has stayed in band for one
+    /// reference delay or once the output has left its band, after which neither verdict can change.
+    fn quiet_outcome(&self, trace: &Trace, clock_time: f64, offset: f64, measured: bool) -> Result<Outcome2> {
+        let end = trace.end();
+        let window_end = clock_time + self.window;
+        let at = end.min(window_end);
+        let mut output = f64::INFINITY;
+        let mut glitch = f64::INFINITY;
+        for (index, (name, level)) in self.watched.iter().enumerate() {
+            let series = trace.series(name)?;
+            let inside = trace.time.iter().zip(series).filter(|(time, _)| **time >= clock_time && **time <= at).map(|(_, value)| *value);
+            let ends = [trace.value_at(name, clock_time)?, trace.value_at(name, at)?];
+            let worst = inside.chain(ends).map(|value| band_margin(value, *level, self.vdd)).fold(f64::INFINITY, f64::min);
+            if index == 0 {
+                output = worst;
+            }
+            glitch = glitch.min(worst);
+        }
+        let last_outside = self.last_outside(trace, clock_time, at, 0, clock_time)?;
+        let complete = end >= window_end || self.settled(last_outside, at);
+        let verdict = Verdict { pass_fail: output >= 0.0 && complete, degradation: glitch >= 0.0 && complete };
+        Ok(Outcome2 { verdict, offset, measured, delay: None, pushout_pct: None, band_margin: output, glitch_margin: Some(glitch), end, halted: end < window_end, past_deadline: glitch < 0.0 || end >= window_end })
+    }
+
+    /// Whether the output lay outside its band at a sample from `clock_time` up to `at`, reading
+    /// samples from index `first` on.
+    fn output_left(&self, trace: &Trace, clock_time: f64, at: f64, first: usize) -> Result<bool> {
+        let (name, level) = &self.watched[0];
+        let series = trace.series(name)?;
+        Ok(trace.time[first..].iter().zip(&series[first..]).any(|(time, value)| *time >= clock_time && *time <= at && !band_holds(*value, *level, self.vdd)))
     }
 
     /// Time of the last sample from `clock_time` up to `at` at which a watched node lay outside
@@ -687,13 +794,15 @@ struct CaptureRule {
     judge: Judge,
     clock_time: Option<f64>,
     last_outside: f64,
-    /// samples already read for `last_outside`
+    /// with no output edge, whether the output has left its band
+    output_left: bool,
+    /// samples already read for `last_outside` and `output_left`
     read: usize,
 }
 
 impl CaptureRule {
     fn new(judge: Judge) -> CaptureRule {
-        CaptureRule { judge, clock_time: None, last_outside: 0.0, read: 0 }
+        CaptureRule { judge, clock_time: None, last_outside: 0.0, output_left: false, read: 0 }
     }
 }
 
@@ -708,8 +817,14 @@ impl Rule for CaptureRule {
         let Some(clock_time) = self.clock_time else { return false };
         let Ok(last_outside) = j.last_outside(trace, clock_time, now, self.read, self.last_outside) else { return false };
         self.last_outside = last_outside;
+        if j.outcome == Outcome::NoEdge && !self.output_left {
+            self.output_left = j.output_left(trace, clock_time, now, self.read).unwrap_or(false);
+        }
         self.read = trace.time.len();
         let pass_fail_decided = j.settled(last_outside, now);
+        if j.outcome == Outcome::NoEdge {
+            return pass_fail_decided || self.output_left;
+        }
         let degradation_decided = j.past_deadline(clock_time, now) || trace.cross(&j.watched[0].0, j.output_level, j.output_edge(), clock_time, 1).is_some();
         pass_fail_decided && degradation_decided
     }
@@ -717,10 +832,14 @@ impl Rule for CaptureRule {
     fn reset(&mut self) {
         self.clock_time = None;
         self.last_outside = 0.0;
+        self.output_left = false;
         self.read = 0;
     }
 
     fn text(&self) -> String {
+        if self.judge.outcome == Outcome::NoEdge {
+            return format!("halt when the watched nodes stay in band for {:.4e} s or the output leaves its band", self.judge.reference);
+        }
         format!("halt when the watched nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided", self.judge.reference, self.judge.deadline)
     }
 }
@@ -751,6 +870,8 @@ impl Replay {
     pub fn describe(&self) -> String {
         let margin = if self.criterion == "pass-fail" {
             format!("band margin {:+.4} V", self.outcome.band_margin)
+        } else if let Some(glitch) = self.outcome.glitch_margin {
+            format!("glitch margin {glitch:+.4} V")
         } else {
             match self.outcome.pushout_pct {
                 Some(p) => format!("pushout {p:.3}%"),
@@ -774,7 +895,11 @@ pub fn constraint_point(ctx: &Context, plan: &ConstraintPlan, reference: &Refere
     };
     let pushout = Pushout::from_percent(reference.delay, plan.degrade_pct);
     let limits = Limits::standard(search::reach_limit(span(plan.clock.target), span(plan.data.target), reference.window()));
-    let found: Found = search::search(&mut run, search::start_bracket(estimate), pushout, &limits)?;
+    let start = search::start_bracket(estimate);
+    let found: Found = match plan.arc.outcome {
+        Outcome::Edge => search::search(&mut run, start, pushout, &limits)?,
+        Outcome::NoEdge => search::search_no_edge(&mut run, start, &limits)?,
+    };
     let searched = searched.into_inner().unwrap();
     let mut replays = Vec::new();
     let mut runs = found.runs;
@@ -820,6 +945,7 @@ fn found_at(pass_fail: f64, degradation: f64) -> Found {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::DataEdge;
 
     #[test]
     fn larger_criterion_in_both_orders() {
@@ -830,7 +956,7 @@ mod tests {
     }
 
     fn outcome(halted: bool, past_deadline: bool) -> Outcome2 {
-        Outcome2 { verdict: Verdict { pass_fail: false, degradation: false }, offset: 30e-12, measured: true, delay: None, pushout_pct: None, band_margin: -0.1, end: 1e-9, halted, past_deadline }
+        Outcome2 { verdict: Verdict { pass_fail: false, degradation: false }, offset: 30e-12, measured: true, delay: None, pushout_pct: None, band_margin: -0.1, glitch_margin: None, end: 1e-9, halted, past_deadline }
     }
 
     #[test]
@@ -868,6 +994,7 @@ mod tests {
             data_edge: Edge::Rise,
             setup: true,
             start: Start::Clocked,
+            outcome: Outcome::Edge,
             clock_from: ps(950.0),
             data_from: 0.0,
             captured_at: Some(ps(500.0)),
@@ -1140,6 +1267,166 @@ mod tests {
         assert_eq!(asked.len(), 8);
         let (reference, _) = agreeing(&[300.0]);
         assert!(reference.unwrap_err().to_string().contains("no more runs"));
+    }
+
+    // Synthetic traces of an arc with no output edge, on the same scale. The flop holds 0: Q
+    // and the slave node low, the master node high. DE falls at 900 ps and the clock crosses
+    // 50% at 1000 ps. The preamble edge's clock-to-output is 300 ps, so the window ends at
+    // 2000 ps, and a node glitches by a triangle 40 ps wide.
+    fn quiet(watched: &[(&str, bool)]) -> Judge {
+        let deadline = window(ps(300.0), ps(50.0));
+        Judge { outcome: Outcome::NoEdge, data_edge: Edge::Fall, deadline, ..judge(watched) }
+    }
+
+    fn holding() -> Judge {
+        quiet(&[("v(q)", false), ("xdut.m", true), ("xdut.s", false)])
+    }
+
+    /// Each glitch is (node, time of its peak in ps, excursion toward the other rail in V).
+    fn held(glitches: &[(&str, f64, f64)]) -> Vec<(&'static str, Vec<(f64, f64)>)> {
+        let mut waves = vec![
+            ("v(clk)", vec![(990.0, 0.0), (1010.0, VDD)]),
+            ("v(d)", vec![(890.0, VDD), (910.0, 0.0)]),
+            ("v(q)", vec![(0.0, 0.0)]),
+            ("xdut.m", vec![(0.0, VDD)]),
+            ("xdut.s", vec![(0.0, 0.0)]),
+        ];
+        for (name, at, excursion) in glitches {
+            let wave = &mut waves.iter_mut().find(|(n, _)| n == name).unwrap().1;
+            let rest = wave[0].1;
+            let peak = if rest > 0.0 { rest - excursion } else { rest + excursion };
+            wave.extend([(at - 20.0, rest), (*at, peak), (at + 20.0, rest)]);
+        }
+        waves
+    }
+
+    #[test]
+    fn quiet_run_reads_as_built() {
+        let outcome = holding().outcome(&sampled(&held(&[]), 2100.0, &[], &[])).unwrap();
+        assert!((outcome.offset - ps(100.0)).abs() < 1e-18 && outcome.measured, "{outcome:?}");
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
+        assert_eq!((outcome.delay, outcome.pushout_pct), (None, None));
+        assert!((outcome.band_margin - 0.1 * VDD).abs() < 1e-12 && (outcome.glitch_margin.unwrap() - 0.1 * VDD).abs() < 1e-12, "{outcome:?}");
+        assert!(!outcome.halted && outcome.past_deadline);
+    }
+
+    #[test]
+    fn glitch_bound_just_inside_and_just_past() {
+        // each node in turn 1 mV inside or past 10% of VDD from its held level; only the
+        // output decides pass-fail
+        for name in ["v(q)", "xdut.m", "xdut.s"] {
+            for (step, passes) in [(-0.001, true), (0.001, false)] {
+                let outcome = holding().outcome(&sampled(&held(&[(name, 1500.0, 0.1 * VDD + step)]), 2100.0, &[], &[])).unwrap();
+                assert_eq!(outcome.verdict.degradation, passes, "{name} {step:+} V: {outcome:?}");
+                assert_eq!(outcome.verdict.pass_fail, passes || name != "v(q)", "{name} {step:+} V: {outcome:?}");
+                assert!((outcome.glitch_margin.unwrap() + step).abs() < 1e-9, "{name}: {outcome:?}");
+                // the run went to the window's end, so both verdicts are final
+                assert!(outcome.past_deadline && !outcome.halted, "{name}: {outcome:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn glitch_margin_over_two_nodes_in_both_orders() {
+        // the larger excursion sets the margin, whichever node has it and wherever it is listed
+        for (master, slave) in [(0.25, 0.20), (0.20, 0.25)] {
+            for order in [[("v(q)", false), ("xdut.m", true), ("xdut.s", false)], [("v(q)", false), ("xdut.s", false), ("xdut.m", true)]] {
+                let trace = sampled(&held(&[("xdut.m", 1200.0, master), ("xdut.s", 1400.0, slave)]), 2100.0, &[], &[]);
+                let outcome = quiet(&order).outcome(&trace).unwrap();
+                assert!((outcome.glitch_margin.unwrap() - (0.1 * VDD - 0.25)).abs() < 1e-9, "{master} {slave} {order:?}: {outcome:?}");
+                assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: false });
+            }
+        }
+    }
+
+    #[test]
+    fn glitch_window_runs_from_the_clock_to_the_window_end() {
+        // the master is open before the clock, so a node away from its level there is no glitch
+        for (at, counted) in [(960.0, false), (1030.0, true), (1975.0, true), (2030.0, false)] {
+            let outcome = holding().outcome(&sampled(&held(&[("xdut.m", at, 0.5)]), 2100.0, &[], &[])).unwrap();
+            assert_eq!(!outcome.verdict.degradation, counted, "glitch at {at} ps: {outcome:?}");
+        }
+    }
+
+    #[test]
+    fn quiet_start_holds_the_stored_level() {
+        // with no output edge the preamble stores the level the window must keep
+        let mut waves = held(&[]);
+        waves[2].1 = vec![(0.0, VDD), (600.0, VDD), (700.0, 0.0)];
+        let error = format!("{:#}", holding().outcome(&sampled(&waves, 2100.0, &[], &[])).unwrap_err());
+        assert!(error.contains("v(q)") && error.contains("did not leave the start state"), "{error}");
+        let error = format!("{:#}", captured().outcome(&sampled(&held(&[]), 2100.0, &[], &[])).unwrap_err());
+        assert!(error.contains("did not leave the start state"), "an edge arc read a held trace: {error}");
+    }
+
+    /// Halting sample of a quiet rule over the trace, and the judgement of the halted trace.
+    fn quiet_halt(full: &Trace) -> (Option<f64>, Outcome2) {
+        let mut rule = CaptureRule::new(holding());
+        let end = halts_at(&mut rule, full);
+        let outcome = holding().outcome(&end.map_or(full.clone(), |end| until(full, end))).unwrap();
+        (end, outcome)
+    }
+
+    #[test]
+    fn quiet_rule_halts_once_settled_for_one_reference() {
+        // nothing leaves its band, so every node has been settled since the clock for one
+        // reference delay at 1300 ps; the grid sample there is replaced by two either side
+        let (end, outcome) = quiet_halt(&sampled(&held(&[]), 2100.0, &[1299.99, 1300.01], &[1300.0]));
+        assert_eq!(end, Some(ps(1300.01)));
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
+        assert!(outcome.halted && !outcome.past_deadline, "{outcome:?}");
+
+        // a master glitch last outside its band at 1160 ps holds the run to 1460 ps
+        let (end, outcome) = quiet_halt(&sampled(&held(&[("xdut.m", 1150.0, 0.4)]), 2100.0, &[], &[]));
+        assert_eq!(end, Some(ps(1460.0)));
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: false });
+        assert!(outcome.past_deadline, "{outcome:?}");
+    }
+
+    #[test]
+    fn quiet_rule_halts_when_the_output_leaves_its_band() {
+        // Q's triangle peaks at 1150 ps, so its first sample past 10% of VDD is at 1140 ps
+        let (end, outcome) = quiet_halt(&sampled(&held(&[("v(q)", 1150.0, 0.5)]), 2100.0, &[], &[]));
+        assert_eq!(end, Some(ps(1140.0)));
+        assert_eq!(outcome.verdict, Verdict { pass_fail: false, degradation: false });
+        assert!(own_replay(&outcome, false), "a halted failure past the bound serves as its own replay: {outcome:?}");
+
+        // just inside the bound it runs on to the settling rule
+        let (end, outcome) = quiet_halt(&sampled(&held(&[("v(q)", 1150.0, 0.1 * VDD - 0.001)]), 2100.0, &[1299.99, 1300.01], &[1300.0]));
+        assert_eq!(end, Some(ps(1300.01)));
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
+    }
+
+    #[test]
+    fn quiet_rule_never_halts_before_the_clock_or_while_a_node_is_out() {
+        let mut rule = CaptureRule::new(holding());
+        assert_eq!(halts_at(&mut rule, &sampled(&held(&[]), 990.0, &[], &[])), None);
+        // a master that resolves the wrong way stays out of its band to the end
+        let mut waves = held(&[]);
+        waves[3].1 = vec![(0.0, VDD), (1050.0, VDD), (1100.0, 0.0)];
+        let mut rule = CaptureRule::new(holding());
+        assert_eq!(halts_at(&mut rule, &sampled(&waves, 2100.0, &[], &[])), None);
+        rule.reset();
+        assert_eq!(halts_at(&mut rule, &sampled(&held(&[("v(q)", 1150.0, 0.5)]), 2100.0, &[], &[])), Some(ps(1140.0)));
+    }
+
+    #[test]
+    fn quiet_halting_keeps_every_verdict() {
+        let cases: [&[(&str, f64, f64)]; 6] = [&[], &[("xdut.m", 1150.0, 0.179)], &[("xdut.m", 1150.0, 0.181)], &[("xdut.s", 1250.0, 0.4)], &[("v(q)", 1150.0, 0.181)], &[("v(q)", 1150.0, 1.2), ("xdut.m", 1100.0, 1.0)]];
+        for glitches in cases {
+            let full = sampled(&held(glitches), 2100.0, &[], &[]);
+            let whole = holding().outcome(&full).unwrap();
+            let (_, halted) = quiet_halt(&full);
+            assert_eq!(halted.verdict, whole.verdict, "{glitches:?}");
+            assert_eq!(halted.offset, whole.offset, "{glitches:?}");
+        }
+    }
+
+    #[test]
+    fn quiet_replay_names_its_glitch_margin() {
+        let outcome = holding().outcome(&sampled(&held(&[("xdut.m", 1150.0, 0.2)]), 2100.0, &[], &[])).unwrap();
+        let replay = Replay { criterion: "degradation".into(), end: "failing".into(), requested: ps(100.0), outcome, agrees: true };
+        assert!(replay.describe().contains("glitch margin -0.0200 V"), "{}", replay.describe());
     }
 
     #[test]

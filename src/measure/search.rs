@@ -134,7 +134,8 @@ fn word(passes: bool) -> &'static str {
 /// Runs memoised by offset, so both criteria share every run they both need.
 struct Runs<'a> {
     run: &'a mut dyn FnMut(f64) -> Result<Sample>,
-    pushout: Pushout,
+    /// None where degradation is a glitch bound, which times no delay
+    pushout: Option<Pushout>,
     seen: Vec<(f64, Sample)>,
 }
 
@@ -157,13 +158,14 @@ impl Runs<'_> {
                 bail!("run at data offset {offset:e} s gives delay {delay:e} s");
             }
         }
-        let on_time = matches!(sample.delay, Some(delay) if delay <= self.pushout.deadline);
+        let Some(pushout) = self.pushout else { return Ok(()) };
+        let on_time = matches!(sample.delay, Some(delay) if delay <= pushout.deadline);
         if on_time != sample.verdict.degradation {
             bail!(
                 "run at data offset {offset:e} s gives degradation {} with delay {:?} s against the deadline {:e} s",
                 word(sample.verdict.degradation),
                 sample.delay,
-                self.pushout.deadline
+                pushout.deadline
             );
         }
         Ok(())
@@ -173,6 +175,30 @@ impl Runs<'_> {
 /// Larger offsets are easier. `run` simulates one offset (s). The pushout bracket is closed
 /// first, and pass-fail then starts from every run already made.
 pub fn search(run: &mut dyn FnMut(f64) -> Result<Sample>, start: (f64, f64), pushout: Pushout, limits: &Limits) -> Result<Found> {
+    check_start(start, limits)?;
+    let Pushout { reference, deadline } = pushout;
+    if !reference.is_finite() || reference <= 0.0 || !deadline.is_finite() || deadline <= reference {
+        bail!("pushout reference {reference:e} s and deadline {deadline:e} s must be finite with the deadline later");
+    }
+
+    let mut runs = Runs { run, pushout: Some(pushout), seen: Vec::new() };
+    let degradation = close_pushout(&mut runs, start, limits)?;
+    let pass_fail = close_pass_fail(&mut runs, start, (degradation.fail, degradation.pass), limits)?;
+    Ok(Found { pass_fail, degradation, runs: runs.seen.len() })
+}
+
+/// The search for an arc whose right outcome has no output edge. Degradation is then the
+/// glitch bound, a verdict with no delay behind it, so it is closed by bisection to the full
+/// resolution, and pass-fail starts from every run already made as before.
+pub fn search_no_edge(run: &mut dyn FnMut(f64) -> Result<Sample>, start: (f64, f64), limits: &Limits) -> Result<Found> {
+    check_start(start, limits)?;
+    let mut runs = Runs { run, pushout: None, seen: Vec::new() };
+    let degradation = close_by_bisection(&mut runs, Criterion::Degradation, start, &|_| limits.resolution, limits)?;
+    let pass_fail = close_pass_fail(&mut runs, start, (degradation.fail, degradation.pass), limits)?;
+    Ok(Found { pass_fail, degradation, runs: runs.seen.len() })
+}
+
+fn check_start(start: (f64, f64), limits: &Limits) -> Result<()> {
     let (low, high) = start;
     if !low.is_finite() || !high.is_finite() || low >= high {
         bail!("start bracket {low:e} s to {high:e} s is not a finite interval with its low end first");
@@ -183,15 +209,7 @@ pub fn search(run: &mut dyn FnMut(f64) -> Result<Sample>, start: (f64, f64), pus
     if !limits.max_reach.is_finite() || limits.max_reach < 0.5 * (high - low) {
         bail!("widening limit {:e} s does not cover the start bracket {low:e} s to {high:e} s", limits.max_reach);
     }
-    let Pushout { reference, deadline } = pushout;
-    if !reference.is_finite() || reference <= 0.0 || !deadline.is_finite() || deadline <= reference {
-        bail!("pushout reference {reference:e} s and deadline {deadline:e} s must be finite with the deadline later");
-    }
-
-    let mut runs = Runs { run, pushout, seen: Vec::new() };
-    let degradation = close_pushout(&mut runs, start, limits)?;
-    let pass_fail = close_pass_fail(&mut runs, start, (degradation.fail, degradation.pass), limits)?;
-    Ok(Found { pass_fail, degradation, runs: runs.seen.len() })
+    Ok(())
 }
 
 /// One end of the pushout bracket with its residual g - g*, where g = 1 / (delay - reference).
@@ -257,7 +275,7 @@ impl Bracket {
 }
 
 fn close_pushout(runs: &mut Runs, start: (f64, f64), limits: &Limits) -> Result<Boundary> {
-    let pushout = runs.pushout;
+    let pushout = runs.pushout.context("pushout search without a deadline")?;
     let (fail, pass) = straddle(runs, Criterion::Degradation, start, limits)?;
     let end = |runs: &mut Runs, offset: f64| -> Result<End> { Ok(End { offset, residual: residual(&runs.at(offset)?, &pushout) }) };
     let mut bracket = Bracket { fail: end(runs, fail)?, pass: end(runs, pass)?, last: None };
@@ -331,14 +349,20 @@ fn narrowed((fail, pass): (f64, f64), verdicts: &[(f64, bool)]) -> (f64, f64) {
 }
 
 fn close_pass_fail(runs: &mut Runs, start: (f64, f64), pushout: (f64, f64), limits: &Limits) -> Result<Boundary> {
-    let straddled = straddle(runs, Criterion::PassFail, start, limits)?;
-    let verdicts: Vec<(f64, bool)> = runs.seen.iter().map(|(offset, sample)| (*offset, sample.verdict.pass_fail)).collect();
+    close_by_bisection(runs, Criterion::PassFail, start, &|bracket| pass_fail_width(bracket, pushout, limits), limits)
+}
+
+/// Straddles the boundary of `criterion`, narrows the bracket to the runs already made, and
+/// bisects it down to `width` of the bracket.
+fn close_by_bisection(runs: &mut Runs, criterion: Criterion, start: (f64, f64), width: &dyn Fn((f64, f64)) -> f64, limits: &Limits) -> Result<Boundary> {
+    let straddled = straddle(runs, criterion, start, limits)?;
+    let verdicts: Vec<(f64, bool)> = runs.seen.iter().map(|(offset, sample)| (*offset, criterion.passes(sample))).collect();
     let (mut fail, mut pass) = narrowed(straddled, &verdicts);
 
     let mut halvings = 0;
-    while pass - fail > pass_fail_width((fail, pass), pushout, limits) && halvings < limits.max_halvings {
+    while pass - fail > width((fail, pass)) && halvings < limits.max_halvings {
         let middle = 0.5 * (fail + pass);
-        if runs.at(middle)?.verdict.pass_fail {
+        if criterion.passes(&runs.at(middle)?) {
             pass = middle;
         } else {
             fail = middle;
@@ -550,6 +574,53 @@ mod tests {
         search(&mut logged(&mut offsets, step(19.9e-12, 19.9e-12)), start, PUSHOUT, &reach(20e-12)).unwrap();
         assert_eq!(&offsets[..5], &[-4e-12, 4e-12, 8e-12, 16e-12, 20e-12]);
         assert!(search(&mut step(20.1e-12, 20.1e-12), start, PUSHOUT, &reach(20e-12)).is_err());
+    }
+
+    /// Both criteria as steps with no delay behind either, as an arc with no output edge gives them.
+    fn quiet_step(pass_fail_edge: f64, glitch_edge: f64) -> impl FnMut(f64) -> Result<Sample> {
+        move |offset| Ok(Sample { verdict: Verdict { pass_fail: offset >= pass_fail_edge, degradation: offset >= glitch_edge }, delay: None })
+    }
+
+    #[test]
+    fn no_edge_search_bisects_both_criteria() {
+        // the glitch bound 229 ps past pass-fail, as on edfxtp_1's DE setup falling
+        let (pass_fail, glitch) = (138.07e-12, 366.7e-12);
+        let mut offsets = Vec::new();
+        let found = search_no_edge(&mut logged(&mut offsets, quiet_step(pass_fail, glitch)), start_bracket(None), &limits()).unwrap();
+        closes_on(found.degradation, glitch, RESOLUTION);
+        closes_on(found.pass_fail, pass_fail, COARSE_RESOLUTION);
+        assert_eq!(liberty_value(&found), found.degradation.pass);
+        let mut sorted = offsets.clone();
+        sorted.sort_by(f64::total_cmp);
+        sorted.dedup();
+        assert_eq!((sorted.len(), found.runs), (offsets.len(), offsets.len()));
+
+        // pass-fail the larger, within 2 ps of the glitch bracket: both close to 0.1 ps
+        let found = search_no_edge(&mut quiet_step(40.55e-12, 39.2e-12), start_bracket(Some(38e-12)), &limits()).unwrap();
+        closes_on(found.degradation, 39.2e-12, RESOLUTION);
+        closes_on(found.pass_fail, 40.55e-12, RESOLUTION);
+        assert_eq!(liberty_value(&found), found.pass_fail.pass);
+    }
+
+    #[test]
+    fn no_edge_search_needs_no_delay_and_the_edge_search_refuses_none() {
+        // a degradation pass with no output crossing is the normal case with no edge, and an
+        // inconsistent run with one
+        assert!(search_no_edge(&mut quiet_step(10e-12, 20e-12), start_bracket(None), &limits()).is_ok());
+        let error = format!("{:#}", search(&mut quiet_step(10e-12, 20e-12), start_bracket(None), PUSHOUT, &limits()).unwrap_err());
+        assert!(error.contains("gives degradation pass with delay None"), "{error}");
+    }
+
+    #[test]
+    fn no_edge_search_fails_without_a_boundary() {
+        // both ends pass, as with a preamble that leaves D at Q: widened to the limit, then refused
+        let error = format!("{:#}", search_no_edge(&mut quiet_step(-1.0, -1.0), start_bracket(Some(0.0)), &reach(32e-12)).unwrap_err());
+        assert!(error.contains("degradation search") && error.contains("low end -3.2e-11 s gives pass, high end 4e-12 s gives pass"), "{error}");
+        let error = format!("{:#}", search_no_edge(&mut quiet_step(1.0, 1.0), start_bracket(Some(0.0)), &reach(32e-12)).unwrap_err());
+        assert!(error.contains("high end 3.2e-11 s gives fail"), "{error}");
+        assert!(search_no_edge(&mut quiet_step(0.0, 0.0), (1e-12, 1e-12), &limits()).is_err());
+        let error = format!("{:#}", search_no_edge(&mut |_| anyhow::bail!("no run"), start_bracket(None), &limits()).unwrap_err());
+        assert!(error.contains("no run"), "{error}");
     }
 
     #[test]

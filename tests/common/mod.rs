@@ -12,6 +12,7 @@ use std::process::Command;
 
 pub const CORNER: &str = "tt_025C_1v80";
 pub const DFXTP: &str = "sky130_fd_sc_hd__dfxtp_2";
+pub const EDFXTP: &str = "sky130_fd_sc_hd__edfxtp_1";
 /// Simulation threads a test may use.
 pub const THREADS: usize = 2;
 

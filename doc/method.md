@@ -155,7 +155,7 @@ For each constrained pin, data edge, constraint type and pair of slews (related 
 | Pass-fail | The output settles within 10% of the right rail before the window ends and stays there. A runt that turns back fails. | The output never leaves the 10% band around its rail. |
 | Degradation | Pushout: the output crosses 50% no later than (1 + p/100) times its delay with data early. | Glitch: the output's excursion toward the wrong rail stays within 10% of VDD. |
 
-The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). `every_constraint_has_outcome_and_reference` checks that every constraint has both. Outcomes with no output edge are refused at the reference until the cells that need them are built.
+The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). `every_constraint_has_outcome_and_reference` checks that every constraint has both. Outcomes with no output edge are described under their own heading below.
 
 ### Early references
 
@@ -182,6 +182,25 @@ Both criteria go to the criteria report with the gap between them. The Liberty c
 ### Estimates
 
 Refinement hands the points of a table to the search in batches. The table's first point runs alone from the wide bracket. Every other point of a batch starts from an estimate made only from points of earlier batches, by bilinear interpolation on the nearest complete rectangle of measured points, or from the nearest measured point where there is none. The offsets a search visits are thus a function of its inputs alone, never of which worker finished first, and a warm rerun makes no new run.
+
+### Outcomes with no output edge
+
+DE falling in setup and DE rising in hold on edfxtp_1 are met when Q keeps its value, so these arcs have `outcome = "no_edge"` and nothing for an early reference to time. Their window and settling time come from the cell's own clock-to-output of the preamble edge instead. The bench starts the slave at the other value, so that the preamble edge switches Q, and one clocked run at the early offset times that edge at the reference's 2 ps step (233 ps at 0.025 ns slews).
+
+Both criteria read the trace from the measured clock's 50% crossing to the window end:
+
+| Criterion | Passes while |
+|---|---|
+| Pass-fail | the output stays within 10% of VDD of its held level |
+| Degradation (glitch bound) | the output and every storage node stay within 10% of VDD of their held levels |
+
+Before the clock the master is open and follows the data, so it is not judged there. A halted run stops once every watched node has stayed in band for one reference delay, or as soon as the output leaves its band, because neither verdict can change after that. The glitch bound has no delay behind it, so it is closed by bisection to 0.1 ps, and pass-fail follows as it does for an arc with an edge. The replay margin of the glitch bound is the worst distance of any watched node inside its band.
+
+On DE setup falling at 0.025 ns slews, pass-fail was met at 138 ps and the glitch bound at 367 ps. In between, Q holds but the master node a_986_413# is still settling toward its held level when the clock rises. That tail moves about 2 mV per ps of offset, so the glitch figure is sensitive to the time step and to the state that the DE edge starts from. These runs therefore step at most at 2 ps (at the search's 5 ps the margin lay 2 mV from the 0.5 ps value, at 2 ps within 0.3 mV). Where the `after` table moves pins, the data edge also starts only 0.5 ns after the preamble's falling clock edge has completed (`MOVED_SETTLE`), so the open master has taken the moved D level. In a deck with ideal 30 ps edges, 0.25 ns left the master node 5 mV short of where 2 ns leaves it, and 0.5 ns 1.7 mV. `glitch_margin_against_plain_deck` holds the glitch margin at 300 ps to a plain deck that reads every watched node with `meas` MIN and MAX. It gave −0.0836 V against the deck's −0.0841 V, both at a_986_413#, inside the test's 10 mV.
+
+These tables are costly. As a sample, `characterise --cells sky130_fd_sc_hd__edfxtp_1 --tables DE/setup_rising/fall_constraint --jobs 2` refined DE setup falling to 13 × 14 points in 6,068 runs and 143 minutes (the delay tables included), with the glitch bound the larger criterion at every point.
+
+Every arc's levels are checked against the cell's `ff` next_state before any run. The preamble must store a state that does not depend on the flop's history, and the two ends of the search must store different values. A side state that contradicts the function (DE held at 0 while D is constrained), or a preamble that leaves D at Q, is therefore refused with its file and line, and `enable_preambles_give_both_verdicts_and_wrong_ones_are_refused` in `tests/preamble.rs` checks that such a statement makes no run. An arc may give its own `preamble` and `after` levels over the constraint's, and `mirror` names pins whose levels are inverted in a second measurement of the arc, with the larger value written. The slower D polarity of DE setup rising and DE hold falling changes across the grid, so both are measured. For example, DE setup rising gave 73 ps with Q rising and 191 ps with Q falling at (0.01, 0.01) ns, but 238 and 158 ps at (1.5, 1.5) ns. DE setup falling and DE hold rising keep 0 against D at 1, which was the slower by 77 ps or more at the grid's four corners and at (0.025, 0.025) ns.
 
 ## Refinement
 

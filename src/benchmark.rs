@@ -157,7 +157,7 @@ pub fn run(inputs: &Inputs, whole: bool) -> Result<Figures> {
         for slew in SLEWS {
             let calibration = drives.get(&clock, Edge::Rise, slew)?;
             let (runs_before, stats_before) = (points.runs.load(Ordering::Relaxed), stats::snapshot());
-            delay_point(&points, cell, &calibration, LOAD * 1e-12, buffer, Style::SEARCH).with_context(|| format!("delay point at a clock slew of {slew} ns"))?;
+            delay_point(&points, cell, &cell.delay[0], &calibration, LOAD * 1e-12, buffer, Style::SEARCH).with_context(|| format!("delay point at a clock slew of {slew} ns"))?;
             let spent = stats::snapshot().since(&stats_before);
             if points.runs.load(Ordering::Relaxed) - runs_before != 1 || spent.transients != 1 {
                 bail!("the delay point at {slew} ns took {} transients; one run from an empty cache was expected", spent.transients);

@@ -23,7 +23,7 @@ fn tree(name: &str, edit: &dyn Fn(&str) -> String) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("statement-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    for item in ["benches", "src", "Cargo.lock"] {
+    for item in ["benches", "src", "Cargo.lock", "signoff"] {
         copy(&root.join(item), &folder.join(item));
     }
     let text = std::fs::read_to_string(root.join("cells.toml")).unwrap();
@@ -77,6 +77,13 @@ fn an_unknown_storage_node_fails_with_its_line() {
     assert!(error.contains(&format!("cells.toml:{line}: cell {DFXTP}: storage node a_634_158# is no net")), "{error}");
 }
 
+/// The statement of the first cell, dfxtp_2, up to the next cell.
+fn first_cell(text: &str) -> &str {
+    let start = text.find("[[cell]]").unwrap();
+    let end = text[start + 1..].find("\n[[cell]]\n").map_or(text.len(), |at| start + 1 + at);
+    &text[start..end]
+}
+
 #[test]
 fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
     let folder = tree("clear", &|text| text.replace("side = { RESET_B = 1 }", "side = { RESET_B = 0 }"));
@@ -95,11 +102,7 @@ fn an_unknown_pin_of_dfrtp_4_fails_with_its_line() {
 
 #[test]
 fn a_cell_given_twice_fails() {
-    let folder = tree("twice", &|text| {
-        let first = text.find("[[cell]]").unwrap();
-        let next = first + 1 + text[first + 1..].find("[[cell]]").unwrap();
-        format!("{text}\n{}", &text[first..next])
-    });
+    let folder = tree("twice", &|text| format!("{text}\n{}", first_cell(text)));
     let text = cells_toml(&folder);
     let names: Vec<usize> = text.lines().enumerate().filter(|(_, line)| *line == format!("name = \"{DFXTP}\"")).map(|(index, _)| index + 1).collect();
     let [first, second] = names.as_slice() else { panic!("{names:?}") };
@@ -176,4 +179,24 @@ fn a_fragment_without_a_list_cannot_name_what_moved() {
     std::fs::write(&path, text.replacen("/* input ", "/* input 12 ", 1)).unwrap();
     let error = refused(&folder, &["hash", "--check"]);
     assert!(error.contains("is not 'input HASH NAME'"), "{error}");
+}
+
+#[test]
+fn hash_check_passes_over_a_pending_cell_only() {
+    // edfxtp_1 has no committed fragment: it passes while signoff/pending holds the cell, and
+    // fails once the row is gone
+    let folder = tree("pending", &|text| text.to_string());
+    fragment(&folder);
+    let output = run(&folder, &["hash", "--check"]);
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("sky130_fd_sc_hd__edfxtp_1: no committed fragment; the cell is pending in signoff/pending"), "{stdout}");
+
+    let path = folder.join("signoff").join("pending");
+    let rows = std::fs::read_to_string(&path).unwrap();
+    let kept: String = rows.lines().filter(|line| !line.starts_with("plan:cell:sky130_fd_sc_hd__edfxtp_1 ")).map(|line| format!("{line}\n")).collect();
+    assert_ne!(kept, rows, "signoff/pending holds no row for edfxtp_1");
+    std::fs::write(&path, kept).unwrap();
+    let error = refused(&folder, &["hash", "--check"]);
+    assert!(error.contains("sky130_fd_sc_hd__edfxtp_1: no committed fragment"), "{error}");
 }

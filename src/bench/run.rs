@@ -158,16 +158,16 @@ impl Context {
         let failed_text = format!("{}* outcome: {FAILED_STEP}\n", self.key_text(&first.deck, &rule.text(), what));
         let failed_key = Cache::key(&failed_text);
         let known = self.cache.get::<String>(&failed_key)?;
-        let rule = std::cell::RefCell::new(rule);
         with_retry(
+            rule,
             known,
-            || self.simulate_point(&first, *rule.borrow_mut(), what, &measure),
+            |rule| self.simulate_point(&first, rule, what, &measure),
             |error| self.cache.put(&failed_key, &failed_text, &error.to_string()),
-            |error| {
-                rule.borrow_mut().reset();
+            |rule, error| {
+                rule.reset();
                 let mut smaller = values.clone();
                 smaller.tran.max_step *= RETRY_STEP_SHARE;
-                self.simulate_point(&point(&smaller)?, *rule.borrow_mut(), what, &measure).with_context(|| format!("run again at a largest step of {:e} s after: {error}", smaller.tran.max_step))
+                self.simulate_point(&point(&smaller)?, rule, what, &measure).with_context(|| format!("run again at a largest step of {:e} s after: {error}", smaller.tran.max_step))
             },
         )
     }
@@ -216,10 +216,10 @@ pub const RETRY_STEP_SHARE: f64 = 0.9;
 const FAILED_STEP: &str = "timestep too small";
 
 /// The first run, or the rerun alone where the first is known to stop on its time step.
-fn with_retry<T>(known: Option<String>, first: impl FnOnce() -> Result<T>, record: impl FnOnce(&str) -> Result<()>, again: impl FnOnce(&str) -> Result<T>) -> Result<T> {
+fn with_retry<S: ?Sized, T>(state: &mut S, known: Option<String>, first: impl FnOnce(&mut S) -> Result<T>, record: impl FnOnce(&str) -> Result<()>, again: impl FnOnce(&mut S, &str) -> Result<T>) -> Result<T> {
     let error = match known {
         Some(error) => error,
-        None => match first() {
+        None => match first(state) {
             Err(error) if timestep_too_small(&error) => {
                 let error = format!("{error:#}");
                 record(&error)?;
@@ -228,7 +228,7 @@ fn with_retry<T>(known: Option<String>, first: impl FnOnce() -> Result<T>, recor
             other => return other,
         },
     };
-    again(&error)
+    again(state, &error)
 }
 
 fn timestep_too_small(error: &anyhow::Error) -> bool {
@@ -259,18 +259,19 @@ mod tests {
     #[test]
     fn a_known_step_failure_goes_straight_to_the_rerun() {
         use std::cell::Cell;
-        let stopped = || Err::<f64, _>(anyhow::anyhow!("TRAN:  Timestep too small; time = 5.8e-09"));
-        let (recorded, reran) = (Cell::new(false), Cell::new(false));
-        let value = with_retry(None, stopped, |_| Ok(recorded.set(true)), |_| Ok(reran.set(true)).map(|()| 2.0)).unwrap();
-        assert!(recorded.get() && reran.get() && value == 2.0);
+        let stopped = |_: &mut u32| Err::<f64, _>(anyhow::anyhow!("TRAN:  Timestep too small; time = 5.8e-09"));
+        let (recorded, mut runs) = (Cell::new(false), 0u32);
+        let value = with_retry(&mut runs, None, stopped, |_| Ok(recorded.set(true)), |runs, _| Ok(*runs += 1).map(|()| 2.0)).unwrap();
+        assert!(recorded.get() && runs == 1 && value == 2.0);
 
-        let first = Cell::new(false);
-        let value = with_retry(Some("timestep too small".into()), || Ok(first.set(true)).map(|()| 1.0), |_| panic!("recorded twice"), |error| Ok(if error.contains("timestep") { 2.0 } else { 0.0 })).unwrap();
-        assert!(!first.get() && value == 2.0);
+        let mut first = false;
+        let value = with_retry(&mut first, Some("timestep too small".into()), |first| Ok(*first = true).map(|()| 1.0), |_| panic!("recorded twice"), |_, error| Ok(if error.contains("timestep") { 2.0 } else { 0.0 })).unwrap();
+        assert!(!first && value == 2.0);
 
-        assert_eq!(with_retry(None, || Ok(1.0), |_| panic!("no failure"), |_| panic!("no rerun")).unwrap(), 1.0);
-        let other = with_retry(None, || Err::<f64, _>(anyhow::anyhow!("singular matrix")), |_| panic!("not a step failure"), |_| panic!("no rerun"));
+        let mut state = 0u32;
+        assert_eq!(with_retry(&mut state, None, |_| Ok(1.0), |_| panic!("no failure"), |_, _| panic!("no rerun")).unwrap(), 1.0);
+        let other = with_retry(&mut state, None, |_| Err::<f64, _>(anyhow::anyhow!("singular matrix")), |_| panic!("not a step failure"), |_, _| panic!("no rerun"));
         assert!(format!("{:#}", other.unwrap_err()).contains("singular"));
-        assert!(with_retry(None, stopped, |_| Err(anyhow::anyhow!("disk full")), |_| panic!("no rerun")).is_err());
+        assert!(with_retry(&mut state, None, stopped, |_| Err(anyhow::anyhow!("disk full")), |_, _| panic!("no rerun")).is_err());
     }
 }

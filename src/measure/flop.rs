@@ -91,6 +91,26 @@ pub fn delay_bench(cell: &CellSpec, clock_rung: Rung, load: f64, buffer_capacita
     Ok(BenchSpec { cell: cell.name.clone(), rungs, loads: [(output, style)].into(), storage: cell.storage.keys().cloned().collect(), initial: cell.initial_levels(false) })
 }
 
+/// Timing of one delay-bench cycle at an input slew and a load.
+struct Cycle {
+    /// the capacitor beside the buf_1 input, or the whole load below it
+    capacitor: f64,
+    /// long enough for the output to settle at this load
+    cycle: f64,
+    /// about 15 ps at the smallest load, slowing with it
+    output_slew: f64,
+}
+
+impl Cycle {
+    fn at(slew: f64, load: f64, buffer_capacitance: f64) -> Cycle {
+        Cycle {
+            capacitor: if load >= buffer_capacitance { load - buffer_capacitance } else { load },
+            cycle: 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12),
+            output_slew: 15e-12 + 4.5e-12 * (load / 1e-15),
+        }
+    }
+}
+
 /// Delay bench: a preamble clock edge captures 0, edge 1 captures 1 (cell_rise) and edge 2
 /// captures 0 (cell_fall), so both measured edges start from a clocked state.
 pub fn delay_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clock: &Calibration, load: f64, buffer_capacitance: f64, style: Style) -> Result<DelayPoint> {
@@ -104,10 +124,7 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clock: &Cali
     let slew = clock.target;
 
     let spec = delay_bench(cell, clock.rung, load, buffer_capacitance)?;
-    let capacitor = if load >= buffer_capacitance { load - buffer_capacitance } else { load };
-
-    // each cycle is long enough for the output to settle at this load
-    let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
+    let Cycle { capacitor, cycle, output_slew } = Cycle::at(slew, load, buffer_capacitance);
     let preamble = LEAD + span(slew);
     let edges = [preamble + cycle, preamble + 2.0 * cycle];
     let source = |t: f64| t - clock.delay;
@@ -132,8 +149,6 @@ pub fn delay_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clock: &Cali
         sources.insert(p.clone(), wave.pwl(vdd)?);
         shaping.insert(p.clone(), if p == clock_pin { clock.shaping } else { 0.0 });
     }
-    // the output edge is about 15 ps at the smallest load and slows with it
-    let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
     let step = style.cap(max_step(slew.min(output_slew)));
     let values = Values { sources, shaping, loads: [(output.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: edges[1] + cycle, max_step: step, coarse: None } };
 
@@ -194,10 +209,7 @@ pub fn clear_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clear: &Cali
     let slew = clear.target;
 
     let spec = clear_bench(cell, arc, clear.rung, load, buffer_capacitance)?;
-    let capacitor = if load >= buffer_capacitance { load - buffer_capacitance } else { load };
-
-    // one cycle of the delay bench at this slew and load
-    let cycle = 1.0e-9 + 2.0 * span(slew) + 20e-9 * (load / 1e-12);
+    let Cycle { capacitor, cycle, output_slew } = Cycle::at(slew, load, buffer_capacitance);
     let capture = LEAD + span(0.0);
     let measured = capture + cycle;
     let inactive = edge == Edge::Fall;
@@ -216,7 +228,6 @@ pub fn clear_point(ctx: &Context, cell: &CellSpec, arc: &DelaySpec, clear: &Cali
         sources.insert(p.clone(), wave.pwl(vdd)?);
         shaping.insert(p.clone(), if p == arc.related_pin { clear.shaping } else { 0.0 });
     }
-    let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
     let step = style.cap(max_step(slew.min(output_slew)));
     let values = Values { sources, shaping, loads: [(arc.pin.clone(), capacitor)].into(), tran: Tran { step: 1e-12, stop: measured + cycle, max_step: step, coarse: None } };
 

@@ -187,6 +187,7 @@ fn hash_check_passes_over_a_pending_cell_only() {
     // fails once the row is gone
     let folder = tree("pending", &|text| text.to_string());
     fragment(&folder);
+    std::fs::remove_file(folder.join("liberty").join("tt_025C_1v80").join("sky130_fd_sc_hd__edfxtp_1.lib")).unwrap();
     let output = run(&folder, &["hash", "--check"]);
     let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));

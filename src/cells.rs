@@ -66,6 +66,14 @@ struct CellMarks {
     delay: Vec<DelayMarks>,
     #[serde(default)]
     constraint: Vec<ConstraintMarks>,
+    test_cell: Option<TestCellMarks>,
+}
+
+#[derive(Deserialize)]
+struct TestCellMarks {
+    next_state: Option<Spanned<String>>,
+    #[serde(default)]
+    signal_type: BTreeMap<Spanned<String>, String>,
 }
 
 #[derive(Deserialize)]
@@ -136,6 +144,12 @@ impl CellMarks {
         for node in self.initial.keys() {
             add("initial node", Role::Node, node);
         }
+        if let Some(test_cell) = &self.test_cell {
+            for (pin, signal) in &test_cell.signal_type {
+                let role = if signal.starts_with("test_scan_out") { Role::Output } else { Role::Input };
+                add("test pin", role, pin);
+            }
+        }
         for d in &self.delay {
             add("delay pin", Role::Output, &d.pin);
             add("delay related pin", Role::Input, &d.related_pin);
@@ -204,7 +218,28 @@ pub struct CellSpec {
     pub delay: Vec<DelaySpec>,
     #[serde(default)]
     pub constraint: Vec<ConstraintSpec>,
+    /// the cell as a plain flop for DFT tools, written as Liberty's test_cell
+    pub test_cell: Option<TestCellSpec>,
 }
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TestCellSpec {
+    /// the ff's next state with scan disabled
+    pub next_state: String,
+    /// Liberty signal_type of each scan pin
+    pub signal_type: BTreeMap<String, String>,
+}
+
+/// The scan signal types we write, each with the level that disables scan where it is an enable.
+const SIGNAL_TYPES: [(&str, Option<bool>); 6] = [
+    ("test_scan_in", None),
+    ("test_scan_in_inverted", None),
+    ("test_scan_out", None),
+    ("test_scan_out_inverted", None),
+    ("test_scan_enable", Some(false)),
+    ("test_scan_enable_inverted", Some(true)),
+];
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -393,7 +428,7 @@ impl Catalogue {
         for (cell, marks) in catalogue.cell.iter().zip(&marks.cell) {
             let line = line_of(text, marks.name.span().start);
             cell.check().with_context(|| format!("{file}:{line}: cell {}", cell.name))?;
-            if let Err(problem) = cell.check_function() {
+            if let Err(problem) = cell.check_function().and_then(|_| cell.check_test_cell()) {
                 let line = problem.place.line(marks, text).unwrap_or(line);
                 bail!("{file}:{line}: cell {}: {}", cell.name, problem.message);
             }
@@ -724,6 +759,8 @@ enum Place {
     Side { owner: Owner, pin: String },
     ConstraintPin(usize),
     DelayPin(usize),
+    /// the test cell's next state, or the signal type of a pin
+    TestCell(Option<String>),
 }
 
 /// Where a side state is given.
@@ -747,6 +784,8 @@ impl Place {
             Place::Side { owner: Owner::Cell, pin } => key(&marks.side, pin),
             Place::ConstraintPin(index) => marks.constraint.get(*index).map(|c| line_of(text, c.pin.span().start)),
             Place::DelayPin(index) => marks.delay.get(*index).map(|d| line_of(text, d.related_pin.span().start)),
+            Place::TestCell(None) => marks.test_cell.as_ref()?.next_state.as_ref().map(|m| line_of(text, m.span().start)),
+            Place::TestCell(Some(pin)) => marks.test_cell.as_ref()?.signal_type.keys().find(|k| k.get_ref() == pin).map(|k| line_of(text, k.span().start)),
         }
     }
 }
@@ -858,6 +897,60 @@ impl CellSpec {
     }
 }
 
+impl CellSpec {
+    /// The test cell against the ff: known signal types on pins of the right direction, one
+    /// scan input and one scan enable, and a next state equal to the ff's with scan disabled.
+    fn check_test_cell(&self) -> std::result::Result<(), Problem> {
+        let Some(test) = &self.test_cell else { return Ok(()) };
+        let at_next = || Place::TestCell(None);
+        let Some(ff) = &self.ff else { return Err(problem(at_next(), "a test cell needs the cell's ff".into())) };
+        let inputs = self.inputs();
+        let mut disabled: Vec<(String, bool)> = Vec::new();
+        let mut scan_in = 0;
+        for (pin, signal) in &test.signal_type {
+            let at = || Place::TestCell(Some(pin.clone()));
+            let Some((_, level)) = SIGNAL_TYPES.iter().find(|(name, _)| name == signal) else {
+                let known: Vec<&str> = SIGNAL_TYPES.iter().map(|(name, _)| *name).collect();
+                return Err(problem(at(), format!("test cell pin {pin} has signal_type {signal}, which is none of {}", known.join(" "))));
+            };
+            let output = signal.starts_with("test_scan_out");
+            if output && !self.outputs.contains(pin) {
+                return Err(problem(at(), format!("test cell pin {pin} is a {signal}, but it is no output of the cell")));
+            }
+            if !output && !inputs.contains(pin) {
+                return Err(problem(at(), format!("test cell pin {pin} is a {signal}, but it is no input of the cell")));
+            }
+            if let Some(level) = level {
+                disabled.push((pin.clone(), *level));
+            }
+            scan_in += usize::from(signal.starts_with("test_scan_in"));
+        }
+        if disabled.len() != 1 || scan_in != 1 {
+            return Err(problem(at_next(), format!("a test cell needs one scan enable and one scan input, and has {} and {scan_in}", disabled.len())));
+        }
+
+        // the ff with scan disabled, over every level of the names either function reads
+        let scan = logic::parse(&ff.next_state).map_err(|error| problem(Place::Ff("next_state"), format!("ff next_state: {error:#}")))?;
+        let plain = logic::parse(&test.next_state).map_err(|error| problem(at_next(), format!("test cell next_state {:?}: {error:#}", test.next_state)))?;
+        let known = |name: &String| inputs.contains(name) || *name == ff.state || *name == ff.state_inverted;
+        if let Some(name) = plain.names().iter().find(|name| !known(name)) {
+            return Err(problem(at_next(), format!("test cell next_state names {name}, which is no input of the cell")));
+        }
+        let mut names = scan.names();
+        names.extend(plain.names().into_iter().filter(|name| !scan.names().contains(name)));
+        let (enable, off) = disabled[0].clone();
+        names.retain(|name| *name != enable);
+        for bits in 0..1u32 << names.len() {
+            let mut levels: BTreeMap<String, bool> = names.iter().enumerate().map(|(index, name)| (name.clone(), bits >> index & 1 == 1)).collect();
+            levels.insert(enable.clone(), off);
+            if scan.value(&levels) != plain.value(&levels) {
+                return Err(problem(at_next(), format!("test cell next_state {} differs from the ff's {} with {enable}={} at {}", test.next_state, ff.next_state, u8::from(off), shown(&levels))));
+            }
+        }
+        Ok(())
+    }
+}
+
 /// Levels as "A=1 B=0".
 fn shown(levels: &BTreeMap<String, bool>) -> String {
     levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
@@ -869,6 +962,15 @@ mod tests {
 
     fn tree_text() -> String {
         std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml")).unwrap()
+    }
+
+    const SCAN_BLOCK: &str = "[[cell]]\nname = \"sky130_fd_sc_hd__sdfrtp_1\"";
+
+    /// The tree's statement up to the scan flop, whose pins and clear repeat dfrtp_4's, so that
+    /// a change made by text lands on the earlier cells alone.
+    fn earlier_cells() -> String {
+        let text = tree_text();
+        text[..text.find(SCAN_BLOCK).expect("sdfrtp_1 in cells.toml")].to_string()
     }
 
     /// The text with only the `index`th occurrence of `from` replaced.
@@ -1057,15 +1159,15 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn pins_the_cell_lacks_fail_with_their_lines() {
-        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
+        let text = earlier_cells().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: side pin SCE is not a port", line_holding(&text, "SCE"))), "{error}");
 
-        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
+        let text = earlier_cells().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "SCE"))) && error.contains("side pin SCE"), "{error}");
 
-        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
+        let text = earlier_cells().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: preamble pin SCE", line_holding(&text, "SCE = \"1\""))), "{error}");
     }
@@ -1114,7 +1216,7 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
-        let text = tree_text();
+        let text = earlier_cells();
         assert!(text.contains("side = { RESET_B = 1 }"));
         Catalogue::parse(&text, "cells.toml").unwrap();
 
@@ -1140,23 +1242,23 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn a_clear_that_names_an_unknown_pin_fails_with_its_line() {
-        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!RESET\"");
+        let text = earlier_cells().replace("clear = \"!RESET_B\"", "clear = \"!RESET\"");
         let error = parse_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: ff clear names RESET, which is no input of the cell", line_holding(&text, "!RESET\""))), "{error}");
 
-        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B\"");
+        let text = earlier_cells().replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B\"");
         let error = parse_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: ff clear \"!(RESET_B\"", line_holding(&text, "!(RESET_B"))) && error.contains("expected )"), "{error}");
 
         // a pin the statement knows and the kit does not
-        let text = tree_text().replace("related_pin = \"RESET_B\"", "related_pin = \"RESET\"").replace("clear = \"!RESET_B\"", "clear = \"!RESET\"").replace("side = { RESET_B = 1 }", "side = { RESET = 1 }");
+        let text = earlier_cells().replace("related_pin = \"RESET_B\"", "related_pin = \"RESET\"").replace("clear = \"!RESET_B\"", "clear = \"!RESET\"").replace("side = { RESET_B = 1 }", "side = { RESET = 1 }");
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: delay related pin RESET is not a port", line_holding(&text, "related_pin = \"RESET\""))), "{error}");
     }
 
     #[test]
     fn a_clear_arc_must_follow_the_ff() {
-        let text = tree_text();
+        let text = earlier_cells();
         let at = |text: &str| line_holding(text, "related_pin = \"RESET_B\"");
 
         let swapped = text.replace("timing_sense = \"positive_unate\"", "timing_sense = \"negative_unate\"");

@@ -140,6 +140,7 @@ fn flop() -> Cell {
             input("D", false, 0.0016702, vec![constraint_timing("setup_rising", 0.0612345), constraint_timing("hold_rising", -0.0345678)]),
             output("Q", "IQ", vec![delay_timing("CLK", "rising_edge", "non_unate", 0.2911)]),
         ],
+        test_cell: None,
     }
 }
 
@@ -152,6 +153,7 @@ fn buffer() -> Cell {
         driver_waveform_rise: Some("anvil_rise".to_string()),
         driver_waveform_fall: Some("anvil_fall".to_string()),
         pins: vec![input("A", false, 0.0021, vec![]), output("X", "A", vec![delay_timing("A", "combinational", "positive_unate", 0.0601)])],
+        test_cell: None,
     }
 }
 
@@ -765,5 +767,73 @@ fn yosys_reads_written_library() {
     let complaints: Vec<&str> = text.lines().filter(|line| line.to_ascii_lowercase().contains("warning")).collect();
     assert!(complaints.is_empty(), "yosys:\n{text}");
     assert!(text.contains("Imported 1 cell types"), "yosys:\n{text}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+/// sdfrtp_1 as we write it: D and SCD constrained under their own `when`, one CLK->Q group,
+/// and the test cell with its scan pins.
+fn scan_flop() -> Cell {
+    let mut cell = clear_flop();
+    cell.name = "sky130_fd_sc_hd__sdfrtp_1".to_string();
+    let ff = cell.ff.as_mut().unwrap();
+    ff.next_state = "(D&!SCE) | (SCD&SCE)".to_string();
+    let plain = Ff { next_state: "D".to_string(), ..ff.clone() };
+    let mut constrained = |name: &str, when: &str| {
+        let mut timings = vec![constraint_timing("setup_rising", 0.1012), constraint_timing("hold_rising", -0.0512)];
+        for timing in &mut timings {
+            timing.when = Some(when.to_string());
+        }
+        input(name, false, 0.0017, timings)
+    };
+    let (data, scan_in) = (constrained("D", "!SCE"), constrained("SCD", "SCE"));
+    cell.pins[2] = data;
+    cell.pins.insert(3, scan_in);
+    cell.pins.insert(4, input("SCE", false, 0.0036, vec![constraint_timing("setup_rising", 0.1534), constraint_timing("hold_rising", -0.0921)]));
+    let test_pin = |name: &str, direction: Direction, function: Option<&str>, signal_type: Option<&str>| TestPin { name: name.to_string(), direction, function: function.map(String::from), signal_type: signal_type.map(String::from) };
+    cell.test_cell = Some(TestCell {
+        ff: plain,
+        pins: vec![
+            test_pin("CLK", Direction::Input, None, None),
+            test_pin("RESET_B", Direction::Input, None, None),
+            test_pin("D", Direction::Input, None, None),
+            test_pin("SCD", Direction::Input, None, Some("test_scan_in")),
+            test_pin("SCE", Direction::Input, None, Some("test_scan_enable")),
+            test_pin("Q", Direction::Output, Some("IQ"), Some("test_scan_out")),
+        ],
+    });
+    cell
+}
+
+#[test]
+fn scan_flop_reads_back_and_opensta_and_yosys_read_it() {
+    let sample = rounded(library(vec![scan_flop()]));
+    let text = write_library(&kit_header(), &sample);
+    assert!(text.contains("test_cell () {"), "{text}");
+    assert!(text.contains("signal_type : \"test_scan_in\";") && text.contains("signal_type : \"test_scan_enable\";") && text.contains("signal_type : \"test_scan_out\";"), "{text}");
+    assert!(text.contains("timing_type : \"setup_rising\";\n                when : \"!SCE\";"), "{text}");
+    assert_eq!(read_back(&text, "scan.lib"), sample);
+
+    // a second test cell, or one with no ff, is refused
+    let twice = text.replacen("        test_cell () {", "        test_cell () {\n        }\n        test_cell () {", 1);
+    assert!(read_error(&twice).contains("second test_cell"), "{}", read_error(&twice));
+    let start = text.find("test_cell () {").unwrap();
+    let no_ff = format!("{}{}", &text[..start], text[start..].replacen("ff (", "latch (", 1));
+    assert!(read_error(&no_ff).contains("test_cell"), "{}", read_error(&no_ff));
+
+    let folder = scratch("scan");
+    let lib = folder.join("anvil_scan.lib");
+    std::fs::write(&lib, &text).unwrap();
+    let script = folder.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {{{}}}\nreport_lib_cell anvil_tt_025C_1v80/sky130_fd_sc_hd__sdfrtp_1\n", lib.display())).unwrap();
+    let (success, report) = run(Command::new("sta").arg("-no_init").arg("-exit").arg(&script));
+    assert!(success, "sta failed:\n{report}");
+    let complaints: Vec<&str> = report.lines().filter(|line| line.contains("Warning") || line.contains("Error")).collect();
+    assert!(complaints.is_empty(), "sta:\n{report}");
+    for arc in [" CLK -> SCD\n  setup\n", " CLK -> SCE\n  hold\n", " CLK -> Q\n  Reg Clk to Q\n"] {
+        assert!(report.contains(arc), "sta lacks {arc:?}:\n{report}");
+    }
+    let (success, read) = run(Command::new("yosys").arg("-p").arg(format!("read_liberty -lib {}", lib.display())));
+    assert!(success, "yosys failed:\n{read}");
+    assert!(!read.to_ascii_lowercase().contains("warning") && read.contains("Imported 1 cell types"), "yosys:\n{read}");
     std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -30,6 +30,23 @@ pub struct Cell {
     pub driver_waveform_rise: Option<String>,
     pub driver_waveform_fall: Option<String>,
     pub pins: Vec<Pin>,
+    #[serde(default)]
+    pub test_cell: Option<TestCell>,
+}
+
+/// Liberty's test_cell: the cell as a plain flop, with the scan pins marked by signal_type.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct TestCell {
+    pub ff: Ff,
+    pub pins: Vec<TestPin>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct TestPin {
+    pub name: String,
+    pub direction: Direction,
+    pub function: Option<String>,
+    pub signal_type: Option<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]

@@ -1,5 +1,5 @@
 // Liberty writer, the reader of what it writes, and the merge of per-cell fragments.
-use super::model::{Cell, Direction, DriverWaveform, Ff, Library, NamedTable, PgPin, Pin, Timing};
+use super::model::{Cell, Direction, DriverWaveform, Ff, Library, NamedTable, PgPin, Pin, TestCell, TestPin, Timing};
 use super::parse::{parse, Attribute, Group};
 use super::table::index_value;
 use super::view::{self, header, number, numbers, Header};
@@ -262,11 +262,7 @@ fn write_timing(out: &mut Out, timing: &Timing) {
 
 fn write_pin(out: &mut Out, pin: &Pin) {
     out.open("pin", &format!("\"{}\"", pin.name));
-    let direction = match pin.direction {
-        Direction::Input => "input",
-        Direction::Output => "output",
-    };
-    out.quoted("direction", direction);
+    out.quoted("direction", direction_word(pin.direction));
     if pin.clock {
         out.plain("clock", "true");
     }
@@ -338,7 +334,34 @@ fn write_cell(out: &mut Out, cell: &Cell) {
     for pin in &cell.pins {
         write_pin(out, pin);
     }
+    if let Some(test_cell) = &cell.test_cell {
+        write_test_cell(out, test_cell);
+    }
     out.close();
+}
+
+fn write_test_cell(out: &mut Out, test_cell: &TestCell) {
+    out.open("test_cell", "");
+    write_ff(out, &test_cell.ff);
+    for pin in &test_cell.pins {
+        out.open("pin", &format!("\"{}\"", pin.name));
+        out.quoted("direction", direction_word(pin.direction));
+        if let Some(function) = &pin.function {
+            out.quoted("function", function);
+        }
+        if let Some(signal_type) = &pin.signal_type {
+            out.quoted("signal_type", signal_type);
+        }
+        out.close();
+    }
+    out.close();
+}
+
+fn direction_word(direction: Direction) -> &'static str {
+    match direction {
+        Direction::Input => "input",
+        Direction::Output => "output",
+    }
 }
 
 /// A whole Liberty library: our comment on top, the header's units and values, the
@@ -606,6 +629,28 @@ fn read_ff(group: &Group, file: &str) -> Result<Ff> {
     Ok(ff)
 }
 
+fn read_test_cell(group: &Group, file: &str) -> Result<TestCell> {
+    let mut fields = Fields::new(group, file);
+    let ff = match fields.groups("ff").as_slice() {
+        [one] => read_ff(one, file)?,
+        _ => bail!("{file}:{}: a test_cell needs exactly one ff group", group.line),
+    };
+    let mut pins = Vec::new();
+    for pin in fields.groups("pin") {
+        let name = single_argument(pin, file)?;
+        let mut own = Fields::new(pin, file);
+        let direction = match own.required_text("direction")?.as_str() {
+            "input" => Direction::Input,
+            "output" => Direction::Output,
+            other => bail!("{file}:{}: test_cell pin {name} has direction {other}; we write input and output only", pin.line),
+        };
+        pins.push(TestPin { direction, function: own.text("function")?, signal_type: own.text("signal_type")?, name });
+        own.finish()?;
+    }
+    fields.finish()?;
+    Ok(TestCell { ff, pins })
+}
+
 fn read_cell(lib: &Group, group: &Group, file: &str) -> Result<Cell> {
     let name = single_argument(group, file)?;
     let mut fields = Fields::new(group, file);
@@ -614,7 +659,13 @@ fn read_cell(lib: &Group, group: &Group, file: &str) -> Result<Cell> {
         [one] => Some(read_ff(one, file)?),
         [_, second, ..] => bail!("{file}:{}: cell {name} has a second ff group", second.line),
     };
+    let test_cell = match fields.groups("test_cell").as_slice() {
+        [] => None,
+        [one] => Some(read_test_cell(one, file)?),
+        [_, second, ..] => bail!("{file}:{}: cell {name} has a second test_cell group", second.line),
+    };
     let cell = Cell {
+        test_cell,
         area: fields.required_number("area")?,
         driver_waveform_rise: fields.text("driver_waveform_rise")?,
         driver_waveform_fall: fields.text("driver_waveform_fall")?,

@@ -6,7 +6,7 @@ use super::work::grouped;
 use crate::bench::deck::{BenchSpec, Rung};
 use crate::bench::drive::{self, Calibration, EdgeAtPin};
 use crate::bench::Context;
-use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, DelaySpec, Kind};
+use crate::cells::{CellSpec, ConstraintArc, ConstraintSpec, DataEdge, DelaySpec, Kind, TestCellSpec};
 use crate::liberty::{self, Direction, NamedTable, Table};
 use crate::spice::Edge;
 use anyhow::{bail, Context as _, Result};
@@ -269,8 +269,8 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     let mut record = CellRecord { cell: cell.name.clone(), ..Default::default() };
 
     // grids of every replaced table
-    let delay_arcs = measured_delays(cell)?;
-    let delay_grids: Vec<Grid> = delay_arcs.iter().map(|d| grids.grid(&cell.name, &d.pin, &d.related_pin, &d.timing_type, d.kinds()[0])).collect::<Result<_>>()?;
+    let delay_groups = measured_delays(cell)?;
+    let delay_grids: Vec<Grid> = delay_groups.iter().map(|group| grids.grid(&cell.name, &group[0].pin, &group[0].related_pin, &group[0].timing_type, group[0].kinds()[0])).collect::<Result<_>>()?;
     let mut arcs: Vec<(&ConstraintSpec, &ConstraintArc, Grid)> = Vec::new();
     let mut used = vec![false; tables.len()];
     for c in &cell.constraint {
@@ -298,7 +298,7 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     }
     let mut check = Vec::new();
     for pin in cell.inputs() {
-        let edges: Vec<Edge> = if cell.side.contains_key(&pin) { delay_arcs.iter().filter(|d| d.related_pin == pin).map(|d| d.related_edge()).collect() } else { vec![Edge::Rise, Edge::Fall] };
+        let edges: Vec<Edge> = if cell.side.contains_key(&pin) { delay_groups.iter().flatten().filter(|d| d.related_pin == pin).map(|d| d.related_edge()).collect() } else { vec![Edge::Rise, Edge::Fall] };
         for edge in edges {
             check.push((pin.clone(), edge, smallest));
         }
@@ -313,25 +313,33 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     }
 
     // setup and hold tables and the delay tables run side by side, so that every worker has work
-    let delay_table = |arc: &DelaySpec, grid: &Grid| -> Result<Refined> {
-        let edge = arc.related_edge();
+    // every arc of a group is run at each point, and the slowest is written
+    let delay_table = |group: &[&DelaySpec], grid: &Grid| -> Result<Refined> {
+        let first = group[0];
+        let edge = first.related_edge();
         let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
-            let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (arc.related_pin.clone(), edge, *s)).collect();
+            let wanted: Vec<(String, Edge, f64)> = points.iter().map(|(s, _)| (first.related_pin.clone(), edge, *s)).collect();
             drives.prepare(&wanted)?;
             let mut items = Vec::new();
-            for (slew, load) in points {
-                let calibration = drives.get(&arc.related_pin, edge, *slew)?;
-                let bench = delay_arc_bench(cell, arc, calibration.rung, load * 1e-12, buffer)?;
-                items.push((ctx.bench_key(&bench), (calibration, *load)));
+            for (point, (slew, load)) in points.iter().enumerate() {
+                let calibration = drives.get(&first.related_pin, edge, *slew)?;
+                for arc in group {
+                    let bench = delay_arc_bench(cell, arc, calibration.rung, load * 1e-12, buffer)?;
+                    items.push((ctx.bench_key(&bench), (point, *arc, calibration.clone(), *load)));
+                }
             }
-            let results = grouped(&items, &|(calibration, load)| delay_figures(ctx, cell, arc, calibration, load * 1e-12, buffer, Style::SEARCH));
-            results.into_iter().map(|r| r.map(|figures| figures.iter().map(|f| f * 1e9).collect())).collect()
+            let results = grouped(&items, &|(_, arc, calibration, load)| delay_figures(ctx, cell, arc, calibration, load * 1e-12, buffer, Style::SEARCH));
+            let mut by_point: Vec<Vec<Vec<f64>>> = vec![Vec::new(); points.len()];
+            for ((_, (point, ..)), result) in items.iter().zip(results) {
+                by_point[*point].push(result?);
+            }
+            by_point.iter().map(|figures| slowest(figures).map(|values| values.iter().map(|f| f * 1e9).collect())).collect()
         };
-        refine(&with_extra_slew(&grid.index_1), &grid.index_2, arc.kinds().len(), &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
+        refine(&with_extra_slew(&grid.index_1), &grid.index_2, first.kinds().len(), &|_, v| delay_bound(v), &mut measure, &RefineLimits::STANDARD)
     };
     let (tables, delays) = rayon::join(
         || arcs.par_iter().map(|(c, arc, grid)| constraint_table(ctx, cell, c, arc, grid, &drives)).collect::<Vec<_>>(),
-        || delay_arcs.par_iter().zip(delay_grids.par_iter()).map(|(arc, grid)| delay_table(arc, grid)).collect::<Vec<_>>(),
+        || delay_groups.par_iter().zip(delay_grids.par_iter()).map(|(group, grid)| delay_table(group, grid)).collect::<Vec<_>>(),
     );
     let mut constraint_tables: Vec<(String, String, String, Refined)> = Vec::new();
     for ((c, arc, _), table) in arcs.iter().zip(tables) {
@@ -353,7 +361,8 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
         }
     }
     let mut delay_tables: Vec<(&DelaySpec, Refined)> = Vec::new();
-    for (arc, refined) in delay_arcs.iter().zip(delays) {
+    for (group, refined) in delay_groups.iter().zip(delays) {
+        let arc = group[0];
         let refined = refined.with_context(|| format!("{} {}->{} {} delay tables", cell.name, arc.related_pin, arc.pin, arc.timing_type))?;
         record.delays.push(DelayRecord {
             related_pin: arc.related_pin.clone(),
@@ -376,10 +385,43 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
     Ok(Characterised { cell: cell_model, record })
 }
 
-/// The delay arcs characterise measures: the cell's first clock arc and every clear arc.
-pub fn measured_delays(cell: &CellSpec) -> Result<Vec<&DelaySpec>> {
-    let clock = cell.delay.iter().find(|d| !d.is_clear()).with_context(|| format!("{}: a flop needs its clock-to-output arc", cell.name))?;
-    Ok(std::iter::once(clock).chain(cell.delay.iter().filter(|d| d.is_clear())).collect())
+/// The delay arcs characterise measures, every one of them, in the timing groups the Liberty
+/// writes them as.
+pub fn measured_delays(cell: &CellSpec) -> Result<Vec<Vec<&DelaySpec>>> {
+    if !cell.delay.iter().any(|d| !d.is_clear()) {
+        bail!("{}: a flop needs its clock-to-output arc", cell.name);
+    }
+    delay_groups(&cell.delay).with_context(|| cell.name.clone())
+}
+
+/// Delay arcs written as one timing group: the same related pin, pin and timing type, and no
+/// `when` on any of them. Such arcs differ only in side levels that nothing in the Liberty
+/// names, so the group carries the slowest of them. An arc with a `when` stands alone.
+pub fn delay_groups(arcs: &[DelaySpec]) -> Result<Vec<Vec<&DelaySpec>>> {
+    let mut groups: Vec<Vec<&DelaySpec>> = Vec::new();
+    for arc in arcs {
+        let same = |other: &DelaySpec| other.related_pin == arc.related_pin && other.pin == arc.pin && other.timing_type == arc.timing_type;
+        if let Some(twin) = groups.iter().flatten().find(|other| same(other) && other.when.is_some() && other.when == arc.when) {
+            bail!("delay arc {}->{} {} is given twice with when \"{}\"", arc.related_pin, arc.pin, arc.timing_type, twin.when.as_deref().unwrap_or_default());
+        }
+        match groups.iter_mut().find(|group| arc.when.is_none() && group[0].when.is_none() && same(group[0])) {
+            Some(group) if group[0].timing_sense != arc.timing_sense => {
+                bail!("delay arcs {}->{} {} are {} and {}, so they cannot share a timing group", arc.related_pin, arc.pin, arc.timing_type, group[0].timing_sense, arc.timing_sense)
+            }
+            Some(group) => group.push(arc),
+            None => groups.push(vec![arc]),
+        }
+    }
+    Ok(groups)
+}
+
+/// The slowest figures of several side states, entry by entry.
+pub fn slowest(figures: &[Vec<f64>]) -> Result<Vec<f64>> {
+    let Some(first) = figures.first() else { bail!("no side state was measured") };
+    if let Some(other) = figures.iter().find(|f| f.len() != first.len()) {
+        bail!("side states gave {} and {} figures", first.len(), other.len());
+    }
+    Ok((0..first.len()).map(|index| figures.iter().map(|f| f[index]).fold(f64::NEG_INFINITY, f64::max)).collect())
 }
 
 /// The bench of a delay arc's point, by which its work is grouped.
@@ -742,7 +784,13 @@ fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &[(&Del
         });
     }
     let ff = cell.ff.clone();
+    let test_cell = match (&cell.test_cell, &ff) {
+        (Some(test), Some(ff)) => Some(test_cell(cell, test, ff)),
+        (Some(_), None) => bail!("{}: a test cell needs the cell's ff", cell.name),
+        (None, _) => None,
+    };
     Ok(liberty::Cell {
+        test_cell,
         name: cell.name.clone(),
         area,
         pg_pins: pg_pins(),
@@ -751,6 +799,19 @@ fn liberty_cell(cell: &CellSpec, area: f64, record: &CellRecord, delays: &[(&Del
         driver_waveform_fall: Some(waveform_name(cell, Edge::Fall)),
         pins,
     })
+}
+
+/// The test cell: the ff with scan disabled, and every pin with its signal type.
+fn test_cell(cell: &CellSpec, test: &TestCellSpec, ff: &liberty::Ff) -> liberty::TestCell {
+    let pin = |name: &String, direction: Direction| liberty::TestPin {
+        name: name.clone(),
+        direction,
+        function: cell.functions.get(name).cloned().filter(|_| direction == Direction::Output),
+        signal_type: test.signal_type.get(name).cloned(),
+    };
+    let mut pins: Vec<liberty::TestPin> = cell.inputs().iter().map(|name| pin(name, Direction::Input)).collect();
+    pins.extend(cell.outputs.iter().map(|name| pin(name, Direction::Output)));
+    liberty::TestCell { ff: liberty::Ff { next_state: test.next_state.clone(), ..ff.clone() }, pins }
 }
 
 pub fn waveform_name(cell: &CellSpec, edge: Edge) -> String {

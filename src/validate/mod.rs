@@ -5,7 +5,7 @@ use crate::bench::Context;
 use crate::cells::{Catalogue, CellSpec, DataEdge};
 use crate::liberty::{Cell, Library, Table};
 use crate::measure::capacitance::pin_capacitance;
-use crate::measure::characterise::{delay_arc_bench, delay_bound, delay_figures, one_constraint, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
+use crate::measure::characterise::{delay_arc_bench, delay_bound, delay_figures, measured_delays, one_constraint, slowest, Drives, Grids, CONSTRAINT_BOUND_NS, LOAD_BUFFER};
 use crate::measure::flop::{ConstraintPlan, Start, Style};
 use crate::measure::work::grouped;
 use crate::pending::{self, Row};
@@ -191,7 +191,10 @@ pub fn arc_keys(cell: &CellSpec) -> Vec<(String, String, String, String)> {
     let mut keys = Vec::new();
     for d in &cell.delay {
         for kind in d.kinds() {
-            keys.push((d.pin.clone(), d.related_pin.clone(), d.timing_type.clone(), kind.to_string()));
+            let key = (d.pin.clone(), d.related_pin.clone(), d.timing_type.clone(), kind.to_string());
+            if !keys.contains(&key) {
+                keys.push(key);
+            }
         }
     }
     for c in &cell.constraint {
@@ -227,7 +230,9 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
         let mut whole = 0;
         let drives = Drives::new(ctx, spec);
         let buffer = if options.constraints_only || spec.delay.is_empty() { 0.0 } else { pin_capacitance(ctx, LOAD_BUFFER, "A")?.mean() };
-        for d in spec.delay.iter().filter(|_| !options.constraints_only) {
+        let groups = if options.constraints_only { Vec::new() } else { measured_delays(spec)? };
+        for group in &groups {
+            let d = group[0];
             let tables: Vec<(usize, &str, &Table)> = d.kinds().iter().enumerate().filter_map(|(which, k)| table(cell, &d.pin, &d.related_pin, &d.timing_type, k).map(|t| (which, *k, t))).collect();
             let Some((_, _, first)) = tables.first() else { continue };
             let edge = d.related_edge();
@@ -243,9 +248,11 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 let calibration = drives.get(&d.related_pin, edge, *slew)?;
                 items.push((ctx.bench_key(&delay_arc_bench(spec, d, calibration.rung, load * 1e-12, buffer)?), (*slew, *load)));
             }
+            // the table carries the slowest arc of its group
             let results = grouped(&items, &|(slew, load)| {
                 let calibration = drives.get(&d.related_pin, edge, *slew)?;
-                delay_figures(ctx, spec, d, &calibration, load * 1e-12, buffer, options.style)
+                let figures = group.iter().map(|arc| delay_figures(ctx, spec, arc, &calibration, load * 1e-12, buffer, options.style)).collect::<Result<Vec<_>>>()?;
+                slowest(&figures)
             });
             for ((_, (x, y)), result) in items.iter().zip(results) {
                 match result {

@@ -1321,6 +1321,106 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
         Catalogue::parse(block, "edfxtp").unwrap();
     }
 
+    /// A garbled statement of `cell` from tests/cases/cells, refused with its file, the line
+    /// that holds `needle` and the cause.
+    fn refused_cell_case(cell: &str, name: &str, needle: &str, cause: &str) {
+        let path = format!("{}/tests/cases/cells/{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
+        let file = format!("tests/cases/cells/{name}.toml");
+        let error = format!("{:#}", Catalogue::parse(&text, &file).unwrap_err());
+        let at = format!("{file}:{}: cell {cell}", line_holding(&text, needle));
+        assert!(error.contains(&at) && error.contains(cause), "{name}: expected {at:?} and {cause:?} in\n{error}");
+    }
+
+    #[test]
+    fn garbled_scan_flop_statements_fail_with_their_lines() {
+        let scan = "sky130_fd_sc_hd__sdfrtp_1";
+        refused_cell_case(scan, "scan_unknown_pin", "pin = \"SCE\"", "the preamble names SCN, which is no input of the cell");
+        refused_cell_case(scan, "scan_side_contradicts_function", "pin = \"D\"", "with CLK=0 RESET_B=1 SCD=0 SCE=1 held, next_state (D&!SCE) | (SCD&SCE) does not depend on D");
+        refused_cell_case(scan, "scan_test_cell_next_state", "test_cell = ", "test cell next_state SCD differs from the ff's (D&!SCE) | (SCD&SCE) with SCE=0");
+        refused_cell_case(scan, "scan_signal_type", "test_cell = ", "test cell pin SCD has signal_type scan_in, which is none of");
+        let text = tree_text();
+        Catalogue::parse(&text[text.find(SCAN_BLOCK).unwrap()..], "sdfrtp").unwrap();
+    }
+
+    #[test]
+    fn test_cell_just_inside_and_just_past() {
+        let text = tree_text();
+        let block = &text[text.find(SCAN_BLOCK).unwrap()..];
+        let line = "test_cell = { next_state = \"D\", signal_type = { SCD = \"test_scan_in\", SCE = \"test_scan_enable\", Q = \"test_scan_out\" } }";
+        assert!(block.contains(line));
+        let with = |test_cell: &str| Catalogue::parse(&block.replace(line, test_cell), "sdfrtp").map(|_| ()).map_err(|error| format!("{error:#}"));
+
+        // the same function with scan disabled reads, whatever its spelling
+        with(&line.replace("next_state = \"D\"", "next_state = \"D&!SCE\"")).unwrap();
+        with(&line.replace("next_state = \"D\"", "next_state = \"D | (IQ&!IQ)\"")).unwrap();
+        let error = with(&line.replace("next_state = \"D\"", "next_state = \"D|SCD\"")).unwrap_err();
+        assert!(error.contains("sdfrtp:9:") && error.contains("differs from the ff's"), "{error}");
+        let error = with(&line.replace("next_state = \"D\"", "next_state = \"DX\"")).unwrap_err();
+        assert!(error.contains("names DX, which is no input"), "{error}");
+
+        // an enable of the other sense disables scan at 1, so D is no longer what it stores
+        let error = with(&line.replace("SCE = \"test_scan_enable\"", "SCE = \"test_scan_enable_inverted\"")).unwrap_err();
+        assert!(error.contains("with SCE=1"), "{error}");
+        with(&line.replace("SCE = \"test_scan_enable\"", "SCE = \"test_scan_enable_inverted\"").replace("next_state = \"D\"", "next_state = \"SCD\"")).unwrap();
+
+        // one scan input and one enable, each on a pin of the right direction
+        let error = with(&line.replace(", SCE = \"test_scan_enable\"", "")).unwrap_err();
+        assert!(error.contains("needs one scan enable and one scan input, and has 0 and 1"), "{error}");
+        let error = with(&line.replace("SCD = \"test_scan_in\"", "SCD = \"test_scan_enable\"")).unwrap_err();
+        assert!(error.contains("has 2 and 0"), "{error}");
+        let error = with(&line.replace("Q = \"test_scan_out\"", "Q = \"test_scan_in\"")).unwrap_err();
+        assert!(error.contains("test cell pin Q is a test_scan_in, but it is no input"), "{error}");
+        let error = with(&line.replace("SCD = \"test_scan_in\"", "SCD = \"test_scan_out\"")).unwrap_err();
+        assert!(error.contains("test cell pin SCD is a test_scan_out, but it is no output"), "{error}");
+        with(&line.replace("Q = \"test_scan_out\"", "Q = \"test_scan_out_inverted\"")).unwrap();
+        assert!(with(&line.replace("next_state", "next")).is_err());
+    }
+
+    #[test]
+    fn scan_flop_arc_levels() {
+        let catalogue = Catalogue::parse(&tree_text(), "cells.toml").unwrap();
+        let cell = catalogue.get("sdfrtp_1").unwrap();
+
+        // the unselected data pin sits at the opposite of the value under test
+        for (pin, other) in [("D", "SCD"), ("SCD", "D")] {
+            let c = cell.constraint.iter().find(|c| c.pin == pin).unwrap();
+            assert_eq!(c.arcs.len(), 4);
+            for arc in &c.arcs {
+                let levels = cell.arc_levels(c, arc).unwrap();
+                assert_eq!((levels.start, levels.stored), (!levels.value, levels.value), "{pin} {} {:?}", arc.timing_type, arc.edge);
+                assert_eq!(levels.preamble.get(other), Some(&!levels.value), "{pin} {} {:?}", arc.timing_type, arc.edge);
+                assert_eq!(cell.variants(c, arc).len(), 1);
+            }
+        }
+
+        // SCE: the preamble stores the side deselected at the measured edge, in both polarities
+        let enable = cell.constraint.iter().find(|c| c.pin == "SCE").unwrap();
+        let expected = [(("setup_rising", DataEdge::Rise), true), (("setup_rising", DataEdge::Fall), false), (("hold_rising", DataEdge::Rise), false), (("hold_rising", DataEdge::Fall), true)];
+        for ((timing_type, edge), selected) in expected {
+            let arc = enable.arcs.iter().find(|a| a.timing_type == timing_type && a.edge == edge).unwrap();
+            assert_eq!(arc.outcome, Outcome::Edge);
+            let variants = cell.variants(enable, arc);
+            assert_eq!(variants.len(), 2, "{timing_type} {edge:?}");
+            let mut stored = Vec::new();
+            for (c, own) in &variants {
+                let levels = cell.arc_levels(c, own).unwrap();
+                assert_eq!(levels.value, selected, "{timing_type} {edge:?}");
+                assert_ne!(levels.start, levels.stored, "{timing_type} {edge:?}");
+                assert_ne!(levels.preamble["D"], levels.preamble["SCD"]);
+                let side = if selected { "SCD" } else { "D" };
+                assert_eq!(levels.stored, levels.preamble[side], "{timing_type} {edge:?}");
+                stored.push(levels.stored);
+            }
+            assert_eq!(stored, [stored[0], !stored[0]], "{timing_type} {edge:?}: both levels stored");
+        }
+
+        // the delay bench toggles the selected pin, and the clear captures through D
+        let pins: Vec<String> = cell.delay.iter().map(|d| cell.delay_data_pin(d).unwrap()).collect();
+        assert_eq!(pins, ["D", "SCD", "D"]);
+        assert_eq!(cell.delay.iter().map(|d| d.side.get("SCE").copied()).collect::<Vec<_>>(), [Some(0), Some(1), None]);
+    }
+
     #[test]
     fn enable_flop_arc_levels() {
         let catalogue = Catalogue::parse(&tree_text(), "cells.toml").unwrap();

@@ -876,6 +876,69 @@ mod tests {
         assert!((delay_bound(0.040) - 0.002).abs() < 1e-15);
     }
 
+    fn arc(related_pin: &str, timing_type: &str, sense: &str, when: Option<&str>, side: &[(&str, u8)]) -> DelaySpec {
+        DelaySpec {
+            related_pin: related_pin.into(),
+            pin: "Q".into(),
+            timing_type: timing_type.into(),
+            timing_sense: sense.into(),
+            when: when.map(String::from),
+            side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+        }
+    }
+
+    #[test]
+    fn slowest_side_state_in_both_orders() {
+        // each entry from whichever side is slower there, 0.001 ns apart
+        let low = vec![0.250, 0.301, 0.040, 0.031];
+        let high = vec![0.251, 0.300, 0.041, 0.030];
+        for order in [[low.clone(), high.clone()], [high.clone(), low.clone()]] {
+            assert_eq!(slowest(&order).unwrap(), [0.251, 0.301, 0.041, 0.031]);
+        }
+        assert_eq!(slowest(&[low.clone()]).unwrap(), low);
+        assert!(slowest(&[]).is_err());
+        assert!(slowest(&[low, vec![0.25, 0.3]]).unwrap_err().to_string().contains("4 and 2"));
+    }
+
+    #[test]
+    fn clock_arcs_without_when_share_one_group() {
+        let scan = [arc("CLK", "rising_edge", "non_unate", None, &[("SCE", 0)]), arc("CLK", "rising_edge", "non_unate", None, &[("SCE", 1)]), arc("RESET_B", "clear", "positive_unate", None, &[])];
+        let groups = delay_groups(&scan).unwrap();
+        let sides: Vec<Vec<Option<u8>>> = groups.iter().map(|group| group.iter().map(|d| d.side.get("SCE").copied()).collect()).collect();
+        assert_eq!(sides, [vec![Some(0), Some(1)], vec![None]]);
+
+        // another related pin, timing type or output is a group of its own
+        for other in [arc("SCE", "rising_edge", "non_unate", None, &[]), arc("CLK", "falling_edge", "non_unate", None, &[])] {
+            assert_eq!(delay_groups(&[scan[0].clone(), other]).unwrap().len(), 2);
+        }
+        let mut to_other = scan[1].clone();
+        to_other.pin = "Q_N".into();
+        assert_eq!(delay_groups(&[scan[0].clone(), to_other]).unwrap().len(), 2);
+
+        // a `when` names the side state in the Liberty, so that arc keeps its own group
+        let named = [arc("CLK", "rising_edge", "non_unate", Some("!SCE"), &[("SCE", 0)]), arc("CLK", "rising_edge", "non_unate", Some("SCE"), &[("SCE", 1)])];
+        assert_eq!(delay_groups(&named).unwrap().len(), 2);
+        assert_eq!(delay_groups(&[named[0].clone(), scan[1].clone()]).unwrap().len(), 2);
+        let twice = [named[0].clone(), named[0].clone()];
+        assert!(delay_groups(&twice).unwrap_err().to_string().contains("given twice with when \"!SCE\""));
+
+        // arcs that disagree on their sense cannot share one table
+        let error = delay_groups(&[scan[0].clone(), arc("CLK", "rising_edge", "positive_unate", None, &[("SCE", 1)])]).unwrap_err().to_string();
+        assert!(error.contains("non_unate and positive_unate"), "{error}");
+    }
+
+    #[test]
+    fn every_clock_arc_of_the_tree_is_measured() {
+        let catalogue = crate::cells::Catalogue::read(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml"))).unwrap();
+        let shape = |name: &str| -> Vec<(String, usize)> { measured_delays(catalogue.get(name).unwrap()).unwrap().iter().map(|group| (group[0].related_pin.clone(), group.len())).collect() };
+        assert_eq!(shape("sdfrtp_1"), [("CLK".to_string(), 2), ("RESET_B".to_string(), 1)]);
+        assert_eq!(shape("dfrtp_4"), [("CLK".to_string(), 1), ("RESET_B".to_string(), 1)]);
+        assert_eq!(shape("dfxtp_2"), [("CLK".to_string(), 1)]);
+        let mut clear_only = catalogue.get("dfrtp_4").unwrap().clone();
+        clear_only.delay.remove(0);
+        assert!(measured_delays(&clear_only).is_err());
+    }
+
     #[test]
     fn estimate_interpolates_inside_a_measured_rectangle() {
         let m = vec![((0.0, 0.0), 1.0), ((0.0, 1.0), 2.0), ((1.0, 0.0), 3.0), ((1.0, 1.0), 5.0)];

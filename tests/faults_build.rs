@@ -165,6 +165,48 @@ fn related_pin_d_merges_with_d_on_the_q_timing() {
     remove(&copy);
 }
 
+/// The values of one table kind in a timing group's text, as written.
+fn table_values(timing: &str, kind: &str) -> String {
+    let start = timing.find(&format!("{kind} (")).unwrap_or_else(|| panic!("no {kind} in\n{timing}"));
+    let values = timing[start..].find("values(").map(|at| start + at).unwrap_or_else(|| panic!("{kind} has no values"));
+    timing[values..values + timing[values..].find(");").unwrap()].to_string()
+}
+
+#[test]
+fn sdfrtp_1_constraints_swapped_merges_with_rise_and_fall_swapped() {
+    let _alone = ALONE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    const SCAN: &str = "sky130_fd_sc_hd__sdfrtp_1";
+    const DFRTP: &str = "sky130_fd_sc_hd__dfrtp_4";
+    let copy = patched_copy("sdfrtp_1_constraints_swapped");
+    let binary = build(&copy);
+
+    // No sdfrtp_1 fragment is committed yet, so dfrtp_4's stands in under its name: its D pin
+    // carries the setup and hold groups that the patch must swap.
+    let fragments = copy.join("liberty").join(CORNER);
+    let stand_in = std::fs::read_to_string(fragments.join(format!("{DFRTP}.lib"))).expect("the committed dfrtp_4 fragment");
+    assert!(!stand_in.contains(SCAN));
+    std::fs::write(fragments.join(format!("{SCAN}.lib")), stand_in.replace(&format!("cell (\"{DFRTP}\")"), &format!("cell (\"{SCAN}\")"))).unwrap();
+    anvil(&binary, &copy, &["merge", "--corner", CORNER]);
+
+    let merged = std::fs::read_to_string(copy.join("build").join("liberty").join(format!("anvil_{CORNER}.lib"))).expect("merge wrote no library");
+    let scan = timing_groups(&merged, SCAN, "D");
+    let plain = timing_groups(&merged, DFRTP, "D");
+    assert_eq!((scan.len(), plain.len()), (2, 2), "D has not its setup and hold groups");
+    for (swapped, kept) in scan.iter().zip(&plain) {
+        assert_ne!(table_values(kept, "rise_constraint"), table_values(kept, "fall_constraint"), "rise and fall are equal, so a swap shows nothing");
+        assert_eq!(table_values(swapped, "rise_constraint"), table_values(kept, "fall_constraint"), "sdfrtp_1's rise_constraint is not dfrtp_4's fall:\n{swapped}");
+        assert_eq!(table_values(swapped, "fall_constraint"), table_values(kept, "rise_constraint"), "sdfrtp_1's fall_constraint is not dfrtp_4's rise:\n{swapped}");
+    }
+
+    // the entry's build is this merge, and the arcs check judges it
+    let path = root().join("signoff").join("anvil.toml");
+    let config: toml::Value = toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let entry = config["fault"].as_array().unwrap().iter().find(|f| f.get("name").and_then(|n| n.as_str()) == Some("sdfrtp_1_constraints_swapped")).expect("no sdfrtp_1_constraints_swapped entry");
+    assert_eq!(entry.get("build").and_then(|b| b.as_str()), Some("cargo run --release --locked --quiet -- merge --corner tt_025C_1v80"));
+    assert_eq!(entry.get("fails").and_then(|f| f.as_str()), Some("arcs"));
+    remove(&copy);
+}
+
 /// Runs `deck` with ngspice in `folder`, which holds the kit's settings as a `.spiceinit`.
 fn ngspice(folder: &Path, name: &str, deck: &str) -> Output {
     std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();

@@ -152,7 +152,7 @@ Each kind gets its runs, cache hits and seconds, and each bench its library copi
 
 Delay runs from the input's 50% crossing to the output's 50% crossing. Slew is the 20–80% time divided by the derate, with the thresholds taken from the header. For a clock arc, `cell_rise` and `cell_fall` come from capturing 1 and 0.
 
-dfxtp_2 has no side pin, so its CLK→Q arc has a single state and is measured once. A cell whose arc leaves a side pin free in its `when` (SCE on sdfrtp_1) will have each value run and the slower written point by point. That pick comes with sdfrtp_1 and is not built yet. Until then `characterise` measures only the first clock arc that `cells.toml` gives a cell, and every clear arc.
+dfxtp_2 has no side pin, so its CLK→Q arc has a single state and is measured once. A cell whose arc leaves a side pin free in its `when` (SCE on sdfrtp_1) states one arc per level, each is run, and the slower is written point by point (see The scan flop). `characterise` and `validate` take every delay arc that `cells.toml` gives a cell.
 
 The tables keep every index value of the kit's table exactly as written there, and the slew axes gain 0.025 ns. Refinement (below) then adds points where interpolation is not good enough.
 
@@ -213,6 +213,26 @@ On DE setup falling at 0.025 ns slews, pass-fail was met at 138 ps and the glitc
 These tables are costly. As a sample, `characterise --cells sky130_fd_sc_hd__edfxtp_1 --tables DE/setup_rising/fall_constraint --jobs 2` refined DE setup falling to 13 × 14 points in 6,068 runs and 143 minutes (the delay tables included), with the glitch bound the larger criterion at every point.
 
 Every arc's levels are checked against the cell's `ff` next_state before any run. The preamble must store a state that does not depend on the flop's history, and the two ends of the search must store different values. A side state that contradicts the function (DE held at 0 while D is constrained), or a preamble that leaves D at Q, is therefore refused with its file and line, and `enable_preambles_give_both_verdicts_and_wrong_ones_are_refused` in `tests/preamble.rs` checks that such a statement makes no run. An arc may give its own `preamble` and `after` levels over the constraint's, and `mirror` names pins whose levels are inverted in a second measurement of the arc, with the larger value written. The slower D polarity of DE setup rising and DE hold falling changes across the grid, so both are measured. For example, DE setup rising gave 73 ps with Q rising and 191 ps with Q falling at (0.01, 0.01) ns, but 238 and 158 ps at (1.5, 1.5) ns. DE setup falling and DE hold rising keep 0 against D at 1, which was the slower by 77 ps or more at the grid's four corners and at (0.025, 0.025) ns.
+
+### The scan flop
+
+sdfrtp_1 is dfrtp's flop with an inverting mux in front of the master. SCE low selects D, and SCE high selects SCD. As on dfrtp_4, RESET_B is held at 1 in every run but the clear arc's.
+
+CLK→Q is stated twice in `cells.toml`, with SCE held at 0 and at 1, and the delay bench toggles the pin that the held SCE selects (D, then SCD). The Liberty has one CLK→Q timing group with no `when`, so it must carry the slower side state, which is the one signoff runs. Characterisation runs both arcs at every point and writes the larger value of each entry (both delays and both transitions), and refinement and `validate` see only that larger value. Arcs share a timing group when they have the same related pin, pin and timing type and none of them has a `when`. An arc with a `when` keeps its own group.
+
+The D constraint holds SCE at 0 and is written with `when : "!SCE"`, and SCD's holds SCE at 1 with `when : "SCE"`. In both, the other data pin sits at the opposite of the value under test for the whole run, so a leak through the deselected side of the mux pushes Q the wrong way.
+
+SCE's arcs need D and SCD at different levels, or the mux output would not move. The preamble edge stores the side that SCE deselects at the measured edge, so every SCE arc has an output edge and its pushout is timed on clock-to-output. For example, SCE setup rising stores D=0 with SCE low, and the measured edge must store SCD=1. Each SCE arc is measured with D=0 and SCD=1 and again with both inverted, and the larger value is written, because the cell must meet its SCE setup and hold whichever level it stores.
+
+The cell also gets a `test_cell` group: the ff with SCE at 0 (next_state `D`, with the clear) and these signal types.
+
+| Pin | signal_type |
+|---|---|
+| SCD | test_scan_in |
+| SCE | test_scan_enable |
+| Q | test_scan_out |
+
+`cells.toml` states them, and the reader refuses a test cell whose next state differs from the ff's with the enable at its inactive level, for any levels of the other names.
 
 ## Refinement
 

@@ -56,7 +56,7 @@ fn cells_toml(folder: &Path) -> String {
 #[test]
 fn a_side_pin_the_cell_lacks_fails_with_its_line() {
     let folder = tree("side", &|text| text.replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1));
-    let line = line_holding(&cells_toml(&folder), "SCE");
+    let line = line_holding(&cells_toml(&folder), "side = { SCE = 0 }\npreamble");
     let error = refused(&folder, &["hash"]);
     assert!(error.contains(&format!("cells.toml:{line}: cell {DFXTP}: side pin SCE is not a port")), "{error}");
 }
@@ -86,7 +86,7 @@ fn first_cell(text: &str) -> &str {
 
 #[test]
 fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
-    let folder = tree("clear", &|text| text.replace("side = { RESET_B = 1 }", "side = { RESET_B = 0 }"));
+    let folder = tree("clear", &|text| text.replacen("side = { RESET_B = 1 }", "side = { RESET_B = 0 }", 1));
     let line = line_holding(&cells_toml(&folder), "RESET_B = 0");
     let error = refused(&folder, &["hash"]);
     assert!(error.contains(&format!("cells.toml:{line}: cell {DFRTP}: side state RESET_B=0 contradicts the function: it asserts the ff's clear (!RESET_B)")), "{error}");
@@ -94,7 +94,7 @@ fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
 
 #[test]
 fn an_unknown_pin_of_dfrtp_4_fails_with_its_line() {
-    let folder = tree("unknown", &|text| text.replace("side = { RESET_B = 1 }", "side = { RESET_B = 1, SET_B = 1 }"));
+    let folder = tree("unknown", &|text| text.replacen("side = { RESET_B = 1 }", "side = { RESET_B = 1, SET_B = 1 }", 1));
     let line = line_holding(&cells_toml(&folder), ", SET_B = 1");
     let error = refused(&folder, &["hash"]);
     assert!(error.contains(&format!("cells.toml:{line}: cell {DFRTP}: side pin SET_B is not a port of its .subckt")), "{error}");

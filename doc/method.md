@@ -234,6 +234,8 @@ The cell also gets a `test_cell` group: the ff with SCE at 0 (next_state `D`, wi
 
 `cells.toml` states them, and the reader refuses a test cell whose next state differs from the ff's with the enable at its inactive level, for any levels of the other names.
 
+`scan_enable_setup_against_dense_sweep` in `tests/second_scan.rs` holds SCE setup rising at (0.025, 0.025) ns to plain decks that step the SCE offset 1 ps apart at a 1 ps time step, each statement on its own. Storing 1, the search gave 119.10 ps for pass-fail and 138.39 ps for degradation. Storing 0, it gave 194.44 and 209.33 ps. Every searched value lay inside the 1 ps interval where its swept verdict changed, or at most 0.07 ps below it, within the test's 0.3 ps. Storing 0 was the slower by 71 ps there, so the written value came from the mirrored statement.
+
 ## Refinement
 
 Bilinear interpolation can miss a cell's centre by the sum of the two axes' misses, so edge midpoints alone are not enough. Refinement adds points where interpolation misses by more than 60% of the bound and leaves the rest for measurement error.

@@ -66,6 +66,14 @@ struct CellMarks {
     delay: Vec<DelayMarks>,
     #[serde(default)]
     constraint: Vec<ConstraintMarks>,
+    test_cell: Option<TestCellMarks>,
+}
+
+#[derive(Deserialize)]
+struct TestCellMarks {
+    next_state: Option<Spanned<String>>,
+    #[serde(default)]
+    signal_type: BTreeMap<Spanned<String>, String>,
 }
 
 #[derive(Deserialize)]
@@ -136,6 +144,12 @@ impl CellMarks {
         for node in self.initial.keys() {
             add("initial node", Role::Node, node);
         }
+        if let Some(test_cell) = &self.test_cell {
+            for (pin, signal) in &test_cell.signal_type {
+                let role = if signal.starts_with("test_scan_out") { Role::Output } else { Role::Input };
+                add("test pin", role, pin);
+            }
+        }
         for d in &self.delay {
             add("delay pin", Role::Output, &d.pin);
             add("delay related pin", Role::Input, &d.related_pin);
@@ -204,7 +218,28 @@ pub struct CellSpec {
     pub delay: Vec<DelaySpec>,
     #[serde(default)]
     pub constraint: Vec<ConstraintSpec>,
+    /// the cell as a plain flop for DFT tools, written as Liberty's test_cell
+    pub test_cell: Option<TestCellSpec>,
 }
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TestCellSpec {
+    /// the ff's next state with scan disabled
+    pub next_state: String,
+    /// Liberty signal_type of each scan pin
+    pub signal_type: BTreeMap<String, String>,
+}
+
+/// The scan signal types we write, each with the level that disables scan where it is an enable.
+const SIGNAL_TYPES: [(&str, Option<bool>); 6] = [
+    ("test_scan_in", None),
+    ("test_scan_in_inverted", None),
+    ("test_scan_out", None),
+    ("test_scan_out_inverted", None),
+    ("test_scan_enable", Some(false)),
+    ("test_scan_enable_inverted", Some(true)),
+];
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -393,7 +428,7 @@ impl Catalogue {
         for (cell, marks) in catalogue.cell.iter().zip(&marks.cell) {
             let line = line_of(text, marks.name.span().start);
             cell.check().with_context(|| format!("{file}:{line}: cell {}", cell.name))?;
-            if let Err(problem) = cell.check_function() {
+            if let Err(problem) = cell.check_function().and_then(|_| cell.check_test_cell()) {
                 let line = problem.place.line(marks, text).unwrap_or(line);
                 bail!("{file}:{line}: cell {}: {}", cell.name, problem.message);
             }
@@ -724,6 +759,8 @@ enum Place {
     Side { owner: Owner, pin: String },
     ConstraintPin(usize),
     DelayPin(usize),
+    /// the test cell's next state, or the signal type of a pin
+    TestCell(Option<String>),
 }
 
 /// Where a side state is given.
@@ -747,6 +784,8 @@ impl Place {
             Place::Side { owner: Owner::Cell, pin } => key(&marks.side, pin),
             Place::ConstraintPin(index) => marks.constraint.get(*index).map(|c| line_of(text, c.pin.span().start)),
             Place::DelayPin(index) => marks.delay.get(*index).map(|d| line_of(text, d.related_pin.span().start)),
+            Place::TestCell(None) => marks.test_cell.as_ref()?.next_state.as_ref().map(|m| line_of(text, m.span().start)),
+            Place::TestCell(Some(pin)) => marks.test_cell.as_ref()?.signal_type.keys().find(|k| k.get_ref() == pin).map(|k| line_of(text, k.span().start)),
         }
     }
 }
@@ -858,6 +897,60 @@ impl CellSpec {
     }
 }
 
+impl CellSpec {
+    /// The test cell against the ff: known signal types on pins of the right direction, one
+    /// scan input and one scan enable, and a next state equal to the ff's with scan disabled.
+    fn check_test_cell(&self) -> std::result::Result<(), Problem> {
+        let Some(test) = &self.test_cell else { return Ok(()) };
+        let at_next = || Place::TestCell(None);
+        let Some(ff) = &self.ff else { return Err(problem(at_next(), "a test cell needs the cell's ff".into())) };
+        let inputs = self.inputs();
+        let mut disabled: Vec<(String, bool)> = Vec::new();
+        let mut scan_in = 0;
+        for (pin, signal) in &test.signal_type {
+            let at = || Place::TestCell(Some(pin.clone()));
+            let Some((_, level)) = SIGNAL_TYPES.iter().find(|(name, _)| name == signal) else {
+                let known: Vec<&str> = SIGNAL_TYPES.iter().map(|(name, _)| *name).collect();
+                return Err(problem(at(), format!("test cell pin {pin} has signal_type {signal}, which is none of {}", known.join(" "))));
+            };
+            let output = signal.starts_with("test_scan_out");
+            if output && !self.outputs.contains(pin) {
+                return Err(problem(at(), format!("test cell pin {pin} is a {signal}, but it is no output of the cell")));
+            }
+            if !output && !inputs.contains(pin) {
+                return Err(problem(at(), format!("test cell pin {pin} is a {signal}, but it is no input of the cell")));
+            }
+            if let Some(level) = level {
+                disabled.push((pin.clone(), *level));
+            }
+            scan_in += usize::from(signal.starts_with("test_scan_in"));
+        }
+        if disabled.len() != 1 || scan_in != 1 {
+            return Err(problem(at_next(), format!("a test cell needs one scan enable and one scan input, and has {} and {scan_in}", disabled.len())));
+        }
+
+        // the ff with scan disabled, over every level of the names either function reads
+        let scan = logic::parse(&ff.next_state).map_err(|error| problem(Place::Ff("next_state"), format!("ff next_state: {error:#}")))?;
+        let plain = logic::parse(&test.next_state).map_err(|error| problem(at_next(), format!("test cell next_state {:?}: {error:#}", test.next_state)))?;
+        let known = |name: &String| inputs.contains(name) || *name == ff.state || *name == ff.state_inverted;
+        if let Some(name) = plain.names().iter().find(|name| !known(name)) {
+            return Err(problem(at_next(), format!("test cell next_state names {name}, which is no input of the cell")));
+        }
+        let mut names = scan.names();
+        names.extend(plain.names().into_iter().filter(|name| !scan.names().contains(name)));
+        let (enable, off) = disabled[0].clone();
+        names.retain(|name| *name != enable);
+        for bits in 0..1u32 << names.len() {
+            let mut levels: BTreeMap<String, bool> = names.iter().enumerate().map(|(index, name)| (name.clone(), bits >> index & 1 == 1)).collect();
+            levels.insert(enable.clone(), off);
+            if scan.value(&levels) != plain.value(&levels) {
+                return Err(problem(at_next(), format!("test cell next_state {} differs from the ff's {} with {enable}={} at {}", test.next_state, ff.next_state, u8::from(off), shown(&levels))));
+            }
+        }
+        Ok(())
+    }
+}
+
 /// Levels as "A=1 B=0".
 fn shown(levels: &BTreeMap<String, bool>) -> String {
     levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
@@ -869,6 +962,15 @@ mod tests {
 
     fn tree_text() -> String {
         std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml")).unwrap()
+    }
+
+    const SCAN_BLOCK: &str = "[[cell]]\nname = \"sky130_fd_sc_hd__sdfrtp_1\"";
+
+    /// The tree's statement up to the scan flop, whose pins and clear repeat dfrtp_4's, so that
+    /// a change made by text lands on the earlier cells alone.
+    fn earlier_cells() -> String {
+        let text = tree_text();
+        text[..text.find(SCAN_BLOCK).expect("sdfrtp_1 in cells.toml")].to_string()
     }
 
     /// The text with only the `index`th occurrence of `from` replaced.
@@ -1057,15 +1159,15 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn pins_the_cell_lacks_fail_with_their_lines() {
-        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
+        let text = earlier_cells().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: side pin SCE is not a port", line_holding(&text, "SCE"))), "{error}");
 
-        let text = tree_text().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
+        let text = earlier_cells().replacen("outputs = [\"Q\"]", "side = { SCE = 1 }\noutputs = [\"Q\"]", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}:", line_holding(&text, "SCE"))) && error.contains("side pin SCE"), "{error}");
 
-        let text = tree_text().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
+        let text = earlier_cells().replacen("preamble = { D = \"opposite\" }", "side = { SCE = 0 }\npreamble = { D = \"opposite\", SCE = \"1\" }", 1);
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell sky130_fd_sc_hd__dfxtp_2: preamble pin SCE", line_holding(&text, "SCE = \"1\""))), "{error}");
     }
@@ -1114,7 +1216,7 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn a_side_state_that_asserts_the_clear_fails_with_its_line() {
-        let text = tree_text();
+        let text = earlier_cells();
         assert!(text.contains("side = { RESET_B = 1 }"));
         Catalogue::parse(&text, "cells.toml").unwrap();
 
@@ -1140,23 +1242,23 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
 
     #[test]
     fn a_clear_that_names_an_unknown_pin_fails_with_its_line() {
-        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!RESET\"");
+        let text = earlier_cells().replace("clear = \"!RESET_B\"", "clear = \"!RESET\"");
         let error = parse_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: ff clear names RESET, which is no input of the cell", line_holding(&text, "!RESET\""))), "{error}");
 
-        let text = tree_text().replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B\"");
+        let text = earlier_cells().replace("clear = \"!RESET_B\"", "clear = \"!(RESET_B\"");
         let error = parse_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: ff clear \"!(RESET_B\"", line_holding(&text, "!(RESET_B"))) && error.contains("expected )"), "{error}");
 
         // a pin the statement knows and the kit does not
-        let text = tree_text().replace("related_pin = \"RESET_B\"", "related_pin = \"RESET\"").replace("clear = \"!RESET_B\"", "clear = \"!RESET\"").replace("side = { RESET_B = 1 }", "side = { RESET = 1 }");
+        let text = earlier_cells().replace("related_pin = \"RESET_B\"", "related_pin = \"RESET\"").replace("clear = \"!RESET_B\"", "clear = \"!RESET\"").replace("side = { RESET_B = 1 }", "side = { RESET = 1 }");
         let error = kit_error(&text);
         assert!(error.contains(&format!("cells.toml:{}: cell {DFRTP}: delay related pin RESET is not a port", line_holding(&text, "related_pin = \"RESET\""))), "{error}");
     }
 
     #[test]
     fn a_clear_arc_must_follow_the_ff() {
-        let text = tree_text();
+        let text = earlier_cells();
         let at = |text: &str| line_holding(text, "related_pin = \"RESET_B\"");
 
         let swapped = text.replace("timing_sense = \"positive_unate\"", "timing_sense = \"negative_unate\"");
@@ -1217,6 +1319,106 @@ arcs = [ { timing_type = "setup_rising", edge = "rise", outcome = "edge", refere
         let text = tree_text();
         let block = &text[text.find("[[cell]]\nname = \"sky130_fd_sc_hd__edfxtp_1\"").unwrap()..];
         Catalogue::parse(block, "edfxtp").unwrap();
+    }
+
+    /// A garbled statement of `cell` from tests/cases/cells, refused with its file, the line
+    /// that holds `needle` and the cause.
+    fn refused_cell_case(cell: &str, name: &str, needle: &str, cause: &str) {
+        let path = format!("{}/tests/cases/cells/{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
+        let file = format!("tests/cases/cells/{name}.toml");
+        let error = format!("{:#}", Catalogue::parse(&text, &file).unwrap_err());
+        let at = format!("{file}:{}: cell {cell}", line_holding(&text, needle));
+        assert!(error.contains(&at) && error.contains(cause), "{name}: expected {at:?} and {cause:?} in\n{error}");
+    }
+
+    #[test]
+    fn garbled_scan_flop_statements_fail_with_their_lines() {
+        let scan = "sky130_fd_sc_hd__sdfrtp_1";
+        refused_cell_case(scan, "scan_unknown_pin", "pin = \"SCE\"", "the preamble names SCN, which is no input of the cell");
+        refused_cell_case(scan, "scan_side_contradicts_function", "pin = \"D\"", "with CLK=0 RESET_B=1 SCD=0 SCE=1 held, next_state (D&!SCE) | (SCD&SCE) does not depend on D");
+        refused_cell_case(scan, "scan_test_cell_next_state", "test_cell = ", "test cell next_state SCD differs from the ff's (D&!SCE) | (SCD&SCE) with SCE=0");
+        refused_cell_case(scan, "scan_signal_type", "test_cell = ", "test cell pin SCD has signal_type scan_in, which is none of");
+        let text = tree_text();
+        Catalogue::parse(&text[text.find(SCAN_BLOCK).unwrap()..], "sdfrtp").unwrap();
+    }
+
+    #[test]
+    fn test_cell_just_inside_and_just_past() {
+        let text = tree_text();
+        let block = &text[text.find(SCAN_BLOCK).unwrap()..];
+        let line = "test_cell = { next_state = \"D\", signal_type = { SCD = \"test_scan_in\", SCE = \"test_scan_enable\", Q = \"test_scan_out\" } }";
+        assert!(block.contains(line));
+        let with = |test_cell: &str| Catalogue::parse(&block.replace(line, test_cell), "sdfrtp").map(|_| ()).map_err(|error| format!("{error:#}"));
+
+        // the same function with scan disabled reads, whatever its spelling
+        with(&line.replace("next_state = \"D\"", "next_state = \"D&!SCE\"")).unwrap();
+        with(&line.replace("next_state = \"D\"", "next_state = \"D | (IQ&!IQ)\"")).unwrap();
+        let error = with(&line.replace("next_state = \"D\"", "next_state = \"D|SCD\"")).unwrap_err();
+        assert!(error.contains("sdfrtp:9:") && error.contains("differs from the ff's"), "{error}");
+        let error = with(&line.replace("next_state = \"D\"", "next_state = \"DX\"")).unwrap_err();
+        assert!(error.contains("names DX, which is no input"), "{error}");
+
+        // an enable of the other sense disables scan at 1, so D is no longer what it stores
+        let error = with(&line.replace("SCE = \"test_scan_enable\"", "SCE = \"test_scan_enable_inverted\"")).unwrap_err();
+        assert!(error.contains("with SCE=1"), "{error}");
+        with(&line.replace("SCE = \"test_scan_enable\"", "SCE = \"test_scan_enable_inverted\"").replace("next_state = \"D\"", "next_state = \"SCD\"")).unwrap();
+
+        // one scan input and one enable, each on a pin of the right direction
+        let error = with(&line.replace(", SCE = \"test_scan_enable\"", "")).unwrap_err();
+        assert!(error.contains("needs one scan enable and one scan input, and has 0 and 1"), "{error}");
+        let error = with(&line.replace("SCD = \"test_scan_in\"", "SCD = \"test_scan_enable\"")).unwrap_err();
+        assert!(error.contains("has 2 and 0"), "{error}");
+        let error = with(&line.replace("Q = \"test_scan_out\"", "Q = \"test_scan_in\"")).unwrap_err();
+        assert!(error.contains("test cell pin Q is a test_scan_in, but it is no input"), "{error}");
+        let error = with(&line.replace("SCD = \"test_scan_in\"", "SCD = \"test_scan_out\"")).unwrap_err();
+        assert!(error.contains("test cell pin SCD is a test_scan_out, but it is no output"), "{error}");
+        with(&line.replace("Q = \"test_scan_out\"", "Q = \"test_scan_out_inverted\"")).unwrap();
+        assert!(with(&line.replace("next_state", "next")).is_err());
+    }
+
+    #[test]
+    fn scan_flop_arc_levels() {
+        let catalogue = Catalogue::parse(&tree_text(), "cells.toml").unwrap();
+        let cell = catalogue.get("sdfrtp_1").unwrap();
+
+        // the unselected data pin sits at the opposite of the value under test
+        for (pin, other) in [("D", "SCD"), ("SCD", "D")] {
+            let c = cell.constraint.iter().find(|c| c.pin == pin).unwrap();
+            assert_eq!(c.arcs.len(), 4);
+            for arc in &c.arcs {
+                let levels = cell.arc_levels(c, arc).unwrap();
+                assert_eq!((levels.start, levels.stored), (!levels.value, levels.value), "{pin} {} {:?}", arc.timing_type, arc.edge);
+                assert_eq!(levels.preamble.get(other), Some(&!levels.value), "{pin} {} {:?}", arc.timing_type, arc.edge);
+                assert_eq!(cell.variants(c, arc).len(), 1);
+            }
+        }
+
+        // SCE: the preamble stores the side deselected at the measured edge, in both polarities
+        let enable = cell.constraint.iter().find(|c| c.pin == "SCE").unwrap();
+        let expected = [(("setup_rising", DataEdge::Rise), true), (("setup_rising", DataEdge::Fall), false), (("hold_rising", DataEdge::Rise), false), (("hold_rising", DataEdge::Fall), true)];
+        for ((timing_type, edge), selected) in expected {
+            let arc = enable.arcs.iter().find(|a| a.timing_type == timing_type && a.edge == edge).unwrap();
+            assert_eq!(arc.outcome, Outcome::Edge);
+            let variants = cell.variants(enable, arc);
+            assert_eq!(variants.len(), 2, "{timing_type} {edge:?}");
+            let mut stored = Vec::new();
+            for (c, own) in &variants {
+                let levels = cell.arc_levels(c, own).unwrap();
+                assert_eq!(levels.value, selected, "{timing_type} {edge:?}");
+                assert_ne!(levels.start, levels.stored, "{timing_type} {edge:?}");
+                assert_ne!(levels.preamble["D"], levels.preamble["SCD"]);
+                let side = if selected { "SCD" } else { "D" };
+                assert_eq!(levels.stored, levels.preamble[side], "{timing_type} {edge:?}");
+                stored.push(levels.stored);
+            }
+            assert_eq!(stored, [stored[0], !stored[0]], "{timing_type} {edge:?}: both levels stored");
+        }
+
+        // the delay bench toggles the selected pin, and the clear captures through D
+        let pins: Vec<String> = cell.delay.iter().map(|d| cell.delay_data_pin(d).unwrap()).collect();
+        assert_eq!(pins, ["D", "SCD", "D"]);
+        assert_eq!(cell.delay.iter().map(|d| d.side.get("SCE").copied()).collect::<Vec<_>>(), [Some(0), Some(1), None]);
     }
 
     #[test]

@@ -37,8 +37,8 @@ pin = "Q"
 timing_type = "clear"
 timing_sense = "positive_unate"
 
-# SCD sits at the opposite of the value under test, so a leak through the unselected side of
-# the mux pushes the wrong way.
+# The deselected data pin sits at the opposite of the value under test (SCD here, D on the
+# SCD constraint), so a leak through the other side of the mux pushes the wrong way.
 [[cell.constraint]]
 pin = "D"
 related_pin = "CLK"

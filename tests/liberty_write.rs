@@ -778,7 +778,7 @@ fn scan_flop() -> Cell {
     let ff = cell.ff.as_mut().unwrap();
     ff.next_state = "(D&!SCE) | (SCD&SCE)".to_string();
     let plain = Ff { next_state: "D".to_string(), ..ff.clone() };
-    let mut constrained = |name: &str, when: &str| {
+    let constrained = |name: &str, when: &str| {
         let mut timings = vec![constraint_timing("setup_rising", 0.1012), constraint_timing("hold_rising", -0.0512)];
         for timing in &mut timings {
             timing.when = Some(when.to_string());

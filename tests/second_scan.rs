@@ -10,8 +10,6 @@ use anvil_window::measure::flop::{constraint_point, ConstraintPlan, ConstraintRe
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
 use std::collections::BTreeMap;
-use std::path::Path;
-use std::sync::Mutex;
 use std::time::Instant;
 
 const SCAN: &str = "sky130_fd_sc_hd__sdfrtp_1";
@@ -25,29 +23,6 @@ const SWEEP_REACH: usize = 6;
 const DECK_STEP: f64 = 1e-12;
 /// How far the search may lie outside the swept bracket of last fail and first pass.
 const LIMIT_PS: f64 = 0.3;
-
-/// Runs every deck with `ngspice -b`, at most two at a time, each in its own folder.
-fn batch_all(folder: &Path, decks: &[String]) -> Vec<String> {
-    let next = Mutex::new(0usize);
-    let outputs: Mutex<Vec<Option<String>>> = Mutex::new(vec![None; decks.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..common::THREADS {
-            scope.spawn(|| loop {
-                let index = {
-                    let mut next = next.lock().unwrap();
-                    *next += 1;
-                    *next - 1
-                };
-                if index >= decks.len() {
-                    break;
-                }
-                let text = common::batch(&folder.join(format!("deck-{index}")), &decks[index]);
-                outputs.lock().unwrap()[index] = Some(text);
-            });
-        }
-    });
-    outputs.into_inner().unwrap().into_iter().map(|text| text.expect("a deck was never run")).collect()
-}
 
 /// One statement of the arc (as stated, or with D and SCD mirrored) and its search.
 struct Searched {
@@ -208,7 +183,7 @@ fn scan_enable_setup_against_dense_sweep() {
             }
         }
     }
-    let texts = batch_all(&setup.scratch.join("sweep"), &decks);
+    let texts = common::batch_all(&setup.scratch.join("sweep"), &decks);
 
     let mut worst: f64 = 0.0;
     let mut figures = Vec::new();

@@ -12,7 +12,7 @@ use anvil_window::measure::flop::{delay_point, ConstraintPlan, ConstraintResult,
 use anvil_window::spice::{Edge, Tran};
 use common::Setup;
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
@@ -32,29 +32,6 @@ struct Shared {
 fn shared() -> MutexGuard<'static, Shared> {
     static SHARED: OnceLock<Mutex<Shared>> = OnceLock::new();
     SHARED.get_or_init(|| Mutex::new(Shared { setup: common::setup("second-simulation"), pool: common::pool() })).lock().unwrap_or_else(|poisoned| poisoned.into_inner())
-}
-
-/// Runs every deck with `ngspice -b`, at most two at a time, in its own folder under `folder`.
-fn batch_all(folder: &Path, decks: &[String]) -> Vec<String> {
-    let next = Mutex::new(0usize);
-    let outputs: Mutex<Vec<Option<String>>> = Mutex::new(vec![None; decks.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..common::THREADS {
-            scope.spawn(|| loop {
-                let index = {
-                    let mut next = next.lock().unwrap();
-                    *next += 1;
-                    *next - 1
-                };
-                if index >= decks.len() {
-                    break;
-                }
-                let text = common::batch(&folder.join(format!("deck-{index}")), &decks[index]);
-                outputs.lock().unwrap()[index] = Some(text);
-            });
-        }
-    });
-    outputs.into_inner().unwrap().into_iter().map(|text| text.expect("a deck was never run")).collect()
 }
 
 // ---------------------------------------------------------------- waveform copy
@@ -167,7 +144,7 @@ fn buffer_driven_matches_recorded_waveform() {
     let (deck_written, scale) = pwl_deck(setup, cell, &clock, &written, style, capacitor, step);
     let (deck_recorded, _) = pwl_deck(setup, cell, &clock, &recorded, style, capacitor, step);
     let folder = setup.scratch.join("pwl-copy");
-    let texts = batch_all(&folder, &[deck_written, deck_recorded]);
+    let texts = common::batch_all(&folder, &[deck_written, deck_recorded]);
     let derate = ctx.thresholds.derate;
     println!("PWL copy: time scale {scale:.6}, {style:?} load with {:.4} fF, max step {:.3} ps", capacitor * 1e15, step / PICOSECOND);
 
@@ -322,7 +299,7 @@ fn judge(text: &str, requested: f64, point: &SetupPoint, vdd: f64) -> SweepRun {
 fn sweeps(setup: &Setup, point: &SetupPoint, centres: &[f64], folder: PathBuf) -> Vec<Vec<SweepRun>> {
     let requested: Vec<f64> = centres.iter().flat_map(|centre| (0..=16).map(move |k| centre - 2e-12 + k as f64 * 0.25e-12)).collect();
     let decks: Vec<String> = requested.iter().map(|offset| sweep_deck(setup, point, *offset)).collect();
-    let texts = batch_all(&folder, &decks);
+    let texts = common::batch_all(&folder, &decks);
     let runs: Vec<SweepRun> = requested.iter().zip(&texts).map(|(offset, text)| judge(text, *offset, point, setup.context.thresholds.vdd)).collect();
     runs.chunks(17).map(|chunk| chunk.to_vec()).collect()
 }
@@ -518,7 +495,7 @@ fn data_edge_copies_match_buffer_driven() {
     // buffer-driven runs at each searched degradation boundary, where the setup pushes clock-to-Q out
     let offsets: Vec<f64> = points.iter().map(|p| p.result.degradation).collect();
     let decks: Vec<String> = points.iter().zip(&offsets).map(|(p, offset)| sweep_deck(setup, p, *offset)).collect();
-    let texts = batch_all(&setup.scratch.join("data-copy-buffer"), &decks);
+    let texts = common::batch_all(&setup.scratch.join("data-copy-buffer"), &decks);
     let buffered: Vec<DataRun> = texts.iter().map(|t| data_run(t)).collect();
 
     // the D edge as recorded, and the waveform the Liberty names for that edge
@@ -544,7 +521,7 @@ fn data_edge_copies_match_buffer_driven() {
         }
     }
     let decks: Vec<String> = copies.iter().map(|c| c.3.clone()).collect();
-    let texts = batch_all(&setup.scratch.join("data-copy-pwl"), &decks);
+    let texts = common::batch_all(&setup.scratch.join("data-copy-pwl"), &decks);
 
     let mut misses = Vec::new();
     for ((index, label, scale, _), text) in copies.iter().zip(&texts) {

@@ -9,6 +9,7 @@ use anvil_window::measure::characterise::Grid;
 use anvil_window::spice::{session::Session, Cache};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::Mutex;
 
 pub const CORNER: &str = "tt_025C_1v80";
 pub const DFXTP: &str = "sky130_fd_sc_hd__dfxtp_2";
@@ -78,6 +79,29 @@ pub fn batch(folder: &Path, deck: &str) -> String {
         }
     }
     text
+}
+
+/// Runs every deck with `ngspice -b`, at most two at a time, in its own folder under `folder`.
+pub fn batch_all(folder: &Path, decks: &[String]) -> Vec<String> {
+    let next = Mutex::new(0usize);
+    let outputs: Mutex<Vec<Option<String>>> = Mutex::new(vec![None; decks.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..THREADS {
+            scope.spawn(|| loop {
+                let index = {
+                    let mut next = next.lock().unwrap();
+                    *next += 1;
+                    *next - 1
+                };
+                if index >= decks.len() {
+                    break;
+                }
+                let text = batch(&folder.join(format!("deck-{index}")), &decks[index]);
+                outputs.lock().unwrap()[index] = Some(text);
+            });
+        }
+    });
+    outputs.into_inner().unwrap().into_iter().map(|text| text.expect("a deck was never run")).collect()
 }
 
 /// A `meas` result: Some(value), or None where ngspice reports that the measurement failed.

@@ -206,12 +206,14 @@ pub fn refusals(rows: &[Row]) -> Vec<Refusal<'_>> {
     rows.iter().filter_map(|row| refusal(row).map(|why| Refusal { row, why })).collect()
 }
 
+/// A `tool:` reason may describe a figure, because it tells what the sign-off command does, but
+/// it never lets an accuracy check stand on the list.
 fn refusal(row: &Row) -> Option<String> {
-    if row.reason.starts_with("tool:") {
-        return None;
-    }
     if row.key.names_accuracy() {
         return Some("names an accuracy check, which never stands on the list".to_string());
+    }
+    if row.reason.starts_with("tool:") {
+        return None;
     }
     if row.key.check == "miss" {
         return miss_refusal(row);
@@ -467,6 +469,8 @@ mod tests {
             "plan:cell:x  D setup 3.1ps against a limit of 2ps",
             "plan:cell:x  area fine; slew 12% over",
             "plan:budget:ci  CI fits, but Q rise is 2.4 ps past the table tolerance",
+            "anvil:arcs:x/CLK  tool: signoff's arcs check reads the 20% threshold as 80%, 3.1 ps over the 2 ps bound",
+            "anvil:reference:tt  tool: the kit median is read from the wrong corner",
         ] {
             assert_eq!(refused(text).len(), 1, "{text}");
         }
@@ -475,7 +479,7 @@ mod tests {
             "plan:budget:ci_two_cores  CI took 33 min on 8 cores against the 45 min limit of issue 2; the tables fill their axes to the 15-point limit",
             "plan:corner:ss_100C_1v60  release 2: the driver ladder must be checked again against the 10 ps index slew there",
             "plan:whatif:internal_node_load  the 20 fF load on the master node is not run yet",
-            "anvil:arcs:x/CLK  tool: signoff's arcs check reads the 20% threshold as 80%, 3.1 ps over the 2 ps bound",
+            "anvil:logic:x  tool: signoff's logic check drives CLK from the wrong rail, 3.1 ps over the 2 ps bound",
         ] {
             assert!(refused(text).is_empty(), "{text}");
         }

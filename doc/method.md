@@ -296,7 +296,7 @@ A row of `signoff/pending` is a key and a reason. A key is `NAME:CHECK` or `NAME
 | an ITEM `CELL/PIN/TIMING_TYPE`, with or without `/KIND` and the corner | that arc or table alone, never the cell's other arcs |
 | `NAME:miss:CELL/PIN/TIMING_TYPE/KIND/CORNER` | a miss of `characterise`, under any NAME |
 
-`anvil-window pending --check signoff/pending` decides by what a row holds whether it may stand. A key that names an accuracy check (accuracy, arcs, reference, validate, unseen, agreement or the kit median) is refused, and so is a reason that states a measured error against a bound ("3.1 ps over the 2 ps bound"). A listed miss (`NAME:miss:ITEM`) must give its error as `error N ps`, a delay also with its percentage, and that error must stay within the table bound of its kind (2 ps for a constraint, 5% or 2 ps for a delay or slew). A test with a tighter limit than its table, listed as a miss, still fails once the miss grows past the table bound. A row whose reason begins with `tool:` names a fault of the sign-off tool and is not judged.
+`anvil-window pending --check signoff/pending` decides by what a row holds whether it may stand. A key that names an accuracy check (accuracy, arcs, reference, validate, unseen, agreement or the kit median) is refused, and so is a reason that states a measured error against a bound ("3.1 ps over the 2 ps bound"). A listed miss (`NAME:miss:ITEM`) must give its error as `error N ps`, a delay also with its percentage, and that error must stay within the table bound of its kind (2 ps for a constraint, 5% or 2 ps for a delay or slew). A test with a tighter limit than its table, listed as a miss, still fails once the miss grows past the table bound. A row whose reason begins with `tool:` names a fault of the sign-off tool, so its reason is not read for figures, but its key is still refused when it names an accuracy check.
 
 ## Energy
 

@@ -62,7 +62,7 @@ The preamble's pin levels belong to the arc, not to the data pin alone, so `cell
 | `captured` | the value the measured edge must store |
 | `0`, `1` | a fixed level |
 
-dfxtp_2 has `preamble = { D = "opposite" }` and no `after` table. A flop's constraint must give the constrained pin a preamble level, and the clock may appear in neither table. A setup arc whose preamble and moves leave the constrained pin at the value under test has no data edge to move, and it is refused before any run. edfxtp_1's DE arcs will need DE=1 and D at the opposite value at the preamble edge, with D and DE moving afterwards, which is what the `after` table is for.
+dfxtp_2 has `preamble = { D = "opposite" }` and no `after` table. A flop's constraint must give the constrained pin a preamble level, and the clock may appear in neither table. A setup arc whose preamble and moves leave the constrained pin at the value under test has no data edge to move, and it is refused before any run. edfxtp_1's DE arcs need DE=1 and D at the opposite value at the preamble edge, with D and DE moving afterwards, which is what the `after` table is for.
 
 ### Start-state check
 
@@ -350,6 +350,7 @@ Each fault of the specification is a patch in `tests/faults/` that signoff plant
 | `bisection_failing_bracket` | the search returns its pass-fail failing end | `validate` with one point per constraint table of the committed fragment, whose searches print "replay miss" with both ends' margins (a command entry). The clean copy passes the same command in about 4 minutes on two workers, where a characterisation would take half an hour |
 | `x18_length_doubled` | the netlist reader draws dfxtp_2's X18 as two series devices of L = 0.15 µm | `validate` on the patched netlist against the committed fragment, one point per constraint table (`--constraints-only --per-table 1`), a command entry that must print "miss past the bound" |
 | `related_pin_d` | the Liberty writer names D as the related pin of the CLK arcs | `[[rebuilt]]` on the fragment written again from the cache |
+| `sdfrtp_1_constraints_swapped` | the Liberty writer swaps `rise_constraint` and `fall_constraint` in the setup and hold groups of sdfrtp_1's D and SCD | signoff's arcs check on the library that `merge` writes through the patched writer. sdfrtp_1 has no fragment yet, so nothing can catch it, and the entry stands in `signoff/pending` |
 
 The X18 fault needs two series devices because special_nfet_01v8 has model bins only for L from 0.15 to 0.18 µm, and a plain L = 0.30 µm stops ngspice. Catching it with `validate` spares CI a characterisation of dfxtp_2. The plan had the related-pin fault caught by signoff's liberty and arcs checks. In a library of kind models the liberty check only notes an arc that is left out, and the arcs check stops with an error when no CLK arc is left to simulate, which signoff counts as no catch, so the fault's build writes the CI sample again and `[[rebuilt]]` catches it. `tests/faults_build.rs` checks that each patch applies to a copy, that the copy builds, and that the patched build gives what the entry needs.
 
@@ -387,7 +388,7 @@ A halted search run costs about 0.24 s. The model section given in place took th
 
 ### The committed fragments
 
-`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 5` wrote both committed fragments under their present method hash, in 52 min 58 s and 216.5 CPU-minutes for the two cells. The cache held the decks of one dfrtp_4 setup table sample run before it, which served 3,159 points. dfxtp_2's numbers came out identical to those of the run above, made on 4 workers under the hash 524a589d…, and only the fragment's header changed.
+`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 5` first wrote both fragments, in 52 min 58 s and 216.5 CPU-minutes for the two cells, and dfxtp_2's numbers came out identical to those of the run above. The edfxtp_1 merge then changed the measurement sources, so the same command ran again from a cold cache on 4 workers (commit d7dd23e, 1 h 18 min, 16,320 CPU-seconds, beside the edfxtp_1 and sdfrtp_1 runs). Every table of both cells came out byte-identical to the earlier fragments, with 15,952 runs for dfxtp_2 and 16,005 for dfrtp_4. The committed fragments were then written from that cache under the tree's method hash.
 
 | Table of dfrtp_4 | Grid |
 |---|---|

@@ -397,7 +397,7 @@ A halted search run costs about 0.24 s. The model section given in place took th
 | D setup_rising rise / fall | 14 × 15 / 14 × 15 |
 | D hold_rising rise / fall | 11 × 14 / 15 × 15, with 29 intervals of the hold fall table left whole at the 15-point limit |
 
-dfrtp_4 took 12,932 new runs. Its delay tables alone (`--delay-only`) took 6 min 54 s on 2 workers of the development machine, longer than CI's dfxtp_2 sample step (5 min 32 s on two cores in the CI run timed before this change), so dfrtp_4 does not join the CI sample. CI validates its committed fragment at 2 points per table, and the method hash holds the fragment to the tree.
+dfrtp_4 took 12,932 new runs. Its delay tables alone (`--delay-only`) took 6 min 54 s on 2 workers of the development machine, longer than CI's dfxtp_2 sample step (5 min 32 s on two cores in the CI run timed before this change), so dfrtp_4 does not join the CI sample. CI validates its committed fragment at 2 points per table, and the method hash holds the fragment to the tree. edfxtp_1 and sdfrtp_1 have no fragment yet, so whether either joins the CI sample is decided once their main jobs have finished and their delay tables have been timed on 2 workers.
 
 ### Warm reruns
 

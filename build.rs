@@ -2,7 +2,8 @@
 // (session, probe and crossings, decision rules, integration, edge and slew
 // measurement). It enters every cache key, so a change here re-measures. Code
 // that only chooses which points to run (searches, refinement, scheduling) is
-// left out: each stored run stands on its own deck text.
+// left out: each stored run stands on its own deck text. A file's unit tests,
+// from its `#[cfg(test)]` module on, are left out too.
 use sha2::{Digest, Sha256};
 use std::fs;
 use std::path::Path;
@@ -29,6 +30,14 @@ fn visit(path: &Path, files: &mut Vec<std::path::PathBuf>) {
     }
 }
 
+/// The text before the unit-test module.
+fn without_tests(text: &str) -> &str {
+    match text.find("#[cfg(test)]\nmod tests {") {
+        Some(at) => &text[..at],
+        None => text,
+    }
+}
+
 fn main() {
     let mut files = Vec::new();
     for source in MEASUREMENT_SOURCES {
@@ -38,7 +47,7 @@ fn main() {
     let mut hasher = Sha256::new();
     for file in &files {
         hasher.update(file.to_string_lossy().as_bytes());
-        hasher.update(fs::read(file).unwrap());
+        hasher.update(without_tests(&fs::read_to_string(file).unwrap()).as_bytes());
     }
     let digest = hasher.finalize();
     let hex: String = digest.iter().map(|b| format!("{b:02x}")).collect();

@@ -28,7 +28,7 @@ fn planted_wrong_preamble_fails_the_start_check() {
         for (cell, wrong) in [(good, false), (&planted, true)] {
             let constraint = &cell.constraint[0];
             let arc = constraint.arcs.iter().find(|a| a.timing_type == timing_type && a.edge == edge).unwrap();
-            let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+            let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
             let result = pool.install(|| plan.reference(ctx));
             match (wrong, result) {
                 (false, Ok(reference)) => println!("{timing_type}: clock-to-Q {:.2} ps with the right preamble", reference.delay * 1e12),
@@ -73,7 +73,7 @@ fn enable_preambles_give_both_verdicts_and_wrong_ones_are_refused() {
     for (name, constraint, arc) in &statements {
         let data = drives.get("DE", edge_of(arc.edge), slew).unwrap();
         let grid = setup.grid(&good.name, "DE", "CLK", &arc.timing_type, arc.table_kind());
-        let plan = ConstraintPlan { cell: good, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+        let plan = ConstraintPlan { cell: good, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
         let reference = pool.install(|| plan.reference(ctx)).unwrap_or_else(|error| panic!("{name}: {error:#}"));
         let inside = pool.install(|| plan.run(ctx, &reference, 0.8e-9, true)).unwrap_or_else(|error| panic!("{name} at 0.8 ns: {error:#}"));
         let outside = pool.install(|| plan.run(ctx, &reference, -0.8e-9, true)).unwrap_or_else(|error| panic!("{name} at -0.8 ns: {error:#}"));
@@ -93,7 +93,7 @@ fn enable_preambles_give_both_verdicts_and_wrong_ones_are_refused() {
         let constraint = cell.constraint.iter().find(|c| c.pin == "DE").unwrap();
         for arc in &constraint.arcs {
             let data = drives.get("DE", edge_of(arc.edge), slew).unwrap();
-            let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: 10.0, style: Style::SEARCH };
+            let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: 10.0, style: Style::SEARCH, copies: None };
             let error = format!("{:#}", pool.install(|| plan.reference(ctx)).unwrap_err());
             // DE low from the preamble on leaves DE setup falling no edge to move
             let expected = if de_low && arc.is_setup() && arc.edge == DataEdge::Fall { "no data edge" } else { expected };
@@ -109,7 +109,7 @@ fn enable_preambles_give_both_verdicts_and_wrong_ones_are_refused() {
     let constraint = planted.constraint.iter().find(|c| c.pin == "D").unwrap();
     let arc = constraint.arcs.iter().find(|a| a.timing_type == "hold_rising" && a.edge == DataEdge::Rise).unwrap();
     let data = drives.get("D", Edge::Rise, slew).unwrap();
-    let plan = ConstraintPlan { cell: &planted, constraint, arc, clock: &clock, data: &data, degrade_pct: 10.0, style: Style::SEARCH };
+    let plan = ConstraintPlan { cell: &planted, constraint, arc, clock: &clock, data: &data, degrade_pct: 10.0, style: Style::SEARCH, copies: None };
     let error = format!("{:#}", pool.install(|| plan.reference(ctx)).unwrap_err());
     assert!(error.contains("did not leave the start state"), "{error}");
 }

@@ -2,7 +2,7 @@
 mod common;
 
 use anvil_window::bench::deck::{fill, number, pwl_text};
-use anvil_window::bench::drive::{self, Calibration};
+use anvil_window::bench::drive::Calibration;
 use anvil_window::bench::timeline::{max_step, Wave};
 use anvil_window::kit;
 use anvil_window::measure::capacitance::pin_capacitance;
@@ -179,16 +179,17 @@ fn clear_arc_against_a_plain_deck() {
     assert!(point.cell_fall > high.cell_fall && point.fall_transition > high.fall_transition, "the bench's clock-low figures are not the slower ones");
 }
 
-/// PWL points of one falling edge copied from a recorded shape, its 50% point at `middle`.
-fn copied_fall(calibration: &Calibration, shape: &[f64], middle: f64, setup: &Setup) -> Vec<(f64, f64)> {
+/// PWL points of one falling edge copied from a shape (times at the shares `levels` of the
+/// swing), its 50% point at `middle`.
+fn copied_fall(calibration: &Calibration, shape: &[f64], levels: &[f64], middle: f64, setup: &Setup) -> Vec<(f64, f64)> {
     let thresholds = setup.context.thresholds;
     let vdd = thresholds.vdd;
-    let at = |share: f64| drive::SHAPE_SHARES.iter().position(|s| (s - share).abs() < 1e-12).unwrap_or_else(|| panic!("no shape point at {share}"));
+    let at = |share: f64| common::time_at(levels, shape, share);
     // the shape runs from the start of the edge, so the upper slew threshold comes first
-    let scale = calibration.slew * thresholds.derate / (shape[at(1.0 - thresholds.slew_lower_fall)] - shape[at(1.0 - thresholds.slew_upper_fall)]);
-    let origin = middle - scale * shape[at(0.5)];
+    let scale = calibration.slew * thresholds.derate / (at(1.0 - thresholds.slew_lower_fall) - at(1.0 - thresholds.slew_upper_fall));
+    let origin = middle - scale * at(0.5);
     let mut wave = vec![(0.0, vdd)];
-    wave.extend(shape.iter().zip(drive::SHAPE_SHARES).map(|(t, share)| (origin + scale * t, vdd * (1.0 - share))));
+    wave.extend(shape.iter().zip(levels).map(|(t, share)| (origin + scale * t, vdd * (1.0 - share))));
     assert!(wave.windows(2).all(|pair| pair[1].0 > pair[0].0), "copy times do not rise: {wave:?}");
     wave
 }
@@ -209,7 +210,7 @@ fn recorded_reset_edge_matches_buffer_driven() {
     let waveform = written.iter().find(|w| w.name == "dfrtp_4_fall").unwrap_or_else(|| panic!("no dfrtp_4_fall in {written:?}"));
     let row = waveform.slews.iter().position(|s| (s - SLEW_NS).abs() < 1e-12).unwrap_or_else(|| panic!("dfrtp_4_fall has no row at {SLEW_NS} ns"));
     let shape: Vec<f64> = waveform.times[row].iter().map(|t| t * 1e-9).collect();
-    let copy = copied_fall(&run.reset, &shape, buffered.reset_middle, setup);
+    let copy = copied_fall(&run.reset, &shape, &waveform.voltages, buffered.reset_middle, setup);
     let stage = format!("vcopy_reset_b reset_b 0 pwl({})", pwl_text(&copy));
     let copied = measured(setup, &common::batch(&setup.scratch.join("copy-pwl"), &deck(setup, run, &clock_low, &stage, step)));
     println!("RESET_B 50% crossing: buffer-driven {:.4} ps, copy {:.4} ps", buffered.reset_middle / PICOSECOND, copied.reset_middle / PICOSECOND);

@@ -58,7 +58,7 @@ fn sweep_deck(setup: &Setup, cell: &CellSpec, searched: &Searched, grid: &Grid, 
     let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
     let enable_wave = Wave { start: false, edges: vec![(second - offset - data.delay, true)] };
 
-    let plan = ConstraintPlan { cell, constraint: &searched.constraint, arc: &searched.arc, clock, data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+    let plan = ConstraintPlan { cell, constraint: &searched.constraint, arc: &searched.arc, clock, data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
     let spec = plan.spec();
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
@@ -160,7 +160,7 @@ fn scan_enable_setup_against_dense_sweep() {
             .variants(enable, arc)
             .into_iter()
             .map(|(constraint, arc)| {
-                let plan = ConstraintPlan { cell, constraint: &constraint, arc: &arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+                let plan = ConstraintPlan { cell, constraint: &constraint, arc: &arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
                 let reference = plan.reference(ctx).unwrap_or_else(|error| panic!("{error:#}"));
                 let result = constraint_point(ctx, &plan, &reference, None).unwrap_or_else(|error| panic!("{error:#}"));
                 Searched { constraint: constraint.clone(), arc: arc.clone(), result }

@@ -1,4 +1,4 @@
-// Second simulations: plain ngspice decks against the buffer-driven benches, the constraint search and the glitch bound
+// Second simulations: plain ngspice decks against the buffer-driven benches, the constraint search and the outcome with no output edge
 mod common;
 
 use anvil_window::bench::deck::{fill, number, pwl_text, LoadStyle, Values};
@@ -36,10 +36,10 @@ fn shared() -> MutexGuard<'static, Shared> {
 
 // ---------------------------------------------------------------- waveform copy
 
-/// PWL points of one edge copied from a recorded shape, its 50% point at `middle`.
+/// PWL points of one edge copied from a shape (times at the shares `levels` of the swing),
+/// its 50% point at `middle`.
 fn copied_edge(shape: &[f64], levels: &[f64], scale: f64, middle: f64, rising: bool, vdd: f64) -> Vec<(f64, f64)> {
-    let half = drive::SHAPE_SHARES.iter().position(|s| *s == 0.5).unwrap();
-    let origin = middle - scale * shape[half];
+    let origin = middle - scale * common::time_at(levels, shape, 0.5);
     shape.iter().zip(levels).map(|(t, share)| (origin + scale * t, vdd * if rising { *share } else { 1.0 - *share })).collect()
 }
 
@@ -48,7 +48,7 @@ struct CopyFigures {
     rise_transition: f64,
 }
 
-fn pwl_deck(setup: &Setup, cell: &CellSpec, calibration: &Calibration, levels: &[f64], style: LoadStyle, capacitor: f64, step: f64) -> (String, f64) {
+fn pwl_deck(setup: &Setup, cell: &CellSpec, calibration: &Calibration, (shape, levels): (&[f64], &[f64]), style: LoadStyle, capacitor: f64, step: f64) -> (String, f64) {
     let ctx = &setup.context;
     let thresholds = ctx.thresholds;
     let vdd = thresholds.vdd;
@@ -57,15 +57,14 @@ fn pwl_deck(setup: &Setup, cell: &CellSpec, calibration: &Calibration, levels: &
 
     // time scale that makes the copy's 20-80% time the calibrated slew
     let (lower, upper) = (thresholds.slew_lower_rise, thresholds.slew_upper_rise);
-    let at = |share: f64| drive::SHAPE_SHARES.iter().position(|s| (s - share).abs() < 1e-12).unwrap_or_else(|| panic!("no shape point at {share}"));
-    let scale = calibration.slew * thresholds.derate / (calibration.shape[at(upper)] - calibration.shape[at(lower)]);
+    let scale = calibration.slew * thresholds.derate / (common::time_at(levels, shape, upper) - common::time_at(levels, shape, lower));
 
     // clock stores 0, falls, D rises, clock captures 1
     let (first, fall, data, second, stop) = (0.5e-9, 1.5e-9, 2.0e-9, 3.0e-9, 4.5e-9);
     let mut clock = vec![(0.0, 0.0)];
-    clock.extend(copied_edge(&calibration.shape, levels, scale, first, true, vdd));
-    clock.extend(copied_edge(&calibration.shape, levels, scale, fall, false, vdd));
-    clock.extend(copied_edge(&calibration.shape, levels, scale, second, true, vdd));
+    clock.extend(copied_edge(shape, levels, scale, first, true, vdd));
+    clock.extend(copied_edge(shape, levels, scale, fall, false, vdd));
+    clock.extend(copied_edge(shape, levels, scale, second, true, vdd));
     assert!(clock.windows(2).all(|pair| pair[1].0 > pair[0].0), "clock copy times do not rise: {clock:?}");
     let data = Wave { start: false, edges: vec![(data, true)] }.pwl(vdd).unwrap();
 
@@ -138,11 +137,14 @@ fn buffer_driven_matches_recorded_waveform() {
     let output_slew = 15e-12 + 4.5e-12 * (load / 1e-15);
     let step = max_step(clock.target.min(output_slew));
 
-    // voltages as the Liberty writes the shape, and as the shape was recorded (ends at SHAPE_END)
-    let written = drive::SHAPE_SHARES.to_vec();
+    // the points the Liberty writes of this edge, and every recorded point at its true level (ends at SHAPE_END)
+    let written = characterise::waveforms(cell, std::slice::from_ref(&clock));
+    let written = written.iter().find(|w| w.name == "dfxtp_2_rise").expect("a rising waveform from the clock");
+    let written_times: Vec<f64> = written.times[0].iter().map(|t| t * NANOSECOND).collect();
     let recorded: Vec<f64> = drive::SHAPE_SHARES.iter().map(|s| s.clamp(drive::SHAPE_END, 1.0 - drive::SHAPE_END)).collect();
-    let (deck_written, scale) = pwl_deck(setup, cell, &clock, &written, style, capacitor, step);
-    let (deck_recorded, _) = pwl_deck(setup, cell, &clock, &recorded, style, capacitor, step);
+    let (deck_written, scale) = pwl_deck(setup, cell, &clock, (&written_times, &written.voltages), style, capacitor, step);
+    let (deck_recorded, _) = pwl_deck(setup, cell, &clock, (&clock.shape, &recorded), style, capacitor, step);
+    println!("the Liberty writes {} of the {} recorded points", written.voltages.len(), recorded.len());
     let folder = setup.scratch.join("pwl-copy");
     let texts = common::batch_all(&folder, &[deck_written, deck_recorded]);
     let derate = ctx.thresholds.derate;
@@ -240,7 +242,7 @@ fn sweep_deck(setup: &Setup, point: &SetupPoint, offset: f64) -> String {
     let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
     let rising = point.arc.edge == DataEdge::Rise;
     let data_wave = Wave { start: !rising, edges: vec![(second - offset - data.delay, rising)] };
-    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH };
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock, data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH, copies: None };
     let spec = plan.spec();
     let mut sources = BTreeMap::new();
     let mut shaping = BTreeMap::new();
@@ -383,7 +385,7 @@ fn halted_and_full_runs_agree() {
     let ctx = &setup.context;
     let point = setup_point(setup, pool);
     let result = &point.result;
-    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock: &point.clock, data: &point.data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH };
+    let plan = ConstraintPlan { cell: point.cell, constraint: point.constraint, arc: point.arc, clock: &point.clock, data: &point.data, degrade_pct: point.grid.degrade_pct, style: Style::SEARCH, copies: None };
     let boundary = result.replays.iter().find(|r| r.criterion == "pass-fail" && r.end == "passing").unwrap().requested;
     let offsets = [
         ("passing", result.liberty + 50.0 * PICOSECOND),
@@ -459,14 +461,14 @@ fn with_data_copy(deck: &str, copy: &[(f64, f64)]) -> String {
 }
 
 /// Time scale that makes a copied shape's 20-80% time the calibrated slew.
-fn shape_scale(calibration: &Calibration, shape: &[f64], setup: &Setup) -> f64 {
+fn shape_scale(calibration: &Calibration, shape: &[f64], levels: &[f64], setup: &Setup) -> f64 {
     let thresholds = setup.context.thresholds;
-    let at = |share: f64| drive::SHAPE_SHARES.iter().position(|s| (s - share).abs() < 1e-12).unwrap_or_else(|| panic!("no shape point at {share}"));
+    let at = |share: f64| common::time_at(levels, shape, share);
     let (first, second) = match calibration.edge {
         Edge::Rise => (thresholds.slew_lower_rise, thresholds.slew_upper_rise),
         Edge::Fall => (1.0 - thresholds.slew_upper_fall, 1.0 - thresholds.slew_lower_fall),
     };
-    calibration.slew * thresholds.derate / (shape[at(second)] - shape[at(first)])
+    calibration.slew * thresholds.derate / (at(second) - at(first))
 }
 
 /// What the D copy check reads from one deck.
@@ -507,16 +509,11 @@ fn data_edge_copies_match_buffer_driven() {
         let waveform = written.iter().find(|w| w.name == name).unwrap_or_else(|| panic!("no waveform {name}"));
         let row = waveform.slews.iter().position(|s| (s - point.data.target * 1e9).abs() < 1e-12).unwrap_or_else(|| panic!("{name} has no row at {} ns", point.data.target * 1e9));
         let liberty_shape: Vec<f64> = waveform.times[row].iter().map(|t| t * 1e-9).collect();
-        let mut shapes = vec![("recorded D edge".to_string(), point.data.shape.clone())];
-        if liberty_shape.len() == point.data.shape.len() && liberty_shape.iter().zip(&point.data.shape).all(|(a, b)| (a - b).abs() < 1e-18) {
-            println!("{name} at {:.3} ns is the recorded D edge", point.data.target * 1e9);
-        } else {
-            shapes.push((format!("Liberty {name}"), liberty_shape));
-        }
-        for (label, shape) in shapes {
-            let scale = shape_scale(&point.data, &shape, setup);
+        let shapes = vec![("recorded D edge".to_string(), point.data.shape.clone(), drive::SHAPE_SHARES.to_vec()), (format!("Liberty {name}"), liberty_shape, waveform.voltages.clone())];
+        for (label, shape, levels) in shapes {
+            let scale = shape_scale(&point.data, &shape, &levels, setup);
             let mut wave = vec![(0.0, if rising { 0.0 } else { vdd })];
-            wave.extend(copied_edge(&shape, &drive::SHAPE_SHARES, scale, buffered[index].data_middle, rising, vdd));
+            wave.extend(copied_edge(&shape, &levels, scale, buffered[index].data_middle, rising, vdd));
             copies.push((index, label, scale, with_data_copy(&decks[index], &wave)));
         }
     }
@@ -546,24 +543,30 @@ fn data_edge_copies_match_buffer_driven() {
     assert!(misses.is_empty(), "PWL copy of the D edge against the buffer-driven run, beyond 1%: {}", misses.join("; "));
 }
 
-// ---------------------------------------------------------------- glitch bound
+// ---------------------------------------------------------------- outcome with no output edge
 
 /// A plain deck of edfxtp_1's DE setup_rising fall bench with DE falling `offset` (pin times)
-/// before the measured clock edge, which reads with `meas` the largest excursion of every
-/// watched node from the clock's 50% crossing to the window end. The clock, D and DE waves
-/// are written here: the preamble stores 0 with DE high, D rises while the clock is still
-/// high, and DE falls once the open master has held D for 0.5 ns.
-fn glitch_deck(setup: &Setup, plan: &ConstraintPlan, watched: &[(String, bool)], window: f64, offset: f64) -> String {
+/// before the measured clock edge. The clock, D and DE waves are placed here from the bench's
+/// timeline constants: the preamble stores 0 with DE high, D rises once the preamble's hold
+/// guard has passed, and DE falls half a clock span plus 0.5 ns after the preamble's falling
+/// clock edge has completed. `meas` reads the output's extreme from the clock's 50% crossing
+/// to the window end, every watched node at the window end, and each storage node's extreme
+/// over the same span.
+fn quiet_deck(setup: &Setup, plan: &ConstraintPlan, watched: &[(String, bool)], window: f64, offset: f64) -> String {
     let ctx = &setup.context;
     let thresholds = ctx.thresholds;
     let vdd = thresholds.vdd;
     let (clock, data) = (plan.clock, plan.data);
+    let (clock_span, data_span) = (span(clock.target), span(data.target));
 
-    let first = 0.1e-9 + span(clock.target);
-    let fall = first + 0.6e-9 + span(clock.target);
-    let moved = first + 0.5 * span(clock.target) + 0.3e-9;
-    let de_middle = fall + 0.5 * span(clock.target) + 0.5e-9 + 0.5 * span(data.target);
+    // pin times of the preamble and the measured edge
+    let first = 0.1e-9 + clock_span.max(data_span);
+    let fall = first + clock_span + 0.6e-9;
+    let moved = first + 0.5 * clock_span + 0.3e-9 + 0.5 * data_span;
+    let de_middle = fall + clock_span + 0.5e-9 + 0.5 * data_span;
+    assert!(de_middle - 0.5 * data_span >= moved + 0.5 * data_span + 0.25e-9, "at these slews the bench holds DE back further than this deck does");
     let second = de_middle + offset;
+
     let clock_wave = Wave { start: false, edges: vec![(first - clock.delay, true), (fall - clock.delay, false), (second - clock.delay, true)] };
     let d_wave = Wave { start: false, edges: vec![(moved, true)] };
     let de_wave = Wave { start: true, edges: vec![(de_middle - data.delay, false)] };
@@ -587,6 +590,7 @@ fn glitch_deck(setup: &Setup, plan: &ConstraintPlan, watched: &[(String, bool)],
         tran: Tran { step: 1e-12, stop: second + window + 20e-12, max_step: SWEEP_STEP, coarse: None },
     };
     let deck = ctx.render(&spec, &values).unwrap();
+
     let mut control = format!(
         ".control\nrun\n\
          meas tran clock_middle when v(clk)={} rise=2\n\
@@ -597,15 +601,19 @@ fn glitch_deck(setup: &Setup, plan: &ConstraintPlan, watched: &[(String, bool)],
         number(window),
     );
     for (index, (node, high)) in watched.iter().enumerate() {
-        control.push_str(&format!("meas tran node_{index} {} v({node}) from=$&clock_middle to=$&window_end\n", if *high { "min" } else { "max" }));
+        control.push_str(&format!("meas tran node_{index}_extreme {} v({node}) from=$&clock_middle to=$&window_end\n", if *high { "min" } else { "max" }));
+        control.push_str(&format!("meas tran node_{index}_end find v({node}) at=$&window_end\n"));
     }
     control.push_str(".endc\n");
     common::before_end(&deck, &control)
 }
 
-/// The glitch margin that the judge computes for DE setup_rising fall at (0.025, 0.025) ns,
-/// at an offset between the two criteria, against a plain deck read by `meas`. There a master
-/// node lies past the bound at the clock while Q holds, so the margin comes from the storage nodes.
+/// Both criteria of DE setup_rising fall at (0.025, 0.025) ns at one offset, against a plain
+/// deck read by `meas`. At 300 ps the offset lies between the two criteria's common boundary
+/// (about 138 ps) and the 367 ps that the glitch bound gave while it held the storage nodes
+/// too. The master node a_986_413# is still settling when the clock rises and lies outside
+/// its band there, while Q stays in its band and every node is back in band at the window end.
+/// Pass-fail and the glitch bound must therefore both pass, with a negative storage margin.
 #[test]
 fn glitch_margin_against_plain_deck() {
     const OFFSET: f64 = 300e-12;
@@ -627,49 +635,40 @@ fn glitch_margin_against_plain_deck() {
 
     // both at the sweep's step, so the two differ only in how they are placed and read
     let style = Style { start: Start::Clocked, max_step: Some(SWEEP_STEP) };
-    let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
+    let plan = ConstraintPlan { cell, constraint, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style, copies: None };
     let (reference, judged) = pool.install(|| {
         let reference = plan.reference(ctx).unwrap_or_else(|error| panic!("{error:#}"));
         let judged = plan.run(ctx, &reference, OFFSET, false).unwrap_or_else(|error| panic!("{error:#}"));
         (reference, judged)
     });
     let glitch = judged.glitch_margin.expect("a run with no output edge gives a glitch margin");
-    assert!(judged.verdict.pass_fail && !judged.verdict.degradation, "{:.1} ps must lie between the criteria: {judged:?}", OFFSET / PICOSECOND);
+    let storage = judged.storage_margin.expect("edfxtp_1 names storage nodes");
 
     // Q and the storage nodes hold 0: nodes that hold Q low, nodes that hold !Q high
     let mut watched = vec![("q".to_string(), false)];
     for (node, sense) in &cell.storage {
         watched.push((format!("xdut.{}", node.to_lowercase()), sense == "!Q"));
     }
-    let text = common::batch(&setup.scratch.join("glitch"), &glitch_deck(setup, &plan, &watched, reference.window(), judged.offset));
-    let margins: Vec<f64> = watched
-        .iter()
-        .enumerate()
-        .map(|(index, (_, high))| {
-            let extreme = common::required(&text, &format!("node_{index}"));
-            if *high {
-                extreme - (1.0 - BAND) * vdd
-            } else {
-                BAND * vdd - extreme
-            }
-        })
-        .collect();
+    let text = common::batch(&setup.scratch.join("quiet"), &quiet_deck(setup, &plan, &watched, reference.window(), OFFSET));
+    let margin = |value: f64, high: bool| if high { value - (1.0 - BAND) * vdd } else { BAND * vdd - value };
+    let extremes: Vec<f64> = watched.iter().enumerate().map(|(index, (_, high))| margin(common::required(&text, &format!("node_{index}_extreme")), *high)).collect();
+    let ends: Vec<f64> = watched.iter().enumerate().map(|(index, (_, high))| margin(common::required(&text, &format!("node_{index}_end")), *high)).collect();
+    let worst = |margins: &[f64], from: usize| margins.iter().enumerate().skip(from).fold((from, f64::INFINITY), |best, (index, value)| if *value < best.1 { (index, *value) } else { best });
+    let deck_glitch = extremes[0];
+    let (kept_node, deck_kept) = worst(&ends, 0);
+    let (storage_node, deck_storage) = worst(&extremes, 1);
     let deck_offset = common::required(&text, "clock_middle") - common::required(&text, "data_middle");
-    let (worst, deck_glitch) = margins.iter().enumerate().fold((0, f64::INFINITY), |best, (index, margin)| if *margin < best.1 { (index, *margin) } else { best });
-    println!(
-        "DE setup_rising fall at {:.3} ps (deck {:.3} ps): glitch margin {:+.4} V against {:+.4} V at {}, output margin {:+.4} V against {:+.4} V; window {:.1} ps; {:.1} s",
-        judged.offset / PICOSECOND,
-        deck_offset / PICOSECOND,
-        glitch,
-        deck_glitch,
-        watched[worst].0,
-        judged.band_margin,
-        margins[0],
-        reference.window() / PICOSECOND,
-        started.elapsed().as_secs_f64()
-    );
+
+    println!("DE setup_rising fall at {:.3} ps (deck {:.3} ps), window {:.1} ps, judge against deck:", judged.offset / PICOSECOND, deck_offset / PICOSECOND, reference.window() / PICOSECOND);
+    println!("  pass-fail band margin at the window end {:+.4} V against {:+.4} V ({})", judged.band_margin, deck_kept, watched[kept_node].0);
+    println!("  glitch margin of Q {glitch:+.4} V against {deck_glitch:+.4} V");
+    println!("  storage margin {storage:+.4} V against {deck_storage:+.4} V ({})", watched[storage_node].0);
+    println!("  verdicts: pass-fail {}, degradation {}; {:.1} s", judged.verdict.pass_fail, judged.verdict.degradation, started.elapsed().as_secs_f64());
+
     assert!((deck_offset - judged.offset).abs() < 0.5 * PICOSECOND, "the deck's DE edge lies {:.3} ps from the judged one", (deck_offset - judged.offset) / PICOSECOND);
-    assert!(watched[worst].0 != "q", "the deck's worst node is the output, so the storage nodes are not tested here");
+    assert!(judged.verdict.pass_fail && judged.verdict.degradation, "{:.1} ps must pass both criteria: {judged:?}", OFFSET / PICOSECOND);
+    assert!(storage < 0.0 && deck_storage < 0.0, "a storage node must leave its band at {:.1} ps, or the storage margin is not tested: {storage:+.4} V, deck {deck_storage:+.4} V", OFFSET / PICOSECOND);
+    assert!((judged.band_margin - deck_kept).abs() <= TOLERANCE, "band margin {:+.4} V against the deck's {deck_kept:+.4} V", judged.band_margin);
     assert!((glitch - deck_glitch).abs() <= TOLERANCE, "glitch margin {glitch:+.4} V against the deck's {deck_glitch:+.4} V");
-    assert!((judged.band_margin - margins[0]).abs() <= TOLERANCE, "output margin {:+.4} V against the deck's {:+.4} V", judged.band_margin, margins[0]);
+    assert!((storage - deck_storage).abs() <= TOLERANCE, "storage margin {storage:+.4} V against the deck's {deck_storage:+.4} V");
 }

@@ -9,12 +9,20 @@ use std::path::Path;
 
 /// Every PWL source has this many points, so that `alter` always sends a vector of one length.
 pub const PWL_POINTS: usize = 32;
+/// libngspice 45 reads an `alter` vector only up to about 1,000 characters and holds the rest
+/// of the waveform at the last value it read, without a word. A vector must stay below this.
+pub const ALTER_CHARACTERS: usize = 900;
+/// A copied waveform is drawn point by point, so it is split over this many PWL sources in
+/// series, each of PWL_POINTS points.
+pub const COPY_SOURCES: usize = 8;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum Rung {
     Inv1,
     Inv4,
     Inv16,
+    /// no buffer: an ideal source at the pin draws the Liberty's driver waveform
+    Copy,
 }
 
 impl Rung {
@@ -26,8 +34,10 @@ impl Rung {
             Rung::Inv1 => "sky130_fd_sc_hd__inv_1",
             Rung::Inv4 => "sky130_fd_sc_hd__inv_4",
             Rung::Inv16 => "sky130_fd_sc_hd__inv_16",
+            Rung::Copy => "copy",
         }
     }
+
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
@@ -99,6 +109,7 @@ pub struct Templates {
     pub load_buffered: String,
     pub load_plain: String,
     pub input_capacitance: String,
+    pub copy: String,
 }
 
 impl Templates {
@@ -110,6 +121,7 @@ impl Templates {
             load_buffered: read("load_buffered.sp")?,
             load_plain: read("load_plain.sp")?,
             input_capacitance: read("input_capacitance.sp")?,
+            copy: read("copy.sp")?,
         })
     }
 }
@@ -142,8 +154,13 @@ pub fn pwl_text(points: &[(f64, f64)]) -> String {
 
 /// Pads a PWL to PWL_POINTS by holding its last value.
 pub fn pad(points: &[(f64, f64)]) -> Result<Vec<(f64, f64)>> {
-    if points.is_empty() || points.len() > PWL_POINTS {
-        bail!("a source waveform has {} points; 1 to {PWL_POINTS} are allowed", points.len());
+    pad_to(points, PWL_POINTS)
+}
+
+/// Pads a PWL to `count` points by holding its last value.
+pub fn pad_to(points: &[(f64, f64)], count: usize) -> Result<Vec<(f64, f64)>> {
+    if points.is_empty() || points.len() > count {
+        bail!("a source waveform has {} points; 1 to {count} are allowed", points.len());
     }
     for pair in points.windows(2) {
         if pair[1].0 <= pair[0].0 {
@@ -152,11 +169,65 @@ pub fn pad(points: &[(f64, f64)]) -> Result<Vec<(f64, f64)>> {
     }
     let mut out = points.to_vec();
     let (last_time, last_value) = *points.last().unwrap();
-    while out.len() < PWL_POINTS {
+    while out.len() < count {
         let k = (out.len() - points.len() + 1) as f64;
         out.push((last_time + k * 1e-9, last_value));
     }
     Ok(out)
+}
+
+/// Name of the `index`th source in series on a copied pin.
+fn copy_source(node: &str, index: usize) -> String {
+    if index == 0 {
+        format!("vsource_{node}")
+    } else {
+        format!("vpart{index}_{node}")
+    }
+}
+
+/// A vector that libngspice reads whole in `alter`, written as the session writes it.
+fn fits_alter(points: Vec<(f64, f64)>) -> Result<Vec<(f64, f64)>> {
+    let characters: usize = points.iter().map(|(time, value)| format!("{time:e} {value:e} ").len()).sum();
+    if characters > ALTER_CHARACTERS {
+        bail!("a source waveform of {} points takes {characters} characters in `alter`, more than the {ALTER_CHARACTERS} that libngspice reads whole", points.len());
+    }
+    Ok(points)
+}
+
+/// The number as seven significant digits, so that it is written short.
+fn short(value: f64) -> f64 {
+    format!("{value:.6e}").parse().unwrap_or(value)
+}
+
+/// A waveform split over COPY_SOURCES sources in series whose sum is the waveform: the first
+/// follows it up to the end of its share of points and then holds, and each later one is zero
+/// until its share starts, follows the rise since then, and holds. Values are rounded to seven
+/// significant digits so that every part fits one `alter`.
+pub fn series(points: &[(f64, f64)]) -> Result<Vec<Vec<(f64, f64)>>> {
+    let points: Vec<(f64, f64)> = points.iter().map(|(time, value)| (short(*time), short(*value))).collect();
+    if points.is_empty() {
+        bail!("a copied waveform with no points");
+    }
+    let share = PWL_POINTS - 2;
+    if points.len() > share * COPY_SOURCES {
+        bail!("a copied waveform of {} points is more than {COPY_SOURCES} sources of {share} points can carry", points.len());
+    }
+    let mut parts = Vec::new();
+    for index in 0..COPY_SOURCES {
+        let start = index * share;
+        let part = if index == 0 {
+            points[..share.min(points.len())].to_vec()
+        } else if start >= points.len() {
+            vec![(0.0, 0.0)]
+        } else {
+            let (from, base) = points[start - 1];
+            let mut part = if from > 0.0 { vec![(0.0, 0.0), (from, 0.0)] } else { vec![(0.0, 0.0)] };
+            part.extend(points[start..(start + share).min(points.len())].iter().map(|(time, value)| (*time, short(value - base))));
+            part
+        };
+        parts.push(pad(&part)?);
+    }
+    Ok(parts)
 }
 
 pub struct Netlists {
@@ -214,10 +285,18 @@ impl Frame<'_> {
         for (pin, rung) in &spec.rungs {
             let source = values.sources.get(pin).with_context(|| format!("no source waveform for {pin}"))?;
             let shaping = values.shaping.get(pin).with_context(|| format!("no shaping capacitor for {pin}"))?;
-            drivers.push_str(&fill(
-                &self.templates.driver,
-                &[("pin", node(pin)), ("pwl", pwl_text(&pad(source)?)), ("rung", rung.cell().into()), ("shaping", number(*shaping))],
-            )?);
+            drivers.push_str(&if *rung == Rung::Copy {
+                let node = node(pin);
+                let mut sources = String::new();
+                for (index, part) in series(source)?.iter().enumerate() {
+                    let below = if index == 0 { "0".to_string() } else { format!("part{index}_{node}") };
+                    let above = if index + 1 == COPY_SOURCES { format!("source_{node}") } else { format!("part{}_{node}", index + 1) };
+                    sources.push_str(&format!("{} {above} {below} pwl({})\n", copy_source(&node, index), pwl_text(part)));
+                }
+                fill(&self.templates.copy, &[("pin", node), ("sources", sources), ("shaping", number(*shaping))])?
+            } else {
+                fill(&self.templates.driver, &[("pin", node(pin)), ("pwl", pwl_text(&pad(source)?)), ("rung", rung.cell().into()), ("shaping", number(*shaping))])?
+            });
         }
         let mut loads = String::new();
         for (pin, style) in &spec.loads {
@@ -257,9 +336,15 @@ impl Frame<'_> {
 /// The `alter` commands that turn a loaded bench into this point.
 pub fn alters(spec: &BenchSpec, values: &Values) -> Result<Vec<(String, AlterValue)>> {
     let mut out = Vec::new();
-    for pin in spec.rungs.keys() {
+    for (pin, rung) in &spec.rungs {
         let source = values.sources.get(pin).with_context(|| format!("no source waveform for {pin}"))?;
-        out.push((format!("vsource_{}", node(pin)), AlterValue::Pwl(pad(source)?)));
+        if *rung == Rung::Copy {
+            for (index, part) in series(source)?.into_iter().enumerate() {
+                out.push((copy_source(&node(pin), index), AlterValue::Pwl(fits_alter(part)?)));
+            }
+        } else {
+            out.push((format!("vsource_{}", node(pin)), AlterValue::Pwl(fits_alter(pad(source)?)?)));
+        }
         out.push((format!("cshape_{}", node(pin)), AlterValue::Scalar(values.shaping[pin])));
     }
     for pin in spec.loads.keys() {
@@ -291,6 +376,62 @@ mod tests {
         assert!(pad(&[]).is_err());
         assert!(pad(&[(1e-9, 0.0), (1e-9, 1.0)]).is_err());
         assert!(pad(&vec![(0.0, 0.0); PWL_POINTS + 1]).is_err());
+    }
+
+    /// Value of a PWL at `time`, held beyond its ends.
+    fn at(points: &[(f64, f64)], time: f64) -> f64 {
+        let after = points.partition_point(|(t, _)| *t <= time);
+        if after == 0 {
+            return points[0].1;
+        }
+        if after == points.len() {
+            return points[after - 1].1;
+        }
+        let ((t0, v0), (t1, v1)) = (points[after - 1], points[after]);
+        v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    }
+
+    #[test]
+    fn series_parts_add_up_to_the_waveform() {
+        // three edges of 40 points each, as a copied clock draws them
+        let mut points = vec![(0.0, 0.0)];
+        for (edge, rising) in [(2e-9, true), (3e-9, false), (4e-9, true)] {
+            for k in 0..40 {
+                let share = (k as f64 / 39.0).powf(1.7);
+                points.push((edge + k as f64 * 1.234567e-12, 1.8 * if rising { share } else { 1.0 - share }));
+            }
+        }
+        let parts = series(&points).unwrap();
+        assert_eq!(parts.len(), COPY_SOURCES);
+        for part in &parts {
+            assert_eq!(part.len(), PWL_POINTS);
+            assert!(part.windows(2).all(|pair| pair[1].0 > pair[0].0), "{part:?}");
+            fits_alter(part.clone()).unwrap();
+        }
+        let mut times: Vec<f64> = points.iter().map(|(t, _)| *t).collect();
+        times.extend(points.windows(2).map(|pair| 0.5 * (pair[0].0 + pair[1].0)));
+        times.push(5e-9);
+        // the parts carry the points at seven significant digits
+        let rounded: Vec<(f64, f64)> = points.iter().map(|(t, v)| (short(*t), short(*v))).collect();
+        for time in times {
+            let sum: f64 = parts.iter().map(|part| at(part, time)).sum();
+            assert!((sum - at(&rounded, time)).abs() < 1e-5, "at {time:e} s: {sum} against {}", at(&rounded, time));
+        }
+        // rounding moves a point by at most a half unit of the seventh digit, 1 fs at 2 ns
+        for ((t, _), (r, _)) in points.iter().zip(&rounded) {
+            assert!((t - r).abs() <= 5e-7 * t.abs(), "{t:e} s went to {r:e} s");
+        }
+    }
+
+    #[test]
+    fn series_refuses_what_it_cannot_carry() {
+        let points: Vec<(f64, f64)> = (0..(PWL_POINTS - 2) * COPY_SOURCES + 1).map(|k| (k as f64 * 1e-12, 0.0)).collect();
+        assert!(series(&points).is_err());
+        assert!(series(&points[..points.len() - 1]).is_ok());
+        assert!(series(&[]).is_err());
+        // a vector whose numbers run past what libngspice reads
+        let long: Vec<(f64, f64)> = (0..PWL_POINTS).map(|k| (1.2345678901234567e-9 + k as f64 * 1e-12, 1.2345678901234567)).collect();
+        assert!(fits_alter(long).is_err());
     }
 
     #[test]

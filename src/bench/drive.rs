@@ -12,10 +12,21 @@ use std::collections::BTreeMap;
 pub const SLEW_TOLERANCE: f64 = 0.005;
 /// Runs one calibration may take on the shaping capacitor.
 pub const MAX_STEPS: usize = 40;
-/// Normalized voltages at which the edge shape is recorded.
-pub const SHAPE_SHARES: [f64; 11] = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
+/// Normalized voltages at which the edge shape is recorded: every 1% of the swing. The
+/// Liberty writes a subset of them, denser where the edge bends.
+pub const SHAPE_SHARES: [f64; 101] = percent_steps();
 /// The shape's ends are taken where the edge is this close to its rails.
-pub const SHAPE_END: f64 = 0.01;
+pub const SHAPE_END: f64 = 0.002;
+
+const fn percent_steps() -> [f64; 101] {
+    let mut shares = [0.0; 101];
+    let mut index = 0;
+    while index < 101 {
+        shares[index] = index as f64 / 100.0;
+        index += 1;
+    }
+    shares
+}
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Calibration {

@@ -1,3 +1,4 @@
+pub mod copy;
 pub mod deck;
 pub mod drive;
 pub mod netlist;

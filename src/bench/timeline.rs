@@ -29,6 +29,12 @@ pub fn max_step_crossings(fastest_slew: f64) -> f64 {
     (fastest_slew / 2.0).clamp(0.5e-12, cap)
 }
 
+/// Largest time step of a constraint run whose right outcome has no output edge. On edfxtp_1's
+/// DE setup falling at 0.025 ns slews, both criteria lay 0.38 ps from a search at 0.5 ps when
+/// run at the search's own 5 ps, 0.17 ps at 2 ps and 0.13 ps at 1 ps. DE hold rising was within
+/// 0.12 ps at every step.
+pub const NO_EDGE_STEP: f64 = 2e-12;
+
 /// A logic waveform at a source: its start level and its edges (time of the 50% point, new level).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Wave {

@@ -3,6 +3,7 @@ use super::capacitance::{pin_capacitance, PinCapacitance};
 use super::flop::{clear_bench, clear_point, constraint_point, delay_bench, delay_point, ConstraintPlan, ConstraintResult, Outcome2, Reference, Style, REFERENCE_AGREEMENT};
 use super::refine::{refine, refine_with, Checks, Claim, RefineLimits, Refined, Whole};
 use super::work::grouped;
+use crate::bench::copy::Copies;
 use crate::bench::deck::{BenchSpec, Rung};
 use crate::bench::drive::{self, Calibration, EdgeAtPin};
 use crate::bench::Context;
@@ -100,6 +101,7 @@ pub struct CellRecord {
     pub calibrations: Vec<Calibration>,
     pub delays: Vec<DelayRecord>,
     pub constraints: Vec<ConstraintRecord>,
+    /// every statement of every searched point, by its report label
     pub constraint_points: Vec<(String, f64, f64, ConstraintResult)>,
     pub misses: Vec<Miss>,
 }
@@ -451,7 +453,8 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     let axis_2 = with_extra_slew(&grid.index_2);
     let measured: Mutex<Vec<((f64, f64), f64)>> = Mutex::new(Vec::new());
     let points: Mutex<Vec<(String, f64, f64, ConstraintResult)>> = Mutex::new(Vec::new());
-    let label = format!("{} {:?}", arc.timing_type, arc.edge);
+    let written_points: Mutex<Vec<(f64, f64, ConstraintResult)>> = Mutex::new(Vec::new());
+    let label = statement_label(c, arc, 0);
     let references = SharedReferences::default();
     let data_ends = (axis_2[0], axis_2[axis_2.len() - 1]);
     // the reference a point at this clock slew uses: shared across data slews where the two ends agree
@@ -460,7 +463,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         let own = |slew: f64| -> Result<Reference> {
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), slew)?;
-            ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }.reference(ctx)
+            ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None }.reference(ctx)
         };
         if !arc.mirror.is_empty() {
             return Ok(None);
@@ -488,12 +491,12 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         // which worker finished first.
         let mut order: Vec<usize> = (0..batch.len()).collect();
         let first = measured.lock().unwrap().is_empty();
-        let mut results: Vec<Option<ConstraintResult>> = vec![None; batch.len()];
+        let mut results: Vec<Option<Vec<ConstraintResult>>> = vec![None; batch.len()];
         if first {
             let (x, y) = batch[0];
-            let result = one_constraint(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH, reference_at(x, y)?)?;
-            measured.lock().unwrap().push(((x, y), result.liberty * 1e9));
-            results[0] = Some(result);
+            let statements = constraint_statements(ctx, cell, c, arc, grid, drives, x, y, None, Style::SEARCH, reference_at(x, y)?)?;
+            measured.lock().unwrap().push(((x, y), written(statements.clone())?.liberty * 1e9));
+            results[0] = Some(statements);
             order.remove(0);
         }
         let known = measured.lock().unwrap().clone();
@@ -503,21 +506,28 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let guess = estimate(&known, x, y).map(|v| v * 1e-9);
             let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
             items.push((ctx.bench_key(&plan.spec()), (index, x, y, guess)));
         }
-        let outcomes = grouped(&items, &|(_, x, y, guess)| one_constraint(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH, reference_at(*x, *y)?));
+        let outcomes = grouped(&items, &|(_, x, y, guess)| constraint_statements(ctx, cell, c, arc, grid, drives, *x, *y, *guess, Style::SEARCH, reference_at(*x, *y)?));
         for ((_, (index, x, y, _)), outcome) in items.iter().zip(outcomes) {
-            let result = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
-            measured.lock().unwrap().push(((*x, *y), result.liberty * 1e9));
-            results[*index] = Some(result);
+            let statements = outcome.with_context(|| format!("{label} at related slew {x} ns, constrained slew {y} ns"))?;
+            measured.lock().unwrap().push(((*x, *y), written(statements.clone())?.liberty * 1e9));
+            results[*index] = Some(statements);
         }
+
+        // every statement goes to the report, the written one to the table
         let mut rows = Vec::new();
-        for (index, result) in results.into_iter().enumerate() {
-            let result = result.unwrap();
+        for (index, statements) in results.into_iter().enumerate() {
+            let statements = statements.unwrap();
             let (x, y) = batch[index];
+            let result = written(statements.clone())?;
             rows.push(vec![result.liberty * 1e9]);
-            points.lock().unwrap().push((label.clone(), x, y, result));
+            written_points.lock().unwrap().push((x, y, result));
+            let mut points = points.lock().unwrap();
+            for (statement, result) in statements.into_iter().enumerate() {
+                points.push((statement_label(c, arc, statement), x, y, result));
+            }
         }
         Ok(rows)
     };
@@ -533,7 +543,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
         for claim in claims {
             let clock = drives.get(&c.related_pin, Edge::Rise, claim.x)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
-            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH };
+            let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None };
             items.push((ctx.bench_key(&plan.spec()), claim.clone()));
         }
         let answers = grouped(&items, &|claim: &Claim| {
@@ -541,7 +551,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
             let data = drives.get(&c.pin, Edge::from(arc.edge), claim.y)?;
             let (predicted, allowed) = (claim.predicted[0] * 1e-9, claim.allowed[0] * 1e-9);
             let variants = cell.variants(c, arc);
-            let plans: Vec<ConstraintPlan> = variants.iter().map(|(c, arc)| ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH }).collect();
+            let plans: Vec<ConstraintPlan> = variants.iter().map(|(c, arc)| ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: Style::SEARCH, copies: None }).collect();
             let mut references = Vec::new();
             for plan in &plans {
                 references.push(match reference_at(claim.x, claim.y)? {
@@ -557,6 +567,7 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
     };
     let refined = refine_with(&axis_1, &axis_2, 1, &|_, _| CONSTRAINT_BOUND_NS, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD)?;
     let points = points.into_inner().unwrap();
+    let written_points = written_points.into_inner().unwrap();
     // both criteria on the refined grid, from the points the refinement measured
     let criterion = |pick: &dyn Fn(&ConstraintResult) -> f64| -> Result<Vec<Vec<f64>>> {
         refined
@@ -567,10 +578,10 @@ fn constraint_table(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &Co
                     .index_2
                     .iter()
                     .map(|y| {
-                        points
+                        written_points
                             .iter()
-                            .find(|(_, px, py, _)| (px - x).abs() < 1e-12 && (py - y).abs() < 1e-12)
-                            .map(|(_, _, _, r)| pick(r) * 1e9)
+                            .find(|(px, py, _)| (px - x).abs() < 1e-12 && (py - y).abs() < 1e-12)
+                            .map(|(_, _, r)| pick(r) * 1e9)
                             .with_context(|| format!("no measured point at ({x}, {y})"))
                     })
                     .collect()
@@ -649,23 +660,59 @@ pub const VERIFY_INSET: f64 = 0.1e-12;
 pub fn one_constraint(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
     let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
     let data = drives.get(&c.pin, Edge::from(arc.edge), constrained_ns)?;
+    constraint_driven(ctx, cell, c, arc, grid, (&clock, &data, None), guess, style, shared)
+}
+
+#[allow(clippy::too_many_arguments)]
+/// `one_constraint` under each statement of the arc, in the order of `CellSpec::variants`.
+pub fn constraint_statements(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drives: &Drives, related_ns: f64, constrained_ns: f64, guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<Vec<ConstraintResult>> {
+    let clock = drives.get(&c.related_pin, Edge::Rise, related_ns)?;
+    let data = drives.get(&c.pin, Edge::from(arc.edge), constrained_ns)?;
+    driven_statements(ctx, cell, c, arc, grid, (&clock, &data, None), guess, style, shared)
+}
+
+/// One constraint point on given drives: the clock's and the constrained pin's calibrations,
+/// and the copies that replace their buffers where the calibrations carry the copy rung.
+#[allow(clippy::too_many_arguments)]
+pub fn constraint_driven(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drive: (&Calibration, &Calibration, Option<&Copies>), guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<ConstraintResult> {
+    written(driven_statements(ctx, cell, c, arc, grid, drive, guess, style, shared)?)
+}
+
+/// `constraint_driven` under each statement of the arc, in the order of `CellSpec::variants`.
+#[allow(clippy::too_many_arguments)]
+pub fn driven_statements(ctx: &Context, cell: &CellSpec, c: &ConstraintSpec, arc: &ConstraintArc, grid: &Grid, drive: (&Calibration, &Calibration, Option<&Copies>), guess: Option<f64>, style: Style, shared: Option<Reference>) -> Result<Vec<ConstraintResult>> {
+    let (clock, data, copies) = drive;
     let variants = cell.variants(c, arc);
-    let mut larger: Option<ConstraintResult> = None;
-    let mut runs = 0;
+    let mut statements = Vec::new();
     for (index, (c, arc)) in variants.iter().enumerate() {
-        let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
+        let plan = ConstraintPlan { cell, constraint: c, arc, clock, data, degrade_pct: grid.degrade_pct, style, copies };
         // a mirrored statement stores the other value, so it takes its own reference
         let reference = match shared {
             Some(reference) if variants.len() == 1 => reference,
             _ => plan.reference(ctx)?,
         };
-        let result = constraint_point(ctx, &plan, &reference, guess).with_context(|| if index == 0 { String::from("as stated") } else { format!("with {} mirrored", variants[0].1.mirror.join(" ")) })?;
-        runs += result.runs;
-        larger = Some(keep_larger(larger, result));
+        statements.push(constraint_point(ctx, &plan, &reference, guess).with_context(|| if index == 0 { String::from("as stated") } else { format!("with {} mirrored", variants[0].1.mirror.join(" ")) })?);
     }
-    let mut result = larger.context("an arc with no statement to measure")?;
+    Ok(statements)
+}
+
+/// The statement the Liberty carries, with the runs of every statement.
+fn written(statements: Vec<ConstraintResult>) -> Result<ConstraintResult> {
+    let runs = statements.iter().map(|statement| statement.runs).sum();
+    let mut result = statements.into_iter().fold(None, |kept, statement| Some(keep_larger(kept, statement))).context("an arc with no statement to measure")?;
     result.runs = runs;
     Ok(result)
+}
+
+/// Criteria report label of one statement of an arc (index as in `CellSpec::variants`), such
+/// as "SCE setup_rising Rise" and "SCE setup_rising Rise, D SCD mirrored".
+pub fn statement_label(c: &ConstraintSpec, arc: &ConstraintArc, index: usize) -> String {
+    let label = format!("{} {} {:?}", c.pin, arc.timing_type, arc.edge);
+    if index == 0 {
+        label
+    } else {
+        format!("{label}, {} mirrored", arc.mirror.join(" "))
+    }
 }
 
 /// The result with the larger Liberty value, the one already kept where they are equal.
@@ -832,14 +879,49 @@ pub fn waveforms(cell: &CellSpec, calibrations: &[Calibration]) -> Vec<liberty::
         if rows.is_empty() {
             continue;
         }
+        let shapes: Vec<&[f64]> = rows.iter().map(|c| c.shape.as_slice()).collect();
+        let kept = written_points(&shapes);
         out.push(liberty::DriverWaveform {
             name: waveform_name(cell, edge),
             slews: rows.iter().map(|c| liberty::table::index_value(c.target * 1e9)).collect(),
-            voltages: drive::SHAPE_SHARES.to_vec(),
-            times: rows.iter().map(|c| c.shape.iter().map(|t| t * 1e9).collect()).collect(),
+            voltages: kept.iter().map(|k| drive::SHAPE_SHARES[*k]).collect(),
+            times: rows.iter().map(|c| kept.iter().map(|k| c.shape[*k] * 1e9).collect()).collect(),
         });
     }
     out
+}
+
+/// Largest distance, as a share of the swing, between the written waveform's straight
+/// segments and a recorded point of the edge.
+pub const WAVEFORM_TOLERANCE: f64 = 0.002;
+
+/// The recorded points a driver waveform keeps, one list for every row: from the first
+/// point, each segment runs as far as it can while every row's recorded points between its
+/// ends lie within WAVEFORM_TOLERANCE of it. An edge bends most near its end, so points
+/// gather there.
+pub fn written_points(rows: &[&[f64]]) -> Vec<usize> {
+    let count = drive::SHAPE_SHARES.len();
+    let shares = &drive::SHAPE_SHARES;
+    let holds = |first: usize, last: usize| {
+        rows.iter().all(|times| {
+            let span = times[last] - times[first];
+            span > 0.0
+                && (first + 1..last).all(|k| {
+                    let on_segment = shares[first] + (shares[last] - shares[first]) * (times[k] - times[first]) / span;
+                    (on_segment - shares[k]).abs() <= WAVEFORM_TOLERANCE
+                })
+        })
+    };
+    let mut kept = vec![0];
+    while kept[kept.len() - 1] + 1 < count {
+        let first = kept[kept.len() - 1];
+        let mut last = first + 1;
+        while last + 1 < count && holds(first, last + 1) {
+            last += 1;
+        }
+        kept.push(last);
+    }
+    kept
 }
 
 fn pg_pins() -> Vec<liberty::PgPin> {
@@ -861,6 +943,35 @@ fn pg_pins() -> Vec<liberty::PgPin> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Times of a recorded edge at every share, with `bend` added at one share.
+    fn recorded(bend: Option<(usize, f64)>) -> Vec<f64> {
+        drive::SHAPE_SHARES.iter().enumerate().map(|(k, share)| share * 100e-12 + bend.filter(|(at, _)| *at == k).map_or(0.0, |(_, by)| by)).collect()
+    }
+
+    #[test]
+    fn waveform_keeps_the_points_where_the_edge_bends() {
+        // a straight ramp needs its two ends
+        let straight = recorded(None);
+        assert_eq!(written_points(&[&straight]), [0, 100]);
+        // point 40 moved off the line by 0.19% and by 0.21% of the swing (100 ps a swing)
+        let inside = recorded(Some((40, -0.19e-12)));
+        let past = recorded(Some((40, -0.21e-12)));
+        assert_eq!(written_points(&[&inside]), [0, 100]);
+        let kept = written_points(&[&past]);
+        assert!(kept.len() > 2 && kept[0] == 0 && kept[kept.len() - 1] == 100, "{kept:?}");
+        // one list serves every row, whichever row bends
+        assert_eq!(written_points(&[&straight, &past]), kept);
+        assert_eq!(written_points(&[&past, &straight]), kept);
+        // every recorded point lies within the tolerance of the kept segments
+        for pair in kept.windows(2) {
+            let (first, last) = (pair[0], pair[1]);
+            for k in first..=last {
+                let share = drive::SHAPE_SHARES[first] + (drive::SHAPE_SHARES[last] - drive::SHAPE_SHARES[first]) * (past[k] - past[first]) / (past[last] - past[first]);
+                assert!((share - drive::SHAPE_SHARES[k]).abs() <= WAVEFORM_TOLERANCE, "point {k}");
+            }
+        }
+    }
 
     #[test]
     fn extra_slew_is_added_once() {
@@ -977,7 +1088,7 @@ mod tests {
             self.asked.borrow_mut().push((requested * 1e3).round() / 1e3);
             let offset = requested + self.skew;
             let verdict = Verdict { pass_fail: offset >= self.pass_fail_from, degradation: offset >= self.degradation_from };
-            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, end: 0.0, halted: false, past_deadline: true })
+            Ok(Outcome2 { verdict, offset: ps(offset), measured: self.measured, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, storage_margin: None, end: 0.0, halted: false, past_deadline: true })
         }
 
         /// Whether 100 ps ± 2 ps holds the constraint.
@@ -1030,7 +1141,7 @@ mod tests {
                 let upper_run = requested > ps(100.0);
                 let offset = ps(if upper_run { upper } else { lower });
                 let verdict = Verdict { pass_fail: upper_run, degradation: upper_run };
-                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, end: 0.0, halted: false, past_deadline: true })
+                Ok(Outcome2 { verdict, offset, measured: true, delay: None, pushout_pct: None, band_margin: 0.0, glitch_margin: None, storage_margin: None, end: 0.0, halted: false, past_deadline: true })
             }
         };
         assert!(within(&landing(101.99, 98.01), ps(100.0), ps(2.0)).unwrap());
@@ -1081,6 +1192,35 @@ mod tests {
         let mut equal = result(72e-12);
         equal.runs = 9;
         assert_eq!(keep_larger(Some(equal), result(72e-12)).runs, 9);
+    }
+
+    #[test]
+    fn the_written_statement_carries_every_run() {
+        let mut stated = result(-130e-12);
+        stated.runs = 14;
+        let mut mirrored = result(-101e-12);
+        mirrored.runs = 17;
+        for order in [vec![stated.clone(), mirrored.clone()], vec![mirrored.clone(), stated.clone()]] {
+            let kept = written(order).unwrap();
+            assert_eq!((kept.liberty, kept.runs), (-101e-12, 31));
+        }
+        assert!(written(Vec::new()).is_err());
+    }
+
+    #[test]
+    fn statement_labels_name_the_pin_and_the_mirror() {
+        let catalogue = crate::cells::Catalogue::read(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml"))).unwrap();
+        let cell = catalogue.get("edfxtp_1").unwrap();
+        let arc = |pin: &str, timing_type: &str, edge: DataEdge| {
+            let c = cell.constraint.iter().find(|c| c.pin == pin).unwrap();
+            (c, c.arcs.iter().find(|a| a.timing_type == timing_type && a.edge == edge).unwrap())
+        };
+        let (d, d_arc) = arc("D", "setup_rising", DataEdge::Rise);
+        let (de, de_arc) = arc("DE", "setup_rising", DataEdge::Rise);
+        assert_eq!(statement_label(d, d_arc, 0), "D setup_rising Rise");
+        assert_eq!(statement_label(de, de_arc, 0), "DE setup_rising Rise");
+        assert_eq!(statement_label(de, de_arc, 1), "DE setup_rising Rise, D mirrored");
+        assert_eq!(cell.variants(de, de_arc).len(), 2);
     }
 
     fn reference(delay: f64) -> Reference {

@@ -1,8 +1,9 @@
 // Flop benches: clock-to-output delay and slew, the clear arc, and data setup and hold.
 use super::search::{self, Boundary, Found, Limits, Pushout, Sample, Verdict};
+use crate::bench::copy::Copies;
 use crate::bench::deck::{node, BenchSpec, LoadStyle, Rung, Values};
 use crate::bench::drive::Calibration;
-use crate::bench::timeline::{max_step, max_step_crossings, span, Wave};
+use crate::bench::timeline::{max_step, max_step_crossings, span, Wave, NO_EDGE_STEP};
 use crate::bench::Context;
 use crate::cells::{ArcLevels, CellSpec, ConstraintArc, ConstraintSpec, DelaySpec, Outcome};
 use crate::spice::{probe::Full, session::Coarse, Edge, Rule, Trace, Tran};
@@ -321,6 +322,9 @@ pub struct ConstraintPlan<'a> {
     /// violation_delay_degrade_pct of the shipped group
     pub degrade_pct: f64,
     pub style: Style,
+    /// pins driven by copies of the Liberty's driver waveforms in place of their buffers; the
+    /// calibrations of such pins carry the copy rung, no shaping capacitor and no delay
+    pub copies: Option<&'a Copies>,
 }
 
 /// The early-reference run's figures.
@@ -356,18 +360,21 @@ pub struct Outcome2 {
     pub delay: Option<f64>,
     /// pushout against the reference (%)
     pub pushout_pct: Option<f64>,
-    /// worst distance inside the settled band at the end (V), or with no output edge the
-    /// output's worst distance inside its band from the clock on
+    /// worst distance of a watched node inside its settled band at the end (V)
     pub band_margin: f64,
-    /// with no output edge, the worst distance of any watched node inside its band from the
-    /// clock on (V), which the glitch bound judges
+    /// with no output edge, the output's worst distance inside its band from the clock on
+    /// (V), which the glitch bound judges
     #[serde(default)]
     pub glitch_margin: Option<f64>,
+    /// with no output edge, the storage nodes' worst distance inside their bands from the
+    /// clock on (V): reported beside the point, never judged
+    #[serde(default)]
+    pub storage_margin: Option<f64>,
     pub end: f64,
     /// the run stopped before the window's end
     pub halted: bool,
     /// the run went past the pushout deadline, or with no output edge the degradation verdict
-    /// is final because a node has left its band or the window has ended
+    /// is final because the output has left its band or the window has ended
     pub past_deadline: bool,
 }
 
@@ -561,7 +568,11 @@ impl ConstraintPlan<'_> {
             } else {
                 (timeline.pins.get(&p).cloned().unwrap_or_else(|| Wave::constant(level)), 0.0)
             };
-            sources.insert(p.clone(), wave.pwl(vdd)?);
+            let source = match self.copies.filter(|copies| copies.drives(&p)) {
+                Some(copies) => copies.pwl(&p, &wave, vdd)?,
+                None => wave.pwl(vdd)?,
+            };
+            sources.insert(p.clone(), source);
             shaping.insert(p, cap);
         }
         let step = max_step_crossings(self.clock.target.min(self.data.target));
@@ -664,15 +675,12 @@ impl ConstraintPlan<'_> {
     }
 
     /// One run at `offset`, halted once both criteria are decided, or to the end of the window.
-    /// A run with no output edge steps at most as finely as an early reference, because its
-    /// glitch figure reads a node's settling tail: at a 5 ps step it lay 2 mV from the 0.5 ps
-    /// value, about 1 ps of offset, and at 2 ps within 0.3 mV.
     pub fn run(&self, ctx: &Context, reference: &Reference, offset: f64, halting: bool) -> Result<Outcome2> {
         let window = reference.window();
         let timeline = self.timeline(offset, window)?;
         let mut values = self.values(ctx.thresholds.vdd, &timeline)?;
         if !self.edge_outcome() {
-            values.tran.max_step = values.tran.max_step.min(REFERENCE_STEP);
+            values.tran.max_step = values.tran.max_step.min(NO_EDGE_STEP);
         }
         let clock_from = timeline.clock_edge - span(self.clock.target);
         let deadline = if self.edge_outcome() { Pushout::from_percent(reference.delay, self.degrade_pct).deadline } else { window };
@@ -798,7 +806,7 @@ impl Judge {
             self.output_level,
             self.start,
             self.captured_at,
-        ) + if self.outcome == Outcome::NoEdge { "; no output edge: pass-fail holds the output and the glitch bound every watched node in band from the clock" } else { "" }
+        ) + if self.outcome == Outcome::NoEdge { "; no output edge: pass-fail holds every watched node in band at the window end, the glitch bound holds the output in band from the clock" } else { "" }
     }
 
     fn output_edge(&self) -> Edge {
@@ -845,41 +853,49 @@ impl Judge {
         let pass_fail = margin >= 0.0 && (end >= window_end || self.settled(last_outside, at));
         let halted = end < window_end;
         let past_deadline = self.past_deadline(clock_time, end);
-        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, glitch_margin: None, end, halted, past_deadline })
+        Ok(Outcome2 { verdict: Verdict { pass_fail, degradation }, offset, measured, delay, pushout_pct, band_margin: margin, glitch_margin: None, storage_margin: None, end, halted, past_deadline })
     }
 
-    /// An arc with no output edge. Pass-fail holds the output in its band from the clock's 50%
-    /// crossing to the window end, and the glitch bound holds every watched node there. A
-    /// halted run is judged up to its end, once every node has stayed in band for one
-    /// reference delay or once the output has left its band, after which neither verdict can change.
+    /// An arc with no output edge. Pass-fail is the state kept: at the window end the output
+    /// and every storage node lie in their bands, so an excursion that recovers passes. The
+    /// glitch bound holds the output alone in its band from the clock's 50% crossing to the
+    /// window end. A halted run is judged up to its end, once every node has stayed in band
+    /// for one reference delay, after which neither verdict can change.
     fn quiet_outcome(&self, trace: &Trace, clock_time: f64, offset: f64, measured: bool) -> Result<Outcome2> {
         let end = trace.end();
         let window_end = clock_time + self.window;
         let at = end.min(window_end);
+        let mut kept = f64::INFINITY;
         let mut output = f64::INFINITY;
-        let mut glitch = f64::INFINITY;
+        let mut storage = f64::INFINITY;
         for (index, (name, level)) in self.watched.iter().enumerate() {
             let series = trace.series(name)?;
             let inside = trace.time.iter().zip(series).filter(|(time, _)| **time >= clock_time && **time <= at).map(|(_, value)| *value);
-            let ends = [trace.value_at(name, clock_time)?, trace.value_at(name, at)?];
-            let worst = inside.chain(ends).map(|value| band_margin(value, *level, self.vdd)).fold(f64::INFINITY, f64::min);
+            let final_value = trace.value_at(name, at)?;
+            let worst = inside.chain([trace.value_at(name, clock_time)?, final_value]).map(|value| band_margin(value, *level, self.vdd)).fold(f64::INFINITY, f64::min);
             if index == 0 {
                 output = worst;
+            } else {
+                storage = storage.min(worst);
             }
-            glitch = glitch.min(worst);
+            kept = kept.min(band_margin(final_value, *level, self.vdd));
         }
         let last_outside = self.last_outside(trace, clock_time, at, 0, clock_time)?;
         let complete = end >= window_end || self.settled(last_outside, at);
-        let verdict = Verdict { pass_fail: output >= 0.0 && complete, degradation: glitch >= 0.0 && complete };
-        Ok(Outcome2 { verdict, offset, measured, delay: None, pushout_pct: None, band_margin: output, glitch_margin: Some(glitch), end, halted: end < window_end, past_deadline: glitch < 0.0 || end >= window_end })
-    }
-
-    /// Whether the output lay outside its band at a sample from `clock_time` up to `at`, reading
-    /// samples from index `first` on.
-    fn output_left(&self, trace: &Trace, clock_time: f64, at: f64, first: usize) -> Result<bool> {
-        let (name, level) = &self.watched[0];
-        let series = trace.series(name)?;
-        Ok(trace.time[first..].iter().zip(&series[first..]).any(|(time, value)| *time >= clock_time && *time <= at && !band_holds(*value, *level, self.vdd)))
+        let verdict = Verdict { pass_fail: kept >= 0.0 && complete, degradation: output >= 0.0 && complete };
+        Ok(Outcome2 {
+            verdict,
+            offset,
+            measured,
+            delay: None,
+            pushout_pct: None,
+            band_margin: kept,
+            glitch_margin: Some(output),
+            storage_margin: storage.is_finite().then_some(storage),
+            end,
+            halted: end < window_end,
+            past_deadline: output < 0.0 || end >= window_end,
+        })
     }
 
     /// Time of the last sample from `clock_time` up to `at` at which a watched node lay outside
@@ -917,15 +933,13 @@ struct CaptureRule {
     judge: Judge,
     clock_time: Option<f64>,
     last_outside: f64,
-    /// with no output edge, whether the output has left its band
-    output_left: bool,
-    /// samples already read for `last_outside` and `output_left`
+    /// samples already read for `last_outside`
     read: usize,
 }
 
 impl CaptureRule {
     fn new(judge: Judge) -> CaptureRule {
-        CaptureRule { judge, clock_time: None, last_outside: 0.0, output_left: false, read: 0 }
+        CaptureRule { judge, clock_time: None, last_outside: 0.0, read: 0 }
     }
 }
 
@@ -940,13 +954,10 @@ impl Rule for CaptureRule {
         let Some(clock_time) = self.clock_time else { return false };
         let Ok(last_outside) = j.last_outside(trace, clock_time, now, self.read, self.last_outside) else { return false };
         self.last_outside = last_outside;
-        if j.outcome == Outcome::NoEdge && !self.output_left {
-            self.output_left = j.output_left(trace, clock_time, now, self.read).unwrap_or(false);
-        }
         self.read = trace.time.len();
         let pass_fail_decided = j.settled(last_outside, now);
         if j.outcome == Outcome::NoEdge {
-            return pass_fail_decided || self.output_left;
+            return pass_fail_decided;
         }
         let degradation_decided = j.past_deadline(clock_time, now) || trace.cross(&j.watched[0].0, j.output_level, j.output_edge(), clock_time, 1).is_some();
         pass_fail_decided && degradation_decided
@@ -955,13 +966,12 @@ impl Rule for CaptureRule {
     fn reset(&mut self) {
         self.clock_time = None;
         self.last_outside = 0.0;
-        self.output_left = false;
         self.read = 0;
     }
 
     fn text(&self) -> String {
         if self.judge.outcome == Outcome::NoEdge {
-            return format!("halt when the watched nodes stay in band for {:.4e} s or the output leaves its band", self.judge.reference);
+            return format!("halt when the watched nodes stay in band for {:.4e} s", self.judge.reference);
         }
         format!("halt when the watched nodes stay in band for {:.4e} s and the pushout deadline {:.4e} s is decided", self.judge.reference, self.judge.deadline)
     }
@@ -1079,7 +1089,7 @@ mod tests {
     }
 
     fn outcome(halted: bool, past_deadline: bool) -> Outcome2 {
-        Outcome2 { verdict: Verdict { pass_fail: false, degradation: false }, offset: 30e-12, measured: true, delay: None, pushout_pct: None, band_margin: -0.1, glitch_margin: None, end: 1e-9, halted, past_deadline }
+        Outcome2 { verdict: Verdict { pass_fail: false, degradation: false }, offset: 30e-12, measured: true, delay: None, pushout_pct: None, band_margin: -0.1, glitch_margin: None, storage_margin: None, end: 1e-9, halted, past_deadline }
     }
 
     #[test]
@@ -1506,6 +1516,22 @@ mod tests {
         waves
     }
 
+    /// A held trace with `name` leaving its rest level at `from` (ps) and reaching `level` at `to`, where it stays.
+    fn moved(name: &str, from: f64, to: f64, level: f64) -> Vec<(&'static str, Vec<(f64, f64)>)> {
+        let mut waves = held(&[]);
+        let wave = &mut waves.iter_mut().find(|(n, _)| *n == name).unwrap().1;
+        let rest = wave[0].1;
+        wave.extend([(from, rest), (to, level)]);
+        waves
+    }
+
+    /// Distance of a rail-held node from its band edge (V).
+    const EDGE: f64 = BAND * VDD;
+
+    fn near(value: f64, expected: f64) -> bool {
+        (value - expected).abs() < 1e-9
+    }
+
     #[test]
     fn quiet_run_reads_as_built() {
         let outcome = holding().outcome(&sampled(&held(&[]), 2100.0, &[], &[])).unwrap();
@@ -1513,44 +1539,84 @@ mod tests {
         assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
         assert_eq!((outcome.delay, outcome.pushout_pct), (None, None));
         assert!((outcome.band_margin - 0.1 * VDD).abs() < 1e-12 && (outcome.glitch_margin.unwrap() - 0.1 * VDD).abs() < 1e-12, "{outcome:?}");
+        assert!((outcome.storage_margin.unwrap() - 0.1 * VDD).abs() < 1e-12, "{outcome:?}");
         assert!(!outcome.halted && outcome.past_deadline);
     }
 
     #[test]
-    fn glitch_bound_just_inside_and_just_past() {
-        // each node in turn 1 mV inside or past 10% of VDD from its held level; only the
-        // output decides pass-fail
-        for name in ["v(q)", "xdut.m", "xdut.s"] {
+    fn state_at_the_window_end_just_inside_and_just_past() {
+        // each node in turn settles 1 mV inside or outside its band from 1100 ps on; the
+        // storage nodes leave the glitch bound alone, the output takes it down with it
+        for (name, rest) in [("xdut.m", VDD), ("xdut.s", 0.0), ("v(q)", 0.0)] {
+            let toward = if rest > 0.0 { -1.0 } else { 1.0 };
             for (step, passes) in [(-0.001, true), (0.001, false)] {
-                let outcome = holding().outcome(&sampled(&held(&[(name, 1500.0, 0.1 * VDD + step)]), 2100.0, &[], &[])).unwrap();
-                assert_eq!(outcome.verdict.degradation, passes, "{name} {step:+} V: {outcome:?}");
-                assert_eq!(outcome.verdict.pass_fail, passes || name != "v(q)", "{name} {step:+} V: {outcome:?}");
-                assert!((outcome.glitch_margin.unwrap() + step).abs() < 1e-9, "{name}: {outcome:?}");
-                // the run went to the window's end, so both verdicts are final
-                assert!(outcome.past_deadline && !outcome.halted, "{name}: {outcome:?}");
+                let waves = moved(name, 1050.0, 1100.0, rest + toward * (EDGE + step));
+                let outcome = holding().outcome(&sampled(&waves, 2100.0, &[], &[])).unwrap();
+                let label = format!("{name} {step:+} V: {outcome:?}");
+                assert_eq!(outcome.verdict.pass_fail, passes, "{label}");
+                assert!(near(outcome.band_margin, -step), "{label}");
+                let (glitch, storage) = if name == "v(q)" { (-step, EDGE) } else { (EDGE, -step) };
+                assert!(near(outcome.glitch_margin.unwrap(), glitch) && near(outcome.storage_margin.unwrap(), storage), "{label}");
+                assert_eq!(outcome.verdict.degradation, glitch >= 0.0, "{label}");
+                assert!(!outcome.halted && outcome.past_deadline, "{label}");
             }
         }
     }
 
     #[test]
-    fn glitch_margin_over_two_nodes_in_both_orders() {
+    fn glitch_bound_just_inside_and_just_past() {
+        // Q peaks at 1500 ps 1 mV short of or past its band edge and is back at 1520 ps, so the
+        // state is kept either way
+        for (step, passes) in [(-0.001, true), (0.001, false)] {
+            let outcome = holding().outcome(&sampled(&held(&[("v(q)", 1500.0, EDGE + step)]), 2100.0, &[], &[])).unwrap();
+            assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: passes }, "{step:+} V: {outcome:?}");
+            assert!(near(outcome.glitch_margin.unwrap(), -step), "{outcome:?}");
+            assert!(near(outcome.band_margin, EDGE) && near(outcome.storage_margin.unwrap(), EDGE), "{outcome:?}");
+            // the run went to the window's end, so both verdicts are final
+            assert!(outcome.past_deadline && !outcome.halted, "{outcome:?}");
+        }
+    }
+
+    #[test]
+    fn storage_excursion_is_reported_and_never_judged() {
+        // a storage node peaks at 1500 ps, inside or outside its band, and is back at rest by 1520 ps
+        for name in ["xdut.m", "xdut.s"] {
+            for excursion in [EDGE - 0.001, EDGE + 0.001, 0.25] {
+                let outcome = holding().outcome(&sampled(&held(&[(name, 1500.0, excursion)]), 2100.0, &[], &[])).unwrap();
+                let label = format!("{name} {excursion} V: {outcome:?}");
+                assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true }, "{label}");
+                assert!(near(outcome.storage_margin.unwrap(), EDGE - excursion), "{label}");
+                assert!(near(outcome.glitch_margin.unwrap(), EDGE) && near(outcome.band_margin, EDGE), "{label}");
+            }
+        }
+    }
+
+    #[test]
+    fn storage_margin_over_two_nodes_in_both_orders() {
         // the larger excursion sets the margin, whichever node has it and wherever it is listed
         for (master, slave) in [(0.25, 0.20), (0.20, 0.25)] {
             for order in [[("v(q)", false), ("xdut.m", true), ("xdut.s", false)], [("v(q)", false), ("xdut.s", false), ("xdut.m", true)]] {
                 let trace = sampled(&held(&[("xdut.m", 1200.0, master), ("xdut.s", 1400.0, slave)]), 2100.0, &[], &[]);
                 let outcome = quiet(&order).outcome(&trace).unwrap();
-                assert!((outcome.glitch_margin.unwrap() - (0.1 * VDD - 0.25)).abs() < 1e-9, "{master} {slave} {order:?}: {outcome:?}");
-                assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: false });
+                assert!(near(outcome.storage_margin.unwrap(), EDGE - 0.25), "{master} {slave} {order:?}: {outcome:?}");
+                assert!(near(outcome.glitch_margin.unwrap(), EDGE), "{master} {slave} {order:?}: {outcome:?}");
+                assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
             }
         }
     }
 
     #[test]
     fn glitch_window_runs_from_the_clock_to_the_window_end() {
-        // the master is open before the clock, so a node away from its level there is no glitch
-        for (at, counted) in [(960.0, false), (1030.0, true), (1975.0, true), (2030.0, false)] {
+        // triangles that end 5 ps before the clock crossing, start 5 ps after it, end 5 ps
+        // before the window end and start 5 ps after it; the state is kept at 2000 ps in each
+        for (at, counted) in [(975.0, false), (1025.0, true), (1975.0, true), (2025.0, false)] {
+            let seen = if counted { EDGE - 0.5 } else { EDGE };
+            let outcome = holding().outcome(&sampled(&held(&[("v(q)", at, 0.5)]), 2100.0, &[], &[])).unwrap();
+            assert!(near(outcome.glitch_margin.unwrap(), seen) && near(outcome.storage_margin.unwrap(), EDGE), "Q at {at} ps: {outcome:?}");
+            assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: !counted }, "Q at {at} ps");
             let outcome = holding().outcome(&sampled(&held(&[("xdut.m", at, 0.5)]), 2100.0, &[], &[])).unwrap();
-            assert_eq!(!outcome.verdict.degradation, counted, "glitch at {at} ps: {outcome:?}");
+            assert!(near(outcome.storage_margin.unwrap(), seen) && near(outcome.glitch_margin.unwrap(), EDGE), "master at {at} ps: {outcome:?}");
+            assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true }, "master at {at} ps");
         }
     }
 
@@ -1574,6 +1640,22 @@ mod tests {
     }
 
     #[test]
+    fn quiet_halted_run_settled_for_one_reference_just_past_and_just_short() {
+        // a run cut short counts only once every node has been in band for one reference delay:
+        // since the clock with nothing moving, since Q's last sample out at 1160 ps with a glitch
+        let cases: [(&[(&str, f64, f64)], f64, bool); 2] = [(&[], 1300.0, true), (&[("v(q)", 1150.0, 0.5)], 1460.0, false)];
+        for (glitches, settled, glitch_passes) in cases {
+            let full = sampled(&held(glitches), 2100.0, &[settled - 0.01, settled + 0.01], &[settled]);
+            for (end, counts) in [(settled - 0.01, false), (settled + 0.01, true)] {
+                let outcome = holding().outcome(&until(&full, ps(end))).unwrap();
+                assert!(outcome.halted, "{outcome:?}");
+                assert_eq!(outcome.verdict, Verdict { pass_fail: counts, degradation: counts && glitch_passes }, "{glitches:?} cut at {end} ps");
+                assert!(near(outcome.band_margin, EDGE), "{outcome:?}");
+            }
+        }
+    }
+
+    #[test]
     fn quiet_rule_halts_once_settled_for_one_reference() {
         // nothing leaves its band, so every node has been settled since the clock for one
         // reference delay at 1300 ps; the grid sample there is replaced by two either side
@@ -1585,20 +1667,26 @@ mod tests {
         // a master glitch last outside its band at 1160 ps holds the run to 1460 ps
         let (end, outcome) = quiet_halt(&sampled(&held(&[("xdut.m", 1150.0, 0.4)]), 2100.0, &[], &[]));
         assert_eq!(end, Some(ps(1460.0)));
-        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: false });
-        assert!(outcome.past_deadline, "{outcome:?}");
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
+        assert!(near(outcome.storage_margin.unwrap(), EDGE - 0.4) && near(outcome.glitch_margin.unwrap(), EDGE), "{outcome:?}");
+        assert!(outcome.halted && !outcome.past_deadline, "{outcome:?}");
+        assert!(!own_replay(&outcome, true), "a halted passing end is run again: {outcome:?}");
     }
 
     #[test]
-    fn quiet_rule_halts_when_the_output_leaves_its_band() {
-        // Q's triangle peaks at 1150 ps, so its first sample past 10% of VDD is at 1140 ps
+    fn quiet_rule_runs_on_when_the_output_leaves_its_band() {
+        // Q's triangle peaks at 1150 ps and lies outside its band at the samples from 1140 ps
+        // to 1160 ps; the rule waits for one reference delay after the last of them
         let (end, outcome) = quiet_halt(&sampled(&held(&[("v(q)", 1150.0, 0.5)]), 2100.0, &[], &[]));
-        assert_eq!(end, Some(ps(1140.0)));
-        assert_eq!(outcome.verdict, Verdict { pass_fail: false, degradation: false });
-        assert!(own_replay(&outcome, false), "a halted failure past the bound serves as its own replay: {outcome:?}");
+        assert_eq!(end, Some(ps(1460.0)));
+        assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: false });
+        assert!(near(outcome.glitch_margin.unwrap(), EDGE - 0.5) && near(outcome.band_margin, EDGE), "{outcome:?}");
+        assert!(outcome.halted && outcome.past_deadline, "{outcome:?}");
+        assert!(own_replay(&outcome, false), "a halted failure past the glitch bound serves as its own replay: {outcome:?}");
+        assert!(!own_replay(&outcome, true), "{outcome:?}");
 
-        // just inside the bound it runs on to the settling rule
-        let (end, outcome) = quiet_halt(&sampled(&held(&[("v(q)", 1150.0, 0.1 * VDD - 0.001)]), 2100.0, &[1299.99, 1300.01], &[1300.0]));
+        // just inside the bound it halts as if nothing had moved
+        let (end, outcome) = quiet_halt(&sampled(&held(&[("v(q)", 1150.0, EDGE - 0.001)]), 2100.0, &[1299.99, 1300.01], &[1300.0]));
         assert_eq!(end, Some(ps(1300.01)));
         assert_eq!(outcome.verdict, Verdict { pass_fail: true, degradation: true });
     }
@@ -1607,32 +1695,69 @@ mod tests {
     fn quiet_rule_never_halts_before_the_clock_or_while_a_node_is_out() {
         let mut rule = CaptureRule::new(holding());
         assert_eq!(halts_at(&mut rule, &sampled(&held(&[]), 990.0, &[], &[])), None);
-        // a master that resolves the wrong way stays out of its band to the end
-        let mut waves = held(&[]);
-        waves[3].1 = vec![(0.0, VDD), (1050.0, VDD), (1100.0, 0.0)];
+
+        // a node that resolves the wrong way, or ends 1 mV outside its band, stays out to the end
+        let lost = [
+            moved("xdut.m", 1050.0, 1100.0, 0.0),
+            moved("v(q)", 1050.0, 1100.0, VDD),
+            moved("xdut.s", 1050.0, 1100.0, EDGE + 0.001),
+            moved("v(q)", 1050.0, 1100.0, EDGE + 0.001),
+        ];
+        for waves in &lost {
+            let mut rule = CaptureRule::new(holding());
+            assert_eq!(halts_at(&mut rule, &sampled(waves, 2100.0, &[], &[])), None, "{waves:?}");
+        }
+
+        // the same rule, reset, halts on a rerun whose output glitch recovers
         let mut rule = CaptureRule::new(holding());
-        assert_eq!(halts_at(&mut rule, &sampled(&waves, 2100.0, &[], &[])), None);
+        assert_eq!(halts_at(&mut rule, &sampled(&lost[0], 2100.0, &[], &[])), None);
         rule.reset();
-        assert_eq!(halts_at(&mut rule, &sampled(&held(&[("v(q)", 1150.0, 0.5)]), 2100.0, &[], &[])), Some(ps(1140.0)));
+        assert_eq!(halts_at(&mut rule, &sampled(&held(&[("v(q)", 1150.0, 0.5)]), 2100.0, &[], &[])), Some(ps(1460.0)));
     }
 
     #[test]
     fn quiet_halting_keeps_every_verdict() {
-        let cases: [&[(&str, f64, f64)]; 6] = [&[], &[("xdut.m", 1150.0, 0.179)], &[("xdut.m", 1150.0, 0.181)], &[("xdut.s", 1250.0, 0.4)], &[("v(q)", 1150.0, 0.181)], &[("v(q)", 1150.0, 1.2), ("xdut.m", 1100.0, 1.0)]];
-        for glitches in cases {
-            let full = sampled(&held(glitches), 2100.0, &[], &[]);
+        let glitches: [&[(&str, f64, f64)]; 8] = [
+            &[],
+            &[("xdut.m", 1150.0, 0.179)],
+            &[("xdut.m", 1150.0, 0.181)],
+            &[("xdut.s", 1250.0, 0.4)],
+            &[("v(q)", 1150.0, 0.179)],
+            &[("v(q)", 1150.0, 0.181)],
+            &[("v(q)", 1150.0, 0.5), ("xdut.s", 1300.0, 0.3)],
+            &[("v(q)", 1150.0, 1.2), ("xdut.m", 1100.0, 1.0)],
+        ];
+        let mut cases: Vec<_> = glitches.iter().map(|glitches| held(glitches)).collect();
+        cases.extend([
+            moved("xdut.m", 1050.0, 1100.0, 0.0),
+            moved("v(q)", 1050.0, 1100.0, VDD),
+            moved("xdut.s", 1050.0, 1100.0, EDGE - 0.001),
+            moved("xdut.s", 1050.0, 1100.0, EDGE + 0.001),
+        ]);
+        let mut verdicts = Vec::new();
+        for waves in &cases {
+            let full = sampled(waves, 2100.0, &[], &[]);
             let whole = holding().outcome(&full).unwrap();
             let (_, halted) = quiet_halt(&full);
-            assert_eq!(halted.verdict, whole.verdict, "{glitches:?}");
-            assert_eq!(halted.offset, whole.offset, "{glitches:?}");
+            assert_eq!(halted.verdict, whole.verdict, "{waves:?}");
+            assert_eq!(halted.offset, whole.offset, "{waves:?}");
+            verdicts.push((whole.verdict.pass_fail, whole.verdict.degradation));
+        }
+        // the cases cover every pair of verdicts
+        for pair in [(true, true), (true, false), (false, true), (false, false)] {
+            assert!(verdicts.contains(&pair), "no case gives {pair:?}: {verdicts:?}");
         }
     }
 
     #[test]
     fn quiet_replay_names_its_glitch_margin() {
+        let describe = |criterion: &str, outcome: Outcome2| Replay { criterion: criterion.into(), end: "failing".into(), requested: ps(100.0), outcome, agrees: true }.describe();
+        let outcome = holding().outcome(&sampled(&held(&[("v(q)", 1150.0, 0.2)]), 2100.0, &[], &[])).unwrap();
+        assert!(describe("degradation", outcome).contains("glitch margin -0.0200 V"), "{}", describe("degradation", outcome));
+        assert!(describe("pass-fail", outcome).contains("band margin +0.1800 V"), "{}", describe("pass-fail", outcome));
+        // a storage glitch leaves the glitch margin where the output puts it
         let outcome = holding().outcome(&sampled(&held(&[("xdut.m", 1150.0, 0.2)]), 2100.0, &[], &[])).unwrap();
-        let replay = Replay { criterion: "degradation".into(), end: "failing".into(), requested: ps(100.0), outcome, agrees: true };
-        assert!(replay.describe().contains("glitch margin -0.0200 V"), "{}", replay.describe());
+        assert!(describe("degradation", outcome).contains("glitch margin +0.1800 V"), "{}", describe("degradation", outcome));
     }
 
     #[test]

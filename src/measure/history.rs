@@ -173,7 +173,7 @@ pub fn measure(ctx: &Context, cell: &CellSpec, arcs: &[(&ConstraintSpec, &Constr
             let clock = drives.get(&c.related_pin, Edge::Rise, *related)?;
             let data = drives.get(&c.pin, Edge::from(arc.edge), *constrained)?;
             for style in [Style::SEARCH, STOPPED] {
-                let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style };
+                let plan = ConstraintPlan { cell, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style, copies: None };
                 items.push((ctx.bench_key(&plan.spec()), (table, point, style)));
             }
         }

@@ -64,7 +64,7 @@ pub const MAX_HALVINGS: u32 = 24;
 pub const FIRST_HALF_WIDTH: f64 = 1e-9;
 pub const LATER_HALF_WIDTH: f64 = 4e-12;
 
-/// Pass-fail closes only to this width while its bracket stays farther than `NEAR` from the
+/// Pass-fail closes only to this width while its bracket lies more than `NEAR` below the
 /// pushout bracket, because then it cannot be the larger criterion.
 pub const COARSE_RESOLUTION: f64 = 5e-13;
 pub const NEAR: f64 = 2e-12;
@@ -325,17 +325,20 @@ fn close_pushout(runs: &mut Runs, start: (f64, f64), limits: &Limits) -> Result<
     Ok(Boundary { pass: bracket.pass.offset, fail: bracket.fail.offset, halvings })
 }
 
-/// Distance between two intervals (s), zero where they overlap.
-fn apart(first: (f64, f64), second: (f64, f64)) -> f64 {
-    (second.0 - first.1).max(first.0 - second.1).max(0.0)
+/// How far a bracket's passing end lies below the pushout bracket's failing end (s),
+/// negative where it reaches past it.
+fn below((_, pass): (f64, f64), (pushout_fail, _): (f64, f64)) -> f64 {
+    pushout_fail - pass
 }
 
-/// Width to which pass-fail closes, given its bracket and the pushout bracket.
+/// Width to which pass-fail closes, given its bracket and the pushout bracket (the glitch
+/// bound's with no output edge). Only a bracket lying more than `NEAR` below pushout closes
+/// coarse. Anywhere else pass-fail may be the larger criterion, which the Liberty carries.
 fn pass_fail_width(bracket: (f64, f64), pushout: (f64, f64), limits: &Limits) -> f64 {
-    if apart(bracket, pushout) <= NEAR {
-        limits.resolution
-    } else {
+    if below(bracket, pushout) > NEAR {
         COARSE_RESOLUTION
+    } else {
+        limits.resolution
     }
 }
 
@@ -595,11 +598,14 @@ mod tests {
         sorted.dedup();
         assert_eq!((sorted.len(), found.runs), (offsets.len(), offsets.len()));
 
-        // pass-fail the larger, within 2 ps of the glitch bracket: both close to 0.1 ps
-        let found = search_no_edge(&mut quiet_step(40.55e-12, 39.2e-12), start_bracket(Some(38e-12)), &limits()).unwrap();
-        closes_on(found.degradation, 39.2e-12, RESOLUTION);
-        closes_on(found.pass_fail, 40.55e-12, RESOLUTION);
-        assert_eq!(liberty_value(&found), found.pass_fail.pass);
+        // pass-fail the larger, within 2 ps of the glitch bracket and 3 ps past it: both close to 0.1 ps
+        for pass_fail in [40.55e-12, 42.2e-12] {
+            let found = search_no_edge(&mut quiet_step(pass_fail, 39.2e-12), start_bracket(Some(38e-12)), &limits()).unwrap();
+            closes_on(found.degradation, 39.2e-12, RESOLUTION);
+            closes_on(found.pass_fail, pass_fail, RESOLUTION);
+            assert!(found.pass_fail.pass - found.pass_fail.fail <= RESOLUTION + 1e-24, "{found:?}");
+            assert_eq!(liberty_value(&found), found.pass_fail.pass);
+        }
     }
 
     #[test]
@@ -885,25 +891,29 @@ mod tests {
     }
 
     #[test]
-    fn intervals_apart() {
+    fn distance_below_pushout() {
         let pushout = (36.0e-12, 36.1e-12);
-        // in both orders
-        assert!((apart((30e-12, 34e-12), pushout) - 2e-12).abs() < 1e-24);
-        assert!((apart(pushout, (30e-12, 34e-12)) - 2e-12).abs() < 1e-24);
-        assert!((apart((38.1e-12, 39e-12), pushout) - 2e-12).abs() < 1e-24);
-        assert_eq!(apart((30e-12, 36.05e-12), pushout), 0.0);
-        assert_eq!(apart((36.02e-12, 36.03e-12), pushout), 0.0);
+        assert!((below((30e-12, 34e-12), pushout) - 2e-12).abs() < 1e-24);
+        assert!((below((30e-12, 36.05e-12), pushout) + 0.05e-12).abs() < 1e-24);
+        // above pushout the distance is negative
+        assert!((below((38.1e-12, 39e-12), pushout) + 3e-12).abs() < 1e-24);
     }
 
     #[test]
     fn pass_fail_width_rule() {
         let pushout = (36.0e-12, 36.1e-12);
         let limits = limits();
-        // just inside and just past 2 ps, below and above the pushout bracket
+
+        // just inside and just past 2 ps below the pushout bracket
         assert_eq!(pass_fail_width((33.5e-12, 34.01e-12), pushout, &limits), RESOLUTION);
         assert_eq!(pass_fail_width((33.5e-12, 33.99e-12), pushout, &limits), COARSE_RESOLUTION);
-        assert_eq!(pass_fail_width((38.09e-12, 38.5e-12), pushout, &limits), RESOLUTION);
-        assert_eq!(pass_fail_width((38.11e-12, 38.5e-12), pushout, &limits), COARSE_RESOLUTION);
+
+        // reaching into it, or 1.9, 2.1 and 3 ps above it
+        assert_eq!(pass_fail_width((35.9e-12, 36.05e-12), pushout, &limits), RESOLUTION);
+        for above in [1.9e-12, 2.1e-12, 3e-12] {
+            let fail = pushout.1 + above;
+            assert_eq!(pass_fail_width((fail, fail + 0.4e-12), pushout, &limits), RESOLUTION, "{above:e} s above");
+        }
     }
 
     #[test]
@@ -911,17 +921,33 @@ mod tests {
         // A pass-fail edge 1.9 ps below the pushout bracket closes to 0.1 ps, and one 2.5 ps
         // below it to 0.5 ps.
         let edge = 36.02e-12;
-        for (below, width) in [(1.9e-12, RESOLUTION), (2.5e-12, COARSE_RESOLUTION)] {
-            let pass_fail_edge = edge - 0.05e-12 - below;
+        for (distance, width) in [(1.9e-12, RESOLUTION), (2.5e-12, COARSE_RESOLUTION)] {
+            let pass_fail_edge = edge - 0.05e-12 - distance;
             let found = search(&mut hyperbola(pass_fail_edge, edge, edge - 5e-12), start_bracket(Some(edge)), PUSHOUT, &limits()).unwrap();
             closes_on(found.pass_fail, pass_fail_edge, width);
             let pushout = (found.degradation.fail, found.degradation.pass);
             let bracket = (found.pass_fail.fail, found.pass_fail.pass);
             if width == COARSE_RESOLUTION {
                 assert!(found.pass_fail.pass - found.pass_fail.fail > RESOLUTION, "{found:?}");
-                assert!(apart(bracket, pushout) > NEAR, "{found:?}");
+                assert!(below(bracket, pushout) > NEAR, "{found:?}");
             } else {
-                assert!(apart(bracket, pushout) <= NEAR, "{found:?}");
+                assert!(below(bracket, pushout) <= NEAR, "{found:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn pass_fail_above_pushout_closes_fine() {
+        // pass-fail is then the value written, so it closes to 0.1 ps however far above it lies
+        let edge = 36.02e-12;
+        for above in [1.9e-12, 2.1e-12, 3e-12] {
+            let pass_fail_edge = edge + above;
+            for start in [start_bracket(Some(edge)), start_bracket(None)] {
+                let found = search(&mut hyperbola(pass_fail_edge, edge, edge - 5e-12), start, PUSHOUT, &limits()).unwrap();
+                closes_on(found.degradation, edge, RESOLUTION);
+                closes_on(found.pass_fail, pass_fail_edge, RESOLUTION);
+                assert!(found.pass_fail.pass - found.pass_fail.fail <= RESOLUTION + 1e-24, "{above:e} s above: {found:?}");
+                assert_eq!(liberty_value(&found), found.pass_fail.pass, "{above:e} s above");
             }
         }
     }

@@ -1,4 +1,5 @@
 // The unseen-point gate: every written table against direct runs at points no step visited.
+pub mod drive;
 pub mod points;
 
 use crate::bench::Context;
@@ -11,6 +12,7 @@ use crate::measure::work::grouped;
 use crate::pending::{self, Row};
 use crate::spice::Edge;
 use anyhow::{bail, ensure, Context as _, Result};
+use drive::DriveCheck;
 use points::{Draw, Whole};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -158,6 +160,8 @@ pub struct CellNote {
 pub struct Outcome {
     pub cells: Vec<CellNote>,
     pub checks: Vec<Check>,
+    /// constraints under the Liberty's driver waveforms against the buffers
+    pub drives: Vec<DriveCheck>,
     /// arcs of cells.toml neither written nor listed in signoff/pending
     pub unlisted: Vec<String>,
     /// errors of runs that could not be made
@@ -168,8 +172,11 @@ impl Outcome {
     pub fn misses(&self) -> Vec<&Check> {
         self.checks.iter().filter(|c| !c.passes()).collect()
     }
+    pub fn drive_misses(&self) -> Vec<&DriveCheck> {
+        self.drives.iter().filter(|c| !c.passes()).collect()
+    }
     pub fn passes(&self) -> bool {
-        self.misses().is_empty() && self.unlisted.is_empty() && self.failures.is_empty() && !self.checks.is_empty()
+        self.misses().is_empty() && self.drive_misses().is_empty() && self.unlisted.is_empty() && self.failures.is_empty() && !self.checks.is_empty()
     }
 }
 
@@ -266,6 +273,7 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 }
             }
         }
+        let mut driven: Vec<(String, DriveItem)> = Vec::new();
         for c in &spec.constraint {
             for arc in &c.arcs {
                 let Some(t) = table(cell, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind()) else { continue };
@@ -285,7 +293,7 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                 for (x, y) in &points {
                     let clock = drives.get(&c.related_pin, Edge::Rise, *x)?;
                     let data = drives.get(&c.pin, Edge::from(arc.edge), *y)?;
-                    let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: options.style };
+                    let plan = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: options.style, copies: None };
                     items.push((ctx.bench_key(&plan.spec()), (*x, *y)));
                 }
                 let results = grouped(&items, &|(x, y)| {
@@ -307,11 +315,60 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                         Err(error) => outcome.failures.push(format!("{} {} {} at ({x}, {y}): {error:#}", cell.name, c.pin, arc.timing_type)),
                     }
                 }
+
+                // one point searched again under the Liberty's drive
+                let (x, y) = drive::drive_point(&t.index_1, &t.index_2)?;
+                drives.prepare(&[(c.related_pin.clone(), Edge::Rise, x), (c.pin.clone(), Edge::from(arc.edge), y)])?;
+                let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
+                let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
+                let copies = drive::copies(library, cell, &[(c.related_pin.as_str(), x), (c.pin.as_str(), y)])?;
+                let (copied_clock, copied_data) = (drive::copy_calibration(&c.related_pin, Edge::Rise, x), drive::copy_calibration(&c.pin, Edge::from(arc.edge), y));
+                let buffered = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: options.style, copies: None };
+                let copied = ConstraintPlan { clock: &copied_clock, data: &copied_data, copies: Some(&copies), ..buffered.clone() };
+                for (plan, copy) in [(buffered, false), (copied, true)] {
+                    driven.push((ctx.bench_key(&plan.spec()), DriveItem { constraint: c, arc, table: t, grid: grid.clone(), x, y, copy }));
+                }
+            }
+        }
+        let results = grouped(&driven, &|item| {
+            let guess = Some(item.table.at(item.x, item.y) * 1e-9);
+            if item.copy {
+                drive::copied_constraint(ctx, library, cell, spec, item.constraint, item.arc, &item.grid, item.x, item.y, guess, options.style)
+            } else {
+                drive::buffered_constraint(ctx, spec, item.constraint, item.arc, &item.grid, &drives, item.x, item.y, guess, options.style)
+            }
+        });
+        for (pair, results) in driven.chunks(2).zip(results.chunks(2)) {
+            let item = &pair[0].1;
+            let name = format!("{} {} {} {}", cell.name, item.constraint.pin, item.arc.timing_type, item.arc.table_kind());
+            match (&results[0], &results[1]) {
+                (Ok(buffered), Ok(copied)) => outcome.drives.push(DriveCheck {
+                    cell: cell.name.clone(),
+                    arc: format!("{}/{}", item.constraint.pin, item.arc.timing_type),
+                    table: item.arc.table_kind().into(),
+                    x: item.x,
+                    y: item.y,
+                    buffered_ns: buffered * 1e9,
+                    copied_ns: copied * 1e9,
+                }),
+                (Err(error), _) => outcome.failures.push(format!("{name} through the buffers at ({}, {}): {error:#}", item.x, item.y)),
+                (_, Err(error)) => outcome.failures.push(format!("{name} under the Liberty's driver waveforms at ({}, {}): {error:#}", item.x, item.y)),
             }
         }
         outcome.cells.push(CellNote { cell: cell.name.clone(), fresh: matches!(source, Source::Fresh(_)), whole });
     }
     Ok(outcome)
+}
+
+/// A constraint point of the drive check, through the buffers or through the copies.
+struct DriveItem<'a> {
+    constraint: &'a crate::cells::ConstraintSpec,
+    arc: &'a crate::cells::ConstraintArc,
+    table: &'a Table,
+    grid: crate::measure::characterise::Grid,
+    x: f64,
+    y: f64,
+    copy: bool,
 }
 
 /// What the report says about the run itself.
@@ -373,8 +430,28 @@ pub fn report(outcome: &Outcome, header: &Header) -> String {
         }
     }
 
+    if !outcome.drives.is_empty() {
+        out.push_str(&format!(
+            "\nEach constraint table is also searched at its smallest related slew and largest constrained slew twice in the style above, once through the kit buffers and once with the clock and the constrained pin driven by PWL copies of the Liberty's own driver waveforms at those slews. The difference is the copies less the buffers, and it must stay within {:.1} ps.\n\n",
+            drive::DRIVE_BOUND_NS * 1e3
+        ));
+        out.push_str("| Cell | Arc | Table | At (index_1, index_2) | Buffers (ps) | Copies (ps) | Difference (ps) |\n|---|---|---|---|---|---|---|\n");
+        for d in &outcome.drives {
+            out.push_str(&format!("| {} | {} | {} | ({}, {}) | {:.3} | {:.3} | {} |\n", short(&d.cell), d.arc, d.table, fmt(d.x), fmt(d.y), d.buffered_ns * 1e3, d.copied_ns * 1e3, ps(d.error_ns())));
+        }
+    }
+
     let misses = outcome.misses();
-    out.push_str(&format!("\n{} points, {} past their bound, {} arcs neither written nor listed, {} runs that failed.\n", outcome.checks.len(), misses.len(), outcome.unlisted.len(), outcome.failures.len()));
+    let drive_misses = outcome.drive_misses();
+    out.push_str(&format!(
+        "\n{} points, {} past their bound, {} of {} drive points past theirs, {} arcs neither written nor listed, {} runs that failed.\n",
+        outcome.checks.len(),
+        misses.len(),
+        drive_misses.len(),
+        outcome.drives.len(),
+        outcome.unlisted.len(),
+        outcome.failures.len()
+    ));
     for m in misses {
         out.push_str(&format!(
             "- miss past the bound: {} {} {} at ({}, {}): Liberty {:.4} ns, run {:.4} ns, error {} ps against {:.3} ps\n",
@@ -387,6 +464,20 @@ pub fn report(outcome: &Outcome, header: &Header) -> String {
             m.simulated_ns,
             ps(m.error_ns()),
             m.bound_ns * 1e3
+        ));
+    }
+    for d in drive_misses {
+        out.push_str(&format!(
+            "- drive miss: {} {} {} at ({}, {}): buffers {:.4} ns, copies {:.4} ns, difference {} ps against {:.1} ps\n",
+            d.cell,
+            d.arc,
+            d.table,
+            fmt(d.x),
+            fmt(d.y),
+            d.buffered_ns,
+            d.copied_ns,
+            ps(d.error_ns()),
+            drive::DRIVE_BOUND_NS * 1e3
         ));
     }
     for u in &outcome.unlisted {

@@ -139,3 +139,12 @@ pub fn listed_miss(key: &str, error: f64, limit: f64, table_bound: f64, figures:
         Err(error) => panic!("{error:#} ({figures})"),
     }
 }
+
+/// Time at which a shape, given as times at rising shares of the swing, reaches `share`:
+/// linear between its points, as a tool reads a driver waveform.
+pub fn time_at(shares: &[f64], times: &[f64], share: f64) -> f64 {
+    assert_eq!(shares.len(), times.len(), "a shape needs one time per share");
+    let after = shares.partition_point(|s| *s < share).clamp(1, shares.len() - 1);
+    let (v0, v1, t0, t1) = (shares[after - 1], shares[after], times[after - 1], times[after]);
+    t0 + (t1 - t0) * (share - v0) / (v1 - v0)
+}

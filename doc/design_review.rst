@@ -152,3 +152,26 @@ The plan was revised after dfxtp_2 was first built and measured, and one reviewe
      - ``tests/run_folder.rs``. ``killed_run_leaves_nothing_that_stops_a_restart`` kills a process holding a run folder and a libngspice copy with SIGKILL, finds its lock free at once, and sees the next start remove its folder. ``two_runs_side_by_side_keep_their_own_folders`` runs two such processes on one ``build/run/``, and ``the_command_line_runs_in_its_own_folder`` runs ``anvil-window hash`` beside a live one. Two ``--shard`` runs merged byte for byte wait for sharding (pending).
 
 Checked and found sound in this review: the new replay shortcuts still catch the failing-bracket fault, every constraint group of the six cells carries p = 10 at tt and ss, and negative hold values keep "the larger is the more pessimistic". The review's point that a cache warm from the old method gives no stale hit holds for the full preamble too, because the preamble's edges are in the deck text.
+
+Revision of 2026-12-20 (second)
+-------------------------------
+
+The second revision of the plan went to one more reviewer, who read the plan, the built method and the kit's tt, ss and ff Liberty groups. The rows below are added as their fixes are built. Findings 17 to 21 belong to parts not built yet (energy, curves, the two-flop path, the snapshot start and the ss corner) and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 30 6 26 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The two criteria of an outcome with no output edge were one rule, and the built glitch bound judged the storage nodes as well.
+     - The plan gave "the output never leaves its band" for pass-fail and "the output's excursion stays within 10% of VDD" for the glitch bound, so the gap between them was zero by construction. The built glitch bound held every storage node in band too: on edfxtp_1's DE setup falling at 0.025 ns slews it came to 367 ps, against 138 ps for the output alone and the kit's 229 ps at 0.01 ns, while Q never moved.
+     - high
+     - Pass-fail is the state kept: at the window end the output and every storage node lie within 10% of VDD of their held levels, so an excursion that recovers passes. The glitch bound holds the output alone within 10% of VDD from the clock to the window end. The storage nodes' largest excursion goes into the criteria report beside each point as a margin and is never judged. The halting rule no longer stops a run when the output leaves its band. The 2 ps step of these runs was measured again under the new rule against a 0.5 ps search and kept.
+     - Synthetic traces in ``src/measure/flop.rs`` (``state_at_the_window_end_just_inside_and_just_past``, ``glitch_bound_just_inside_and_just_past``, ``storage_excursion_is_reported_and_never_judged``, ``storage_margin_over_two_nodes_in_both_orders``, ``glitch_window_runs_from_the_clock_to_the_window_end`` and the halting tests), ``glitch_margin_against_plain_deck`` in ``tests/second_simulation.rs`` (both criteria and the storage margin at one DE point against ``meas``), and ``no_edge_step_against_fine_search`` in ``tests/no_edge_step.rs``. edfxtp_1's DE tables come with its main job (pending).
+

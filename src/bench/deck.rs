@@ -14,7 +14,7 @@ pub const PWL_POINTS: usize = 32;
 pub const ALTER_CHARACTERS: usize = 900;
 /// A copied waveform is drawn point by point, so it is split over this many PWL sources in
 /// series, each of PWL_POINTS points.
-pub const COPY_SOURCES: usize = 8;
+pub const COPY_SOURCES: usize = 12;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum Rung {

@@ -893,7 +893,7 @@ pub fn waveforms(cell: &CellSpec, calibrations: &[Calibration]) -> Vec<liberty::
 
 /// Largest distance, as a share of the swing, between the written waveform's straight
 /// segments and a recorded point of the edge.
-pub const WAVEFORM_TOLERANCE: f64 = 0.002;
+pub const WAVEFORM_TOLERANCE: f64 = 0.0001;
 
 /// The recorded points a driver waveform keeps, one list for every row: from the first
 /// point, each segment runs as far as it can while every row's recorded points between its
@@ -954,9 +954,9 @@ mod tests {
         // a straight ramp needs its two ends
         let straight = recorded(None);
         assert_eq!(written_points(&[&straight]), [0, 100]);
-        // point 40 moved off the line by 0.19% and by 0.21% of the swing (100 ps a swing)
-        let inside = recorded(Some((40, -0.19e-12)));
-        let past = recorded(Some((40, -0.21e-12)));
+        // point 40 moved off the line by 0.95 and 1.05 times the tolerance (100 ps a swing)
+        let inside = recorded(Some((40, -0.95 * WAVEFORM_TOLERANCE * 100e-12)));
+        let past = recorded(Some((40, -1.05 * WAVEFORM_TOLERANCE * 100e-12)));
         assert_eq!(written_points(&[&inside]), [0, 100]);
         let kept = written_points(&[&past]);
         assert!(kept.len() > 2 && kept[0] == 0 && kept[kept.len() - 1] == 100, "{kept:?}");

@@ -33,6 +33,20 @@ Every output drives the A input of a kit buf_1 plus a capacitor that makes up th
 
 The calibrated pin edges are recorded at every index slew, normalised, and written as a `normalized_driver_waveform` that each cell names in `driver_waveform_rise` and `driver_waveform_fall`. The rising waveform is recorded on the clock and the falling one on the constrained pins. OpenSTA and signoff then drive their own runs with the edge we used.
 
+Each calibration records the time at which the pin passes every 1% of its swing, with the ends taken 0.2% from the rails. A tool draws the waveform as straight segments between the written points, so the Liberty keeps the fewest recorded points with which those segments pass within 0.01% of the swing (0.18 mV) of every recorded point of every row (`written_points`). An edge driven through an inverter bends most near its end, so the kept points gather there and at its start. On dfxtp_2 that keeps 95 of the 101 points of the rising waveform and 74 of the falling one. The earlier 11 points at 10% steps drew the last tenth of the swing as one straight segment and missed the recorded edge by up to 36 ps in time near its end at a 1.9 ns slew. A second bench driven by those 11-point copies put dfxtp_2's setup falling table up to 2.1 ps above ours at slow D edges and dfrtp_4's hold falling 2.4 ps below it.
+
+A slow edge is sensitive to its shape well below a millivolt. At dfxtp_2's setup falling point of (0.04775, 0.83121) ns the drive check below gave these differences, copies less buffers at a 2 ps step, for waveforms thinned to a tolerance:
+
+| Tolerance | Points (rise, fall) | Difference |
+|---|---|---:|
+| 10% steps, before | 11, 11 | +1.498 ps |
+| 0.2% of the swing | 25, 23 | −0.627 ps |
+| 0.05% | 56, 46 | +0.008 ps |
+| 0.01%, written | 95, 74 | +0.258 ps |
+| every recorded point | 101, 101 | +0.266 ps |
+
+At a 1 ps step the 0.05% and full waveforms gave +0.059 and +0.313 ps, so the spread is in the waveforms and not in the step. The written table follows the recorded edge as closely as it was recorded, and the 0.26 ps that remains with it lies within the check's 0.5 ps. We have not taken that remainder apart. Its likely source is that a buffer is not an ideal source: the DUT pin's load changes while the clock switches the cell, and a buffer-driven edge bends with it while a copy does not.
+
 To check that the waveform stands in for the buffer, every input edge that has an arc is run once more with a PWL copy of its recorded edge on the pin, and the two runs must agree within 1%. CLK rising is checked on a delay point. D rising and D falling are checked on a setup point at the searched degradation boundary, where the data edge pushes clock-to-Q out by about 10%. There the copy replaces the bench's second inverter and shaping capacitor, and it is placed at the 50% crossing that the buffer-driven run measured on D, so the two runs share their offset to within 0.05 ps. dfxtp_2 has no arc on CLK falling, so that edge has no check. Note that the Liberty's rising waveform comes from CLK and its falling waveform from D. D's rising edge is therefore checked twice, once with its own recorded shape and once with the rising waveform that the cell names, because the cell names that waveform for every rising input, D included.
 
 ## Timeline
@@ -164,8 +178,8 @@ For each constrained pin, data edge, constraint type and pair of slews (related 
 
 | Criterion | Outcome with an output edge | Outcome with no output edge |
 |---|---|---|
-| Pass-fail | The output settles within 10% of the right rail before the window ends and stays there. A runt that turns back fails. | The output never leaves the 10% band around its rail. |
-| Degradation | Pushout: the output crosses 50% no later than (1 + p/100) times its delay with data early. | Glitch: the output's excursion toward the wrong rail stays within 10% of VDD. |
+| Pass-fail | The output settles within 10% of the right rail before the window ends and stays there. A runt that turns back fails. | The state is kept: at the window end the output and every storage node lie within 10% of VDD of their held levels. An excursion that recovers passes. |
+| Degradation | Pushout: the output crosses 50% no later than (1 + p/100) times its delay with data early. | Glitch: the output's excursion toward the wrong rail stays within 10% of VDD from the clock to the window end. |
 
 The window ends 3 early-reference delays plus 2 output slews after the clock's 50% crossing, so it grows at slow corners. `cells.toml` states for each constraint whether its right outcome has an edge and which delay pushout times (clock to output for a flop, D→Q from D's 50% crossing for the latch, CLK→GCLK for the clock gate). `every_constraint_has_outcome_and_reference` checks that every constraint has both. Outcomes with no output edge are described under their own heading below.
 
@@ -181,15 +195,15 @@ Larger offsets are easier, so a passing end lies above a failing one. A table's 
 
 Pushout is closed first, by a bracketed secant on g = 1/(delay − reference delay) against its value at the deadline. g is close to linear in the offset near the boundary. A step falls back to bisection when an end has no output crossing later than the reference, when the chord lands outside the bracket, or when too few runs remain for a bisection to finish after it. An end left behind twice in a row is scaled down by the Anderson–Björck factor, so the chord does not keep landing beside the end that moves. When two estimates in a row agree within 0.05 ps, the search runs 0.05 ps either side of the estimate, and if those two runs straddle the boundary the bracket is closed.
 
-Pass-fail is closed by bisection, because the settling time diverges at the metastable point. Its bracket first narrows to the runs already made inside it. It closes to 0.1 ps while it lies within 2 ps of the pushout bracket and to 0.5 ps otherwise, because then it cannot be the larger criterion and only reaches the report.
+Pass-fail is closed by bisection, because the settling time diverges at the metastable point. Its bracket first narrows to the runs already made inside it. It closes to 0.5 ps only where its passing end lies more than 2 ps below the pushout bracket's failing end, because then it cannot be the larger criterion and only reaches the report. Everywhere else, above pushout included, it may be the value written and closes to 0.1 ps. `pass_fail_above_pushout_closes_fine` searches pass-fail edges 1.9, 2.1 and 3 ps above the pushout edge and holds each to 0.1 ps.
 
-A search stops when its bracket is 0.1 ps wide (0.5 ps for a distant pass-fail) or after 24 runs past the straddle, and the passing end is the result. `setup_against_dense_sweep` holds a searched point (D rising at 0.025 ns and 0.025 ns) to a sweep at a 1 ps step within 0.3 ps.
+A search stops when its bracket is 0.1 ps wide (0.5 ps for a pass-fail far below pushout) or after 24 runs past the straddle, and the passing end is the result. `setup_against_dense_sweep` holds a searched point (D rising at 0.025 ns and 0.025 ns) to a sweep at a 1 ps step within 0.3 ps.
 
 ### Replays
 
 Each result is checked at both ends of both criteria's brackets, without halting. The passing end must pass and the failing end must fail, and the criterion's margin (pushout in percent, band margin in volts) is written beside each. A passing end is always run again unless its search run went to the end of the window. A failing end's search run stands as its replay when it went to the end of the window or was halted only after the pushout deadline had passed, because then its verdict is final. A replay that disagrees stops the table with "replay miss" and all four replays' margins. The table is then left out of the Liberty and written to the misses list as `miss:CELL/PIN/TIMING_TYPE/KIND/CORNER`, and `characterise` exits non-zero unless the miss stands in `signoff/pending`.
 
-Both criteria go to the criteria report with the gap between them. The Liberty carries the larger, more pessimistic of the two at each point.
+Both criteria go to the criteria report with the gap between them. The Liberty carries the larger, more pessimistic of the two at each point. A report row is labelled with its pin, timing type and data edge, and a mirrored statement of an arc gets a row of its own, so cells whose pins share the kit's grid (edfxtp_1, sdfrtp_1) keep every table's rows.
 
 ### Estimates
 
@@ -201,16 +215,31 @@ DE falling in setup and DE rising in hold on edfxtp_1 are met when Q keeps its v
 
 Both criteria read the trace from the measured clock's 50% crossing to the window end:
 
-| Criterion | Passes while |
+| Criterion | Passes when |
 |---|---|
-| Pass-fail | the output stays within 10% of VDD of its held level |
-| Degradation (glitch bound) | the output and every storage node stay within 10% of VDD of their held levels |
+| Pass-fail (state kept) | at the window end the output and every storage node lie within 10% of VDD of their held levels |
+| Degradation (glitch bound) | the output stays within 10% of VDD of its held level over the whole span |
 
-Before the clock the master is open and follows the data, so it is not judged there. A halted run stops once every watched node has stayed in band for one reference delay, or as soon as the output leaves its band, because neither verdict can change after that. The glitch bound has no delay behind it, so it is closed by bisection to 0.1 ps, and pass-fail follows as it does for an arc with an edge. The replay margin of the glitch bound is the worst distance of any watched node inside its band.
+The storage nodes decide whether the cell kept its state, and the output alone decides the glitch, as it does for the cells that the output drives. The storage nodes' largest excursion over the span is written beside each point in the criteria report as a margin (mV, at the passing end of the criterion written), and it is never judged. Before the clock the master is open and follows the data, so it is not judged there. A halted run stops once every watched node has stayed in band for one reference delay. A run whose output leaves its band runs on, because the state can still be kept. The glitch bound has no delay behind it, so it is closed by bisection to 0.1 ps, and pass-fail follows as it does for an arc with an edge. The replay margin of pass-fail is the band margin at the window end, and that of the glitch bound is the output's worst distance inside its band.
 
-On DE setup falling at 0.025 ns slews, pass-fail was met at 138 ps and the glitch bound at 367 ps. In between, Q holds but the master node a_986_413# is still settling toward its held level when the clock rises. That tail moves about 2 mV per ps of offset, so the glitch figure is sensitive to the time step and to the state that the DE edge starts from. These runs therefore step at most at 2 ps (at the search's 5 ps the margin lay 2 mV from the 0.5 ps value, at 2 ps within 0.3 mV). Where the `after` table moves pins, the data edge also starts only 0.5 ns after the preamble's falling clock edge has completed (`MOVED_SETTLE`), so the open master has taken the moved D level. In a deck with ideal 30 ps edges, 0.25 ns left the master node 5 mV short of where 2 ns leaves it, and 0.5 ns 1.7 mV. `glitch_margin_against_plain_deck` holds the glitch margin at 300 ps to a plain deck that reads every watched node with `meas` MIN and MAX. It gave −0.0836 V against the deck's −0.0841 V, both at a_986_413#, inside the test's 10 mV.
+Before this rule the glitch bound held the storage nodes in band too. On DE setup falling at 0.025 ns slews it then came to 367 ps, against 138 ps for the output alone and the kit's 229 ps at 0.01 ns, while Q never moved. Under the rule above both criteria land on one offset at the two points searched so far, because at the boundary Q either holds cleanly or flips:
 
-These tables are costly. As a sample, `characterise --cells sky130_fd_sc_hd__edfxtp_1 --tables DE/setup_rising/fall_constraint --jobs 2` refined DE setup falling to 13 × 14 points in 6,068 runs and 143 minutes (the delay tables included), with the glitch bound the larger criterion at every point.
+| Arc at (0.025, 0.025) ns | Step | Pass-fail | Glitch bound |
+|---|---|---:|---:|
+| DE setup_rising fall | 0.5 ps from time zero | 137.597 ps | 137.597 ps |
+| | search, 5 ps | 137.974 ps | 137.974 ps |
+| | search, 2 ps | 137.768 ps | 137.768 ps |
+| | search, 1 ps | 137.722 ps | 137.722 ps |
+| DE hold_rising rise | 0.5 ps from time zero | −66.884 ps | −66.884 ps |
+| | search, 5 ps | −67.001 ps | −67.001 ps |
+| | search, 2 ps | −66.884 ps | −66.884 ps |
+| | search, 1 ps | −66.885 ps | −66.885 ps |
+
+"Search" is the search's own schedule, the preamble at up to 20 ps and then the step named. These runs keep a largest step of 2 ps (`NO_EDGE_STEP`), the coarsest that lies within 0.3 ps of the 0.5 ps search at both points. At the search's own 5 ps the setup point lay 0.38 ps off. About half of the 0.17 ps left at 2 ps comes from the 20 ps preamble step (2 ps from time zero gave +0.087 ps). `no_edge_step_against_fine_search` in `tests/no_edge_step.rs` holds the step and the preamble schedule to the 0.5 ps search within 0.3 ps at one point of each arc (+0.172 ps and −0.0001 ps).
+
+Where the `after` table moves pins, the data edge starts only 0.5 ns after the preamble's falling clock edge has completed (`MOVED_SETTLE`), so the open master has taken the moved D level. In a deck with ideal 30 ps edges, 0.25 ns left the master node 5 mV short of where 2 ns leaves it, and 0.5 ns 1.7 mV. `glitch_margin_against_plain_deck` checks both criteria at one DE point against a plain deck that reads Q's extremes from the clock to the window end, every watched node at the window end, and each storage node's extremes, all with `meas`. At 300 ps on DE setup falling, where the master node a_986_413# is still outside its band when the clock rises while Q holds, the judge and the deck agreed to 0.1 mV: band margin +0.1795 V at the window end, glitch margin +0.1769 V and storage margin −0.0836 V, inside the test's 10 mV.
+
+These tables are costly. Under the earlier rule, as a sample, `characterise --cells sky130_fd_sc_hd__edfxtp_1 --tables DE/setup_rising/fall_constraint --jobs 2` refined DE setup falling to 13 × 14 points in 6,068 runs and 143 minutes (the delay tables included), with the glitch bound the larger criterion at every point. That sample has not been run again under the rule above.
 
 Every arc's levels are checked against the cell's `ff` next_state before any run. The preamble must store a state that does not depend on the flop's history, and the two ends of the search must store different values. A side state that contradicts the function (DE held at 0 while D is constrained), or a preamble that leaves D at Q, is therefore refused with its file and line, and `enable_preambles_give_both_verdicts_and_wrong_ones_are_refused` in `tests/preamble.rs` checks that such a statement makes no run. An arc may give its own `preamble` and `after` levels over the constraint's, and `mirror` names pins whose levels are inverted in a second measurement of the arc, with the larger value written. The slower D polarity of DE setup rising and DE hold falling changes across the grid, so both are measured. For example, DE setup rising gave 73 ps with Q rising and 191 ps with Q falling at (0.01, 0.01) ns, but 238 and 158 ps at (1.5, 1.5) ns. DE setup falling and DE hold rising keep 0 against D at 1, which was the slower by 77 ps or more at the grid's four corners and at (0.025, 0.025) ns.
 
@@ -286,6 +315,21 @@ A cell or arc that misses must be left out of the Liberty and stand in `signoff/
 
 A test holds our interpolation to OpenSTA's own. It reads the committed dfxtp_2 fragment when it runs, picks a point 0.37 of the way across an interval near the middle of the slew axis and 0.61 across one of the load axis, and has OpenSTA time a one-flop netlist with that clock slew and Q load (`report_dcalc` from CLK to Q). Our `cell_rise` and `cell_fall` must agree with OpenSTA's delays within 0.1 ps. The test also checks that every grid value around the point, and the value interpolated along either axis alone, lies more than 0.2 ps away, so a lookup that skips an axis cannot pass.
 
+### The Liberty's drive
+
+The unseen points are driven through the same kit buffers as the search, so they cannot see whether the Liberty's own driver waveforms reproduce its constraints. `validate` therefore searches each constraint table once more at its smallest related slew and largest constrained slew, where the data edge's shape counts most against a sharp clock. The point is searched twice in the same style, once through the buffers and once with the clock and the constrained pin driven by PWL copies of the waveforms that the cell names, read from the Liberty under check and interpolated to the point's slews as a tool reads them. The copies are ideal sources at the DUT pins, with no buffer and no shaping capacitor. Every other pin stays on its buffer, and each run still places its edges by the crossings it measures at the pins. The copied value must lie within 0.5 ps of the buffered one. A miss fails `validate`, and the arc must then leave the Liberty and stand in `signoff/pending` with its error.
+
+libngspice 45 reads an `alter` vector only up to about 1,000 characters and holds the rest of the waveform at the last value it read, without a word. A copied edge takes one PWL point per written waveform point, so a pin's copy is split over twelve PWL sources in series, each of at most 32 points written with seven significant digits, and `alters` refuses any vector longer than 900 characters. A slow edge's tail can still run past the start of the pin's next edge, because the waveform runs to within 0.2% of the rail, and the next edge then cuts it there.
+
+`second_bench_points_under_the_liberty_drive` in `tests/liberty_drive.rs` runs the same comparison on the committed fragments at the two points that a second bench, driven by the Liberty's waveforms, had found more than 2 ps away (`tests/cases/drive/points.toml`). With the earlier 11-point waveforms it gave, at validate's 2 ps step:
+
+| Point | Buffers | Copies | Difference | Second bench |
+|---|---:|---:|---:|---:|
+| dfxtp_2 setup_rising fall at (0.04775, 0.83121) ns | 372.068 ps | 373.566 ps | +1.498 ps | 373.47 ps |
+| dfrtp_4 hold_rising fall at (0.01083, 0.05545) ns | −63.484 ps | −65.198 ps | −1.714 ps | −65.49 ps |
+
+The copies land within 0.3 ps of the second bench, so the gap came from the waveform's points and not from that bench's load, preamble or search.
+
 ### The pending list
 
 A row of `signoff/pending` is a key and a reason. A key is `NAME:CHECK` or `NAME:CHECK:ITEM`, and the ITEM splits at `/` into parts. Keys are compared segment by segment and part by part, never as substrings, so `inv_1` never matches `inv_16`, and a `*` matches within one part only.
@@ -317,9 +361,9 @@ Each point is written out as the key text it stands for. That text is a runnable
 | models | the model file's path and the SHA-256 of its files |
 | ngspice | the version string |
 | session | the settings sent as commands |
-| measurement sources | a hash that `build.rs` takes over `src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/flop.rs` and `capacitance.rs`, `src/bench/drive.rs` and `run.rs` |
+| measurement sources | a hash that `build.rs` takes over `src/spice/session.rs`, `probe.rs` and `ffi.rs`, `src/measure/flop.rs` and `capacitance.rs`, `src/bench/drive.rs` and `run.rs`, each up to its unit-test module |
 
-The cache key is the SHA-256 of that text. Code that only chooses which points to run, such as the search and the refinement, is left out of the measurement hash, because each stored run stands on its own text. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, each holding its key text. An entry is written to a temporary file named with the writer's process id and renamed, so a killed run leaves no half entry, and a temporary file whose writer is gone is removed when the cache is next opened. Every read checks that the stored text hashes to the key, and an entry under another key is an error. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the text behind an entry, which runs as it is with `ngspice -b`.
+The cache key is the SHA-256 of that text. Code that only chooses which points to run, such as the search and the refinement, is left out of the measurement hash, because each stored run stands on its own text. So are the unit tests at the end of each measurement source. A fix to the probe or a decision rule therefore measures every point again. Entries are JSON in `build/cache/`, each holding its key text. An entry is written to a temporary file named with the writer's process id and renamed, so a killed run leaves no half entry, and a temporary file whose writer is gone is removed when the cache is next opened. Every read checks that the stored text hashes to the key, and an entry under another key is an error. Only finished measurements are stored, and a failed run is never cached. `anvil-window deck KEY` prints the text behind an entry, which runs as it is with `ngspice -b`.
 
 The method hash covers everything that can change a number of a cell's fragment. Each input is hashed on its own:
 

@@ -9,9 +9,9 @@ use std::path::Path;
 
 /// Every PWL source has this many points, so that `alter` always sends a vector of one length.
 pub const PWL_POINTS: usize = 32;
-/// libngspice 45 reads an `alter` vector only up to about 1,000 characters and holds the rest
-/// of the waveform at the last value it read, without a word. A vector must stay below this.
-pub const ALTER_CHARACTERS: usize = 900;
+/// libngspice 45 reads the first 1,023 characters of an `alter` command and holds the rest of
+/// a PWL vector at the last value it read, without a word. A command must stay below this.
+pub const ALTER_CHARACTERS: usize = 1000;
 /// A copied waveform is drawn point by point, so it is split over this many PWL sources in
 /// series, each of PWL_POINTS points.
 pub const COPY_SOURCES: usize = 12;
@@ -185,11 +185,12 @@ fn copy_source(node: &str, index: usize) -> String {
     }
 }
 
-/// A vector that libngspice reads whole in `alter`, written as the session writes it.
-fn fits_alter(points: Vec<(f64, f64)>) -> Result<Vec<(f64, f64)>> {
-    let characters: usize = points.iter().map(|(time, value)| format!("{time:e} {value:e} ").len()).sum();
+/// A vector that libngspice reads whole in `alter`, measured as the session writes the command.
+fn fits_alter(name: &str, points: Vec<(f64, f64)>) -> Result<Vec<(f64, f64)>> {
+    let pairs: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value:e}")).collect();
+    let characters = format!("alter @{name}[pwl] = [ {} ]", pairs.join(" ")).len();
     if characters > ALTER_CHARACTERS {
-        bail!("a source waveform of {} points takes {characters} characters in `alter`, more than the {ALTER_CHARACTERS} that libngspice reads whole", points.len());
+        bail!("the `alter` of {name} with {} points takes {characters} characters, more than the {ALTER_CHARACTERS} that libngspice reads whole", points.len());
     }
     Ok(points)
 }
@@ -340,10 +341,12 @@ pub fn alters(spec: &BenchSpec, values: &Values) -> Result<Vec<(String, AlterVal
         let source = values.sources.get(pin).with_context(|| format!("no source waveform for {pin}"))?;
         if *rung == Rung::Copy {
             for (index, part) in series(source)?.into_iter().enumerate() {
-                out.push((copy_source(&node(pin), index), AlterValue::Pwl(fits_alter(part)?)));
+                let name = copy_source(&node(pin), index);
+                out.push((name.clone(), AlterValue::Pwl(fits_alter(&name, part)?)));
             }
         } else {
-            out.push((format!("vsource_{}", node(pin)), AlterValue::Pwl(fits_alter(pad(source)?)?)));
+            let name = format!("vsource_{}", node(pin));
+            out.push((name.clone(), AlterValue::Pwl(fits_alter(&name, pad(source)?)?)));
         }
         out.push((format!("cshape_{}", node(pin)), AlterValue::Scalar(values.shaping[pin])));
     }
@@ -406,7 +409,7 @@ mod tests {
         for part in &parts {
             assert_eq!(part.len(), PWL_POINTS);
             assert!(part.windows(2).all(|pair| pair[1].0 > pair[0].0), "{part:?}");
-            fits_alter(part.clone()).unwrap();
+            fits_alter("vpart11_clk", part.clone()).unwrap();
         }
         let mut times: Vec<f64> = points.iter().map(|(t, _)| *t).collect();
         times.extend(points.windows(2).map(|pair| 0.5 * (pair[0].0 + pair[1].0)));
@@ -431,7 +434,10 @@ mod tests {
         assert!(series(&[]).is_err());
         // a vector whose numbers run past what libngspice reads
         let long: Vec<(f64, f64)> = (0..PWL_POINTS).map(|k| (1.2345678901234567e-9 + k as f64 * 1e-12, 1.2345678901234567)).collect();
-        assert!(fits_alter(long).is_err());
+        assert!(fits_alter("vsource_d", long).is_err());
+        // the widest buffered source seen in a run: 32 points, ideal ramps and padding
+        let clock: Vec<(f64, f64)> = (0..PWL_POINTS).map(|k| (2.2025000000000005e-9 + k as f64 * 1.0000000000000002e-9, if k % 2 == 0 { 1.8 } else { 0.0 })).collect();
+        assert!(fits_alter("vsource_reset_b", clock).is_ok());
     }
 
     #[test]

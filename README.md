@@ -45,7 +45,7 @@ It installs the Debian packages it uses, builds with `--locked`, runs `cargo tes
 |---|---|
 | `characterise --corner C [--cells A,B] [--jobs N]` | measures the cells and writes one Liberty fragment per cell, the cell's record and its criteria report, and prints the grids, the intervals left whole and the runs by kind |
 | `merge --corner C` | joins the fragments (a fresh one in `build/liberty/C/`, else the committed one) into the library that users read |
-| `validate --corner C [options]` | simulates every written table at points no step visited and fails on a miss (options below) |
+| `validate --corner C [options]` | simulates every written table at points no step visited, searches one point per constraint table again under the Liberty's own driver waveforms, and fails on a miss (options below) |
 | `history --corner C [--cells A,B] [--tables PIN/TYPE/KIND,...] [--points N] [--jobs N]` | searches each constraint table's kit grid points from the clocked start and from the DC operating point, and writes the difference to `reports/history_C.md` |
 | `deck KEY` | prints the runnable ngspice deck behind a cache entry |
 | `hash [--corner C] [--check]` | prints each cell's method hash with its inputs, or with `--check` fails when a committed fragment's hash differs from the tree's and names the inputs that moved |

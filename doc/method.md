@@ -319,7 +319,7 @@ A test holds our interpolation to OpenSTA's own. It reads the committed dfxtp_2 
 
 The unseen points are driven through the same kit buffers as the search, so they cannot see whether the Liberty's own driver waveforms reproduce its constraints. `validate` therefore searches each constraint table once more at its smallest related slew and largest constrained slew, where the data edge's shape counts most against a sharp clock. The point is searched twice in the same style, once through the buffers and once with the clock and the constrained pin driven by PWL copies of the waveforms that the cell names, read from the Liberty under check and interpolated to the point's slews as a tool reads them. The copies are ideal sources at the DUT pins, with no buffer and no shaping capacitor. Every other pin stays on its buffer, and each run still places its edges by the crossings it measures at the pins. The copied value must lie within 0.5 ps of the buffered one. A miss fails `validate`, and the arc must then leave the Liberty and stand in `signoff/pending` with its error.
 
-libngspice 45 reads an `alter` vector only up to about 1,000 characters and holds the rest of the waveform at the last value it read, without a word. A copied edge takes one PWL point per written waveform point, so a pin's copy is split over twelve PWL sources in series, each of at most 32 points written with seven significant digits, and `alters` refuses any vector longer than 900 characters. A slow edge's tail can still run past the start of the pin's next edge, because the waveform runs to within 0.2% of the rail, and the next edge then cuts it there.
+libngspice 45 reads the first 1,023 characters of an `alter` command and holds the rest of a PWL vector at the last value it read, without a word (measured on vectors of 120 points: the waveform stopped at the last pair that ended within 1,024 characters). A copied edge takes one PWL point per written waveform point, so a pin's copy is split over twelve PWL sources in series, each of at most 32 points written with seven significant digits, and `alters` refuses any command longer than 1,000 characters. The buffered benches' 32-point sources came to at most 900 characters in the runs of this method, so the limit never cut one of their edges. A slow edge's tail can still run past the start of the pin's next edge, because the waveform runs to within 0.2% of the rail, and the next edge then cuts it there.
 
 `second_bench_points_under_the_liberty_drive` in `tests/liberty_drive.rs` runs the same comparison on the committed fragments at the two points that a second bench, driven by the Liberty's waveforms, had found more than 2 ps away (`tests/cases/drive/points.toml`). With the earlier 11-point waveforms it gave, at validate's 2 ps step:
 

@@ -64,6 +64,9 @@ enum Command {
         /// check the setup and hold tables only
         #[arg(long)]
         constraints_only: bool,
+        /// the unseen points alone, without the search under the Liberty's driver waveforms
+        #[arg(long)]
+        unseen_only: bool,
         /// where the report goes (build/reports/validate_CORNER.md when absent)
         #[arg(long)]
         report: Option<PathBuf>,
@@ -304,6 +307,7 @@ struct ValidateArgs {
     step_ps: u32,
     per_table: Option<usize>,
     constraints_only: bool,
+    unseen_only: bool,
     report: Option<PathBuf>,
     jobs: Option<usize>,
     seed: Option<u64>,
@@ -315,6 +319,7 @@ fn run_validate(args: ValidateArgs) -> Result<()> {
         style: Style { start: Start::Clocked, max_step: Some(f64::from(args.step_ps) * 1e-12) },
         per_table: args.per_table,
         constraints_only: args.constraints_only,
+        drive: !args.unseen_only,
     };
     options.check()?;
     let s = setup(&args.corner)?;
@@ -447,7 +452,7 @@ fn main() {
     let result = match cli.command {
         Command::Characterise { corner, cells, jobs, tables, delay_only } => characterise(&corner, &cells, jobs, &tables, delay_only),
         Command::Merge { corner } => merge(&corner),
-        Command::Validate { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed } => run_validate(ValidateArgs { corner, cells, liberty, step_ps, per_table, constraints_only, report, jobs, seed }),
+        Command::Validate { corner, cells, liberty, step_ps, per_table, constraints_only, unseen_only, report, jobs, seed } => run_validate(ValidateArgs { corner, cells, liberty, step_ps, per_table, constraints_only, unseen_only, report, jobs, seed }),
         Command::History { corner, cells, tables, points, jobs } => history(&corner, &cells, &history::Selection { tables, points }, jobs),
         Command::Deck { key } => project_root()
             .and_then(|root| Cache::open_existing(&root.join("build").join("cache")))

@@ -122,7 +122,7 @@ impl Grids for NoGrids {
 fn unlisted(setup: &common::Setup, pending: &str) -> Vec<String> {
     let rows = anvil_window::pending::parse(pending, "pending").unwrap();
     let library = Library { name: "empty".into(), comment: vec![], waveforms: vec![], cells: vec![] };
-    let options = validate::Options { seed: validate::SEED, style: Style { start: Start::Clocked, max_step: Some(2e-12) }, per_table: None, constraints_only: false };
+    let options = validate::Options { seed: validate::SEED, style: Style { start: Start::Clocked, max_step: Some(2e-12) }, per_table: None, constraints_only: false, drive: true };
     let scope = vec![common::DFXTP.to_string()];
     let outcome = validate::validate(&setup.context, &setup.catalogue, &library, &NoGrids, &rows, &scope, &[], &options).unwrap();
     outcome.unlisted

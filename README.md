@@ -64,6 +64,7 @@ The options of `validate`:
 | `--step-ps 1` or `2` | largest time step of every run (2 when absent) |
 | `--per-table N` | exactly N points per table, in place of 12 for a cell characterised here and 2 for a committed fragment |
 | `--constraints-only` | setup and hold tables only |
+| `--unseen-only` | the unseen points alone, without the search under the Liberty's driver waveforms (the fault commands' short runs) |
 | `--report FILE` | where the report goes (`build/reports/validate_C.md` when absent) |
 | `--seed S` | another seed, which gives a score and not the gate |
 | `--jobs N` | worker count |

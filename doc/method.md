@@ -307,6 +307,7 @@ The main job runs `validate --step-ps 1` on the merged library and commits its r
 | `--step-ps 1` or `2` | largest time step of every run (2 when absent) |
 | `--per-table N` | exactly N points per table |
 | `--constraints-only` | setup and hold tables only |
+| `--unseen-only` | the unseen points alone, without the search under the Liberty's driver waveforms (the fault commands' short runs) |
 | `--report FILE` | where the report goes (`build/reports/validate_CORNER.md` when absent) |
 | `--seed S` | another seed, which gives a score and not the gate |
 | `--jobs N` | worker count |

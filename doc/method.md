@@ -320,7 +320,7 @@ A test holds our interpolation to OpenSTA's own. It reads the committed dfxtp_2 
 
 The unseen points are driven through the same kit buffers as the search, so they cannot see whether the Liberty's own driver waveforms reproduce its constraints. `validate` therefore searches each constraint table once more at its smallest related slew and largest constrained slew, where the data edge's shape counts most against a sharp clock. The point is searched twice in the same style, once through the buffers and once with the clock and the constrained pin driven by PWL copies of the waveforms that the cell names, read from the Liberty under check and interpolated to the point's slews as a tool reads them. The copies are ideal sources at the DUT pins, with no buffer and no shaping capacitor. Every other pin stays on its buffer, and each run still places its edges by the crossings it measures at the pins. The copied value must lie within 0.5 ps of the buffered one. A miss fails `validate`, and the arc must then leave the Liberty and stand in `signoff/pending` with its error.
 
-libngspice 45 reads the first 1,023 characters of an `alter` command and holds the rest of a PWL vector at the last value it read, without a word (measured on vectors of 120 points: the waveform stopped at the last pair that ended within 1,024 characters). A copied edge takes one PWL point per written waveform point, so a pin's copy is split over twelve PWL sources in series, each of at most 32 points written with seven significant digits, and `alters` refuses any command longer than 1,000 characters. The buffered benches' 32-point sources came to at most 900 characters in the runs of this method, so the limit never cut one of their edges. A slow edge's tail can still run past the start of the pin's next edge, because the waveform runs to within 0.2% of the rail, and the next edge then cuts it there.
+libngspice 45 reads the first 1,023 characters of an `alter` command and holds the rest of a PWL vector at the last value it read, without a word (measured on vectors of 120 points: the waveform stopped at the last pair that ended within 1,024 characters). A copied edge takes one PWL point per written waveform point, so a pin's copy is split over twelve PWL sources in series, each of at most 32 points written with seven significant digits, and `alters` refuses any command longer than 1,000 characters. In the worker logs of the cold rerun below that were read (the first 40 of its library copies), the longest `alter` command of a buffered source had 898 characters, and the source's edges lie in its first points, ahead of the padding. A slow edge's tail can still run past the start of the pin's next edge, because the waveform runs to within 0.2% of the rail, and the next edge then cuts it there.
 
 `second_bench_points_under_the_liberty_drive` in `tests/liberty_drive.rs` runs the same comparison on the committed fragments at the two points that a second bench, driven by the Liberty's waveforms, had found more than 2 ps away (`tests/cases/drive/points.toml`). With the earlier 11-point waveforms it gave, at validate's 2 ps step:
 
@@ -434,6 +434,8 @@ A halted search run costs about 0.24 s. The model section given in place took th
 ### The committed fragments
 
 `anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 5` first wrote both fragments, in 52 min 58 s and 216.5 CPU-minutes for the two cells, and dfxtp_2's numbers came out identical to those of the run above. The edfxtp_1 merge then changed the measurement sources, so the same command ran again from a cold cache on 4 workers (commit d7dd23e, 1 h 18 min, 16,320 CPU-seconds, beside the edfxtp_1 and sdfrtp_1 runs). Every table of both cells came out byte-identical to the earlier fragments, with 15,952 runs for dfxtp_2 and 16,005 for dfrtp_4. The committed fragments were then written from that cache under the tree's method hash.
+
+The no-edge criteria and the recording of every 1% of an edge changed the measurement sources again, so on 2026-12-21 the same two cells ran from an empty cache once more (`characterise --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 6`, measurement hash 972818…392f, with tests running beside it). dfxtp_2 took 15,966 runs in 23 min 35 s, and dfrtp_4 16,008 runs in 1 h 1 min, 28,710 thread-seconds for the two. Every table of both cells came out byte-identical to the fragments committed before, and a warm rewrite under the final tree's method hash made no run, so only the driver waveforms of the fragments changed.
 
 | Table of dfrtp_4 | Grid |
 |---|---|

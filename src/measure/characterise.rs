@@ -350,6 +350,12 @@ pub fn characterise(ctx: &Context, cell: &CellSpec, grids: &dyn Grids, area: f64
             Ok((refined, table_record, points)) => {
                 record.constraints.push(table_record);
                 record.constraint_points.extend(points);
+                // a table that misses a later check (validate's drive check) stays out while its row stands
+                let miss = format!("miss:{key}/{}", ctx.corner.name);
+                if listed(&miss) {
+                    record.misses.push(Miss { key: miss, error: "measured, and left out of the Liberty while signoff/pending lists it".into() });
+                    continue;
+                }
                 constraint_tables.push((c.pin.clone(), arc.timing_type.clone(), arc.table_kind().to_string(), refined));
             }
             Err(error) => {

@@ -25,6 +25,8 @@ pub struct DriveCheck {
     pub y: f64,
     pub buffered_ns: f64,
     pub copied_ns: f64,
+    /// the table is left out of the Liberty and listed in signoff/pending as a miss
+    pub listed: bool,
 }
 
 impl DriveCheck {
@@ -100,7 +102,7 @@ mod tests {
     use crate::liberty::DriverWaveform;
 
     fn check(buffered: f64, copied: f64) -> DriveCheck {
-        DriveCheck { cell: "c".into(), arc: "D/setup_rising".into(), table: "fall_constraint".into(), x: 0.01, y: 1.5, buffered_ns: buffered, copied_ns: copied }
+        DriveCheck { cell: "c".into(), arc: "D/setup_rising".into(), table: "fall_constraint".into(), x: 0.01, y: 1.5, buffered_ns: buffered, copied_ns: copied, listed: false }
     }
 
     #[test]

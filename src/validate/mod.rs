@@ -174,8 +174,9 @@ impl Outcome {
     pub fn misses(&self) -> Vec<&Check> {
         self.checks.iter().filter(|c| !c.passes()).collect()
     }
+    /// Drive points past the bound whose tables are written; a listed miss's table is not.
     pub fn drive_misses(&self) -> Vec<&DriveCheck> {
-        self.drives.iter().filter(|c| !c.passes()).collect()
+        self.drives.iter().filter(|c| !c.passes() && !c.listed).collect()
     }
     pub fn passes(&self) -> bool {
         self.misses().is_empty() && self.drive_misses().is_empty() && self.unlisted.is_empty() && self.failures.is_empty() && !self.checks.is_empty()
@@ -278,7 +279,17 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
         let mut driven: Vec<(String, DriveItem)> = Vec::new();
         for c in &spec.constraint {
             for arc in &c.arcs {
-                let Some(t) = table(cell, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind()) else { continue };
+                let Some(t) = table(cell, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind()) else {
+                    // a table left out as a listed miss is still searched under both drives, so
+                    // that its row goes once the two agree
+                    let miss = format!("miss:{}/{}/{}/{}/{}", cell.name, c.pin, arc.timing_type, arc.table_kind(), ctx.corner.name);
+                    if options.drive && pending::lists(pending_rows, &miss) {
+                        let grid = grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?;
+                        let (x, y) = drive::drive_point(&grid.index_1, &grid.index_2)?;
+                        driven.extend(drive_items(ctx, library, cell, spec, &drives, options.style, (c, arc, &grid), (x, y, None), true)?);
+                    }
+                    continue;
+                };
                 let grid = grids.grid(&cell.name, &c.pin, &c.related_pin, &arc.timing_type, arc.table_kind())?;
                 let draw = draw_of(options, source, |r| r.constraint(&c.pin, &c.related_pin, &arc.timing_type, arc.edge))?;
                 if let Draw::Dense(list) = &draw {
@@ -323,20 +334,11 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
                     continue;
                 }
                 let (x, y) = drive::drive_point(&t.index_1, &t.index_2)?;
-                drives.prepare(&[(c.related_pin.clone(), Edge::Rise, x), (c.pin.clone(), Edge::from(arc.edge), y)])?;
-                let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
-                let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
-                let copies = drive::copies(library, cell, &[(c.related_pin.as_str(), x), (c.pin.as_str(), y)])?;
-                let (copied_clock, copied_data) = (drive::copy_calibration(&c.related_pin, Edge::Rise, x), drive::copy_calibration(&c.pin, Edge::from(arc.edge), y));
-                let buffered = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style: options.style, copies: None };
-                let copied = ConstraintPlan { clock: &copied_clock, data: &copied_data, copies: Some(&copies), ..buffered.clone() };
-                for (plan, copy) in [(buffered, false), (copied, true)] {
-                    driven.push((ctx.bench_key(&plan.spec()), DriveItem { constraint: c, arc, table: t, grid: grid.clone(), x, y, copy }));
-                }
+                driven.extend(drive_items(ctx, library, cell, spec, &drives, options.style, (c, arc, &grid), (x, y, Some(t.at(x, y) * 1e-9)), false)?);
             }
         }
         let results = grouped(&driven, &|item| {
-            let guess = Some(item.table.at(item.x, item.y) * 1e-9);
+            let guess = item.guess;
             if item.copy {
                 drive::copied_constraint(ctx, library, cell, spec, item.constraint, item.arc, &item.grid, item.x, item.y, guess, options.style)
             } else {
@@ -347,15 +349,22 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
             let item = &pair[0].1;
             let name = format!("{} {} {} {}", cell.name, item.constraint.pin, item.arc.timing_type, item.arc.table_kind());
             match (&results[0], &results[1]) {
-                (Ok(buffered), Ok(copied)) => outcome.drives.push(DriveCheck {
-                    cell: cell.name.clone(),
-                    arc: format!("{}/{}", item.constraint.pin, item.arc.timing_type),
-                    table: item.arc.table_kind().into(),
-                    x: item.x,
-                    y: item.y,
-                    buffered_ns: buffered * 1e9,
-                    copied_ns: copied * 1e9,
-                }),
+                (Ok(buffered), Ok(copied)) => {
+                    let check = DriveCheck {
+                        cell: cell.name.clone(),
+                        arc: format!("{}/{}", item.constraint.pin, item.arc.timing_type),
+                        table: item.arc.table_kind().into(),
+                        x: item.x,
+                        y: item.y,
+                        buffered_ns: buffered * 1e9,
+                        copied_ns: copied * 1e9,
+                        listed: item.listed,
+                    };
+                    if check.listed && check.passes() {
+                        outcome.failures.push(format!("{name} meets the drive check now ({:+.3} ps), so its table must be written again and its row taken out of signoff/pending", check.error_ns() * 1e3));
+                    }
+                    outcome.drives.push(check);
+                }
                 (Err(error), _) => outcome.failures.push(format!("{name} through the buffers at ({}, {}): {error:#}", item.x, item.y)),
                 (_, Err(error)) => outcome.failures.push(format!("{name} under the Liberty's driver waveforms at ({}, {}): {error:#}", item.x, item.y)),
             }
@@ -369,11 +378,37 @@ pub fn validate(ctx: &Context, catalogue: &Catalogue, library: &Library, grids: 
 struct DriveItem<'a> {
     constraint: &'a crate::cells::ConstraintSpec,
     arc: &'a crate::cells::ConstraintArc,
-    table: &'a Table,
     grid: crate::measure::characterise::Grid,
     x: f64,
     y: f64,
+    /// start of the search (s), the written value where there is one
+    guess: Option<f64>,
     copy: bool,
+    /// the table is left out as a listed miss
+    listed: bool,
+}
+
+/// The two searches of one drive point, keyed by their benches.
+#[allow(clippy::too_many_arguments)]
+fn drive_items<'a>(
+    ctx: &Context,
+    library: &Library,
+    cell: &Cell,
+    spec: &'a CellSpec,
+    drives: &Drives,
+    style: Style,
+    (c, arc, grid): (&'a crate::cells::ConstraintSpec, &'a crate::cells::ConstraintArc, &crate::measure::characterise::Grid),
+    (x, y, guess): (f64, f64, Option<f64>),
+    listed: bool,
+) -> Result<Vec<(String, DriveItem<'a>)>> {
+    drives.prepare(&[(c.related_pin.clone(), Edge::Rise, x), (c.pin.clone(), Edge::from(arc.edge), y)])?;
+    let clock = drives.get(&c.related_pin, Edge::Rise, x)?;
+    let data = drives.get(&c.pin, Edge::from(arc.edge), y)?;
+    let copies = drive::copies(library, cell, &[(c.related_pin.as_str(), x), (c.pin.as_str(), y)])?;
+    let (copied_clock, copied_data) = (drive::copy_calibration(&c.related_pin, Edge::Rise, x), drive::copy_calibration(&c.pin, Edge::from(arc.edge), y));
+    let buffered = ConstraintPlan { cell: spec, constraint: c, arc, clock: &clock, data: &data, degrade_pct: grid.degrade_pct, style, copies: None };
+    let copied = ConstraintPlan { clock: &copied_clock, data: &copied_data, copies: Some(&copies), ..buffered.clone() };
+    Ok([(buffered, false), (copied, true)].into_iter().map(|(plan, copy)| (ctx.bench_key(&plan.spec()), DriveItem { constraint: c, arc, grid: grid.clone(), x, y, guess, copy, listed })).collect())
 }
 
 /// What the report says about the run itself.
@@ -440,9 +475,10 @@ pub fn report(outcome: &Outcome, header: &Header) -> String {
             "\nEach constraint table is also searched at its smallest related slew and largest constrained slew twice in the style above, once through the kit buffers and once with the clock and the constrained pin driven by PWL copies of the Liberty's own driver waveforms at those slews. The difference is the copies less the buffers, and it must stay within {:.1} ps.\n\n",
             drive::DRIVE_BOUND_NS * 1e3
         ));
-        out.push_str("| Cell | Arc | Table | At (index_1, index_2) | Buffers (ps) | Copies (ps) | Difference (ps) |\n|---|---|---|---|---|---|---|\n");
+        out.push_str("| Cell | Arc | Table | At (index_1, index_2) | Buffers (ps) | Copies (ps) | Difference (ps) | Table |\n|---|---|---|---|---|---|---|---|\n");
         for d in &outcome.drives {
-            out.push_str(&format!("| {} | {} | {} | ({}, {}) | {:.3} | {:.3} | {} |\n", short(&d.cell), d.arc, d.table, fmt(d.x), fmt(d.y), d.buffered_ns * 1e3, d.copied_ns * 1e3, ps(d.error_ns())));
+            let table = if d.listed { "left out, listed miss" } else { "written" };
+            out.push_str(&format!("| {} | {} | {} | ({}, {}) | {:.3} | {:.3} | {} | {table} |\n", short(&d.cell), d.arc, d.table, fmt(d.x), fmt(d.y), d.buffered_ns * 1e3, d.copied_ns * 1e3, ps(d.error_ns())));
         }
     }
 
@@ -502,6 +538,15 @@ fn fmt(v: f64) -> String {
 mod tests {
     use super::*;
     use points::Axis;
+
+    #[test]
+    fn a_listed_drive_miss_is_no_miss_of_a_written_table() {
+        let drive = |copied: f64, listed: bool| DriveCheck { cell: "c".into(), arc: "D/hold_rising".into(), table: "fall_constraint".into(), x: 0.01, y: 1.5, buffered_ns: -0.4535, copied_ns: copied, listed };
+        let outcome = Outcome { drives: vec![drive(-0.4541, true), drive(-0.4541, false), drive(-0.4537, false)], ..Outcome::default() };
+        let misses = outcome.drive_misses();
+        assert_eq!(misses.len(), 1);
+        assert!(!misses[0].listed && !misses[0].passes());
+    }
 
     fn check(liberty: f64, simulated: f64, bound: f64) -> Check {
         Check { cell: "c".into(), arc: "a".into(), table: "t".into(), x: 0.1, y: 0.2, liberty_ns: liberty, simulated_ns: simulated, bound_ns: bound }

@@ -29,7 +29,7 @@ cargo run --release -- merge --corner tt_025C_1v80
 cargo run --release -- validate --corner tt_025C_1v80 --step-ps 1 --report reports/validate_tt_025C_1v80.md
 ```
 
-Today that is sky130_fd_sc_hd__dfxtp_2 and sky130_fd_sc_hd__dfrtp_4. sky130_fd_sc_hd__edfxtp_1 and sky130_fd_sc_hd__sdfrtp_1 are stated in `cells.toml` and their benches are built, but their main job has not finished yet, so they have no fragment. They and the other cells of the specification stand in `signoff/pending`. After the main job, the new fragment is copied to `liberty/tt_025C_1v80/` and committed with the main job's validate report and the history figure. The criteria report of every searched point stays in `build/reports/`.
+Today that is sky130_fd_sc_hd__dfxtp_2 and sky130_fd_sc_hd__dfrtp_4. dfxtp_2's D hold falling table is measured but left out of its fragment, because under the Liberty's own driver waveforms it lies 0.65 ps from the buffer-driven value, past the 0.5 ps that `validate` allows; its row in `signoff/pending` gives the figures. sky130_fd_sc_hd__edfxtp_1 and sky130_fd_sc_hd__sdfrtp_1 are stated in `cells.toml` and their benches are built, but their main job has not finished yet, so they have no fragment. They and the other cells of the specification stand in `signoff/pending`. After the main job, the new fragment is copied to `liberty/tt_025C_1v80/` and committed with the main job's validate report and the history figure. The criteria report of every searched point stays in `build/reports/`.
 
 The tests, as CI runs them:
 

@@ -329,9 +329,26 @@ libngspice 45 reads the first 1,023 characters of an `alter` command and holds t
 | dfxtp_2 setup_rising fall at (0.04775, 0.83121) ns | 372.068 ps | 373.566 ps | +1.498 ps | 373.47 ps |
 | dfrtp_4 hold_rising fall at (0.01083, 0.05545) ns | −63.484 ps | −65.198 ps | −1.714 ps | −65.49 ps |
 
-The copies land within 0.3 ps of the second bench, so the gap came from the waveform's points and not from that bench's load, preamble or search.
+The copies land within 0.3 ps of the second bench, so the gap came from the waveform's points and not from that bench's load, preamble or search. With the waveforms written now the same test gives the differences in the table of the previous section (+0.258 ps at dfxtp_2's point) and holds both points within 0.5 ps.
+
+The main job's `validate --step-ps 1` (the committed report) gave these at the drive points:
+
+| Cell | Table | Buffers | Copies | Difference |
+|---|---|---:|---:|---:|
+| dfxtp_2 | setup_rising rise | 143.486 ps | 143.844 ps | +0.358 ps |
+| dfxtp_2 | setup_rising fall | 544.682 ps | 545.089 ps | +0.407 ps |
+| dfxtp_2 | hold_rising rise | −92.409 ps | −92.650 ps | −0.241 ps |
+| dfxtp_2 | hold_rising fall | −453.501 ps | −454.150 ps | −0.649 ps |
+| dfrtp_4 | setup_rising rise | 149.844 ps | 150.216 ps | +0.372 ps |
+| dfrtp_4 | setup_rising fall | 548.375 ps | 548.789 ps | +0.414 ps |
+| dfrtp_4 | hold_rising rise | −102.284 ps | −102.540 ps | −0.256 ps |
+| dfrtp_4 | hold_rising fall | −451.692 ps | −451.670 ps | +0.022 ps |
+
+All lie at (0.01, 1.5) ns. Under the Liberty's drive a cell needs about 0.4 ps more setup and 0.25 ps less hold than through the buffers, whichever way D moves, so the clock's copy and not D's decides the sign. At dfxtp_2's hold falling point, driving only the clock by its copy gave −0.43 ps and only D by its copy −0.11 ps (2 ps step), and drawing the preamble's falling clock edge with another shape (the rising waveform mirrored, or the falling one at 25 ps) moved the result by less than 0.001 ps. The measured rising clock edge, a 10 ps edge from the strongest rung, therefore reaches the cell differently from its recorded shape, most likely because the cell loads its clock pin differently in the middle of a capture than during the calibration. A waveform per pin would not change this, because the clock already has its own. dfxtp_2's D hold falling table misses the 0.5 ps, so it is measured and left out of the Liberty and stands in `signoff/pending` with its error. The other seven lie within the bound, four of them by less than 0.15 ps. A drive with a lower output impedance at the clock pin, or a waveform recorded in the capture itself, is what could close the gap, and neither has been tried.
 
 ### The pending list
+
+A constraint table whose key `signoff/pending` lists as a miss (`NAME:miss:CELL/PIN/TIMING_TYPE/KIND/CORNER`) is measured by `characterise` as usual and left out of the fragment while the row stands. `validate` still searches such a table's drive point under both drives, and it fails once the two agree within the bound, so that the table is written again and the row taken out.
 
 A row of `signoff/pending` is a key and a reason. A key is `NAME:CHECK` or `NAME:CHECK:ITEM`, and the ITEM splits at `/` into parts. Keys are compared segment by segment and part by part, never as substrings, so `inv_1` never matches `inv_16`, and a `*` matches within one part only.
 
@@ -484,6 +501,8 @@ The committed report, `reports/validate_tt_025C_1v80.md`, comes from `anvil-wind
 
 No point of the 250 lies past its bound. dfrtp_4's hold fall comes within 0.1 ps of its bound, at a point inside one of the 29 intervals left whole at the 15-point limit.
 
+After the cold rerun of 2026-12-21, `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 8` on the fresh fragments ran every point again from an empty cache, with the drive check, in 53 min 33 s (214 CPU-minutes, beside the history run). All 250 points came out as in the two tables above, and dfxtp_2's D hold falling table missed the drive check (−0.697 ps). With that table left out, the committed report comes from `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 6 --report reports/validate_tt_025C_1v80.md` on the warm cache (2 min 49 s): 221 points, none past its bound, and the drive points of the previous section, the left-out table's searched again from the wide bracket (−0.649 ps).
+
 ### History figure
 
 `anvil-window history --corner tt_025C_1v80 --jobs 6` on the two committed fragments' method, at the kit's grid points with 0.025 ns added to each slew axis (16 per table), in 13 min 7 s. The figure is the clocked value less the operating-point value, and `reports/history_tt_025C_1v80.md` holds it:
@@ -499,7 +518,7 @@ No point of the 250 lies past its bound. dfrtp_4's hold fall comes within 0.1 ps
 | dfrtp_4 | hold_rising rise | +2.138 ps | (0.01, 0.01) | +1.154 ps |
 | dfrtp_4 | hold_rising fall | +7.800 ps | (1.5, 1.5) | +4.281 ps |
 
-A flop whose clock has just run needs the larger setup and hold at every table of both cells, so a table measured from the operating point would be optimistic by up to 7.8 ps.
+A flop whose clock has just run needs the larger setup and hold at every table of both cells, so a table measured from the operating point would be optimistic by up to 7.8 ps. The same command on 2026-12-21, from an empty cache under the new measurement sources (22 min 1 s on 6 workers, beside `validate`), gave every row of the table above unchanged.
 
 ### Second simulations
 

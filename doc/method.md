@@ -329,7 +329,7 @@ libngspice 45 reads the first 1,023 characters of an `alter` command and holds t
 | dfxtp_2 setup_rising fall at (0.04775, 0.83121) ns | 372.068 ps | 373.566 ps | +1.498 ps | 373.47 ps |
 | dfrtp_4 hold_rising fall at (0.01083, 0.05545) ns | −63.484 ps | −65.198 ps | −1.714 ps | −65.49 ps |
 
-The copies land within 0.3 ps of the second bench, so the gap came from the waveform's points and not from that bench's load, preamble or search. With the waveforms written now the same test gives the differences in the table of the previous section (+0.258 ps at dfxtp_2's point) and holds both points within 0.5 ps.
+The copies land within 0.3 ps of the second bench, so the gap came from the waveform's points and not from that bench's load, preamble or search. With the waveforms written now the same test gives +0.258 ps at dfxtp_2's point (372.068 ps through the buffers, 372.326 ps under the copies) and −0.442 ps at dfrtp_4's (−63.484 and −63.926 ps), both within 0.5 ps.
 
 The main job's `validate --step-ps 1` (the committed report) gave these at the drive points:
 

@@ -175,3 +175,23 @@ The second revision of the plan went to one more reviewer, who read the plan, th
      - Pass-fail is the state kept: at the window end the output and every storage node lie within 10% of VDD of their held levels, so an excursion that recovers passes. The glitch bound holds the output alone within 10% of VDD from the clock to the window end. The storage nodes' largest excursion goes into the criteria report beside each point as a margin and is never judged. The halting rule no longer stops a run when the output leaves its band. The 2 ps step of these runs was measured again under the new rule against a 0.5 ps search and kept.
      - Synthetic traces in ``src/measure/flop.rs`` (``state_at_the_window_end_just_inside_and_just_past``, ``glitch_bound_just_inside_and_just_past``, ``storage_excursion_is_reported_and_never_judged``, ``storage_margin_over_two_nodes_in_both_orders``, ``glitch_window_runs_from_the_clock_to_the_window_end`` and the halting tests), ``glitch_margin_against_plain_deck`` in ``tests/second_simulation.rs`` (both criteria and the storage margin at one DE point against ``meas``), and ``no_edge_step_against_fine_search`` in ``tests/no_edge_step.rs``. edfxtp_1's DE tables come with its main job (pending).
 
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 17 30 6 26 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - Failed refinement checks ranked equal.
+     - dfrtp_4 D hold falling: straight CLK-slew intervals took the 15 points, and 0.025 to 0.14375 ns stayed whole, 2.4 ps off.
+     - high
+     - A failed check is searched and ranks by its miss.
+     - ``tests/liberty_unseen.rs``

@@ -1,13 +1,11 @@
 // Constraints under the Liberty's own driver waveforms at the points a second bench found apart
 mod common;
 
-use anvil_window::liberty::{self, Library};
 use anvil_window::measure::characterise::Drives;
 use anvil_window::measure::flop::{Start, Style};
 use anvil_window::spice::Edge;
 use anvil_window::validate::drive::{buffered_constraint, copied_constraint, DRIVE_BOUND_NS};
 use serde::Deserialize;
-use std::path::Path;
 use std::time::Instant;
 
 #[derive(Deserialize)]
@@ -27,13 +25,6 @@ struct Point {
     other_bench: f64,
 }
 
-fn committed(cell: &str) -> Library {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty").join(common::CORNER).join(format!("{cell}.lib"));
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
-    let file = path.display().to_string();
-    liberty::write::read_library(&liberty::parse::parse(&text, &file).unwrap(), &file).unwrap()
-}
-
 /// Each point searched through the kit buffers and under the committed fragment's driver
 /// waveforms, both at validate's 2 ps step from a fully simulated preamble.
 #[test]
@@ -50,7 +41,7 @@ fn second_bench_points_under_the_liberty_drive() {
         let constraint = spec.constraint.iter().find(|c| c.pin == point.pin).unwrap();
         let arc = constraint.arcs.iter().find(|a| a.timing_type == point.timing_type && a.table_kind() == point.table).unwrap();
         let grid = setup.grid(&spec.name, &point.pin, &constraint.related_pin, &point.timing_type, &point.table);
-        let library = committed(&point.cell);
+        let library = common::committed(&point.cell);
         let cell = library.cells.iter().find(|c| c.name == point.cell).unwrap();
         let (x, y) = (point.related_slew, point.constrained_slew);
         let guess = Some(point.liberty * 1e-12);

@@ -1,7 +1,7 @@
 // Committed constraint tables against fresh searches at the points of tests/cases/unseen
 mod common;
 
-use anvil_window::liberty::{self, Cell, Library, Table};
+use anvil_window::liberty::{Cell, Table};
 use anvil_window::measure::characterise::{one_constraint, Drives, CONSTRAINT_BOUND_NS};
 use anvil_window::measure::flop::{Start, Style};
 use anvil_window::pending;
@@ -24,13 +24,6 @@ struct Point {
     related_slew: f64,
     constrained_slew: f64,
     step_ps: f64,
-}
-
-fn committed(cell: &str) -> Library {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty").join(common::CORNER).join(format!("{cell}.lib"));
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
-    let file = path.display().to_string();
-    liberty::write::read_library(&liberty::parse::parse(&text, &file).unwrap(), &file).unwrap()
 }
 
 fn table<'a>(cell: &'a Cell, point: &Point, related_pin: &str) -> Option<&'a Table> {
@@ -56,7 +49,7 @@ fn committed_tables_at_unseen_points() {
         let spec = setup.catalogue.get(&point.cell).unwrap();
         let constraint = spec.constraint.iter().find(|c| c.pin == point.pin).unwrap();
         let arc = constraint.arcs.iter().find(|a| a.timing_type == point.timing_type && a.table_kind() == point.table).unwrap();
-        let library = committed(&point.cell);
+        let library = common::committed(&point.cell);
         let cell = library.cells.iter().find(|c| c.name == point.cell).unwrap();
         let Some(written) = table(cell, point, &constraint.related_pin) else {
             let miss = format!("miss:{}/{}/{}/{}/{}", point.cell, point.pin, point.timing_type, point.table, common::CORNER);

@@ -57,7 +57,8 @@ pub struct Refined {
     pub values: Vec<Vec<Vec<f64>>>,
     /// passes that ran checks, the centre pass included
     pub passes: usize,
-    /// one line per interval split or left whole, with the check that asked for it
+    /// one line per interval split or left whole, with the check that asked for it, and one per
+    /// verified check that failed its runs and was searched within the share
     pub splits: Vec<String>,
     /// per table, the largest miss over bound among checks whose intervals were not split afterwards
     pub worst_check: Vec<f64>,
@@ -203,12 +204,16 @@ struct Judge<'b, 'r, 'm, 'v, 'w> {
     bound: &'b dyn Fn(usize, f64) -> f64,
     measured: Measured<'r, 'm>,
     checks_by: Checks<'v, 'w>,
+    /// checks that failed their runs and were searched within the share, for the record
+    searched: Vec<String>,
 }
 
 impl Judge<'_, '_, '_, '_, '_> {
     /// Corners, and check points when they are measured, go to `measure` in one batch and
-    /// claims to `verify` in one more. A verified check that holds counts as a miss of 0,
-    /// and one that fails as twice the share.
+    /// claims to `verify` in one more. A verified check that holds counts as a miss of 0.
+    /// The points of those that fail go to `measure` in a last batch, and they are judged
+    /// as measured checks, so misses rank by size and a failed claim that the search puts
+    /// within the share splits nothing.
     fn misses(&mut self, checks: &[Check]) -> Result<Vec<Vec<f64>>> {
         if checks.is_empty() {
             return Ok(Vec::new());
@@ -263,10 +268,38 @@ impl Judge<'_, '_, '_, '_, '_> {
         }
         let answers = verify(&claims)?;
         ensure!(answers.len() == claims.len(), "verifier answered {} of {} checks", answers.len(), claims.len());
-        let mut rows = Vec::with_capacity(claims.len());
-        for answer in answers {
+        for answer in &answers {
             ensure!(answer.len() == self.tables, "verifier answered {} of {} tables", answer.len(), self.tables);
-            rows.push(answer.iter().map(|holds| if *holds { 0.0 } else { 2.0 * self.share }).collect());
+        }
+
+        // failed claims, searched in full
+        let failed: Vec<(f64, f64)> = claims
+            .iter()
+            .zip(&answers)
+            .filter(|(_, answer)| answer.iter().any(|holds| !holds))
+            .map(|(claim, _)| (claim.x, claim.y))
+            .collect();
+        self.measured.fetch(&failed)?;
+
+        let mut rows = Vec::with_capacity(claims.len());
+        for ((check, claim), answer) in checks.iter().zip(&claims).zip(&answers) {
+            if answer.iter().all(|holds| *holds) {
+                rows.push(vec![0.0; self.tables]);
+                continue;
+            }
+            let values = self.measured.at(claim.x, claim.y);
+            let mut row = Vec::with_capacity(self.tables);
+            for table in 0..self.tables {
+                row.push((values[table] - claim.predicted[table]).abs() / allowed(table, values[table])?);
+            }
+            if row.iter().all(|&ratio| ratio <= self.share) {
+                let worst = row.iter().copied().fold(0.0, f64::max);
+                self.searched.push(format!(
+                    "{} at ({}, {}) failed its check runs and was searched within {worst:.3} of its bound",
+                    check.kind, check.x, check.y
+                ));
+            }
+            rows.push(row);
         }
         Ok(rows)
     }
@@ -297,6 +330,10 @@ struct Notes {
 }
 
 impl Notes {
+    fn searched(&mut self, pass: usize, lines: &mut Vec<String>) {
+        self.splits.extend(lines.drain(..).map(|line| format!("pass {pass}: {line}")));
+    }
+
     fn leave_whole(&mut self, pass: usize, span: Span, max_points: usize, why: &str) {
         if self.seen.insert(span.key()) {
             self.splits.push(format!(
@@ -412,7 +449,7 @@ pub fn refine_with(
     let mut xs = index_1.to_vec();
     let mut ys = if one_axis { vec![0.0] } else { index_2.to_vec() };
     let mut judge =
-        Judge { tables, share: limits.share, bound, measured: Measured { tables, measure, values: HashMap::new() }, checks_by };
+        Judge { tables, share: limits.share, bound, measured: Measured { tables, measure, values: HashMap::new() }, checks_by, searched: Vec::new() };
     let mut notes = Notes::default();
     let mut limited = false;
     let mut passes = 0;
@@ -446,6 +483,7 @@ pub fn refine_with(
         let pass = passes;
 
         let misses = judge.misses(&list)?;
+        notes.searched(pass, &mut judge.searched);
         let mut requests_1: BTreeMap<usize, Request> = BTreeMap::new();
         let mut requests_2: BTreeMap<usize, Request> = BTreeMap::new();
         for (check, row) in list.iter().zip(misses) {
@@ -496,6 +534,7 @@ pub fn refine_with(
             let centres: Vec<Check> =
                 spans_1.iter().flat_map(|&first| spans_2.iter().map(move |&second| Check::centre(first, second))).collect();
             let misses = judge.misses(&centres)?;
+            notes.searched(pass, &mut judge.searched);
             let missed: Vec<(&Check, Vec<f64>)> = centres
                 .iter()
                 .zip(misses)
@@ -534,6 +573,7 @@ pub fn refine_with(
                 judged.push((side.spans.clone(), row.clone()));
                 edges.insert(edge, row);
             }
+            notes.searched(pass, &mut judge.searched);
 
             // A missed centre splits the axes along which its cell's edge midpoints also
             // miss, and both when neither does, so a flat axis is not split for its
@@ -1164,6 +1204,105 @@ mod tests {
             let (refined, _) = verified(move |x, _| a * x * x, &[0.0, 1.0], &[], &RefineLimits::STANDARD);
             assert_eq!(refined.index_1.len() == 3, splits, "miss {miss}");
         }
+    }
+
+    #[test]
+    fn verified_point_limit_keeps_the_worst_split() {
+        // both failed claims are searched, and the larger miss takes the one point left, in either order
+        let axis: Vec<f64> = (0..14).map(f64::from).collect();
+        for (low, high, kept, left) in [(6.0, 8.0, 12.5, 0.5), (8.0, 6.0, 0.5, 12.5)] {
+            let surface =
+                move |x: f64, _: f64| low * (1.0 - x).max(0.0).powi(2) + high * (x - 12.0).max(0.0).powi(2) + 0.5 * x;
+            let (refined, _) = verified(surface, &axis, &[], &RefineLimits::STANDARD);
+            assert_eq!(refined.index_1.len(), 15);
+            assert!(refined.index_1.contains(&kept) && !refined.index_1.contains(&left), "{:?}", refined.index_1);
+            assert!(refined.whole.contains(&whole("index_1", left - 0.5, left + 0.5)), "{:?}", refined.whole);
+            let miss = low.min(high) / 4.0 / BOUND;
+            assert!(
+                refined.splits.iter().any(|line| line.contains("left whole") && line.contains(&format!("misses by {miss:.3}"))),
+                "{:?}",
+                refined.splits
+            );
+        }
+    }
+
+    /// Refines one surface with a verifier that fails every claim inside `(low, high)` of index_1.
+    fn failing_inside(
+        surface: impl Fn(f64, f64) -> f64 + Clone + 'static,
+        index_1: &[f64],
+        low: f64,
+        high: f64,
+    ) -> (Refined, Vec<(f64, f64)>) {
+        let asked = RefCell::new(Vec::new());
+        let on_grid = surface.clone();
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+            asked.borrow_mut().extend_from_slice(points);
+            Ok(points.iter().map(|&(x, y)| vec![on_grid(x, y)]).collect())
+        };
+        let mut judge = verify_on(surface);
+        let mut verify = |claims: &[Claim]| -> Result<Vec<Vec<bool>>> {
+            let mut answers = judge(claims)?;
+            for (answer, claim) in answers.iter_mut().zip(claims) {
+                if claim.x > low && claim.x < high {
+                    answer[0] = false;
+                }
+            }
+            Ok(answers)
+        };
+        let refined =
+            refine_with(index_1, &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut verify), &RefineLimits::STANDARD)
+                .unwrap();
+        (refined, asked.into_inner())
+    }
+
+    #[test]
+    fn failed_claim_on_a_straight_interval_splits_nothing() {
+        // the claim on [0, 1] fails while the line holds there; the search finds it straight
+        let axis: Vec<f64> = (0..14).map(f64::from).collect();
+        let (refined, asked) = failing_inside(|x, _| curved_at_twelve(x), &axis, 0.0, 1.0);
+        assert_eq!(refined.index_1.len(), 15);
+        assert!(refined.index_1.contains(&12.5) && !refined.index_1.contains(&0.5), "{:?}", refined.index_1);
+        assert!(
+            refined.splits.iter().any(|line| line.starts_with("pass 1: cut midpoint at (0.5, 0) failed its check runs")
+                && line.contains("searched within 0.000 of its bound")),
+            "{:?}",
+            refined.splits
+        );
+        assert!(!refined.whole.iter().any(|interval| interval.low == 0.0));
+
+        // the searched point is asked for once, and the grid is what was measured
+        let unique: HashSet<(u64, u64)> = asked.iter().map(|&(x, y)| key(x, y)).collect();
+        assert_eq!(unique.len(), asked.len());
+        assert!(asked.contains(&(0.5, 0.0)));
+    }
+
+    #[test]
+    fn failed_claim_searched_just_inside_and_just_past_the_share() {
+        // every claim fails; the search puts the midpoint 1.1999 or 1.2001 ps off the line
+        for (miss, splits) in [(1.1999, false), (1.2001, true)] {
+            let a = 4.0 * miss;
+            let (refined, _) = failing_inside(move |x, _| a * x * x, &[0.0, 1.0], -1.0, 2.0);
+            assert_eq!(refined.index_1.len() == 3, splits, "miss {miss}");
+            let held = refined.splits.iter().any(|line| line.starts_with("pass 1: cut midpoint at (0.5, 0) failed"));
+            assert_eq!(held, !splits, "miss {miss}: {:?}", refined.splits);
+        }
+    }
+
+    #[test]
+    fn failed_claim_whose_search_fails_fails_refine() {
+        let mut count = 0;
+        let mut measure = |points: &[(f64, f64)]| -> Result<Vec<Vec<f64>>> {
+            count += 1;
+            if count == 2 {
+                bail!("ngspice stopped");
+            }
+            Ok(points.iter().map(|&(x, _)| vec![x]).collect())
+        };
+        let mut failing = |claims: &[Claim]| -> Result<Vec<Vec<bool>>> { Ok(vec![vec![false]; claims.len()]) };
+        let limits = RefineLimits::STANDARD;
+        let error = refine_with(&[0.0, 1.0], &[], 1, &|_, _| BOUND, &mut measure, Checks::Verify(&mut failing), &limits)
+            .unwrap_err();
+        assert!(format!("{error:#}").contains("ngspice stopped"));
     }
 
     #[test]

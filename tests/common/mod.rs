@@ -148,3 +148,11 @@ pub fn time_at(shares: &[f64], times: &[f64], share: f64) -> f64 {
     let (v0, v1, t0, t1) = (shares[after - 1], shares[after], times[after - 1], times[after]);
     t0 + (t1 - t0) * (share - v0) / (v1 - v0)
 }
+
+/// The committed fragment of one cell at CORNER.
+pub fn committed(cell: &str) -> liberty::Library {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty").join(CORNER).join(format!("{cell}.lib"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("reading {}: {error}", path.display()));
+    let file = path.display().to_string();
+    liberty::write::read_library(&liberty::parse::parse(&text, &file).unwrap(), &file).unwrap()
+}

@@ -2,9 +2,9 @@
 # 2 ps bound. Slews in ns. A row stays once its table passes; a table that leaves the Liberty
 # must stand in signoff/pending as a miss.
 
-# 0.3 of the way across the CLK-slew interval 0.025 to 0.14375 ns, where the straight line
-# between the grid values lies furthest from the curve; -2.400 ps at 1 ps under the fragment
-# of measurement hash 972818...392f
+# 0.3 of the way across the CLK-slew interval 0.025 to 0.14375 ns that the fragment of commit
+# cfbfd60 left whole, where the straight line between its grid values lies furthest from the
+# curve: -2.400 ps at a 1 ps step under that fragment
 [[point]]
 cell = "sky130_fd_sc_hd__dfrtp_4"
 pin = "D"

@@ -278,7 +278,9 @@ Each axis is first refined on one-dimensional cuts, because the constraint surfa
 
 An axis holds at most 15 points. No check is run on an axis that has reached 15 points, and a split it cannot take leaves its interval whole. `characterise` prints every such interval with its axis and ends, and the cell's record in `build/results/CORNER/CELL.json` keeps them under `whole` beside every split and the check that asked for it.
 
-A delay check point costs one run, so it is measured like a grid point. A constraint check point would cost a whole search, so it is only tested against the interpolation. Two runs go to the end of the window at the interpolated value plus and minus 60% of the bound. The upper run must pass both criteria and the lower run must fail one, each judged at the offset the probe measured at the pins. Each run is asked for 0.1 ps inside its end, and once more, corrected by the difference between the measured and requested offsets, when it lands outside. A check run whose data edge was not measured is an error. A check that fails splits as a measured miss would, and a point that a split makes part of the grid is then searched in full.
+A delay check point costs one run, so it is measured like a grid point. A constraint check point would cost a whole search, so it is only tested against the interpolation. Two runs go to the end of the window at the interpolated value plus and minus 60% of the bound. The upper run must pass both criteria and the lower run must fail one, each judged at the offset the probe measured at the pins. Each run is asked for 0.1 ps inside its end, and once more, corrected by the difference between the measured and requested offsets, when it lands outside. A check run whose data edge was not measured is an error. A check that fails is then searched in full and judged by its search, as a delay check is judged by its run. Misses therefore rank by their size where the 15-point limit leaves room for only some splits, and a check whose search lies within 60% of the bound splits nothing. The record names each such check.
+
+A corrected run can still land far inside its end where the offset at the pins does not follow the request. At dfxtp_2's hold falling point (0.875, 1.375) ns, a run asked for at the searched value came out 152 ps below it at the pins. Such a check fails and costs a search, but it never passes wrongly, because a run that lands inside its end and still passes (or, at the lower end, still fails) bounds the value more tightly than the end would.
 
 ## Validation
 
@@ -335,13 +337,13 @@ The main job's `validate --step-ps 1` (the committed report) gave these at the d
 
 | Cell | Table | Buffers | Copies | Difference |
 |---|---|---:|---:|---:|
-| dfxtp_2 | setup_rising rise | 143.486 ps | 143.844 ps | +0.358 ps |
+| dfxtp_2 | setup_rising rise | 143.486 ps | 143.852 ps | +0.366 ps |
 | dfxtp_2 | setup_rising fall | 544.682 ps | 545.089 ps | +0.407 ps |
-| dfxtp_2 | hold_rising rise | −92.409 ps | −92.650 ps | −0.241 ps |
+| dfxtp_2 | hold_rising rise | −92.409 ps | −92.660 ps | −0.251 ps |
 | dfxtp_2 | hold_rising fall | −453.501 ps | −454.150 ps | −0.649 ps |
-| dfrtp_4 | setup_rising rise | 149.844 ps | 150.216 ps | +0.372 ps |
+| dfrtp_4 | setup_rising rise | 149.844 ps | 150.224 ps | +0.380 ps |
 | dfrtp_4 | setup_rising fall | 548.375 ps | 548.789 ps | +0.414 ps |
-| dfrtp_4 | hold_rising rise | −102.284 ps | −102.540 ps | −0.256 ps |
+| dfrtp_4 | hold_rising rise | −102.284 ps | −102.550 ps | −0.266 ps |
 | dfrtp_4 | hold_rising fall | −451.692 ps | −451.670 ps | +0.022 ps |
 
 All lie at (0.01, 1.5) ns. Under the Liberty's drive a cell needs about 0.4 ps more setup and 0.25 ps less hold than through the buffers, whichever way D moves, so the clock's copy and not D's decides the sign. At dfxtp_2's hold falling point, driving only the clock by its copy gave −0.43 ps and only D by its copy −0.11 ps (2 ps step), and drawing the preamble's falling clock edge with another shape (the rising waveform mirrored, or the falling one at 25 ps) moved the result by less than 0.001 ps. The measured rising clock edge, a 10 ps edge from the strongest rung, therefore reaches the cell differently from its recorded shape, most likely because the cell loads its clock pin differently in the middle of a capture than during the calibration. A waveform per pin would not change this, because the clock already has its own. dfxtp_2's D hold falling table misses the 0.5 ps, so it is measured and left out of the Liberty and stands in `signoff/pending` with its error. The other seven lie within the bound, four of them by less than 0.15 ps. A drive with a lower output impedance at the clock pin, or a waveform recorded in the capture itself, is what could close the gap, and neither has been tried.
@@ -450,18 +452,18 @@ A halted search run costs about 0.24 s. The model section given in place took th
 
 ### The committed fragments
 
-`anvil-window characterise --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 5` first wrote both fragments, in 52 min 58 s and 216.5 CPU-minutes for the two cells, and dfxtp_2's numbers came out identical to those of the run above. The edfxtp_1 merge then changed the measurement sources, so the same command ran again from a cold cache on 4 workers (commit d7dd23e, 1 h 18 min, 16,320 CPU-seconds, beside the edfxtp_1 and sdfrtp_1 runs). Every table of both cells came out byte-identical to the earlier fragments, with 15,952 runs for dfxtp_2 and 16,005 for dfrtp_4. The committed fragments were then written from that cache under the tree's method hash.
+The fragments in `liberty/tt_025C_1v80/` were written on 2026-12-21 under measurement hash 972818…392f by `anvil-window characterise --cells sky130_fd_sc_hd__dfrtp_4 --jobs 5` and, beside it, `anvil-window characterise --cells sky130_fd_sc_hd__dfxtp_2 --jobs 2`. The cache held 1,897 entries from an interrupted start of the same two commands under the earlier rule, in which a failed check split like any other miss and every failed check weighed the same. dfxtp_2 took 12,275 runs (1,242 more from the cache) in 32 min 19 s and 3,477 thread-seconds, and dfrtp_4 13,120 runs (700 from the cache) in 40 min 37 s and 10,606 thread-seconds. Under the earlier rule the two cells had taken 15,966 and 16,008 runs.
 
-The no-edge criteria and the recording of every 1% of an edge changed the measurement sources again, so on 2026-12-21 the same two cells ran from an empty cache once more (`characterise --cells sky130_fd_sc_hd__dfxtp_2,sky130_fd_sc_hd__dfrtp_4 --jobs 6`, measurement hash 972818…392f, with tests running beside it). dfxtp_2 took 15,966 runs in 23 min 35 s, and dfrtp_4 16,008 runs in 1 h 1 min, 28,710 thread-seconds for the two. Every table of both cells came out byte-identical to the fragments committed before, and a warm rewrite under the final tree's method hash made no run, so only the driver waveforms of the fragments changed.
+| Table | dfxtp_2 | dfrtp_4 |
+|---|---|---|
+| CLK→Q delay and slew | 8 × 7 | 8 × 7 |
+| RESET_B→Q clear (`cell_fall`, `fall_transition`) | | 8 × 8 |
+| D setup_rising rise / fall | 10 × 12 / 12 × 12 | 11 × 11 / 12 × 12 |
+| D hold_rising rise / fall | 9 × 11 / 12 × 12 | 9 × 11 / 12 × 12 |
 
-| Table of dfrtp_4 | Grid |
-|---|---|
-| CLK→Q delay and slew | 8 × 7 |
-| RESET_B→Q clear (`cell_fall`, `fall_transition`) | 8 × 8 |
-| D setup_rising rise / fall | 14 × 15 / 14 × 15 |
-| D hold_rising rise / fall | 11 × 14 / 15 × 15, with 29 intervals of the hold fall table left whole at the 15-point limit |
+No interval is left whole at the 15-point limit. The four setup tables still split in the last cut pass allowed, so their newest intervals are checked only at the cell centres. In the hold falling tables most failed checks were searched within 60% of the bound (103 of them in dfrtp_4's), so they split nothing.
 
-dfrtp_4 took 12,932 new runs. Its delay tables alone (`--delay-only`) took 6 min 54 s on 2 workers of the development machine, longer than CI's dfxtp_2 sample step (5 min 32 s on two cores in the CI run timed before this change), so dfrtp_4 does not join the CI sample. CI validates its committed fragment at 2 points per table, and the method hash holds the fragment to the tree. edfxtp_1 and sdfrtp_1 have no fragment yet, so whether either joins the CI sample is decided once their main jobs have finished and their delay tables have been timed on 2 workers.
+Its delay tables alone (`--delay-only`) took 6 min 54 s on 2 workers of the development machine, longer than CI's dfxtp_2 sample step (5 min 32 s on two cores in the CI run timed before this change), so dfrtp_4 does not join the CI sample. CI validates its committed fragment at 2 points per table, and the method hash holds the fragment to the tree. edfxtp_1 and sdfrtp_1 have no fragment yet, so whether either joins the CI sample is decided once their main jobs have finished and their delay tables have been timed on 2 workers.
 
 ### Warm reruns
 
@@ -484,24 +486,22 @@ The same command with `--jobs 8` on the warm cache made no run, and wrote a frag
 
 The error is the Liberty value less the run. The hold fall table has one point in each of its 28 intervals left whole at the 15-point limit, and its worst point lies in one of them. Before the model section and the coarse preamble step, the same command gave −3.344, −3.917, +0.438, +0.720, +0.363, +0.667, +0.455 and −1.477 ps in the same order.
 
-The committed report, `reports/validate_tt_025C_1v80.md`, comes from `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 6 --report reports/validate_tt_025C_1v80.md` on the two committed fragments (38 min 9 s, 130 CPU-minutes). dfxtp_2's rows are the same as above. dfrtp_4's:
+The committed report, `reports/validate_tt_025C_1v80.md`, comes from `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 7 --report reports/validate_tt_025C_1v80.md` on the two committed fragments, run on 2026-12-21 in 22 min 49 s and 93 CPU-minutes with the drive check. dfxtp_2's 84 points came from the cache of `validate --cells sky130_fd_sc_hd__dfxtp_2 --step-ps 1 --jobs 3` on the same fragment, run just before, and dfrtp_4's were simulated afresh. Neither fragment leaves an interval whole, so every table has 12 points.
 
-| Table | Points | Worst error | Bound there |
-|---|---:|---:|---:|
-| CLK→Q cell_rise | 12 | −4.577 ps | 17.867 ps |
-| CLK→Q cell_fall | 12 | −6.063 ps | 21.694 ps |
-| CLK→Q rise_transition | 12 | +0.569 ps | 5.089 ps |
-| CLK→Q fall_transition | 12 | −0.599 ps | 2.728 ps |
-| RESET_B→Q cell_fall | 12 | −10.200 ps | 25.089 ps |
-| RESET_B→Q fall_transition | 12 | −1.465 ps | 3.745 ps |
-| setup_rising rise | 12 | +0.498 ps | 2 ps |
-| setup_rising fall | 12 | −0.746 ps | 2 ps |
-| hold_rising rise | 12 | −0.961 ps | 2 ps |
-| hold_rising fall | 29 | −1.901 ps | 2 ps |
+| Table | dfxtp_2 | Bound there | dfrtp_4 | Bound there |
+|---|---:|---:|---:|---:|
+| CLK→Q cell_rise | −3.344 ps | 15.435 ps | −4.577 ps | 17.867 ps |
+| CLK→Q cell_fall | −3.918 ps | 14.057 ps | −6.063 ps | 21.694 ps |
+| CLK→Q rise_transition | +0.443 ps | 2.000 ps | +0.569 ps | 5.089 ps |
+| CLK→Q fall_transition | +0.720 ps | 2.681 ps | −0.599 ps | 2.728 ps |
+| RESET_B→Q cell_fall | | | −10.200 ps | 25.089 ps |
+| RESET_B→Q fall_transition | | | −1.465 ps | 3.745 ps |
+| setup_rising rise | +0.908 ps | 2 ps | +0.770 ps | 2 ps |
+| setup_rising fall | +0.450 ps | 2 ps | +0.372 ps | 2 ps |
+| hold_rising rise | −0.751 ps | 2 ps | −0.814 ps | 2 ps |
+| hold_rising fall | left out | | −0.527 ps | 2 ps |
 
-No point of the 250 lies past its bound. dfrtp_4's hold fall comes within 0.1 ps of its bound, at a point inside one of the 29 intervals left whole at the 15-point limit.
-
-After the cold rerun of 2026-12-21, `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 8` on the fresh fragments ran every point again from an empty cache, with the drive check, in 53 min 33 s (214 CPU-minutes, beside the history run). All 250 points came out as in the two tables above, and dfxtp_2's D hold falling table missed the drive check (−0.697 ps). With that table left out, the committed report comes from `anvil-window validate --corner tt_025C_1v80 --step-ps 1 --jobs 6 --report reports/validate_tt_025C_1v80.md` on the warm cache (2 min 49 s): 221 points, none past its bound, and the drive points of the previous section, the left-out table's searched again from the wide bracket (−0.649 ps).
+The figures are the worst errors of each table. No point of the 204 lies past its bound, and no drive point past its 0.5 ps except that of dfxtp_2's D hold falling table, which is left out of the Liberty for it.
 
 ### History figure
 
